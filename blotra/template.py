@@ -1,0 +1,117 @@
+import dataclasses
+import pathlib
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DEFAULT = ROOT / "template" / "hr_template.toml"
+
+# Every key the row needs, by section. A name ends in a string value only where listed in TEXT.
+SCHEMA = {
+    "row": ["site", "height", "site_width", "grid"],
+    "tracks": ["metal1_pitch", "metal1_offset", "metal2_pitch", "metal2_offset"],
+    "rails": ["width"],
+    "rings": ["outer_width", "ptap_inner_bottom", "ptap_inner_top", "ntap_inner_bottom", "ntap_inner_top",
+              "psd_enclosure", "contact", "contact_pitch", "device_clearance"],
+    "nwell": ["bottom", "enclosure"],
+    "nmos": ["top", "max_finger"],
+    "pmos": ["bottom", "max_finger"],
+    "gate": ["strap_gap", "strap_width", "contact_offset"],
+    "metal1": ["width", "space", "edge_clearance", "endcap"],
+}
+TEXT = {("row", "site")}
+
+
+class TemplateError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Entry:
+    value: object
+    rule: str
+
+
+class Section:
+    def __init__(self, name, entries):
+        self._name, self._entries = name, entries
+
+    def __getattr__(self, key):
+        try:
+            return self._entries[key].value
+        except KeyError:
+            raise AttributeError(f"template section [{self._name}] has no {key}") from None
+
+    def rule(self, key):
+        return self._entries[key].rule
+
+    def items(self):
+        return self._entries.items()
+
+
+class Template:
+    def __init__(self, sections, path):
+        self.path = path
+        self.sections = sections
+        for name, section in sections.items():
+            setattr(self, name, section)
+
+    def nm(self, value):
+        """A length in database units of 1 nm."""
+        return round(value * 1000)
+
+
+def load(path=DEFAULT):
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise TemplateError(f"{path}: cannot read the template ({error.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise TemplateError(f"{path}: not valid TOML ({error})") from None
+
+    for name in data:
+        if name not in SCHEMA:
+            raise TemplateError(f"{path}: unknown section [{name}]")
+    sections = {}
+    for name, keys in SCHEMA.items():
+        table = data.get(name)
+        if not isinstance(table, dict):
+            raise TemplateError(f"{path}: section [{name}] is missing")
+        for key in table:
+            if key not in keys:
+                raise TemplateError(f"{path}: unknown key {name}.{key}")
+        entries = {}
+        for key in keys:
+            entries[key] = entry(path, name, key, table.get(key))
+        sections[name] = Section(name, entries)
+
+    template = Template(sections, path)
+    grid = template.row.grid
+    for name, section in sections.items():
+        for key, item in section.items():
+            if (name, key) in TEXT or (name, key) == ("row", "grid"):
+                continue
+            if abs(item.value / grid - round(item.value / grid)) > 1e-6:
+                raise TemplateError(f"{path}: {name}.{key} = {item.value} is not on the {grid} um grid")
+    return template
+
+
+def entry(path, name, key, raw):
+    where = f"{path}: {name}.{key}"
+    if raw is None:
+        raise TemplateError(f"{where} is missing")
+    if not isinstance(raw, dict) or set(raw) != {"value", "rule"}:
+        raise TemplateError(f"{where} must be {{ value = ..., rule = \"...\" }}")
+    value, rule = raw["value"], raw["rule"]
+    if not isinstance(rule, str) or not rule.strip():
+        raise TemplateError(f"{where} has no rule")
+    if (name, key) in TEXT:
+        if not isinstance(value, str) or not value:
+            raise TemplateError(f"{where} must be a name, not {value!r}")
+    elif isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise TemplateError(f"{where} must be a number, not {value!r}")
+    elif value <= 0:
+        raise TemplateError(f"{where} must be positive, not {value}")
+    return Entry(value, rule)
