@@ -208,6 +208,14 @@ class Cell:
         self.metal.append((net, db.Box(cx - half - cap, contact_y - half, cx + half + cap, contact_y + half)))
         return x, contact_y / 1000
 
+    def ties(self, x, ys):
+        """Contacts on the tie blocks of a cell with no devices."""
+        if self.strips:
+            raise LayoutError(f"{self.name}: tie contacts belong in cells with no devices")
+        half = self.nm(self.template.rings.contact / 2)
+        for y in ys:
+            self.contacts.append(db.Box(self.nm(x) - half, self.nm(y) - half, self.nm(x) + half, self.nm(y) + half))
+
     # WIRES
     def wire(self, net, points, width=None):
         """A Manhattan Metal1 path through points in um. Its two ends stop flush at the first and last point."""
@@ -295,6 +303,14 @@ class Cell:
             for layer, region in strip.shapes().items():
                 shapes.setdefault(layer, db.Region())
                 shapes[layer] += region
+        # Each PMOS strip brings its own pSD, with notches between strips that pSD.b refuses.
+        # One box over all of them keeps pSD.d1 to the ring, because every strip keeps its clearance.
+        pmos_psd = db.Region()
+        for strip in self.strips:
+            if strip.kind == "pmos":
+                pmos_psd += strip.shapes()[PSD]
+        if not pmos_psd.is_empty():
+            shapes[PSD] += db.Region(pmos_psd.bbox())
         shapes.setdefault(GATPOLY, db.Region())
         for box in self.poly:
             shapes[GATPOLY].insert(box)
@@ -331,6 +347,11 @@ class Cell:
         for index, nets in owner.items():
             if len(nets) > 1:
                 raise LayoutError(f"{self.name}: Metal1 shorts {' and '.join(sorted(nets))} at {pieces[index].bbox()}")
+        for net, boxes in self.pins.items():
+            for box in boxes:
+                inside = [index for index, piece in enumerate(pieces) if (db.Region(box) - db.Region(piece)).is_empty()]
+                if not inside or owner.get(inside[0]) != {net}:
+                    raise LayoutError(f"{self.name}: pin box of {net} at {box} is not wholly on {net}'s Metal1")
         for net, x, y, _ in self.labels:
             point = db.Point(self.nm(x), self.nm(y))
             under = [index for index, piece in enumerate(pieces) if piece.inside(point)]
