@@ -377,3 +377,45 @@ class Cell:
                  for net, areas in self.diffusion_map().items()]
         owners.write_text('{"cell": "%s", "nets": {\n%s\n}}\n' % (self.name, ",\n".join(lines)))
         return self.path
+
+
+# RING CHECK
+def ring_report(path, name=None):
+    """Check that each ring of a drawn cell is closed around the devices of its kind.
+
+    Returns {"ptap": holes, "ntap": holes}. Raises LayoutError for an open ring or a device outside its ring."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise LayoutError(f"no layout {path}")
+    drawn = db.Layout()
+    drawn.read(str(path))
+    cell = drawn.cell(name or path.stem)
+    if cell is None:
+        raise LayoutError(f"{path}: no cell {name or path.stem}")
+
+    def region(layer):
+        index = drawn.find_layer(*layer)
+        return db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+
+    activ, poly, nwell = region(ACTIV), region(GATPOLY), region(NWELL)
+    devices = activ.interacting(poly & activ)
+    top = region(BOUNDARY).bbox().top
+    report = {}
+    # The rings pass under the rails at the lower left and upper left corners of the boundary.
+    for kind, anchor, inside in (("ptap", db.Point(0, 0), devices.not_interacting(nwell)),
+                                 ("ntap", db.Point(0, top), devices.interacting(nwell))):
+        ring = [piece for piece in activ.each() if piece.inside(anchor)]
+        if not ring:
+            raise LayoutError(f"{path}: no {kind} ring at the cell edge")
+        holes = ring[0].holes()
+        if inside.is_empty():
+            report[kind] = holes
+            continue
+        if holes != 1:
+            raise LayoutError(f"{path}: the {kind} ring has {holes} holes, so it is not closed around the devices")
+        hole = db.Region(db.Polygon(list(ring[0].each_point_hole(0))))
+        outside = inside - hole
+        if not outside.is_empty():
+            raise LayoutError(f"{path}: a device at {outside.bbox()} lies outside the {kind} ring")
+        report[kind] = holes
+    return report
