@@ -27,7 +27,7 @@ def build(names, folder=layout.GDS, devices=magic.DEVICES):
     magic.draw([variant for module in modules.values() for variant in module.DEVICES.values()], devices)
     written = []
     for name, module in modules.items():
-        cell = layout.Cell(name, module.SITES, path=pathlib.Path(folder) / f"{name}.gds")
+        cell = layout.Cell(name, module.SITES, path=pathlib.Path(folder) / f"{name}.gds", devices=devices)
         module.draw(cell)
         written.append(cell.finish().write())
     return written

@@ -44,6 +44,10 @@ class Strip:
             raise LayoutError(f"{cell.name}: a {variant.nf}-finger {variant.kind} needs {variant.nf + 1} column "
                               f"nets and {variant.nf} gate nets")
         self.cell, self.variant, self.kind = cell, variant, variant.kind
+        t = cell.template
+        limit = t.nmos.max_finger if self.kind == "nmos" else t.pmos.max_finger
+        if variant.w > limit + 1e-9:
+            raise LayoutError(f"{cell.name}: {self.kind} finger {variant.w} um is over the row's {limit} um")
         self.nets, self.contacted = [], []
         for column in columns:
             net, contacted = column if isinstance(column, tuple) else (column, True)
@@ -53,9 +57,10 @@ class Strip:
 
         device = db.Layout()
         device.dbu = 0.001
-        if not variant.gds.is_file():
-            raise LayoutError(f"{cell.name}: no device GDS {variant.gds}; draw it with blotra.magic first")
-        device.read(str(variant.gds))
+        gds = variant.gds(cell.devices)
+        if not gds.is_file():
+            raise LayoutError(f"{cell.name}: no device GDS {gds}; draw it with blotra.magic first")
+        device.read(str(gds))
         top = device.top_cell()
         # Regions read from a layout stay tied to it, so the layout is kept with the strip.
         self.device = device
@@ -69,7 +74,6 @@ class Strip:
         local_columns = [(edges[2 * i], edges[2 * i + 1]) for i in range(variant.nf + 1)]
 
         # Place column 0 on x, NMOS top-aligned and PMOS bottom-aligned to the row's device lines.
-        t = cell.template
         first = self.local[CONT].interacting(db.Region(db.Box(local_columns[0][0], activ.bottom,
                                                               local_columns[0][1], activ.top)))
         if first.is_empty():
@@ -96,9 +100,6 @@ class Strip:
 
     def check_fit(self):
         t, name = self.cell.template, self.cell.name
-        limit = t.nmos.max_finger if self.kind == "nmos" else t.pmos.max_finger
-        if self.variant.w > limit + 1e-9:
-            raise LayoutError(f"{name}: {self.kind} finger {self.variant.w} um is over the row's {limit} um")
         clearance = self.cell.nm(t.rings.device_clearance)
         inner = self.cell.ring_hole_x()
         if self.activ.left < inner[0] + clearance or self.activ.right > inner[1] - clearance:
@@ -141,8 +142,9 @@ class Strip:
 
 
 class Cell:
-    def __init__(self, name, sites, path=None, template=None):
+    def __init__(self, name, sites, path=None, template=None, devices=magic.DEVICES):
         self.name = name
+        self.devices = pathlib.Path(devices)
         self.template = template or templates.load()
         self.sites = sites
         self.width = round(sites * self.template.row.site_width, 3)

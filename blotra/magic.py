@@ -37,9 +37,8 @@ class Variant:
     def model(self):
         return KINDS[self.kind]
 
-    @property
-    def gds(self):
-        return DEVICES / f"{self.name}.gds"
+    def gds(self, folder=DEVICES):
+        return pathlib.Path(folder) / f"{self.name}.gds"
 
 
 def script(variants):
@@ -90,14 +89,15 @@ def draw(variants, folder=DEVICES):
         (run / "devices.tcl").write_text(script(variants))
         result = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile()), "devices.tcl"],
                                 cwd=run, capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
-        (folder / "magic.log").write_text(result.stdout + result.stderr)
+        log = folder / f"magic.{os.getpid()}.log"
+        log.write_text(result.stdout + result.stderr)
         if result.returncode != 0:
-            raise MagicError(f"magic exited with {result.returncode}, see {folder / 'magic.log'}")
+            raise MagicError(f"magic exited with {result.returncode}, see {log}")
         written = []
         for variant in variants:
             produced = run / f"{variant.name}.gds"
             if not produced.is_file() or produced.stat().st_size == 0:
-                raise MagicError(f"magic wrote no GDS for {variant.name}, see {folder / 'magic.log'}")
+                raise MagicError(f"magic wrote no GDS for {variant.name}, see {log}")
             target = folder / produced.name
             shutil.move(str(produced), target)
             written.append(target)
