@@ -1,0 +1,32 @@
+# Blotra
+
+Blotra is a cell library for IHP SG13G2 built around merge stages for spacecraft logic. A merge stage drives its output when two delayed copies of a signal agree and stops driving when they differ. We draw every cell ourselves in a 5.04 um row in which each cell closes a ptap1 ring around its NMOS and an ntap1 ring around its PMOS, sign each cell off with the kit's DRC and LVS, and compare the rival merge topologies after extraction with each other and with the kit's nearest cells.
+
+## Design
+
+The row is defined once in `template/hr_template.toml` and described in `doc/template.md`. Devices come from Magic's IHP device generators, run in batch from Tcl that `blotra.magic` writes, one GDS per device variant under `build/devices/`. The layout library `blotra.layout` places those devices with klayout.db, shares the diffusion of series devices, draws gate straps and Metal1 wiring, closes both rings, and writes `build/gds/CELL.gds` with a map of which net owns which source and drain area. Each cell has a short generator, `cells/CELL/layout.py`, and a circuit, `cells/CELL/CELL.cdl`, written from the circuit and never from the layout. `blotra.lef` writes the LEF abstract of each cell from its layout and the template.
+
+| cell | function | sites | area (um2) |
+|---|---|---|---|
+| hr_inv_2 | Y = !A | 5 | 12.10 |
+| hr_buf_4 | X = A, two stages | 9 | 21.77 |
+| hr_tie | L_HI = 1, L_LO = 0 | 5 | 12.10 |
+| hr_tap | substrate and well tap, no logic | 1 | 2.42 |
+| hr_fill | filler that carries rails and rings, no logic | 1 | 2.42 |
+
+The areas are those that `signoff run signoff/hr.toml` reports as CELL.area_um2. The C-elements, the three-state inverter, the step-3 cells, Liberty, Verilog, the routed block and the single-event study are not built yet, and each stands as a row in `signoff/pending`.
+
+## Use
+
+Two commands set up and check everything on a fresh machine:
+
+```
+make          # draws every cell and writes its views under build/
+make check    # unit tests, a full rebuild, the sign-off and the pending list, each stage timed
+```
+
+`make gds CELL=NAME` draws one cell. Both commands install the Python packages they need (`requirements.txt`). `.ci/run` installs the system packages and calls `make check`.
+
+## Tools
+
+The project needs the tools of the machine on PATH: Magic 8.3, KLayout with its Python module, netgen, ngspice and the IHP SG13G2 kit under `PDK_ROOT`. Sign-off is the command `signoff`, configured in `signoff/hr.toml`, which includes the locked specification `signoff/hr.limits.toml`. Only a last line of SIGNOFF PASS from `signoff run signoff/hr.toml` is a sign-off. While items stay on the pending list the run ends with SIGNOFF OPEN.
