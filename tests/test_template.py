@@ -29,34 +29,17 @@ def test_missing_value_fails(tmp_path):
         template.load(write(tmp_path, text))
 
 
-def test_value_that_is_not_a_number_fails(tmp_path):
-    text = GOOD.replace("top = { value = 1.22,", 'top = { value = "1.22",')
-    with pytest.raises(template.TemplateError, match=r"nmos\.top must be a number"):
-        template.load(write(tmp_path, text))
-
-
-def test_value_off_the_grid_fails(tmp_path):
-    text = GOOD.replace("bottom = { value = 2.98,", "bottom = { value = 2.982,")
-    with pytest.raises(template.TemplateError, match=r"pmos\.bottom = 2\.982 is not on the 0\.005 um grid"):
-        template.load(write(tmp_path, text))
-
-
-def test_negative_value_fails(tmp_path):
-    text = GOOD.replace("width = { value = 0.44,", "width = { value = -0.44,")
-    with pytest.raises(template.TemplateError, match=r"rails\.width must be positive"):
-        template.load(write(tmp_path, text))
-
-
-def test_value_without_rule_fails(tmp_path):
-    text = GOOD.replace('contact = { value = 0.16, rule = "Cnt.a" }', "contact = { value = 0.16 }")
-    with pytest.raises(template.TemplateError, match=r"rings\.contact must be"):
-        template.load(write(tmp_path, text))
-
-
-def test_unknown_key_fails(tmp_path):
-    text = GOOD.replace("[rails]\n", '[rails]\npitch = { value = 0.48, rule = "none" }\n')
-    with pytest.raises(template.TemplateError, match=r"unknown key rails\.pitch"):
-        template.load(write(tmp_path, text))
+@pytest.mark.parametrize("old, new, message", [
+    ("top = { value = 1.22,", 'top = { value = "1.22",', r"nmos\.top must be a number"),
+    ("bottom = { value = 2.98,", "bottom = { value = 2.982,", r"pmos\.bottom = 2\.982 is not on the 0\.005 um grid"),
+    ("width = { value = 0.44,", "width = { value = -0.44,", r"rails\.width must be positive"),
+    ('contact = { value = 0.16, rule = "Cnt.a" }', "contact = { value = 0.16 }", r"rings\.contact must be"),
+    ("[rails]\n", '[rails]\npitch = { value = 0.48, rule = "none" }\n', r"unknown key rails\.pitch"),
+])
+def test_garbled_value_fails(tmp_path, old, new, message):
+    assert old in GOOD
+    with pytest.raises(template.TemplateError, match=message):
+        template.load(write(tmp_path, GOOD.replace(old, new, 1)))
 
 
 def test_garbled_file_fails(tmp_path):
