@@ -3,20 +3,36 @@ CELLS := hr_inv_2 hr_buf_4 hr_tie hr_tap hr_fill
 CELL ?= $(CELLS)
 STAGE := tools/stage
 
-.PHONY: all views gds lef docs deps test check signoff pending clean
+.PHONY: all views gds lef extract liberty verilog docs deps test check signoff pending clean
 
 all: views
 
-views: gds lef docs
+views: gds lef extract liberty verilog docs
+
+DRAW = $(PYTHON) -m blotra.build $(CELL)
+ABSTRACT = $(PYTHON) -m blotra.lef --site $(CELLS)
+EXTRACT = signoff extract signoff/hr.toml $(CELLS)
+CHARACTERISE = $(PYTHON) -m blotra.liberty $(CELLS)
+MODELS = $(PYTHON) -m blotra.verilog $(CELLS)
+DOCUMENTS = $(PYTHON) -m blotra.template --doc build/doc/template.md
 
 gds:
-	$(PYTHON) -m blotra.build $(CELL)
+	$(DRAW)
 
 lef: gds
-	$(PYTHON) -m blotra.lef --site $(CELLS)
+	$(ABSTRACT)
+
+extract: lef
+	$(EXTRACT)
+
+liberty: extract
+	$(CHARACTERISE)
+
+verilog: liberty
+	$(MODELS)
 
 docs:
-	$(PYTHON) -m blotra.template --doc build/doc/template.md
+	$(DOCUMENTS)
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -33,7 +49,10 @@ pending:
 
 check:
 	@$(STAGE) "unit tests" $(MAKE) --no-print-directory test
-	@$(STAGE) "cells and views" $(MAKE) --no-print-directory views
+	@$(STAGE) "cells and LEF" sh -c '$(DRAW) && $(ABSTRACT)'
+	@$(STAGE) "extraction" $(EXTRACT)
+	@$(STAGE) "characterisation" $(CHARACTERISE)
+	@$(STAGE) "Verilog and documents" sh -c '$(MODELS) && $(DOCUMENTS)'
 	@$(STAGE) "signoff" $(MAKE) --no-print-directory signoff; status=$$?; \
 	  $(MAKE) --no-print-directory pending; exit $$status
 

@@ -1,0 +1,392 @@
+import argparse
+import dataclasses
+import itertools
+import json
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+
+from blotra import lef
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "hr.limits.toml"
+EXTRACTED = ROOT / "build" / "extracted"
+RUNS = ROOT / "build" / "char"
+
+# THRESHOLDS
+# Delays run from 50% of the input to 50% of the output. A transition is the 20% to 80% time, and the input
+# is a straight rail-to-rail ramp whose 20% to 80% part lasts the table's slew.
+DELAY = 0.5
+LOWER, UPPER = 0.2, 0.8
+RAMP_PER_SLEW = 1 / (UPPER - LOWER)
+
+# GRID
+SLEWS_NS = (0.01, 0.04, 0.15, 0.5, 1.5)
+LOADS_PF = (0.001, 0.006, 0.02, 0.06, 0.15)  # for unit drive; scaled by each cell's drive
+SETTLE_NS = 4.0
+START_NS = 0.2
+CAPACITANCE_SLEW_NS = 0.04
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Arc:
+    cell: str
+    related: str       # the input that switches
+    pin: str           # the output
+    sense: str         # positive_unate or negative_unate
+    side: tuple        # ((input, level), ...) held during the arc
+
+    @property
+    def when(self):
+        return " & ".join(name if level else f"!{name}" for name, level in self.side)
+
+    @property
+    def tag(self):
+        side = "".join(f"_{name}{level}" for name, level in self.side)
+        return f"{self.cell}_{self.related}_{self.pin}{side}"
+
+
+def corners(path=LIMITS):
+    try:
+        data = tomllib.loads(pathlib.Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"{path}: cannot read the corners ({error})") from None
+    found = [Corner(item["name"], item["process"], float(item["vdd"]), float(item["temp"])) for item in data.get("corner", [])]
+    if not found:
+        raise CharacteriseError(f"{path}: no [[corner]]")
+    return {corner.name: corner for corner in found}
+
+
+# CELL DESCRIPTION
+@dataclasses.dataclass
+class Cell:
+    name: str
+    inputs: list
+    outputs: list
+    functions: dict    # output: Liberty expression
+    drive: float
+    kind: str          # logic, tie, tap or fill
+    ports: list
+    description: str
+    kit: list
+
+    def evaluate(self, pin, levels):
+        return evaluate(self.functions[pin], levels)
+
+
+def describe(name, cells=ROOT / "cells"):
+    folder = pathlib.Path(cells) / name
+    try:
+        data = tomllib.loads((folder / "cell.toml").read_text())
+    except OSError as error:
+        raise CharacteriseError(f"{folder / 'cell.toml'}: cannot read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{folder / 'cell.toml'}: not valid TOML ({error})") from None
+    try:
+        ports = lef.ports(folder / f"{name}.cdl", name)
+    except lef.LefError as error:
+        raise CharacteriseError(str(error)) from None
+    signals = [(port, direction) for port, direction in ports if port not in ("VDD", "VSS")]
+    inputs = [port for port, direction in signals if direction == "INPUT"]
+    outputs = [port for port, direction in signals if direction == "OUTPUT"]
+    functions = data.get("function", {})
+    if set(functions) != set(outputs):
+        raise CharacteriseError(f"{name}: cell.toml gives functions for {sorted(functions)}, the circuit has outputs {outputs}")
+    for output, expression in functions.items():
+        names = set(re.findall(r"[A-Za-z_]\w*", expression))
+        if names - set(inputs):
+            raise CharacteriseError(f"{name}: function of {output} names {sorted(names - set(inputs))}, not inputs")
+        for levels in itertools.product((0, 1), repeat=len(inputs)):
+            evaluate(expression, dict(zip(inputs, levels)))
+    kind = data.get("kind", "logic")
+    if kind not in ("logic", "tie", "tap", "fill"):
+        raise CharacteriseError(f"{name}: kind {kind!r} is not logic, tie, tap or fill")
+    return Cell(name, inputs, outputs, functions, float(data.get("drive", 1)), kind, [port for port, _ in ports],
+                data.get("description", ""), list(data.get("kit", [])))
+
+
+def evaluate(expression, levels):
+    """The value of a Liberty function (! & | ^, parentheses, 0 and 1) at the given input levels."""
+    text = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
+    for token in re.findall(r"[A-Za-z_]\w*|\S", text):
+        if not (token in ("not", "and", "or", "(", ")", "!", "=", "0", "1") or token in levels):
+            raise CharacteriseError(f"function {expression!r} has an unknown term {token!r}")
+    try:
+        return int(bool(eval(text, {"__builtins__": {}}, dict(levels))))
+    except SyntaxError:
+        raise CharacteriseError(f"function {expression!r} cannot be read") from None
+
+
+def arcs(cell):
+    """Every input-to-output arc with the side states under which the input switches the output."""
+    found = []
+    for pin in cell.outputs:
+        for related in cell.inputs:
+            others = [name for name in cell.inputs if name != related]
+            for side in itertools.product((0, 1), repeat=len(others)):
+                levels = dict(zip(others, side))
+                low = cell.evaluate(pin, {**levels, related: 0})
+                high = cell.evaluate(pin, {**levels, related: 1})
+                if low != high:
+                    sense = "positive_unate" if high else "negative_unate"
+                    found.append(Arc(cell.name, related, pin, sense, tuple(zip(others, side))))
+    return found
+
+
+# DECKS
+def header(corner):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharacteriseError("PDK_ROOT is not set")
+    models = pathlib.Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    if not models.is_file():
+        raise CharacteriseError(f"no model library {models}")
+    return [f".lib {models} mos_{corner.process}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+
+
+def spiceinit():
+    root = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    models = sorted(root.glob("*.osdi"))
+    if not models:
+        raise CharacteriseError(f"no compiled device models in {root}")
+    return "\n".join(["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in models]) + "\n"
+
+
+def netlist(cell, folder=EXTRACTED):
+    path = pathlib.Path(folder) / f"{cell.name}.spice"
+    try:
+        text = path.read_text()
+    except OSError:
+        raise CharacteriseError(f"no extracted netlist {path}; run signoff extract first") from None
+    match = re.search(rf"^\.subckt\s+{re.escape(cell.name)}\s+([^\n]+)$", text, re.M | re.I)
+    if not match or not re.search(r"^\.ends", text[match.end():], re.M | re.I):
+        raise CharacteriseError(f"{path}: no complete .subckt {cell.name}")
+    order = match.group(1).split()
+    if sorted(order) != sorted(cell.ports):
+        raise CharacteriseError(f"{path}: ports {order} differ from the circuit's {cell.ports}")
+    return path, order
+
+
+def loads(cell):
+    return [round(load * cell.drive, 6) for load in LOADS_PF]
+
+
+def arc_deck(cell, arc, corner, extracted=EXTRACTED):
+    """One transient with a copy of the cell for every grid point: the input rises, settles, then falls."""
+    path, order = netlist(cell, extracted)
+    vdd = corner.vdd
+    ramps = [slew * RAMP_PER_SLEW for slew in SLEWS_NS]
+    fall_at = START_NS + max(ramps) + SETTLE_NS
+    stop = fall_at + max(ramps) + SETTLE_NS
+    lines = [f"* {arc.tag} at {corner.name}", *header(corner), f".include {path}", "VSS vss 0 0"]
+    for name, level in arc.side:
+        lines.append(f"V{name} side_{name} 0 {vdd * level:g}")
+    measures = []
+    for i, ramp in enumerate(ramps):
+        lines.append(f"VIN{i} in{i} 0 PWL(0 0 {START_NS}n 0 {START_NS + ramp:.6g}n {vdd:g} "
+                     f"{fall_at:.6g}n {vdd:g} {fall_at + ramp:.6g}n 0)")
+        for j, load in enumerate(loads(cell)):
+            nodes = {"VDD": f"vdd{i}_{j}", "VSS": "vss", arc.related: f"in{i}", arc.pin: f"out{i}_{j}"}
+            nodes.update({name: f"side_{name}" for name, _ in arc.side})
+            for other in cell.outputs:
+                nodes.setdefault(other, f"open{i}_{j}_{other}")
+            lines.append(f"VDD{i}_{j} vdd{i}_{j} 0 {vdd:g}")
+            lines.append(f"X{i}_{j} " + " ".join(nodes[port] for port in order) + f" {cell.name}")
+            lines.append(f"CL{i}_{j} out{i}_{j} 0 {load:g}p")
+            measures.append((i, j))
+    lines.append(".control")
+    lines.append(f"tran 1p {stop:.6g}n")
+    rise_out = arc.sense == "positive_unate"
+    for i, j in measures:
+        out, tag = f"v(out{i}_{j})", f"p{i}_{j}"
+        for edge, output_rises in (("r", rise_out), ("f", not rise_out)):
+            direction = "rise" if output_rises else "fall"
+            source = "rise" if edge == "r" else "fall"
+            lines.append(f"meas tran {tag}{edge}in when v(in{i})={DELAY * vdd:.6g} {source}=1")
+            for name, share in (("mid", DELAY), ("low", LOWER), ("high", UPPER)):
+                lines.append(f"meas tran {tag}{edge}{name} when {out}={share * vdd:.6g} {direction}=1")
+            low, high = (START_NS, fall_at) if edge == "r" else (fall_at, stop)
+            lines.append(f"meas tran {tag}{edge}q integ i(VDD{i}_{j}) from={low:.6g}n to={high:.6g}n")
+            lines.append(f"meas tran {tag}{edge}end find {out} at={high - 0.01:.6g}n")
+        lines.append(f"meas tran {tag}leak find i(VDD{i}_{j}) at={fall_at - 0.01:.6g}n")
+        values = " ".join(f"$&{tag}{edge}{name}" for edge in "rf" for name in ("in", "mid", "low", "high", "q", "end"))
+        lines.append(f'echo "point {i} {j} {values} $&{tag}leak"')
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", fall_at - START_NS, stop - fall_at
+
+
+def static_deck(cell, corner, extracted=EXTRACTED):
+    """Leakage in every input state, and the charge each input draws over a rise and a fall."""
+    path, order = netlist(cell, extracted)
+    vdd = corner.vdd
+    lines = [f"* {cell.name} static figures at {corner.name}", *header(corner), f".include {path}", "VSS vss 0 0"]
+    states = list(itertools.product((0, 1), repeat=len(cell.inputs)))
+    for k, state in enumerate(states):
+        nodes = {"VDD": f"sup{k}", "VSS": "vss"}
+        for name, level in zip(cell.inputs, state):
+            nodes[name] = f"s{k}_{name}"
+            lines.append(f"VS{k}_{name} s{k}_{name} 0 {vdd * level:g}")
+        for other in cell.outputs:
+            nodes[other] = f"s{k}_{other}"
+        lines.append(f"VSUP{k} sup{k} 0 {vdd:g}")
+        lines.append(f"XS{k} " + " ".join(nodes[port] for port in order) + f" {cell.name}")
+    ramp = CAPACITANCE_SLEW_NS * RAMP_PER_SLEW
+    fall_at = START_NS + ramp + SETTLE_NS
+    stop = fall_at + ramp + SETTLE_NS
+    capacitance = []
+    for pin in cell.inputs:
+        side = next((a.side for a in arcs(cell) if a.related == pin), tuple((n, 0) for n in cell.inputs if n != pin))
+        nodes = {"VDD": f"csup_{pin}", "VSS": "vss", pin: f"cin_{pin}"}
+        for name, level in side:
+            nodes[name] = f"cside_{pin}_{name}"
+            lines.append(f"VC{pin}_{name} cside_{pin}_{name} 0 {vdd * level:g}")
+        for other in cell.outputs:
+            nodes[other] = f"cout_{pin}_{other}"
+            lines.append(f"CC{pin}_{other} cout_{pin}_{other} 0 {loads(cell)[1]:g}p")
+        lines.append(f"VCSUP{pin} csup_{pin} 0 {vdd:g}")
+        lines.append(f"VCIN{pin} cin_{pin} 0 PWL(0 0 {START_NS}n 0 {START_NS + ramp:.6g}n {vdd:g} "
+                     f"{fall_at:.6g}n {vdd:g} {fall_at + ramp:.6g}n 0)")
+        lines.append(f"XC{pin} " + " ".join(nodes[port] for port in order) + f" {cell.name}")
+        capacitance.append(pin)
+    lines += [".control", "op"]
+    for k in range(len(states)):
+        lines.append(f"echo \"leak {k} $&i(VSUP{k})\"")
+    if capacitance:
+        lines.append(f"tran 1p {stop:.6g}n")
+        for pin in capacitance:
+            lines.append(f"meas tran c{pin}r integ i(VCIN{pin}) from={START_NS - 0.05:.6g}n to={fall_at - 0.05:.6g}n")
+            lines.append(f"meas tran c{pin}f integ i(VCIN{pin}) from={fall_at - 0.05:.6g}n to={stop:.6g}n")
+            lines.append(f'echo "cap {pin} $&c{pin}r $&c{pin}f"')
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", states
+
+
+# RUNS
+def run(deck, folder, timeout=600):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "deck.sp").write_text(deck)
+    environment = {**os.environ, "OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=timeout, env=environment, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise CharacteriseError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise CharacteriseError(f"ngspice ran past {timeout} s in {folder}") from None
+    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^Error|error on line|\bfailed\b", result.stdout + result.stderr, re.M | re.I):
+        raise CharacteriseError(f"ngspice failed in {folder}, see ngspice.log")
+    return result.stdout
+
+
+def numbers(line, count, where):
+    words = line.split()
+    if len(words) != count:
+        raise CharacteriseError(f"{where}: cannot read {line!r}")
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise CharacteriseError(f"{where}: a measurement failed in {line!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise CharacteriseError(f"{where}: a measurement is not finite in {line!r}")
+    return values
+
+
+def read_arc(output, arc, corner, cell, windows):
+    """{(i, j): {"rise": (delay, transition, energy), "fall": (...), "leak": current}} in ns, ns, pJ and A."""
+    vdd, found = corner.vdd, {}
+    rise_window, fall_window = windows
+    for line in output.splitlines():
+        if not line.startswith("point "):
+            continue
+        values = numbers(line[6:], 15, arc.tag)
+        i, j = int(values[0]), int(values[1])
+        leak = values[14]
+        load = loads(cell)[j] * 1e-12
+        point = {"leak": -leak}
+        for k, (edge, window) in enumerate((("r", rise_window), ("f", fall_window))):
+            start, middle, low, high, charge, end = values[2 + 6 * k:8 + 6 * k]
+            output_rises = (arc.sense == "positive_unate") == (edge == "r")
+            settled = end if output_rises else vdd - end
+            if abs(settled - vdd) > 0.02 * vdd:
+                raise CharacteriseError(f"{arc.tag} at {corner.name}: output did not settle at point {i}, {j}")
+            energy = -charge * vdd - (-leak) * vdd * window * 1e-9
+            if output_rises:
+                energy -= load * vdd * vdd
+            key = "rise" if output_rises else "fall"
+            point[key] = ((middle - start) * 1e9, abs(high - low) * 1e9, energy * 1e12)
+        found[(i, j)] = point
+    if len(found) != len(SLEWS_NS) * len(LOADS_PF):
+        raise CharacteriseError(f"{arc.tag} at {corner.name}: {len(found)} grid points read, "
+                                f"{len(SLEWS_NS) * len(LOADS_PF)} expected")
+    return found
+
+
+def read_static(output, cell, corner, states):
+    leakage, capacitance = {}, {}
+    for line in output.splitlines():
+        if line.startswith("leak "):
+            k, current = numbers(line[5:], 2, cell.name)
+            leakage[states[int(k)]] = abs(current) * corner.vdd * 1e12  # pW
+        elif line.startswith("cap "):
+            words = line.split()
+            rise, fall = numbers(" ".join(words[2:]), 2, cell.name)
+            capacitance[words[1]] = (abs(rise) / corner.vdd * 1e12, abs(fall) / corner.vdd * 1e12)  # pF
+    if len(leakage) != len(states) or set(capacitance) != set(cell.inputs):
+        raise CharacteriseError(f"{cell.name} at {corner.name}: static figures missing from the ngspice output")
+    return leakage, capacitance
+
+
+def job(task):
+    kind, cell_name, corner, arc, extracted, runs = task
+    cell = describe(cell_name)
+    folder = pathlib.Path(runs) / corner.name / (arc.tag if arc else f"{cell_name}_static")
+    if kind == "arc":
+        deck, *windows = arc_deck(cell, arc, corner, extracted)
+        return task, read_arc(run(deck, folder), arc, corner, cell, windows)
+    deck, states = static_deck(cell, corner, extracted)
+    return task, read_static(run(deck, folder), cell, corner, states)
+
+
+def characterise(names, corner_names=None, extracted=EXTRACTED, runs=RUNS, workers=None):
+    """{corner: {cell: {"arcs": [(arc, points)], "leakage": ..., "capacitance": ...}}}."""
+    known = corners()
+    chosen = [known[name] for name in (corner_names or known)]
+    cells = {name: describe(name) for name in names}
+    tasks = []
+    for corner in chosen:
+        for cell in cells.values():
+            if cell.kind in ("tap", "fill"):
+                continue
+            netlist(cell, extracted)
+            tasks.append(("static", cell.name, corner, None, str(extracted), str(runs)))
+            tasks += [("arc", cell.name, corner, arc, str(extracted), str(runs)) for arc in arcs(cell)]
+    results = {corner.name: {name: {"arcs": [], "leakage": {}, "capacitance": {}} for name in cells} for corner in chosen}
+    workers = workers or len(os.sched_getaffinity(0))
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        for (kind, name, corner, arc, *_), value in pool.map(job, tasks):
+            entry = results[corner.name][name]
+            if kind == "arc":
+                entry["arcs"].append((arc, value))
+            else:
+                entry["leakage"], entry["capacitance"] = value
+    return results, cells, {corner.name: corner for corner in chosen}, len(tasks)
