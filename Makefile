@@ -3,7 +3,7 @@ CELLS := hr_inv_2 hr_buf_4 hr_tie hr_tap hr_fill
 CELL ?= $(CELLS)
 STAGE := tools/stage
 
-.PHONY: all views gds lef extract liberty verilog docs deps test check signoff pending clean
+.PHONY: all views gds lef extract liberty verilog docs deps test test-built check signoff pending clean
 
 all: views
 
@@ -38,7 +38,11 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 test: deps
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests --ignore=tests/built
+
+# Hand calculations against the figures that the build has just made
+test-built: deps
+	$(PYTHON) -m pytest -q tests/built
 
 signoff:
 	signoff run signoff/hr.toml
@@ -53,6 +57,7 @@ check:
 	@$(STAGE) "extraction" $(EXTRACT)
 	@$(STAGE) "characterisation" $(CHARACTERISE)
 	@$(STAGE) "Verilog and documents" sh -c '$(MODELS) && $(DOCUMENTS)'
+	@$(STAGE) "hand calculations" $(MAKE) --no-print-directory test-built
 	@$(STAGE) "signoff" $(MAKE) --no-print-directory signoff; status=$$?; \
 	  $(MAKE) --no-print-directory pending; exit $$status
 

@@ -212,7 +212,7 @@ def arc_deck(cell, arc, corner, extracted=EXTRACTED):
             lines.append(f"CL{i}_{j} out{i}_{j} 0 {load:g}p")
             measures.append((i, j))
     lines.append(".control")
-    lines.append(f"tran 1p {stop:.6g}n")
+    lines.append(f"tran 5p {stop:.6g}n")
     rise_out = arc.sense == "positive_unate"
     for i, j in measures:
         out, tag = f"v(out{i}_{j})", f"p{i}_{j}"
@@ -269,13 +269,30 @@ def static_deck(cell, corner, extracted=EXTRACTED):
     for k in range(len(states)):
         lines.append(f"echo \"leak {k} $&i(VSUP{k})\"")
     if capacitance:
-        lines.append(f"tran 1p {stop:.6g}n")
+        lines.append(f"tran 5p {stop:.6g}n")
         for pin in capacitance:
             lines.append(f"meas tran c{pin}r integ i(VCIN{pin}) from={START_NS - 0.05:.6g}n to={fall_at - 0.05:.6g}n")
             lines.append(f"meas tran c{pin}f integ i(VCIN{pin}) from={fall_at - 0.05:.6g}n to={stop:.6g}n")
             lines.append(f'echo "cap {pin} $&c{pin}r $&c{pin}f"')
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", states
+
+
+def point(cell, slew, load):
+    """The grid indices of a stated slew (ns) and load (pF), which must both be grid points of the cell's tables."""
+    slews, cell_loads = list(SLEWS_NS), loads(cell)
+    for value, axis, what in ((slew, slews, "slew"), (load, cell_loads, "load")):
+        if not axis[0] - 1e-12 <= value <= axis[-1] + 1e-12:
+            raise CharacteriseError(f"{cell.name}: {what} {value:g} lies outside the table's {axis[0]:g} to {axis[-1]:g}")
+        if not any(abs(value - entry) <= 1e-9 for entry in axis):
+            raise CharacteriseError(f"{cell.name}: {what} {value:g} is not a grid point of {axis}")
+    return (min(range(len(slews)), key=lambda i: abs(slews[i] - slew)),
+            min(range(len(cell_loads)), key=lambda j: abs(cell_loads[j] - load)))
+
+
+def worst(point):
+    """(edge, delay) of the slower output edge at one grid point."""
+    return max((("rise", point["rise"][0]), ("fall", point["fall"][0])), key=lambda pair: pair[1])
 
 
 # RUNS

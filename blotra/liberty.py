@@ -1,6 +1,8 @@
 import argparse
 import json
+import os
 import pathlib
+import resource
 import sys
 import time
 
@@ -185,8 +187,15 @@ def main(argv=None):
     except char.CharacteriseError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    seconds, cores = time.monotonic() - start, len(os.sched_getaffinity(0))
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    busy = used.ru_utime + used.ru_stime
     print(f"characterised {len(cells)} cells at {len(corners)} corners in {runs} ngspice runs, "
-          f"{time.monotonic() - start:.1f} s on {len(__import__('os').sched_getaffinity(0))} cores")
+          f"{seconds:.1f} s on {cores} cores, {busy:.1f} s of processor time")
+    # The plan's twelve cells have about 26 arcs and 12 static runs at each corner.
+    planned = 3 * (26 + 12)
+    print(f"the plan's 12 cells at 3 corners: about {planned} runs, {busy / runs * planned / 2 / 60:.1f} min "
+          f"on 2 cores at this run's processor time per run")
     return 0
 
 

@@ -10,10 +10,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIGURES = ROOT / "build" / "lib" / "figures.json"
 OUT = ROOT / "build" / "verilog"
 
-# Specify delays are the typical table entries at this slew and this load (in units of the cell's drive).
+# Specify delays are the typical table entries at this slew (ns) and this load (pF for each unit of drive).
 CORNER = "tt"
-SLEW_INDEX = 1
-LOAD_INDEX = 1
+SLEW_NS = 0.04
+LOAD_PF = 0.006
 
 
 def expression(function):
@@ -32,13 +32,14 @@ def module(cell, figures):
     if arcs:
         if figures is None:
             raise char.CharacteriseError(f"no {CORNER} figures for {cell.name}")
-        slew, load = char.SLEWS_NS[SLEW_INDEX], char.loads(cell)[LOAD_INDEX]
+        slew, load = SLEW_NS, round(LOAD_PF * cell.drive, 6)
+        i, j = char.point(cell, slew, load)
         lines += ["", f"  // {CORNER} delays at an input slew of {slew:g} ns and a load of {load:g} pF", "  specify"]
         for arc in arcs:
             entry = figures["arcs"].get(arc.tag)
             if entry is None:
                 raise char.CharacteriseError(f"no {CORNER} figures for the arc {arc.tag}")
-            point = entry["points"][f"{SLEW_INDEX},{LOAD_INDEX}"]
+            point = entry["points"][f"{i},{j}"]
             rise, fall = point["rise"][0], point["fall"][0]
             condition = " && ".join(f"{name} == 1'b{level}" for name, level in arc.side)
             path = f"({arc.related} => {arc.pin}) = ({rise:.4f}, {fall:.4f});"

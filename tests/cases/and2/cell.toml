@@ -1,0 +1,2 @@
+description = "Two-input AND for the arc finder"
+function = { X = "A & B" }

@@ -1,0 +1,110 @@
+import pytest
+
+from blotra import characterise as char
+
+from conftest import CASES
+
+
+@pytest.fixture
+def inverter():
+    return char.describe("hr_inv_2")
+
+
+# FUNCTIONS AND ARCS
+def test_inverter_has_one_negative_arc(inverter):
+    (arc,) = char.arcs(inverter)
+    assert (arc.related, arc.pin, arc.sense, arc.side) == ("A", "Y", "negative_unate", ())
+
+
+def test_and2_arcs_carry_their_side_state():
+    cell = char.describe("and2", CASES)
+    found = {(arc.related, arc.when, arc.sense) for arc in char.arcs(cell)}
+    assert found == {("A", "B", "positive_unate"), ("B", "A", "positive_unate")}
+
+
+@pytest.mark.parametrize("expression, message", [("A &", "cannot be read"), ("A + B", "unknown term")])
+def test_garbled_function_fails(expression, message):
+    with pytest.raises(char.CharacteriseError, match=message):
+        char.evaluate(expression, {"A": 1, "B": 0})
+
+
+# GRID POINTS
+def test_stated_point_on_the_grid(inverter):
+    assert char.point(inverter, 0.04, 0.012) == (1, 1)
+    assert char.point(inverter, char.SLEWS_NS[-1], char.loads(inverter)[-1]) == (4, 4)
+
+
+def test_slew_just_past_the_table_fails(inverter):
+    with pytest.raises(char.CharacteriseError, match="slew 1.501 lies outside"):
+        char.point(inverter, 1.501, 0.012)
+
+
+def test_load_just_past_the_table_fails(inverter):
+    with pytest.raises(char.CharacteriseError, match="load 0.3001 lies outside"):
+        char.point(inverter, 0.04, 0.3001)
+
+
+def test_point_between_grid_points_fails(inverter):
+    with pytest.raises(char.CharacteriseError, match="not a grid point"):
+        char.point(inverter, 0.05, 0.012)
+
+
+@pytest.mark.parametrize("rise, fall, expected", [(0.05, 0.03, ("rise", 0.05)), (0.03, 0.05, ("fall", 0.05))])
+def test_worst_edge_in_both_orders(rise, fall, expected):
+    assert char.worst({"rise": (rise, 0.02, 0.0), "fall": (fall, 0.02, 0.0)}) == expected
+
+
+# NETLISTS AND OUTPUT
+def test_missing_netlist_fails(inverter, tmp_path):
+    with pytest.raises(char.CharacteriseError, match="no extracted netlist"):
+        char.netlist(inverter, tmp_path)
+
+
+def test_garbled_netlist_fails(inverter, tmp_path):
+    (tmp_path / "hr_inv_2.spice").write_text(".subckt hr_inv_2 A Y VDD VSS\nX0 Y A VDD VDD sg13_lv_pmos\n")
+    with pytest.raises(char.CharacteriseError, match="no complete .subckt"):
+        char.netlist(inverter, tmp_path)
+
+
+def test_netlist_with_other_ports_fails(inverter, tmp_path):
+    (tmp_path / "hr_inv_2.spice").write_text(".subckt hr_inv_2 A Z VDD VSS\n.ends\n")
+    with pytest.raises(char.CharacteriseError, match="differ from the circuit"):
+        char.netlist(inverter, tmp_path)
+
+
+def good_line(i, j, settle=1.2):
+    rise = [2e-10, 2.3e-10, 2.2e-10, 2.4e-10, 1e-15, 0.0]
+    fall = [4.2e-9, 4.23e-9, 4.22e-9, 4.24e-9, -1e-14, settle]
+    return f"point {i} {j} " + " ".join(f"{v:g}" for v in rise + fall) + " -1e-10"
+
+
+def test_failed_measurement_fails(inverter):
+    (arc,) = char.arcs(inverter)
+    corner = char.corners()["tt"]
+    text = good_line(0, 0).replace("2.3e-10", "failed")
+    with pytest.raises(char.CharacteriseError, match="a measurement failed"):
+        char.read_arc(text, arc, corner, inverter, (4.0, 4.0))
+
+
+def test_missing_points_fail(inverter):
+    (arc,) = char.arcs(inverter)
+    corner = char.corners()["tt"]
+    with pytest.raises(char.CharacteriseError, match="1 grid points read"):
+        char.read_arc(good_line(0, 0), arc, corner, inverter, (4.0, 4.0))
+
+
+def test_unsettled_output_fails(inverter):
+    (arc,) = char.arcs(inverter)
+    corner = char.corners()["tt"]
+    with pytest.raises(char.CharacteriseError, match="did not settle"):
+        char.read_arc(good_line(0, 0, settle=0.9), arc, corner, inverter, (4.0, 4.0))
+
+
+def test_missing_corner_file_fails(tmp_path):
+    with pytest.raises(char.CharacteriseError, match="cannot read the corners"):
+        char.corners(tmp_path / "absent.toml")
+
+
+def test_ngspice_error_fails(tmp_path):
+    with pytest.raises(char.CharacteriseError, match="ngspice failed"):
+        char.run("* broken deck\nX1 a b nosuchcell\n.end\n", tmp_path / "run")
