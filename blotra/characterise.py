@@ -266,8 +266,11 @@ def static_deck(cell, corner, extracted=EXTRACTED):
         lines.append(f"XC{pin} " + " ".join(nodes[port] for port in order) + f" {cell.name}")
         capacitance.append(pin)
     lines += [".control", "op"]
-    for k in range(len(states)):
-        lines.append(f"echo \"leak {k} $&i(VSUP{k})\"")
+    # Leakage counts the power of every source of the state, so a high input's gate current is in it.
+    for k, state in enumerate(states):
+        terms = [f"{vdd:g} * i(VSUP{k})"] + [f"{vdd:g} * i(VS{k}_{name})" for name, level in zip(cell.inputs, state) if level]
+        lines.append(f"let power{k} = -({' + '.join(terms)})")
+        lines.append(f"echo \"leak {k} $&power{k}\"")
     if capacitance:
         lines.append(f"tran 5p {stop:.6g}n")
         for pin in capacitance:
@@ -363,7 +366,9 @@ def read_static(output, cell, corner, states):
     for line in output.splitlines():
         if line.startswith("leak "):
             k, current = numbers(line[5:], 2, cell.name)
-            leakage[states[int(k)]] = abs(current) * corner.vdd * 1e12  # pW
+            if current < 0:
+                raise CharacteriseError(f"{cell.name} at {corner.name}: the sources of state {int(k)} take in power")
+            leakage[states[int(k)]] = current * 1e12  # pW
         elif line.startswith("cap "):
             words = line.split()
             rise, fall = numbers(" ".join(words[2:]), 2, cell.name)

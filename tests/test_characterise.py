@@ -108,3 +108,16 @@ def test_missing_corner_file_fails(tmp_path):
 def test_ngspice_error_fails(tmp_path):
     with pytest.raises(char.CharacteriseError, match="ngspice failed"):
         char.run("* broken deck\nX1 a b nosuchcell\n.end\n", tmp_path / "run")
+
+
+def test_leakage_that_returns_power_fails(inverter):
+    corner = char.corners()["tt"]
+    text = "leak 0 7.5e-11\nleak 1 -1e-12\ncap A 7.7e-15 -7.7e-15\n"
+    with pytest.raises(char.CharacteriseError, match="take in power"):
+        char.read_static(text, inverter, corner, [(0,), (1,)])
+
+
+def test_static_figures_missing_fail(inverter):
+    corner = char.corners()["tt"]
+    with pytest.raises(char.CharacteriseError, match="static figures missing"):
+        char.read_static("leak 0 7.5e-11\n", inverter, corner, [(0,), (1,)])
