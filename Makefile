@@ -3,9 +3,9 @@ CELLS := hr_inv_2 hr_buf_4 hr_tie hr_tap hr_fill
 CELL ?= $(CELLS)
 STAGE := tools/stage
 
-.PHONY: all views gds lef extract liberty verilog docs deps test test-built check signoff pending clean
+.PHONY: all views gds lef extract liberty verilog docs datasheets deps test test-built check signoff pending clean
 
-all: views
+all: views datasheets
 
 views: gds lef extract liberty verilog docs
 
@@ -14,7 +14,7 @@ ABSTRACT = $(PYTHON) -m blotra.lef --site $(CELLS)
 EXTRACT = signoff extract signoff/hr.toml $(CELLS)
 CHARACTERISE = $(PYTHON) -m blotra.liberty $(CELLS)
 MODELS = $(PYTHON) -m blotra.verilog $(CELLS)
-DOCUMENTS = $(PYTHON) -m blotra.template --doc build/doc/template.md
+DOCUMENTS = $(PYTHON) -m blotra.template --doc build/doc/template.md && $(PYTHON) -m blotra.datasheet $(CELLS)
 
 gds:
 	$(DRAW)
@@ -31,8 +31,12 @@ liberty: extract
 verilog: liberty
 	$(MODELS)
 
-docs:
+docs: verilog
 	$(DOCUMENTS)
+
+# Datasheets with their layout pictures, which are committed beside them in doc/datasheets
+datasheets: docs
+	$(PYTHON) -m blotra.datasheet --pictures $(CELLS)
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
