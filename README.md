@@ -14,7 +14,11 @@ The row is defined once in `template/hr_template.toml` and described in `doc/tem
 | hr_tap | substrate and well tap, no logic | 1 | 2.42 |
 | hr_fill | filler that carries rails and rings, no logic | 1 | 2.42 |
 
-The areas are those that `signoff run signoff/hr.toml` reports as CELL.area_um2. The C-elements, the three-state inverter, the step-3 cells, Liberty, Verilog, the routed block and the single-event study are not built yet, and each stands as a row in `signoff/pending`.
+The areas are those that `signoff run signoff/hr.toml` reports as CELL.area_um2.
+
+`blotra.liberty` characterises each cell with ngspice on the netlist that `signoff extract` writes, at the tt, ss and ff corners of the specification, and writes `lib/hr_CORNER.lib`. `blotra.verilog` writes `verilog/CELL.v` with specify delays read from the typical figures, and `blotra.datasheet` writes `doc/datasheets/CELL.md` beside the kit's nearest cells. The committed views are generated files and must equal the ones that `make` rebuilds.
+
+The C-elements, the three-state inverter, the step-3 cells, the routed block and the single-event study are not built yet, and each stands as a row in `signoff/pending`.
 
 ## Use
 
