@@ -5,7 +5,7 @@ CELL ?= $(CELLS)
 KIT_CELLS := sg13g2_inv_2 sg13g2_buf_4 sg13g2_tiehi sg13g2_tielo sg13g2_einvn_2 sg13g2_sighold sg13g2_ebufn_2
 STAGE := tools/stage
 
-.PHONY: all views gds lef extract liberty verilog docs datasheets block deps test test-built check signoff pending clean
+.PHONY: all views gds lef extract liberty verilog docs datasheets block route deps test test-built check signoff pending clean
 
 all: views datasheets block
 
@@ -18,10 +18,11 @@ CHARACTERISE = $(PYTHON) -m blotra.liberty $(CELLS)
 KIT = $(PYTHON) -m blotra.kit $(CELLS)
 MODELS = $(PYTHON) -m blotra.verilog $(CELLS)
 # The block reads the committed LEF and Liberty and the cell GDS that the draw has just written.
-BLOCK = $(PYTHON) -m blotra.template --tcl build/block/template.tcl --cells $(CELLS) && \
+ROUTE = $(PYTHON) -m blotra.template --tcl build/block/template.tcl --cells $(CELLS) && \
   { openroad -no_init -exit block/flow.tcl > build/block/flow.log 2>&1 || { tail -n 20 build/block/flow.log; exit 1; }; } && \
   grep -E "^(Design area|routing violations|flow runtime)" build/block/flow.log && \
-  $(PYTHON) block/def2gds.py && $(PYTHON) -m blotra.spacing
+  $(PYTHON) block/def2gds.py
+BLOCK = $(ROUTE) && $(PYTHON) -m blotra.spacing
 DOCUMENTS = $(PYTHON) -m blotra.template --doc build/doc/template.md && $(PYTHON) -m blotra.datasheet $(CELLS)
 
 gds:
@@ -50,6 +51,10 @@ datasheets: docs
 
 block: gds
 	@sh -c '$(BLOCK)'
+
+# The block from the cell GDS already drawn, without the lane check, for a planted fault in the placement
+route:
+	@sh -c '$(ROUTE)'
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -23,6 +23,10 @@ LOWEST_FC = 0.5
 HIGHEST_FC = 200.0
 STEPS = 10
 
+# PAIRS
+# A pair is co-sensitized below this share of the charge at which two linearly adding strikes would upset.
+PAIR_RATIO = 0.7
+
 # BENCH
 DRIVER = "hr_inv_2"
 LOADS = 4
@@ -88,6 +92,60 @@ class Result:
     @property
     def sensitive(self):
         return self.group.struck is not None
+
+
+@dataclasses.dataclass
+class Pair:
+    state: State
+    first: Result
+    second: Result
+    charge_fc: float = None    # the equal charge on each group that upsets the cell, None above the pair's threshold
+    lost: bool = None
+    trials: int = 0
+
+    @property
+    def linear_fc(self):
+        return linear(self.first.charge_fc, self.second.charge_fc)
+
+    @property
+    def threshold_fc(self):
+        return threshold(self.first.charge_fc, self.second.charge_fc)
+
+    @property
+    def co_sensitized(self):
+        return co_sensitized(self.charge_fc, self.first.charge_fc, self.second.charge_fc)
+
+
+# PAIR RULE
+def single_fc(charge_fc):
+    """A single's critical charge for the pair rule: one that does not upset within the search counts as the highest."""
+    if charge_fc is None:
+        return HIGHEST_FC
+    if not isinstance(charge_fc, (int, float)) or not math.isfinite(charge_fc) or not 0 < charge_fc <= HIGHEST_FC:
+        raise SeeError(f"a single's critical charge {charge_fc!r} is not within the search")
+    return float(charge_fc)
+
+
+def linear(first_fc, second_fc):
+    """QaQb/(Qa+Qb), the equal charge on each group at which two strikes that add linearly would upset."""
+    first, second = single_fc(first_fc), single_fc(second_fc)
+    return first * second / (first + second)
+
+
+def threshold(first_fc, second_fc):
+    """The charge below which a pair is co-sensitized: the highest where neither group upsets alone, else PAIR_RATIO of
+    the linear charge."""
+    bound = PAIR_RATIO * linear(first_fc, second_fc)
+    return HIGHEST_FC if first_fc is None and second_fc is None else bound
+
+
+def co_sensitized(pair_fc, first_fc, second_fc):
+    """The pair upsets within the search while neither group does alone, or below PAIR_RATIO of the linear charge."""
+    bound = threshold(first_fc, second_fc)
+    if pair_fc is None:
+        return False
+    single_fc(pair_fc)
+    return pair_fc <= bound if first_fc is None and second_fc is None else pair_fc < bound
 
 
 # NETLIST
@@ -310,23 +368,36 @@ def peak(charge):
     return charge / (FALL_S - RISE_S)
 
 
-def strike_deck(cell, dut, driver, header, netlists, vdd, state, group, steps=STEPS, step_ns=STEP_NS):
-    """One ngspice run of the whole search for one group: 200 fC, then 0.5 fC, then the geometric bisection."""
+def strike_deck(cell, dut, driver, header, netlists, vdd, state, struck, steps=STEPS, step_ns=STEP_NS,
+                highest=HIGHEST_FC):
+    """One ngspice run of the whole search for one group, or for two groups struck at once with equal charge.
+
+    The search runs at the highest charge, then at 0.5 fC, then the geometric bisection between them. A pair's
+    highest is its threshold, so that a pair that is not co-sensitized costs one transient."""
+    struck = (struck,) if isinstance(struck, Group) else tuple(struck)
     lines, strike = bench(cell, dut, driver, header, netlists, vdd, state)
-    node = top_net(dut, group.struck)
-    # A group at 1 loses charge to the strike and a group at 0 gains it.
-    ends = f"{node} 0" if group.level else f"0 {node}"
     stop = strike + WINDOW_NS
     shape = strike_shape(strike)
     output = f"v({cell.outputs[0].lower()})"
     half = vdd / 2
-    lines += [*strike_source(ends, 0, strike, stop), ".control", "set numdgt=10"]
+    sources = []
+    for k, group in enumerate(struck):
+        node = top_net(dut, group.struck)
+        # A group at 1 loses charge to the strike and a group at 0 gains it.
+        ends = f"{node} 0" if group.level else f"0 {node}"
+        if k == 0:
+            lines += strike_source(ends, 0, strike, stop)
+            sources.append("istrike")
+        else:
+            sources.append(f"istrike{k + 1}")
+            lines.append(f"{sources[-1].upper()} {ends} EXP(0 0 {shape})")
+    lines += [".control", "set numdgt=10"]
 
     def trial(charge):
         upset = f"vmin lt {half:g}" if state.level else f"vmax gt {half:g}"
         lost = f"vend lt {half:g}" if state.level else f"vend gt {half:g}"
         return [f"let charge = {charge}", "let peak = charge / " + f"{FALL_S - RISE_S:g}",
-                f"alter @istrike[exp] = [ 0 $&peak {shape} ]",
+                *(f"alter @{source}[exp] = [ 0 $&peak {shape} ]" for source in sources),
                 f"tran 1p {stop:g}n 0 {step_ns:g}n",
                 f"meas tran vmin MIN {output} from={strike:g}n to={stop:g}n",
                 f"meas tran vmax MAX {output} from={strike:g}n to={stop:g}n",
@@ -335,9 +406,9 @@ def strike_deck(cell, dut, driver, header, netlists, vdd, state, group, steps=ST
                 "echo trial $&charge $&upset $&lost",
                 'set tried = "$&charge"', "if upset", "set upset = 1", "else", "set upset = 0", "end", "destroy all"]
 
-    lines += trial(f"{HIGHEST_FC:g}e-15")
+    lines += trial(f"{highest:.10g}e-15")
     lines += ["if $upset eq 1", *trial(f"{LOWEST_FC:g}e-15"), "if $upset eq 0",
-              f"set lower = {LOWEST_FC:g}e-15", f"set upper = {HIGHEST_FC:g}e-15", f"repeat {steps}",
+              f"set lower = {LOWEST_FC:g}e-15", f"set upper = {highest:.10g}e-15", f"repeat {steps}",
               *trial("sqrt($lower * $upper)"),
               "if $upset eq 1", 'set upper = "$tried"', "else", 'set lower = "$tried"', "end",
               "end", "end", "end"]
@@ -411,26 +482,26 @@ def read_trials(output, where):
     return found
 
 
-def critical(trials, where, steps=STEPS):
+def critical(trials, where, steps=STEPS, highest=HIGHEST_FC):
     """(critical charge in fC or None above the highest, lost at the least charge that upset), from the trials.
 
     The trials must follow the search exactly: the highest charge, the lowest, then each bisection step."""
     if not trials:
         raise SeeError(f"{where}: the run reports no trial")
     charge, upset, lost = trials[0]
-    if not math.isclose(charge, HIGHEST_FC, rel_tol=1e-5):
-        raise SeeError(f"{where}: the first trial is at {charge:g} fC, not {HIGHEST_FC:g} fC")
+    if not math.isclose(charge, highest, rel_tol=1e-5):
+        raise SeeError(f"{where}: the first trial is at {charge:g} fC, not {highest:g} fC")
     if not upset:
         if len(trials) != 1:
-            raise SeeError(f"{where}: {len(trials)} trials after no upset at {HIGHEST_FC:g} fC")
+            raise SeeError(f"{where}: {len(trials)} trials after no upset at {highest:g} fC")
         return None, None
     if len(trials) < 2 or not math.isclose(trials[1][0], LOWEST_FC, rel_tol=1e-5):
-        raise SeeError(f"{where}: no trial at {LOWEST_FC:g} fC after {HIGHEST_FC:g} fC")
+        raise SeeError(f"{where}: no trial at {LOWEST_FC:g} fC after {highest:g} fC")
     if trials[1][1]:
         raise SeeError(f"{where}: {LOWEST_FC:g} fC already upsets the cell, below the search")
     if len(trials) != steps + 2:
         raise SeeError(f"{where}: {len(trials) - 2} bisection steps, not {steps}")
-    lower, upper, upper_lost = LOWEST_FC, HIGHEST_FC, lost
+    lower, upper, upper_lost = LOWEST_FC, highest, lost
     for charge, upset, lost in trials[2:]:
         expected = math.sqrt(lower * upper)
         if not math.isclose(charge, expected, rel_tol=1e-4):
@@ -480,6 +551,35 @@ def study(cell, circuits, header, netlists, vdd, folder, steps=STEPS, step_ns=ST
     return results
 
 
+def pair_study(cell, circuits, header, netlists, vdd, folder, results, steps=STEPS, step_ns=STEP_NS):
+    """[Pair] of every two sensitive groups of each state, struck at once with equal charge, from the study's results.
+
+    Each pair's search starts at its threshold. A pair that does not upset there is not co-sensitized and has no
+    critical charge; a pair that does is bisected between 0.5 fC and the threshold."""
+    dut = circuit(circuits, cell.name)
+    driver = circuit(circuits, DRIVER)
+    numbers = {state: number for number, state in enumerate(states(cell))}
+    singles = {}
+    for result in results:
+        if result.state not in numbers:
+            raise SeeError(f"{cell.name}: a result of {state_text(cell, result.state)}, which is not a state of the cell")
+        if result.sensitive:
+            singles.setdefault(result.state, []).append(result)
+    pairs = []
+    for state, found in sorted(singles.items(), key=lambda item: numbers[item[0]]):
+        for (i, first), (j, second) in itertools.combinations(enumerate(found), 2):
+            name = f"{cell.name}_state{numbers[state]}_pair{i}_{j}"
+            highest = threshold(first.charge_fc, second.charge_fc)
+            if highest <= LOWEST_FC:
+                raise SeeError(f"{name}: the pair's threshold {highest:.3g} fC lies below the search")
+            deck = strike_deck(cell, dut, driver, header, netlists, vdd, state, (first.group, second.group), steps,
+                               step_ns, highest)
+            trials = read_trials(simulate(deck, name, folder), f"{name}.sp")
+            charge, lost = critical(trials, f"{name}.sp", steps, highest)
+            pairs.append(Pair(state, first, second, charge, lost, len(trials)))
+    return pairs
+
+
 def least(results):
     """The result of least critical charge among the sensitive groups, or None where none upsets at the highest charge."""
     sensitive = [result for result in results if result.sensitive]
@@ -512,6 +612,18 @@ def record(cell, results, path):
     pathlib.Path(path).write_text(json.dumps(rows, indent=1) + "\n")
 
 
+def record_pairs(cell, pairs, path):
+    rows = [{"state": state_text(cell, pair.state),
+             "first": {"members": list(pair.first.group.members), "level": pair.first.group.level,
+                       "struck": pair.first.group.struck, "charge_fc": pair.first.charge_fc},
+             "second": {"members": list(pair.second.group.members), "level": pair.second.group.level,
+                        "struck": pair.second.group.struck, "charge_fc": pair.second.charge_fc},
+             "charge_fc": pair.charge_fc, "linear_fc": pair.linear_fc, "threshold_fc": pair.threshold_fc,
+             "co_sensitized": pair.co_sensitized}
+            for pair in pairs]
+    pathlib.Path(path).write_text(json.dumps(rows, indent=1) + "\n")
+
+
 def where(cell, result):
     return f"{' '.join(result.group.members)} at {state_text(cell, result.state)}"
 
@@ -524,6 +636,20 @@ def environment_value(name):
     return value
 
 
+def signoff_environment():
+    """(header lines, netlist, run folder, VDD) of the corner that signoff's command bench sets."""
+    header = [f'.include "{environment_value("SIGNOFF_HEADER")}"']
+    netlist = environment_value("SIGNOFF_NETLIST")
+    folder = pathlib.Path(environment_value("SIGNOFF_DIR"))
+    try:
+        vdd = float(environment_value("SIGNOFF_VDD"))
+    except ValueError:
+        raise SeeError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a number") from None
+    if not folder.is_dir():
+        raise SeeError(f"SIGNOFF_DIR {folder} is not a folder")
+    return header, netlist, folder, vdd
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m blotra.see",
                                      description="Critical charge of each struck group of a cell, as a signoff command bench.")
@@ -533,15 +659,7 @@ def main(argv=None):
     try:
         if len(args.cells) > 2:
             raise SeeError("name one cell, or a keeper cell and its plain cell")
-        header = [f'.include "{environment_value("SIGNOFF_HEADER")}"']
-        netlist = environment_value("SIGNOFF_NETLIST")
-        folder = pathlib.Path(environment_value("SIGNOFF_DIR"))
-        try:
-            vdd = float(environment_value("SIGNOFF_VDD"))
-        except ValueError:
-            raise SeeError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a number") from None
-        if not folder.is_dir():
-            raise SeeError(f"SIGNOFF_DIR {folder} is not a folder")
+        header, netlist, folder, vdd = signoff_environment()
         circuits = read_circuits([netlist])
         figures, found = {}, []
         for name in args.cells:

@@ -1,12 +1,13 @@
 import argparse
 import json
+import math
 import pathlib
 import sys
 import tomllib
 
 import klayout.db as db
 
-from blotra import block
+from blotra import block, characterise, see
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "hr.limits.toml"
@@ -31,8 +32,12 @@ def separation(path=LIMITS):
 
 
 # DIFFUSIONS
+KINDS = {"nmos": "n", "pmos": "p"}
+ACTIV = (1, 0)
+
+
 def cell_diffusions(name, folder=GDS):
-    """{net: Region} of a cell's source and drain areas, from the map that the layout library writes, in nm."""
+    """{net: {kind: Region}} of a cell's n and p source and drain areas, from the map that the layout library writes, in nm."""
     path = pathlib.Path(folder) / f"{name}.diffusion.json"
     try:
         data = json.loads(path.read_text())
@@ -44,15 +49,48 @@ def cell_diffusions(name, folder=GDS):
         raise SpacingError(f"{path}: not the diffusion map of {name}")
     found = {}
     for net, areas in data["nets"].items():
-        region = db.Region()
+        regions = {kind: db.Region() for kind in KINDS.values()}
         for area in areas:
             try:
-                _, x0, y0, x1, y1 = area
-                region.insert(db.Box(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000)))
-            except (TypeError, ValueError):
+                device, x0, y0, x1, y1 = area
+                regions[KINDS[device]].insert(db.Box(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000)))
+            except (TypeError, ValueError, KeyError):
                 raise SpacingError(f"{path}: garbled area {area!r} of {net}") from None
-        found[net] = region
+        found[net.upper()] = regions
     return found
+
+
+def merged(diffusions):
+    """{net: Region} of both kinds together."""
+    found = {}
+    for net, regions in diffusions.items():
+        found[net] = db.Region()
+        for region in regions.values():
+            found[net] += region
+    return found
+
+
+def checked_diffusions(name, folder=GDS):
+    """The diffusion map of a cell, after a check that each of its areas lies on the Activ of the cell's GDS beside it."""
+    diffusions = cell_diffusions(name, folder)
+    gds = pathlib.Path(folder) / f"{name}.gds"
+    if not gds.is_file():
+        raise SpacingError(f"no layout {gds}; draw the cell first")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise SpacingError(f"{gds}: cannot read the layout ({error})") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise SpacingError(f"{gds} holds no cell {name}")
+    activ = db.Region(cell.begin_shapes_rec(layout.layer(*ACTIV)))
+    for net, regions in diffusions.items():
+        for kind, region in regions.items():
+            if not (region - activ).is_empty():
+                raise SpacingError(f"{gds}: the {kind} diffusion of {net} in the map is not on the layout's Activ; "
+                                   "the map and the layout differ")
+    return diffusions
 
 
 def placements(gds):
@@ -75,20 +113,20 @@ def placements(gds):
     return found
 
 
-def net_diffusions(design, gds, folder=GDS):
-    """{block net: Region} of the source and drain areas that each net of the block owns, in block nm."""
-    placed = placements(gds)
+def net_diffusions(design, placed, folder=GDS):
+    """{block net: {kind: Region}} of the source and drain areas that each net of the block owns, in block nm."""
     maps, found = {}, {}
     for net, connections in design.nets.items():
-        region = db.Region()
+        regions = {kind: db.Region() for kind in KINDS.values()}
         for instance, pin in connections:
             if instance not in placed:
-                raise SpacingError(f"{gds}: no placement of {instance}, which {net} reaches")
+                raise SpacingError(f"no placement of {instance}, which {net} reaches, in the block layout")
             cell, trans = placed[instance]
             if cell not in maps:
                 maps[cell] = cell_diffusions(cell, folder)
-            region += maps[cell].get(pin, db.Region()).transformed(trans)
-        found[net] = region
+            for kind, region in maps[cell].get(pin.upper(), {}).items():
+                regions[kind] += region.transformed(trans)
+        found[net] = regions
     return found
 
 
@@ -100,17 +138,28 @@ def least_distance(diffusions, first, second):
             raise SpacingError(f"no net {net}")
         if diffusions[net].is_empty():
             raise SpacingError(f"net {net} owns no diffusion")
-    a, b = diffusions[first].merged(), diffusions[second].merged()
-    least = None
-    for polygon in a.each():
-        for other in b.each():
-            # Box distances serve because every diffusion area of the layout library is a rectangle.
-            one, two = polygon.bbox(), other.bbox()
-            dx = max(two.left - one.right, one.left - two.right, 0)
-            dy = max(two.bottom - one.top, one.bottom - two.top, 0)
-            distance = (dx * dx + dy * dy) ** 0.5
-            least = distance if least is None else min(least, distance)
+    return distance(diffusions[first], diffusions[second])
+
+
+def distance(first, second):
+    """The least edge-to-edge distance in um between two regions; zero where they touch or overlap."""
+    if not first.interacting(second).is_empty():
+        return 0.0
+    least = min(segment_distance(one, two) for one in first.edges() for two in second.edges())
     return least / 1000
+
+
+def point_distance(point, edge):
+    dx, dy = edge.p2.x - edge.p1.x, edge.p2.y - edge.p1.y
+    length = dx * dx + dy * dy
+    share = 0 if length == 0 else max(0, min(1, ((point.x - edge.p1.x) * dx + (point.y - edge.p1.y) * dy) / length))
+    return math.hypot(point.x - edge.p1.x - share * dx, point.y - edge.p1.y - share * dy)
+
+
+def segment_distance(one, two):
+    """The distance between two edges that do not cross, the least of their ends' distances to the other edge."""
+    return min(point_distance(one.p1, two), point_distance(one.p2, two),
+               point_distance(two.p1, one), point_distance(two.p2, one))
 
 
 # LANES
@@ -138,29 +187,173 @@ def lane_pairs(design):
 
 def lanes(def_path, gds, folder=GDS):
     design = block.read_def(def_path)
-    diffusions = net_diffusions(design, gds, folder)
+    diffusions = merged(net_diffusions(design, placements(gds), folder))
     return [(merge, first, second, least_distance(diffusions, first, second))
             for merge, first, second in lane_pairs(design)]
 
 
+# PAIRS
+def read_pairs(path):
+    """The pair list that blotra.see records, each pair with its two groups, their levels and the rule's verdict."""
+    path = pathlib.Path(path)
+    try:
+        pairs = json.loads(path.read_text())
+    except OSError:
+        raise SpacingError(f"no pair list {path}; the pair search writes it") from None
+    except json.JSONDecodeError as error:
+        raise SpacingError(f"{path}: not valid JSON ({error})") from None
+    if not isinstance(pairs, list):
+        raise SpacingError(f"{path}: not a pair list")
+    for number, pair in enumerate(pairs, 1):
+        try:
+            ok = isinstance(pair["state"], str) and isinstance(pair["co_sensitized"], bool) and all(
+                isinstance(pair[side]["members"], list) and pair[side]["members"] and pair[side]["level"] in (0, 1)
+                for side in ("first", "second"))
+        except (KeyError, TypeError):
+            ok = False
+        if not ok:
+            raise SpacingError(f"{path}: pair {number} is garbled")
+    return pairs
+
+
+def kind(side):
+    """The diffusion that a strike on a group at this level needs: n pulls a 1 down, p pulls a 0 up."""
+    return "n" if side["level"] else "p"
+
+
+def side_region(side, lookup):
+    region = db.Region()
+    for member in side["members"]:
+        region += lookup(member.upper(), kind(side))
+    return region
+
+
+def pair_distance(pair, lookup, where):
+    regions = []
+    for side in ("first", "second"):
+        region = side_region(pair[side], lookup)
+        if region.is_empty():
+            raise SpacingError(f"{where}: the group {' '.join(pair[side]['members'])} owns no {kind(pair[side])} diffusion")
+        regions.append(region)
+    return distance(*regions)
+
+
+def cell_lookup(diffusions):
+    return lambda net, wanted: diffusions.get(net, {}).get(wanted, db.Region())
+
+
+def lane_lookup(design, placed, nets, instance, folder):
+    """The diffusions of one merge instance in block nm: a port by its block net, with the drivers on it, an inner
+    net by the cell's own areas."""
+    master, trans = placed[instance]
+    pins = {pin.upper(): net for net, connections in design.nets.items() for name, pin in connections if name == instance}
+    inner = cell_diffusions(master, folder)
+
+    def lookup(net, wanted):
+        if net in pins:
+            return nets[pins[net]][wanted]
+        return inner.get(net, {}).get(wanted, db.Region()).transformed(trans)
+    return lookup
+
+
+def pair_distances(cell, inputs, pairs, folder=GDS, def_path=None, gds=None):
+    """[(pair, um, where)] of each co-sensitized pair: in the cell's layout, or, where a group holds one of the cell's
+    inputs, least over every lane of the block that uses the cell."""
+    def_path = def_path or block.OUT / "6_final.def"
+    gds = gds or block.OUT / "6_final.gds"
+    diffusions = checked_diffusions(cell, folder)
+    design = block.read_def(def_path)
+    placed = placements(gds)
+    lanes = sorted(instance for instance, master in design.components.items() if master == cell)
+    if not lanes:
+        raise SpacingError(f"{def_path}: no lane of the block uses {cell}")
+    for instance in lanes:
+        if instance not in placed:
+            raise SpacingError(f"{gds}: no placement of {instance}")
+    nets = None
+    found = []
+    for pair in pairs:
+        if not pair["co_sensitized"]:
+            continue
+        members = {member.upper() for side in ("first", "second") for member in pair[side]["members"]}
+        if members & {name.upper() for name in inputs}:
+            if nets is None:
+                nets = net_diffusions(design, placed, folder)
+            measured = [(pair_distance(pair, lane_lookup(design, placed, nets, instance, folder), instance), instance)
+                        for instance in lanes]
+            least, instance = min(measured)
+            found.append((pair, least, f"{instance} of the block"))
+        else:
+            found.append((pair, pair_distance(pair, cell_lookup(diffusions), cell), f"{cell}'s layout"))
+    return found
+
+
+def pair_text(pair):
+    return (f"{' '.join(pair['first']['members'])} and {' '.join(pair['second']['members'])} at {pair['state']}")
+
+
+def lanes_main(arguments):
+    limit = separation()
+    found = lanes(arguments.def_path, arguments.gds, arguments.layouts)
+    close = [item for item in found if item[3] < limit]
+    for merge, first, second, apart in found:
+        verdict = "below" if apart < limit else "at least"
+        print(f"{merge}: drivers of {first} and {second} {apart:.3f} um apart, {verdict} {limit:g} um")
+    if close:
+        raise SpacingError(f"{len(close)} of {len(found)} merge stages have drivers closer than {limit:g} um")
+
+
+def bench_main(arguments):
+    """The spacing bench of one cell: the pair search at signoff's corner, or a recorded pair list, and the distances."""
+    try:
+        cell = characterise.describe(arguments.cell)
+    except characterise.CharacteriseError as error:
+        raise SpacingError(str(error)) from None
+    limit = separation()
+    # The layout and the block are read before the search, so that a missing one fails at once.
+    checked_diffusions(cell.name, arguments.layouts)
+    block.read_def(arguments.def_path)
+    placements(arguments.gds)
+    if arguments.pairs:
+        pairs = read_pairs(arguments.pairs)
+    else:
+        header, netlist, folder, vdd = see.signoff_environment()
+        circuits = see.read_circuits([netlist])
+        results = see.study(cell, circuits, header, [netlist], vdd, folder / cell.name)
+        found = see.pair_study(cell, circuits, header, [netlist], vdd, folder / cell.name, results)
+        see.record(cell, results, folder / f"{cell.name}.json")
+        see.record_pairs(cell, found, folder / f"{cell.name}.pairs.json")
+        pairs = read_pairs(folder / f"{cell.name}.pairs.json")
+    measured = pair_distances(cell.name, cell.inputs, pairs, arguments.layouts, arguments.def_path, arguments.gds)
+    for pair, apart, where in measured:
+        verdict = "below" if apart < limit else "at least"
+        print(f"{cell.name}: {pair_text(pair)}, {apart:.3f} um apart in {where}, {verdict} {limit:g} um", file=sys.stderr)
+    print(f"pairs = {len(measured)}")
+    if measured:
+        print(f"least_um = {min(apart for _, apart, _ in measured):.4f}")
+    else:
+        print(f"{cell.name}: no co-sensitized pair, so no least distance", file=sys.stderr)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m blotra.spacing",
-                                     description="Distance between the input drivers of each merge stage of the routed block.")
+                                     description="Distance between the input drivers of each merge stage of the routed "
+                                                 "block, or, for one cell, between the groups of each co-sensitized pair.")
+    parser.add_argument("cell", nargs="?", help="the cell whose pairs are measured, as signoff's spacing bench")
+    parser.add_argument("--pairs", help="a pair list that blotra.see recorded, in place of the pair search")
     parser.add_argument("--def", dest="def_path", default=str(block.OUT / "6_final.def"))
     parser.add_argument("--gds", default=str(block.OUT / "6_final.gds"))
+    parser.add_argument("--layouts", default=str(GDS), help="the folder of the cells' GDS and diffusion maps")
     arguments = parser.parse_args(argv)
     try:
-        limit = separation()
-        found = lanes(arguments.def_path, arguments.gds)
-    except (SpacingError, block.BlockError) as error:
+        if arguments.cell:
+            bench_main(arguments)
+        elif arguments.pairs:
+            raise SpacingError("a pair list needs the cell that it belongs to")
+        else:
+            lanes_main(arguments)
+    except (SpacingError, block.BlockError, see.SeeError) as error:
         print(f"error: {error}", file=sys.stderr)
-        return 1
-    close = [item for item in found if item[3] < limit]
-    for merge, first, second, distance in found:
-        verdict = "below" if distance < limit else "at least"
-        print(f"{merge}: drivers of {first} and {second} {distance:.3f} um apart, {verdict} {limit:g} um")
-    if close:
-        print(f"error: {len(close)} of {len(found)} merge stages have drivers closer than {limit:g} um", file=sys.stderr)
         return 1
     return 0
 

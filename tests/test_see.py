@@ -359,3 +359,105 @@ def test_command_of_one_cell_prints_its_least_and_fails_without_its_netlist(monk
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
     assert see.main(["hr_cel2_1"]) == 1
     assert "cannot read the netlist" in capsys.readouterr().err
+
+
+# PAIR RULE
+def test_pair_just_below_the_share_of_the_linear_charge_is_co_sensitized():
+    # Singles of 10 and 40 fC add linearly at 8 fC, and the rule lists the pair below 5.6 fC.
+    assert see.linear(10.0, 40.0) == pytest.approx(8.0)
+    assert see.co_sensitized(5.59, 10.0, 40.0)
+    assert not see.co_sensitized(5.61, 10.0, 40.0)
+
+
+@pytest.mark.parametrize("first, second", [(10.0, 40.0), (40.0, 10.0)])
+def test_pair_rule_in_both_orders_of_unequal_singles(first, second):
+    assert see.co_sensitized(5.59, first, second)
+    assert not see.co_sensitized(5.61, first, second)
+
+
+@pytest.mark.parametrize("first, second", [(None, 50.0), (50.0, None)])
+def test_single_above_the_search_counts_as_the_highest_charge(first, second):
+    # 50 and 200 fC add linearly at 40 fC, and the rule lists the pair below 28 fC.
+    assert see.co_sensitized(27.9, first, second)
+    assert not see.co_sensitized(28.1, first, second)
+
+
+def test_pair_that_upsets_where_neither_single_does_is_co_sensitized():
+    # The linear charge is 100 fC; the first clause lists the pair well above 0.7 of it.
+    assert see.co_sensitized(150.0, None, None)
+    assert see.co_sensitized(199.0, None, None)
+
+
+def test_pair_above_the_search_is_never_co_sensitized():
+    assert not see.co_sensitized(None, None, None)
+    assert not see.co_sensitized(None, 5.0, 6.0)
+
+
+@pytest.mark.parametrize("garbled", [0.0, -3.0, float("nan"), 250.0, "12"])
+def test_charge_outside_the_search_fails_the_rule(garbled):
+    with pytest.raises(SeeError, match="not within the search"):
+        see.co_sensitized(5.0, garbled, 10.0)
+    with pytest.raises(SeeError, match="not within the search"):
+        see.co_sensitized(garbled, 10.0, 10.0)
+
+
+def test_pair_deck_strikes_both_groups_with_one_charge():
+    first, second = Group(("A",), 1, "A"), Group(("Y",), 0, "Y")
+    cell, inverter, driver, header, netlists, vdd = bench_of_inverter()
+    deck = see.strike_deck(cell, inverter, driver, header, netlists, vdd, State((1,), 0, ((1,),)), (first, second))
+    assert "ISTRIKE a 0 EXP" in deck and "ISTRIKE2 0 y EXP" in deck
+    # One trial at each end of the search and one inside the bisection loop
+    assert deck.count("alter @istrike[exp] = [ 0 $&peak") == deck.count("alter @istrike2[exp] = [ 0 $&peak") == 3
+
+
+def test_pair_study_strikes_every_two_sensitive_groups_of_a_state(monkeypatch, tmp_path):
+    cell, inverter, driver, header, netlists, vdd = bench_of_inverter()
+    low, high = State((0,), 1, ((0,),)), State((1,), 0, ((1,),))
+    results = [Result(low, Group(("A",), 0, "A"), None), Result(low, Group(("Y",), 1, "Y"), 30.0),
+               Result(low, Group(("N",), 1, None)), Result(high, Group(("A",), 1, "A"), None),
+               Result(high, Group(("Y",), 0, "Y"), 20.0)]
+    # 30 and 200 fC add linearly at 26.09 fC, 20 and 200 at 18.18 fC, so the thresholds are 18.26 and 12.73 fC.
+    thresholds = [0.7 * 30 * 200 / 230, 0.7 * 20 * 200 / 220]
+    runs = {"hr_inv_2_state0_pair0_1": f"trial {thresholds[0]}e-15 0 0",
+            "hr_inv_2_state1_pair0_1": "\n".join([f"trial {thresholds[1]}e-15 1 1", "trial 5e-16 0 0"] +
+                                                   [f"trial {c}e-15 {int(c >= 10.0)} 1"
+                                                    for c in bisection_steps(10.0, thresholds[1])])}
+    decks = {}
+
+    def simulate(deck, name, folder):
+        decks[name] = deck
+        return runs[name]
+    monkeypatch.setattr(see, "simulate", simulate)
+    pairs = see.pair_study(cell, {"hr_inv_2": inverter}, header, netlists, vdd, tmp_path, results)
+    assert list(decks) == list(runs)
+    assert f"let charge = {thresholds[0]:.10g}e-15" in decks["hr_inv_2_state0_pair0_1"]
+    assert [pair.threshold_fc for pair in pairs] == pytest.approx(thresholds)
+    assert pairs[0].charge_fc is None and not pairs[0].co_sensitized and pairs[0].trials == 1
+    assert pairs[1].charge_fc == pytest.approx(10.0, rel=0.01) and pairs[1].co_sensitized and pairs[1].trials == 12
+
+
+def bisection_steps(charge, highest=see.HIGHEST_FC):
+    lower, upper, steps = see.LOWEST_FC, highest, []
+    for _ in range(see.STEPS):
+        step = math.sqrt(lower * upper)
+        steps.append(step)
+        if step >= charge:
+            upper = step
+        else:
+            lower = step
+    return steps
+
+
+def test_pair_with_a_threshold_below_the_search_fails(tmp_path):
+    cell, inverter, driver, header, netlists, vdd = bench_of_inverter()
+    state = State((0,), 1, ((0,),))
+    results = [Result(state, Group(("A",), 0, "A"), 0.6), Result(state, Group(("Y",), 1, "Y"), 0.6)]
+    with pytest.raises(SeeError, match="below the search"):
+        see.pair_study(cell, {"hr_inv_2": inverter}, header, netlists, vdd, tmp_path, results)
+
+
+def test_pair_of_a_state_the_cell_does_not_have_fails(tmp_path):
+    cell, inverter, driver, header, netlists, vdd = bench_of_inverter()
+    stray = Result(State((0,), 0, ((0,),)), Group(("Y",), 0, "Y"), 3.0)
+    with pytest.raises(SeeError, match="not a state of the cell"):
+        see.pair_study(cell, {"hr_inv_2": inverter}, header, netlists, vdd, tmp_path, [stray])
