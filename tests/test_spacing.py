@@ -1,0 +1,248 @@
+import json
+import shutil
+
+import klayout.db as db
+import pytest
+
+from blotra import block, spacing
+
+from conftest import CASES
+
+PAIRS = CASES / "spacing" / "pairs.json"
+LANE = CASES / "block" / "lane.def"
+
+
+def cell_layout(folder, name, nets):
+    """A cell GDS whose Activ holds every area of the map, and the map beside it, in um."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    activ = layout.layer(1, 0)
+    for areas in nets.values():
+        for _, x0, y0, x1, y1 in areas:
+            cell.shapes(activ).insert(db.DBox(x0, y0, x1, y1))
+    layout.write(str(folder / f"{name}.gds"))
+    (folder / f"{name}.diffusion.json").write_text(json.dumps({"cell": name, "nets": nets}))
+
+
+def block_layout(path, placed):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("lane")
+    for instance, (cell, trans) in placed.items():
+        child = layout.cell(cell) or layout.create_cell(cell)
+        top.insert(db.CellInstArray(child.cell_index(), trans), layout.properties_id([[1, instance]]))
+    layout.write(str(path))
+    return path
+
+
+def lane(folder, delayed_at=5760):
+    """The case lane: the A driver at the origin, the B driver and the merge stage beside it."""
+    cell_layout(folder, "hr_buf_4", {"X": [["nmos", 3.0, 0.5, 3.4, 1.2], ["pmos", 3.0, 3.0, 3.4, 4.0]]})
+    cell_layout(folder, "hr_inv_2", {"Y": [["nmos", 1.0, 0.5, 1.4, 1.2], ["pmos", 1.0, 3.0, 1.4, 4.0]]})
+    cell_layout(folder, "hr_tie", {"L_HI": [["pmos", 1.0, 3.0, 1.4, 4.0]]})
+    return block_layout(folder / "lane.gds", {
+        "lane0_direct": ("hr_buf_4", db.Trans(0, False, 0, 0)),
+        "lane0_delay_last": ("hr_inv_2", db.Trans(0, False, delayed_at, 0)),
+        "lane0_merge": ("hr_cel2_1", db.Trans(0, False, 10080, 0)),
+        "constants": ("hr_tie", db.Trans(0, False, 14400, 0))})
+
+
+def merge_stage(folder, gap_nm):
+    """hr_cel2_1 with X's p area gap_nm to the right of XB's n area."""
+    gap = gap_nm / 1000
+    cell_layout(folder, "hr_cel2_1", {"XB": [["nmos", 1.0, 0.5, 1.4, 1.2], ["pmos", 1.0, 3.0, 1.4, 4.0]],
+                                      "NS": [["nmos", 0.5, 0.5, 0.8, 1.2]],
+                                      "X": [["nmos", 3.0, 0.5, 3.4, 1.2], ["pmos", 1.4 + gap, 0.5, 1.8 + gap, 1.2]]})
+
+
+def in_cell(pairs):
+    return [pair for pair in pairs if "X" in pair["second"]["members"] and pair["co_sensitized"]]
+
+
+# PAIRS IN A CELL
+@pytest.mark.parametrize("gap_nm", [995, 1005])
+def test_pair_in_the_cell_just_inside_and_just_outside_the_separation(tmp_path, gap_nm):
+    merge_stage(tmp_path, gap_nm)
+    gds = lane(tmp_path)
+    pairs = in_cell(spacing.read_pairs(PAIRS))
+    ((pair, apart, where),) = spacing.pair_distances("hr_cel2_1", ["A", "B"], pairs, tmp_path, LANE, gds)
+    assert where == "hr_cel2_1's layout"
+    # The ns xb group is at 1 and the X group at 0, so the distance runs from XB's n area to X's p area.
+    assert apart == pytest.approx(gap_nm / 1000)
+    assert (apart < spacing.separation()) == (gap_nm < 1000)
+
+
+def test_group_at_one_is_measured_on_its_n_diffusion_only(tmp_path):
+    merge_stage(tmp_path, 1005)
+    gds = lane(tmp_path)
+    pair = in_cell(spacing.read_pairs(PAIRS))[0]
+    pair["second"]["level"] = 1
+    # X's n area lies 1.6 um right of XB's n area; NS adds nothing on that side.
+    ((_, apart, _),) = spacing.pair_distances("hr_cel2_1", ["A", "B"], [pair], tmp_path, LANE, gds)
+    assert apart == pytest.approx(1.6)
+
+
+def test_group_without_the_struck_diffusion_fails(tmp_path):
+    cell_layout(tmp_path, "hr_cel2_1", {"XB": [["pmos", 1.0, 3.0, 1.4, 4.0]], "X": [["pmos", 3.0, 3.0, 3.4, 4.0]]})
+    gds = lane(tmp_path)
+    with pytest.raises(spacing.SpacingError, match="owns no n diffusion"):
+        spacing.pair_distances("hr_cel2_1", ["A", "B"], in_cell(spacing.read_pairs(PAIRS)), tmp_path, LANE, gds)
+
+
+# PAIRS OF INPUT DRIVERS
+@pytest.mark.parametrize("delayed_at, expected", [(3380, 0.98), (3420, 1.02)])
+def test_driver_pair_is_measured_in_the_block(tmp_path, delayed_at, expected):
+    merge_stage(tmp_path, 1005)
+    gds = lane(tmp_path, delayed_at)
+    pairs = [pair for pair in spacing.read_pairs(PAIRS) if pair["first"]["members"] == ["A"]]
+    ((pair, apart, where),) = spacing.pair_distances("hr_cel2_1", ["A", "B"], pairs, tmp_path, LANE, gds)
+    # The buffer's X ends at 3.4 um and the inverter's Y starts 1.0 um into it.
+    assert apart == pytest.approx(expected)
+    assert where == "lane0_merge of the block"
+
+
+def two_lanes(folder, first_at, second_at):
+    """Two merge lanes whose B drivers stand at different distances from their A drivers."""
+    text = LANE.read_text()
+    second = (text.split("COMPONENTS 4 ;")[1].split("END COMPONENTS")[0]
+              .replace("lane0", "lane1").replace("constants hr_tie + FIXED ( 10080 0 ) N", "constants2 hr_tie + FIXED ( 10080 20000 ) N"))
+    nets = text.split("NETS 4 ;")[1].split("END NETS")[0]
+    extra = "\n".join(line.replace("lane0", "lane1").replace("[0]", "[1]").replace("high", "high2")
+                      for line in nets.splitlines())
+    text = (text.replace("COMPONENTS 4 ;", "COMPONENTS 8 ;").replace("END COMPONENTS", second + "END COMPONENTS")
+            .replace("NETS 4 ;", "NETS 8 ;").replace("END NETS", extra + "\nEND NETS"))
+    (folder / "lanes.def").write_text(text)
+    lane(folder)
+    block_layout(folder / "lanes.gds", {
+        "lane0_direct": ("hr_buf_4", db.Trans(0, False, 0, 0)),
+        "lane0_delay_last": ("hr_inv_2", db.Trans(0, False, first_at, 0)),
+        "lane0_merge": ("hr_cel2_1", db.Trans(0, False, 10080, 0)),
+        "constants": ("hr_tie", db.Trans(0, False, 14400, 0)),
+        "lane1_direct": ("hr_buf_4", db.Trans(0, False, 0, 20000)),
+        "lane1_delay_last": ("hr_inv_2", db.Trans(0, False, second_at, 20000)),
+        "lane1_merge": ("hr_cel2_1", db.Trans(0, False, 10080, 20000)),
+        "constants2": ("hr_tie", db.Trans(0, False, 14400, 20000))})
+    return folder / "lanes.def", folder / "lanes.gds"
+
+
+@pytest.mark.parametrize("first_at, second_at, lane_name", [(3420, 3900, "lane0_merge"), (3900, 3420, "lane1_merge")])
+def test_driver_pair_takes_the_least_over_every_lane(tmp_path, first_at, second_at, lane_name):
+    merge_stage(tmp_path, 1005)
+    def_path, gds = two_lanes(tmp_path, first_at, second_at)
+    pairs = [pair for pair in spacing.read_pairs(PAIRS) if pair["first"]["members"] == ["A"]]
+    ((_, apart, where),) = spacing.pair_distances("hr_cel2_1", ["A", "B"], pairs, tmp_path, def_path, gds)
+    assert apart == pytest.approx(1.02)
+    assert where == f"{lane_name} of the block"
+
+
+def test_pair_that_is_not_co_sensitized_is_not_measured(tmp_path):
+    merge_stage(tmp_path, 1005)
+    gds = lane(tmp_path)
+    pairs = [pair for pair in spacing.read_pairs(PAIRS) if not pair["co_sensitized"]]
+    assert pairs and spacing.pair_distances("hr_cel2_1", ["A", "B"], pairs, tmp_path, LANE, gds) == []
+
+
+# DISTANCE OF SHAPES THAT ARE NOT RECTANGLES
+def test_square_inside_the_box_of_an_l_shape_is_measured_from_the_l():
+    # The L's box covers the square, so a box distance would be zero; the square lies 0.3 um above the L's foot.
+    shape = db.Region(db.Polygon([db.Point(0, 0), db.Point(2000, 0), db.Point(2000, 400), db.Point(400, 400),
+                                  db.Point(400, 2000), db.Point(0, 2000)]))
+    square = db.Region(db.Box(800, 700, 1200, 1100))
+    assert spacing.distance(shape, square) == pytest.approx(0.3)
+    assert spacing.distance(square, shape) == pytest.approx(0.3)
+
+
+def test_diagonal_distance_between_corners():
+    assert spacing.distance(db.Region(db.Box(0, 0, 400, 400)), db.Region(db.Box(700, 800, 900, 900))) == pytest.approx(0.5)
+
+
+# MISSING OR GARBLED INPUTS
+def test_missing_pair_list_fails(tmp_path):
+    with pytest.raises(spacing.SpacingError, match="no pair list"):
+        spacing.read_pairs(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("text", ["{", "{}", '[{"state": "A=1"}]',
+                                  '[{"state": "A=1", "co_sensitized": true, "first": {"members": [], "level": 1},'
+                                  ' "second": {"members": ["B"], "level": 1}}]'])
+def test_garbled_pair_list_fails(tmp_path, text):
+    path = tmp_path / "pairs.json"
+    path.write_text(text)
+    with pytest.raises(spacing.SpacingError):
+        spacing.read_pairs(path)
+
+
+def test_missing_cell_layout_fails(tmp_path):
+    merge_stage(tmp_path, 1005)
+    gds = lane(tmp_path)
+    (tmp_path / "hr_cel2_1.gds").unlink()
+    with pytest.raises(spacing.SpacingError, match="no layout"):
+        spacing.pair_distances("hr_cel2_1", ["A", "B"], spacing.read_pairs(PAIRS), tmp_path, LANE, gds)
+
+
+def test_map_that_the_layout_does_not_hold_fails(tmp_path):
+    merge_stage(tmp_path, 1005)
+    stale = tmp_path / "stale"
+    stale.mkdir()
+    merge_stage(stale, 2000)
+    shutil.copy(stale / "hr_cel2_1.diffusion.json", tmp_path)
+    with pytest.raises(spacing.SpacingError, match="the map and the layout differ"):
+        spacing.checked_diffusions("hr_cel2_1", tmp_path)
+
+
+def test_missing_block_fails(tmp_path):
+    merge_stage(tmp_path, 1005)
+    lane(tmp_path)
+    with pytest.raises(spacing.SpacingError, match="no block layout"):
+        spacing.pair_distances("hr_cel2_1", ["A", "B"], spacing.read_pairs(PAIRS), tmp_path, LANE,
+                               tmp_path / "absent.gds")
+    with pytest.raises(block.BlockError, match="cannot read the DEF"):
+        spacing.pair_distances("hr_cel2_1", ["A", "B"], spacing.read_pairs(PAIRS), tmp_path,
+                               tmp_path / "absent.def", tmp_path / "lane.gds")
+
+
+def test_block_without_the_cell_fails(tmp_path):
+    merge_stage(tmp_path, 1005)
+    cell_layout(tmp_path, "hr_cel2k_1", {"XB": [["nmos", 1.0, 0.5, 1.4, 1.2]]})
+    gds = lane(tmp_path)
+    with pytest.raises(spacing.SpacingError, match="no lane of the block uses hr_cel2k_1"):
+        spacing.pair_distances("hr_cel2k_1", ["A", "B"], spacing.read_pairs(PAIRS), tmp_path, LANE, gds)
+
+
+# BENCH
+def test_bench_prints_the_count_and_the_least(tmp_path, capsys):
+    merge_stage(tmp_path, 995)
+    gds = lane(tmp_path)
+    code = spacing.main(["hr_cel2_1", "--pairs", str(PAIRS), "--def", str(LANE), "--gds", str(gds),
+                         "--layouts", str(tmp_path)])
+    assert code == 0
+    assert capsys.readouterr().out.splitlines() == ["pairs = 2", "least_um = 0.9950"]
+
+
+def test_bench_without_a_pair_list_fails(tmp_path, capsys):
+    merge_stage(tmp_path, 995)
+    gds = lane(tmp_path)
+    code = spacing.main(["hr_cel2_1", "--pairs", str(tmp_path / "absent.json"), "--def", str(LANE), "--gds", str(gds),
+                         "--layouts", str(tmp_path)])
+    assert code == 1
+    assert "no pair list" in capsys.readouterr().err
+
+
+def test_bench_outside_signoff_fails_before_any_run(tmp_path, monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    merge_stage(tmp_path, 995)
+    gds = lane(tmp_path)
+    assert spacing.main(["hr_cel2_1", "--def", str(LANE), "--gds", str(gds), "--layouts", str(tmp_path)]) == 1
+    assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
+def test_bench_with_no_co_sensitized_pair_prints_no_least(tmp_path, capsys):
+    merge_stage(tmp_path, 995)
+    gds = lane(tmp_path)
+    none = tmp_path / "none.json"
+    none.write_text(json.dumps([pair for pair in spacing.read_pairs(PAIRS) if not pair["co_sensitized"]]))
+    assert spacing.main(["hr_cel2_1", "--pairs", str(none), "--def", str(LANE), "--gds", str(gds),
+                         "--layouts", str(tmp_path)]) == 0
+    assert capsys.readouterr().out == "pairs = 0\n"
