@@ -1,9 +1,3 @@
-"""Which net of an extracted netlist owns which source and drain area of a cell's layout.
-
-The kit's cells carry no map of their diffusions and no labels on their inner nets, so the map is measured: the
-layout's nets and MOS devices are extracted with klayout.db, and the layout netlist is matched against the
-extracted SPICE netlist of the cell with KLayout's netlist comparer, which names every layout net after its
-counterpart in the SPICE netlist."""
 import argparse
 import pathlib
 import re
