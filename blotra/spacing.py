@@ -7,7 +7,7 @@ import tomllib
 
 import klayout.db as db
 
-from blotra import block, characterise, see
+from blotra import block, characterise, netmap, see
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "hr.limits.toml"
@@ -33,7 +33,6 @@ def separation(path=LIMITS):
 
 # DIFFUSIONS
 KINDS = {"nmos": "n", "pmos": "p"}
-ACTIV = (1, 0)
 
 
 def cell_diffusions(name, folder=GDS):
@@ -70,27 +69,16 @@ def merged(diffusions):
     return found
 
 
-def checked_diffusions(name, folder=GDS):
-    """The diffusion map of a cell, after a check that each of its areas lies on the Activ of the cell's GDS beside it."""
-    diffusions = cell_diffusions(name, folder)
-    gds = pathlib.Path(folder) / f"{name}.gds"
-    if not gds.is_file():
-        raise SpacingError(f"no layout {gds}; draw the cell first")
-    layout = db.Layout()
+def layout_diffusions(name, netlist, folder=GDS):
+    """{NET: {kind: Region}} of a cell's source and drain areas as drawn in its GDS, each net named as in the netlist.
+
+    The map that the layout library writes gives each area's box, and a keeper device's area is narrower than its
+    box beside the gate, so a pair inside a cell is measured on the GDS itself."""
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise SpacingError(f"{gds}: cannot read the layout ({error})") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise SpacingError(f"{gds} holds no cell {name}")
-    activ = db.Region(cell.begin_shapes_rec(layout.layer(*ACTIV)))
-    for net, regions in diffusions.items():
-        for kind, region in regions.items():
-            if not (region - activ).is_empty():
-                raise SpacingError(f"{gds}: the {kind} diffusion of {net} in the map is not on the layout's Activ; "
-                                   "the map and the layout differ")
-    return diffusions
+        found = netmap.diffusions(pathlib.Path(folder) / f"{name}.gds", name, netlist)
+    except netmap.NetmapError as error:
+        raise SpacingError(str(error)) from None
+    return {net.upper(): regions for net, regions in found.items()}
 
 
 def placements(gds):
@@ -256,12 +244,11 @@ def lane_lookup(design, placed, nets, instance, folder):
     return lookup
 
 
-def pair_distances(cell, inputs, pairs, folder=GDS, def_path=None, gds=None):
-    """[(pair, um, where)] of each co-sensitized pair: in the cell's layout, or, where a group holds one of the cell's
-    inputs, least over every lane of the block that uses the cell."""
+def pair_distances(cell, inputs, pairs, diffusions, folder=GDS, def_path=None, gds=None):
+    """[(pair, um, where)] of each co-sensitized pair: in the cell's layout, whose diffusions are given, or, where a
+    group holds one of the cell's inputs, least over every lane of the block that uses the cell."""
     def_path = def_path or block.OUT / "6_final.def"
     gds = gds or block.OUT / "6_final.gds"
-    diffusions = checked_diffusions(cell, folder)
     design = block.read_def(def_path)
     placed = placements(gds)
     lanes = sorted(instance for instance, master in design.components.items() if master == cell)
@@ -310,21 +297,28 @@ def bench_main(arguments):
     except characterise.CharacteriseError as error:
         raise SpacingError(str(error)) from None
     limit = separation()
-    # The layout and the block are read before the search, so that a missing one fails at once.
-    checked_diffusions(cell.name, arguments.layouts)
+    # The block is read before the search, so that a missing one fails at once.
     block.read_def(arguments.def_path)
     placements(arguments.gds)
     if arguments.pairs:
         pairs = read_pairs(arguments.pairs)
+        netlist = arguments.netlist
     else:
         header, netlist, folder, vdd = see.signoff_environment()
+        # The layout is matched to the netlist before the search, so that a missing one fails at once too.
+        layout_diffusions(cell.name, netlist, arguments.layouts)
         circuits = see.read_circuits([netlist])
         results = see.study(cell, circuits, header, [netlist], vdd, folder / cell.name)
         found = see.pair_study(cell, circuits, header, [netlist], vdd, folder / cell.name, results)
         see.record(cell, results, folder / f"{cell.name}.json")
         see.record_pairs(cell, found, folder / f"{cell.name}.pairs.json")
         pairs = read_pairs(folder / f"{cell.name}.pairs.json")
-    measured = pair_distances(cell.name, cell.inputs, pairs, arguments.layouts, arguments.def_path, arguments.gds)
+    diffusions = layout_diffusions(cell.name, netlist, arguments.layouts)
+    measured = pair_distances(cell.name, cell.inputs, pairs, diffusions, arguments.layouts, arguments.def_path,
+                              arguments.gds)
+    if not arguments.pairs:
+        rows = [{**pair, "distance_um": apart, "where": where} for pair, apart, where in measured]
+        (folder / f"{cell.name}.spacing.json").write_text(json.dumps(rows, indent=1) + "\n")
     for pair, apart, where in measured:
         verdict = "below" if apart < limit else "at least"
         print(f"{cell.name}: {pair_text(pair)}, {apart:.3f} um apart in {where}, {verdict} {limit:g} um", file=sys.stderr)
@@ -344,12 +338,13 @@ def main(argv=None):
     parser.add_argument("--def", dest="def_path", default=str(block.OUT / "6_final.def"))
     parser.add_argument("--gds", default=str(block.OUT / "6_final.gds"))
     parser.add_argument("--layouts", default=str(GDS), help="the folder of the cells' GDS and diffusion maps")
+    parser.add_argument("--netlist", help="with --pairs, the extracted netlist of the cell, which names its nets")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.pairs and not (arguments.cell and arguments.netlist):
+            raise SpacingError("a pair list needs its cell and the cell's extracted netlist")
         if arguments.cell:
             bench_main(arguments)
-        elif arguments.pairs:
-            raise SpacingError("a pair list needs the cell that it belongs to")
         else:
             lanes_main(arguments)
     except (SpacingError, block.BlockError, see.SeeError) as error:

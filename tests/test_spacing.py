@@ -1,5 +1,4 @@
 import json
-import shutil
 
 import klayout.db as db
 import pytest
@@ -56,6 +55,10 @@ def merge_stage(folder, gap_nm):
                                       "X": [["nmos", 3.0, 0.5, 3.4, 1.2], ["pmos", 1.4 + gap, 0.5, 1.8 + gap, 1.2]]})
 
 
+def drawn(folder, name="hr_cel2_1"):
+    return spacing.cell_diffusions(name, folder)
+
+
 def in_cell(pairs):
     return [pair for pair in pairs if "X" in pair["second"]["members"] and pair["co_sensitized"]]
 
@@ -66,7 +69,7 @@ def test_pair_in_the_cell_just_inside_and_just_outside_the_separation(tmp_path, 
     merge_stage(tmp_path, gap_nm)
     gds = lane(tmp_path)
     pairs = in_cell(spacing.read_pairs(PAIRS))
-    ((pair, apart, where),) = spacing.pair_distances("hr_cel2_1", ["A", "B"], pairs, tmp_path, LANE, gds)
+    ((pair, apart, where),) = spacing.pair_distances("hr_cel2_1", ["A", "B"], pairs, drawn(tmp_path), tmp_path, LANE, gds)
     assert where == "hr_cel2_1's layout"
     # The ns xb group is at 1 and the X group at 0, so the distance runs from XB's n area to X's p area.
     assert apart == pytest.approx(gap_nm / 1000)
@@ -79,7 +82,7 @@ def test_group_at_one_is_measured_on_its_n_diffusion_only(tmp_path):
     pair = in_cell(spacing.read_pairs(PAIRS))[0]
     pair["second"]["level"] = 1
     # X's n area lies 1.6 um right of XB's n area; NS adds nothing on that side.
-    ((_, apart, _),) = spacing.pair_distances("hr_cel2_1", ["A", "B"], [pair], tmp_path, LANE, gds)
+    ((_, apart, _),) = spacing.pair_distances("hr_cel2_1", ["A", "B"], [pair], drawn(tmp_path), tmp_path, LANE, gds)
     assert apart == pytest.approx(1.6)
 
 
@@ -87,7 +90,7 @@ def test_group_without_the_struck_diffusion_fails(tmp_path):
     cell_layout(tmp_path, "hr_cel2_1", {"XB": [["pmos", 1.0, 3.0, 1.4, 4.0]], "X": [["pmos", 3.0, 3.0, 3.4, 4.0]]})
     gds = lane(tmp_path)
     with pytest.raises(spacing.SpacingError, match="owns no n diffusion"):
-        spacing.pair_distances("hr_cel2_1", ["A", "B"], in_cell(spacing.read_pairs(PAIRS)), tmp_path, LANE, gds)
+        spacing.pair_distances("hr_cel2_1", ["A", "B"], in_cell(spacing.read_pairs(PAIRS)), drawn(tmp_path), tmp_path, LANE, gds)
 
 
 # PAIRS OF INPUT DRIVERS
@@ -96,7 +99,7 @@ def test_driver_pair_is_measured_in_the_block(tmp_path, delayed_at, expected):
     merge_stage(tmp_path, 1005)
     gds = lane(tmp_path, delayed_at)
     pairs = [pair for pair in spacing.read_pairs(PAIRS) if pair["first"]["members"] == ["A"]]
-    ((pair, apart, where),) = spacing.pair_distances("hr_cel2_1", ["A", "B"], pairs, tmp_path, LANE, gds)
+    ((pair, apart, where),) = spacing.pair_distances("hr_cel2_1", ["A", "B"], pairs, drawn(tmp_path), tmp_path, LANE, gds)
     # The buffer's X ends at 3.4 um and the inverter's Y starts 1.0 um into it.
     assert apart == pytest.approx(expected)
     assert where == "lane0_merge of the block"
@@ -131,7 +134,7 @@ def test_driver_pair_takes_the_least_over_every_lane(tmp_path, first_at, second_
     merge_stage(tmp_path, 1005)
     def_path, gds = two_lanes(tmp_path, first_at, second_at)
     pairs = [pair for pair in spacing.read_pairs(PAIRS) if pair["first"]["members"] == ["A"]]
-    ((_, apart, where),) = spacing.pair_distances("hr_cel2_1", ["A", "B"], pairs, tmp_path, def_path, gds)
+    ((_, apart, where),) = spacing.pair_distances("hr_cel2_1", ["A", "B"], pairs, drawn(tmp_path), tmp_path, def_path, gds)
     assert apart == pytest.approx(1.02)
     assert where == f"{lane_name} of the block"
 
@@ -140,7 +143,7 @@ def test_pair_that_is_not_co_sensitized_is_not_measured(tmp_path):
     merge_stage(tmp_path, 1005)
     gds = lane(tmp_path)
     pairs = [pair for pair in spacing.read_pairs(PAIRS) if not pair["co_sensitized"]]
-    assert pairs and spacing.pair_distances("hr_cel2_1", ["A", "B"], pairs, tmp_path, LANE, gds) == []
+    assert pairs and spacing.pair_distances("hr_cel2_1", ["A", "B"], pairs, drawn(tmp_path), tmp_path, LANE, gds) == []
 
 
 # DISTANCE OF SHAPES THAT ARE NOT RECTANGLES
@@ -174,31 +177,24 @@ def test_garbled_pair_list_fails(tmp_path, text):
 
 
 def test_missing_cell_layout_fails(tmp_path):
-    merge_stage(tmp_path, 1005)
-    gds = lane(tmp_path)
-    (tmp_path / "hr_cel2_1.gds").unlink()
     with pytest.raises(spacing.SpacingError, match="no layout"):
-        spacing.pair_distances("hr_cel2_1", ["A", "B"], spacing.read_pairs(PAIRS), tmp_path, LANE, gds)
+        spacing.layout_diffusions("sg13g2_inv_2", CASES / "netmap" / "sg13g2_inv_2.spice", tmp_path)
 
 
-def test_map_that_the_layout_does_not_hold_fails(tmp_path):
+def test_layout_that_does_not_match_its_netlist_fails(tmp_path):
     merge_stage(tmp_path, 1005)
-    stale = tmp_path / "stale"
-    stale.mkdir()
-    merge_stage(stale, 2000)
-    shutil.copy(stale / "hr_cel2_1.diffusion.json", tmp_path)
-    with pytest.raises(spacing.SpacingError, match="the map and the layout differ"):
-        spacing.checked_diffusions("hr_cel2_1", tmp_path)
+    with pytest.raises(spacing.SpacingError):
+        spacing.layout_diffusions("hr_cel2_1", CASES / "netmap" / "sg13g2_inv_2.spice", tmp_path)
 
 
 def test_missing_block_fails(tmp_path):
     merge_stage(tmp_path, 1005)
     lane(tmp_path)
     with pytest.raises(spacing.SpacingError, match="no block layout"):
-        spacing.pair_distances("hr_cel2_1", ["A", "B"], spacing.read_pairs(PAIRS), tmp_path, LANE,
+        spacing.pair_distances("hr_cel2_1", ["A", "B"], spacing.read_pairs(PAIRS), drawn(tmp_path), tmp_path, LANE,
                                tmp_path / "absent.gds")
     with pytest.raises(block.BlockError, match="cannot read the DEF"):
-        spacing.pair_distances("hr_cel2_1", ["A", "B"], spacing.read_pairs(PAIRS), tmp_path,
+        spacing.pair_distances("hr_cel2_1", ["A", "B"], spacing.read_pairs(PAIRS), drawn(tmp_path), tmp_path,
                                tmp_path / "absent.def", tmp_path / "lane.gds")
 
 
@@ -207,24 +203,30 @@ def test_block_without_the_cell_fails(tmp_path):
     cell_layout(tmp_path, "hr_cel2k_1", {"XB": [["nmos", 1.0, 0.5, 1.4, 1.2]]})
     gds = lane(tmp_path)
     with pytest.raises(spacing.SpacingError, match="no lane of the block uses hr_cel2k_1"):
-        spacing.pair_distances("hr_cel2k_1", ["A", "B"], spacing.read_pairs(PAIRS), tmp_path, LANE, gds)
+        spacing.pair_distances("hr_cel2k_1", ["A", "B"], spacing.read_pairs(PAIRS), drawn(tmp_path, "hr_cel2k_1"), tmp_path, LANE, gds)
 
 
 # BENCH
-def test_bench_prints_the_count_and_the_least(tmp_path, capsys):
+@pytest.fixture
+def drawn_from_the_map(monkeypatch):
+    """The bench reads the case cells from their maps, since the case layouts hold no transistors to match."""
+    monkeypatch.setattr(spacing, "layout_diffusions", lambda name, netlist, folder: spacing.cell_diffusions(name, folder))
+
+
+def test_bench_prints_the_count_and_the_least(tmp_path, capsys, drawn_from_the_map):
     merge_stage(tmp_path, 995)
     gds = lane(tmp_path)
     code = spacing.main(["hr_cel2_1", "--pairs", str(PAIRS), "--def", str(LANE), "--gds", str(gds),
-                         "--layouts", str(tmp_path)])
+                         "--layouts", str(tmp_path), "--netlist", "cells.spice"])
     assert code == 0
     assert capsys.readouterr().out.splitlines() == ["pairs = 2", "least_um = 0.9950"]
 
 
-def test_bench_without_a_pair_list_fails(tmp_path, capsys):
+def test_bench_without_a_pair_list_fails(tmp_path, capsys, drawn_from_the_map):
     merge_stage(tmp_path, 995)
     gds = lane(tmp_path)
     code = spacing.main(["hr_cel2_1", "--pairs", str(tmp_path / "absent.json"), "--def", str(LANE), "--gds", str(gds),
-                         "--layouts", str(tmp_path)])
+                         "--layouts", str(tmp_path), "--netlist", "cells.spice"])
     assert code == 1
     assert "no pair list" in capsys.readouterr().err
 
@@ -238,11 +240,16 @@ def test_bench_outside_signoff_fails_before_any_run(tmp_path, monkeypatch, capsy
     assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
 
 
-def test_bench_with_no_co_sensitized_pair_prints_no_least(tmp_path, capsys):
+def test_bench_with_no_co_sensitized_pair_prints_no_least(tmp_path, capsys, drawn_from_the_map):
     merge_stage(tmp_path, 995)
     gds = lane(tmp_path)
     none = tmp_path / "none.json"
     none.write_text(json.dumps([pair for pair in spacing.read_pairs(PAIRS) if not pair["co_sensitized"]]))
     assert spacing.main(["hr_cel2_1", "--pairs", str(none), "--def", str(LANE), "--gds", str(gds),
-                         "--layouts", str(tmp_path)]) == 0
+                         "--layouts", str(tmp_path), "--netlist", "cells.spice"]) == 0
     assert capsys.readouterr().out == "pairs = 0\n"
+
+
+def test_pair_list_without_its_netlist_fails(tmp_path, capsys):
+    assert spacing.main(["hr_cel2_1", "--pairs", str(PAIRS)]) == 1
+    assert "needs its cell and the cell's extracted netlist" in capsys.readouterr().err

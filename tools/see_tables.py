@@ -4,7 +4,10 @@ import json
 import pathlib
 import sys
 
-BENCHES = {"hr_cel2_1": "see_hr_cel2_1", "hr_cel2k_1": "see_hr_cel2k_1", "hr_einvn_2": "see_hr_einvn_2"}
+# The bench of hr_cel2k_1 studies hr_cel2_1 too, for the keeper margin, and leaves both records.
+BENCHES = {"hr_cel2_1": "see_hr_cel2k_1", "hr_cel2k_1": "see_hr_cel2k_1", "hr_einvn_2": "see_hr_einvn_2"}
+SPACING = {"hr_cel2_1": "spacing_hr_cel2_1", "hr_cel2k_1": "spacing_hr_cel2k_1"}
+PAIR_CORNERS = ("tt", "ss")
 CORNERS = ("tt", "ss", "ff", "fs", "sf")
 HIGHEST_FC = 200
 
@@ -52,11 +55,31 @@ def least_table(folder):
     return lines
 
 
+def read_spacing(folder, cell, corner):
+    path = pathlib.Path(folder) / SPACING[cell] / corner / f"{cell}.spacing.json"
+    try:
+        return json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        sys.exit(f"cannot read {path} ({error})")
+
+
+def pair_table(folder):
+    lines = ["| cell | corner | state | first group | second group | pair charge (fC) | threshold (fC) | distance (um) "
+             "| measured in |", "|---|---|---|---|---|---|---|---|---|"]
+    for cell in SPACING:
+        for corner in PAIR_CORNERS:
+            for row in read_spacing(folder, cell, corner):
+                lines.append(f"| {cell} | {corner} | {row['state']} | {' '.join(row['first']['members'])} "
+                             f"| {' '.join(row['second']['members'])} | {row['charge_fc']:.2f} "
+                             f"| {row['threshold_fc']:.2f} | {row['distance_um']:.3f} | {row['where']} |")
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="the spec folder of a signoff run, such as build/signoff/hr/spec")
     args = parser.parse_args()
-    lines = [*least_table(args.folder), ""]
+    lines = [*least_table(args.folder), "", *pair_table(args.folder), ""]
     for cell in BENCHES:
         lines += [*group_table(cell, read(args.folder, cell, "tt")), ""]
     print("\n".join(lines))
