@@ -16,7 +16,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - A pair counted as co-sensitized below half of the smaller single charge is never flagged, because charges that add linearly never fall below one half. The pair rule then finds nothing or finds rounding.
      - high
      - Nodes joined through a conducting channel form one struck group. A pair of groups is co-sensitized below 0.7 of QaQb/(Qa+Qb). Inputs are driven by extracted hr_inv_2 drivers, so a strike on both copies is in the search.
-     - open (unit cases of the pair rule and the pair search on hr_cel2_1)
+     - ``tests/test_see.py``: the pair rule just above and just below 0.7 of the linear charge, with unequal singles in both orders and with one or both singles above the search; ``signoff run signoff/hr.toml``, spec: the benches spacing_hr_cel2_1 and spacing_hr_cel2k_1 run the pair search at tt and ss, with hr_inv_2 drivers on both inputs
    * - 2
      - With the keeper removed, LVS names inner nets only from labels, so the droop bench that probes XB stops on an ngspice error, which is no catch.
      - high
@@ -78,12 +78,12 @@ A second reading of the plan and the specification gave cases 11 to 13, and a ra
      - In hr_cel2_1 at A = B = 1 a strike on one input driver only makes the cell hold, so each single counts as the top of the range and the pair of drivers is listed only far below the charge at which both drivers together upset the output. The pair that the merge stage exists for is never listed and its spacing never measured.
      - high
      - A pair is co-sensitized when it upsets within the range while neither group does alone, or below 0.7 of QaQb/(Qa+Qb). The range is 0.5 to 200 fC in 10 bisection steps.
-     - open (the pair search on hr_cel2_1 lists the pair of its A and B drivers; unit cases with both singles above the range); listed in signoff/pending as ``plan:case:driver_pair``
+     - ``signoff run signoff/hr.toml``, spec: spacing_hr_cel2_1 lists the pair of the A and B drivers at A = B = 1, where neither upsets the cell alone below 200 fC (``doc/see.md``); ``tests/test_see.py``: the pair that upsets where both singles are above the search is listed; ``tests/built/test_pair_threshold.py`` lists the same driver pair with a full search
    * - 12
      - The specification table had no row for the 1.0 um separation, so a co-sensitized pair 0.6 um apart passed every row and the pair-too-close fault had nothing to fail.
      - high
      - The locked table holds spacing_CELL.least_um at least 1.0 um at tt and ss for hr_cel2_1, hr_cel2k_1, hr_vote3m_1 and hr_maj3_1. The bench fails on a missing pair list, layout or block.
-     - ``signoff run signoff/hr.toml``, lock and spec (the four rows are read and listed as pending until their cells exist); open (the pair-too-close fault and unit cases just inside and outside 1.0 um)
+     - ``signoff run signoff/hr.toml``, spec: the rows of hr_cel2_1 and hr_cel2k_1 at tt and ss (the rows of the step-3 cells stay pending until their cells exist); faults: pair_too_close fails the row of hr_cel2_1; ``tests/test_spacing.py``: pairs 0.995 and 1.005 um apart in a cell and 0.98 and 1.02 um apart in a block lane, the least over two lanes in both orders, and a missing pair list, layout, netlist or block
    * - 13
      - The write row read only tt, ss and ff, and the fight at fs and sf ran in a second bench with no row and no stated supply, so a keeper with 3% margin at sf would ship.
      - high
@@ -94,3 +94,30 @@ A second reading of the plan and the specification gave cases 11 to 13, and a ra
      - high
      - The ring check runs on every cell that ``make`` and ``make gds`` draw and stops the build on an open ring or a device outside it.
      - the open_ring fault in ``signoff run signoff/hr.toml``, faults; unit case with a gap of one grid step
+
+The pair search and the comparison changed the plan once more, and gave cases 15 to 17.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 15
+     - Bisecting every pair from 200 fC takes 36 searches of 12 transients for each C-element in each state set, about 200 s for each cell and corner on one core, and the four spacing runs would take the gating benches further past their 15 minute line on 2 cores.
+     - medium
+     - The rule needs one transient to decide. Each pair is struck first at its threshold, 200 fC where neither single upsets and 0.7 of the linear charge otherwise, and only a pair that upsets there is bisected, between 0.5 fC and the threshold. The bench see_hr_cel2_1, which repeated the study that see_hr_cel2k_1 runs for the keeper margin, is gone, and the stretch row of hr_cel2_1 reads the figure of see_hr_cel2k_1.
+     - ``tests/built/test_pair_threshold.py``: the verdicts of both searches agree on a listed and an unlisted pair of hr_cel2_1; ``tests/test_see.py``: a pair that does not upset at its threshold costs one transient
+   * - 16
+     - The map that the layout library writes holds each diffusion area as a box, and a keeper device's area is narrower than its box beside the gate, so a distance read from the map can be short, and a kit cell has no map at all.
+     - medium
+     - A pair inside a cell is measured on the cell's GDS. ``blotra.netmap`` extracts the nets and devices with klayout.db and names them by matching the layout against the extracted netlist with KLayout's netlist comparer. Distances are taken between polygon edges, not boxes.
+     - ``tests/built/test_netmap_cells.py``: the map of hr_cel2_1, hr_cel2k_1 and hr_einvn_2 against the layout library's boxes; ``tests/test_netmap.py``: the kit's sg13g2_einvn_2 and a netlist that does not match; ``tests/test_spacing.py``: a square inside the box of an L-shape is measured from the L
+   * - 17
+     - A driver pair is only as far apart as the block places it, and the block's lane check measured both kinds of diffusion together, while a strike on a group at 1 needs n diffusion and one at 0 needs p.
+     - medium
+     - The spacing bench measures a pair with an input over every lane of the routed block, on the kind of diffusion that the strike needs. The block flow keeps its own lane check in ``make block``. ``make route`` builds the block without it, for the fault that moves a lane's drivers.
+     - ``tests/test_spacing.py``: a group at 1 is measured on its n diffusion only; faults: pair_too_close, built with ``make route``

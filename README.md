@@ -35,7 +35,9 @@ The routed block `block/hr_block.v` is a bank of four merge lanes that uses ever
 
 `blotra.see` finds the critical charge of every struck group of a cell in every state, with extracted hr_inv_2 drivers on its inputs and four hr_inv_2 inputs on its output, and runs the search of each group in one ngspice process. signoff runs it as command benches for the keeper margin of hr_cel2k_1 over hr_cel2_1 and the least charge of hr_cel2_1 and hr_einvn_2. `doc/see.md` describes the bench and gives the results, and `tools/see_tables.py` writes its tables from a run.
 
-The step-3 cells and the single-event study are not built yet, and each stands as a row in `signoff/pending`.
+The pair search of `blotra.see` strikes every two sensitive groups of a state at once, and `blotra.spacing` measures each co-sensitized pair on the diffusion that the strike needs: in the cell's GDS, whose nets `blotra.netmap` names by matching the layout against the extracted netlist, or over every lane of the routed block where a group holds one of the cell's inputs. signoff runs both as the spacing benches of the two C-elements at tt and ss, against the separation that the specification states.
+
+The step-3 cells are not built yet, and each stands as a row in `signoff/pending`.
 
 ## Use
 
@@ -46,7 +48,7 @@ make          # draws every cell, writes its views and routes the block under bu
 make check    # unit tests, a full rebuild, the sign-off and the pending list, each stage timed
 ```
 
-`make gds CELL=NAME` draws one cell and `make block` places and routes the block. `make` and `make check` install the Python packages of `requirements.txt`, which the tests and `blotra.kit` need. `.ci/run` installs the system packages and calls `make check`.
+`make gds CELL=NAME` draws one cell and `make block` places and routes the block and checks the distance between the drivers of each lane. `make route` builds the block from the cells already drawn without that check, for the planted fault that moves a lane's drivers. `make` and `make check` install the Python packages of `requirements.txt`, which the tests and `blotra.kit` need. `.ci/run` installs the system packages and calls `make check`.
 
 ## Tools
 

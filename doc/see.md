@@ -1,6 +1,6 @@
 # Single-event study
 
-`blotra.see` finds the critical charge of every struck group of a cell in every state, on the extracted netlists at one corner. signoff runs it as the command benches `see_hr_cel2k_1`, `see_hr_cel2_1` and `see_hr_einvn_2`.
+`blotra.see` finds the critical charge of every struck group of a cell in every state, on the extracted netlists at one corner. signoff runs it as the command benches `see_hr_cel2k_1`, which studies hr_cel2_1 as well, and `see_hr_einvn_2`. The pair search and the spacing of co-sensitized pairs run in the benches `spacing_hr_cel2_1` and `spacing_hr_cel2k_1` of `blotra.spacing`.
 
 ## Bench
 
@@ -16,6 +16,22 @@
 ## Keeper margin
 
 The locked row `hr_cel2k_1_keeper_margin` takes the least critical charge of hr_cel2k_1 over its groups and states, less that of hr_cel2_1. Where a cell withstands 200 fC in every group, its least is known only as a bound, and the bench prints no number for it. The margin is then taken against 200 fC, which keeps its sign. Where both cells withstand 200 fC the margin is not decided and the bench fails.
+
+## Co-sensitized pairs
+
+A merge stage exists to reject a strike on one of its two copies, so the pair that matters most is two groups struck together. The benches `spacing_hr_cel2_1` and `spacing_hr_cel2k_1` run the single study of their cell at the corner and then the pair search.
+
+- In each state, every two sensitive groups are struck at once by two sources of the single strike's shape, each with the same charge.
+- Two charges that add linearly would upset the cell at QaQb/(Qa+Qb), where a single that does not upset within the search counts as 200 fC. A pair is co-sensitized when it upsets within the search while neither group does alone, or when its critical charge is below 0.7 of that linear charge.
+- The rule needs only one transient to decide. The pair is struck at its threshold, 200 fC where neither single upsets and 0.7 of the linear charge otherwise. A pair that does not upset there is not co-sensitized and costs one transient. A pair that does is bisected in 10 steps between 0.5 fC and its threshold, so that its critical charge is reported.
+- `tests/built/test_pair_threshold.py` runs two pairs of hr_cel2_1 at A = B = 1 both ways. The driver pair is listed by both at the same charge. The pair of X and the merge node, bisected from 200 fC, upsets above its threshold, where the short search stopped after one transient.
+
+Each co-sensitized pair is measured from the diffusion that the strike needs, n for a group at 1 and p for a group at 0, over all members of each group.
+
+- A pair inside the cell is measured on build/gds/CELL.gds. `blotra.netmap` extracts the layout's nets and devices with klayout.db and names them by matching them against the extracted netlist. The map that the layout library writes beside the GDS gives only each area's box, which is wider than the diffusion beside a keeper's narrow gate.
+- A pair where a group holds one of the cell's inputs spans cells, since the input's diffusion lies in its driver. It is measured in the routed block, on the block nets of the merge stage's pins with every driver on them, and the least over every lane that uses the cell is taken.
+- The bench prints `pairs`, the count of co-sensitized pairs, and `least_um`, the least distance, which the locked rows hold to the specification's separation. It fails when the block or the cell's layout is missing or does not match its netlist. A cell without a co-sensitized pair prints no `least_um`, so its row fails.
+- The planted fault pair_too_close moves the drivers of lane 1, a hr_cel2_1 lane, to either side of the VSS rail between two rows, with their output NMOS diffusions 0.96 um apart. That is the least distance that two output diffusions can have in the row, and the nearest it comes to 0.05 um inside the separation. Its build is `make route`, the block without the lane check of `make block`.
 
 ## Results
 
