@@ -3,9 +3,11 @@ CELLS := hr_inv_2 hr_buf_4 hr_tie hr_tap hr_fill hr_cel2_1 hr_cel2k_1 hr_einvn_2
 CELL ?= $(CELLS)
 # The kit's cells that the datasheets set beside ours, and the cells of the kit configurations, as each cell.toml names them
 KIT_CELLS := sg13g2_inv_2 sg13g2_buf_4 sg13g2_tiehi sg13g2_tielo sg13g2_einvn_2 sg13g2_sighold sg13g2_ebufn_2
+# The kit's cells that only the comparison table sets beside ours
+COMPARE_KIT_CELLS := sg13g2_mux2_1
 STAGE := tools/stage
 
-.PHONY: all views gds lef extract liberty verilog docs datasheets block deps test test-built check signoff pending clean
+.PHONY: all views gds lef extract liberty verilog docs datasheets block deps test test-built check signoff pending compare clean
 
 all: views datasheets block
 
@@ -13,7 +15,7 @@ views: gds lef extract liberty verilog docs
 
 DRAW = $(PYTHON) -m blotra.build $(CELL)
 ABSTRACT = $(PYTHON) -m blotra.lef --site $(CELLS)
-EXTRACT = signoff extract signoff/hr.toml $(CELLS) $(KIT_CELLS)
+EXTRACT = signoff extract signoff/hr.toml $(CELLS) $(KIT_CELLS) $(COMPARE_KIT_CELLS)
 CHARACTERISE = $(PYTHON) -m blotra.liberty $(CELLS)
 KIT = $(PYTHON) -m blotra.kit $(CELLS)
 MODELS = $(PYTHON) -m blotra.verilog $(CELLS)
@@ -22,6 +24,7 @@ BLOCK = $(PYTHON) -m blotra.template --tcl build/block/template.tcl --cells $(CE
   { openroad -no_init -exit block/flow.tcl > build/block/flow.log 2>&1 || { tail -n 20 build/block/flow.log; exit 1; }; } && \
   grep -E "^(Design area|routing violations|flow runtime)" build/block/flow.log && \
   $(PYTHON) block/def2gds.py && $(PYTHON) -m blotra.spacing
+COMPARE = $(PYTHON) -m blotra.compare $(if $(WORKERS),--workers $(WORKERS))
 DOCUMENTS = $(PYTHON) -m blotra.template --doc build/doc/template.md && $(PYTHON) -m blotra.datasheet $(CELLS)
 
 gds:
@@ -79,6 +82,11 @@ check:
 	@$(STAGE) "hand calculations" $(MAKE) --no-print-directory test-built
 	@$(STAGE) "signoff" $(MAKE) --no-print-directory signoff; status=$$?; \
 	  $(MAKE) --no-print-directory pending; exit $$status
+
+# The comparison table reads the figures and layouts that make writes, and is not part of the check.
+compare: deps
+	@$(STAGE) "extraction" $(EXTRACT)
+	@$(STAGE) "comparison" $(COMPARE)
 
 clean:
 	rm -rf build

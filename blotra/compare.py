@@ -1,0 +1,588 @@
+import argparse
+import dataclasses
+import json
+import math
+import os
+import pathlib
+import subprocess
+import sys
+import time
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+
+import klayout.db
+
+from blotra import characterise as char, keeper, kit, lef, liberty, see, verilog
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+OUT = ROOT / "doc" / "comparison.md"
+RUNS = ROOT / "build" / "compare"
+FIGURES = ROOT / "build" / "lib" / "figures.json"
+KIT_FIGURES = ROOT / "build" / "lib" / "kit.json"
+GDS = ROOT / "build" / "gds"
+
+OURS = ("hr_inv_2", "hr_buf_4", "hr_cel2_1", "hr_cel2k_1", "hr_einvn_2")
+KIT_CELLS = ("sg13g2_inv_2", "sg13g2_buf_4", "sg13g2_einvn_2", "sg13g2_ebufn_2", "sg13g2_mux2_1")
+# The cell of ours whose cell.toml names the kit configuration in the table
+CONFIGURED = "hr_cel2k_1"
+# A kit cell that stands beside none of ours is characterised here with the code of blotra.kit, at this drive.
+ALONE = {"sg13g2_mux2_1": 1}
+BOUNDARY = (189, 4)
+
+# ENERGY BENCH
+# Every input moves with one source but these, which stay at the level that passes the data.
+HELD = {"TE_B": 0, "S": 0}
+START_NS = 0.2
+SETTLE_NS = 4.0
+STEP_NS = 0.002
+
+# DROOP BENCH
+DROOP_TEMP = 125.0
+# The configuration ties TE_B to VSS and so has no floating node. Its droop is run on the same two kit cells with
+# TE_B brought out as an input, under this name.
+OPENED = "_te"
+# sg13g2_ebufn_2 is the one cell whose output follows A, so it holds each level with A at that level.
+BUFFER = keeper.Profile(("A", "TE_B"), "Z", "v(z)", {"low": (0, 0), "high": (1, 0)},
+                        (("low", "TE_B", (0, 1)), ("high", "TE_B", (1, 1))), keeper.TRISTATE.load_pf)
+DROOP = {"hr_cel2_1": keeper.CELEMENT, "hr_cel2k_1": keeper.CELEMENT, "hr_einvn_2": keeper.TRISTATE,
+         "sg13g2_einvn_2": keeper.TRISTATE, "sg13g2_ebufn_2": BUFFER}
+
+
+class CompareError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class Entry:
+    cell: object                 # characterise.Cell
+    netlist: pathlib.Path
+    area_um2: float
+    area_source: str
+    beside: str = None
+    droop: keeper.Profile = None
+    droop_cell: str = None       # the subcircuit that the droop bench runs, where it is not the cell itself
+    droop_netlist: pathlib.Path = None
+
+
+# CELLS
+def boundary_area(path):
+    """The area of a layout's cell boundary, in um2."""
+    if not pathlib.Path(path).is_file():
+        raise CompareError(f"no layout {path}; run make first")
+    layout = klayout.db.Layout()
+    layout.read(str(path))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise CompareError(f"{path}: {len(tops)} top cells, not one")
+    layer = layout.find_layer(*BOUNDARY)
+    box = tops[0].dbbox(layer) if layer is not None else klayout.db.DBox()
+    if box.empty():
+        raise CompareError(f"{path}: no boundary on layer {BOUNDARY[0]}/{BOUNDARY[1]}")
+    return box.width() * box.height()
+
+
+def alone(name, circuit, library, drive):
+    """A kit cell that stands beside none of ours, described as blotra.kit describes those that do."""
+    ports = lef.ports(circuit, name)
+    signals = [(port, direction) for port, direction in ports if port not in kit.RAILS]
+    kit.check_pins(name, library[name], signals)
+    outputs = [port for port, direction in signals if direction == "OUTPUT"]
+    three_state = {pin: kit.text(library[name][pin].three_state) for pin in outputs
+                   if library[name][pin].three_state is not None}
+    return char.Cell(name, [port for port, direction in signals if direction == "INPUT"], outputs,
+                     {pin: kit.text(library[name][pin].function) for pin in outputs}, drive,
+                     "tristate" if three_state else "logic", [port for port, _ in ports], f"kit cell {name}", [],
+                     char.count_fingers(circuit, name), three_state)
+
+
+def opened(instances):
+    """The configuration's instances with the enable that it ties to VSS brought out as TE_B."""
+    found = []
+    for instance, cell, connections in instances:
+        if connections.get("TE_B") == "VSS":
+            connections = {**connections, "TE_B": "TE_B"}
+        found.append((instance, cell, connections))
+    if found == instances:
+        raise CompareError("the configuration ties no TE_B to VSS, so it has no enable to bring out")
+    return found
+
+
+def entries(extracted, runs):
+    """{name: Entry} of every row, ours first, then the kit's cells and the configuration."""
+    extracted, runs = pathlib.Path(extracted).resolve(), pathlib.Path(runs).resolve()
+    circuit = kit.kit_file(kit.KIT_CIRCUIT)
+    lef_text = kit.kit_file(kit.KIT_LEF).read_text()
+    ours = {name: char.describe(name) for name in OURS}
+    beside = {kit_name: name for name, cell in ours.items() for kit_name in cell.kit}
+    missing = [name for name in KIT_CELLS if name not in beside and name not in ALONE]
+    if missing:
+        raise CompareError(f"{', '.join(missing)} stands beside none of {', '.join(OURS)}")
+    configuration = ours[CONFIGURED].kit_configuration
+    if not configuration:
+        raise CompareError(f"{CONFIGURED} names no kit configuration")
+    name = configuration["name"]
+    ports, instances = kit.read_configuration(ROOT / "cells" / CONFIGURED / f"{name}.cdl", name, circuit)
+    library = kit.read_liberty(kit.kit_file(kit.KIT_LIBERTY),
+                               list(dict.fromkeys([*KIT_CELLS, *(cell for _, cell, _ in instances)])))
+
+    found = {}
+    for cell in ours.values():
+        found[cell.name] = Entry(cell, pathlib.Path(extracted) / f"{cell.name}.spice",
+                                 boundary_area(GDS / f"{cell.name}.gds"), "GDS boundary",
+                                 droop=DROOP.get(cell.name))
+    for kit_name in KIT_CELLS:
+        if kit_name in beside:
+            cell = kit.describe(kit_name, ours[beside[kit_name]], circuit, library[kit_name])
+        else:
+            cell = alone(kit_name, circuit, library, ALONE[kit_name])
+        found[kit_name] = Entry(cell, pathlib.Path(extracted) / f"{kit_name}.spice", kit.lef_area(lef_text, kit_name),
+                                "LEF SIZE", beside.get(kit_name), DROOP.get(kit_name))
+    netlists = pathlib.Path(runs) / "netlists"
+    netlists.mkdir(parents=True, exist_ok=True)
+    flat = netlists / f"{name}.spice"
+    flat.write_text(kit.flatten(name, ports, instances, extracted))
+    open_name = name + OPENED
+    open_ports = [ports[0], ("TE_B", "INPUT"), *ports[1:]]
+    open_flat = netlists / f"{open_name}.spice"
+    open_flat.write_text(kit.flatten(open_name, open_ports, opened(instances), extracted))
+    cell = kit.configuration_cell(name, ours[CONFIGURED], ports, instances, library, circuit)
+    found[name] = Entry(cell, flat, sum(kit.lef_area(lef_text, kit_cell) for _, kit_cell, _ in instances),
+                        "LEF SIZE, sum of its cells", CONFIGURED, keeper.TRISTATE, open_name, open_flat)
+    for entry in found.values():
+        char.netlist(entry.cell, entry.netlist.parent)
+    return found
+
+
+# ENERGY
+def stimulus(cell):
+    """(moving inputs, {held input: level}, output level with the moving inputs at 0, at 1)."""
+    if len(cell.outputs) != 1:
+        raise CompareError(f"{cell.name}: the energy bench takes one output, and it has {cell.outputs}")
+    pin = cell.outputs[0]
+    moving = [name for name in cell.inputs if name not in HELD]
+    held = {name: HELD[name] for name in cell.inputs if name in HELD}
+    if not moving:
+        raise CompareError(f"{cell.name}: no input moves")
+    if cell.three_state and char.evaluate(cell.three_state[pin], {**held, **dict.fromkeys(moving, 0)}):
+        raise CompareError(f"{cell.name}: the held inputs turn {pin} off")
+    levels = []
+    for level in (0, 1):
+        inputs = {**held, **dict.fromkeys(moving, level)}
+        if cell.kind == "holding":
+            after = {cell.next_state(pin, inputs, before) for before in (0, 1)}
+            if len(after) != 1:
+                raise CompareError(f"{cell.name}: the moving inputs at {level} do not set {pin}")
+            levels.append(after.pop())
+        else:
+            levels.append(cell.evaluate(pin, inputs))
+    if levels[0] == levels[1]:
+        raise CompareError(f"{cell.name}: the moving inputs do not switch {pin}")
+    return moving, held, *levels
+
+
+def energy_deck(cell, netlist, order, corner, slew_ns, load_pf):
+    """(deck, times): the moving inputs rise and fall once, each edge followed by a settled stretch."""
+    moving, held, _, _ = stimulus(cell)
+    vdd = corner.vdd
+    ramp = slew_ns * char.RAMP_PER_SLEW
+    rise, fall = START_NS, START_NS + ramp + SETTLE_NS
+    stop = fall + ramp + SETTLE_NS
+    nodes = {"VDD": "vdd", "VSS": "vss", cell.outputs[0]: "out", **dict.fromkeys(moving, "in")}
+    nodes.update({name: f"held_{name.lower()}" for name in held})
+    lines = [f"* energy per transition of {cell.name} at {corner.name}", *char.header(corner), f'.include "{netlist}"',
+             f"VDD vdd 0 {vdd:g}", "VSS vss 0 0",
+             f"VIN in 0 PWL(0 0 {rise:g}n 0 {rise + ramp:.6g}n {vdd:g} {fall:.6g}n {vdd:g} {fall + ramp:.6g}n 0)"]
+    lines += [f"VHELD_{name} held_{name.lower()} 0 {vdd * level:g}" for name, level in held.items()]
+    lines += ["XDUT " + " ".join(nodes[port] for port in order) + f" {cell.name}", f"CL out 0 {load_pf:g}p",
+              ".control", "set numdgt=10", f"tran 1p {stop:.6g}n 0 {STEP_NS:g}n",
+              f"meas tran charge integ i(vdd) from={rise:g}n to={stop:.6g}n",
+              f"meas tran leakhigh find i(vdd) at={fall - 0.01:.6g}n",
+              f"meas tran leaklow find i(vdd) at={stop - 0.01:.6g}n",
+              f"meas tran outhigh find v(out) at={fall - 0.01:.6g}n",
+              f"meas tran outlow find v(out) at={stop - 0.01:.6g}n",
+              'echo "energy $&charge $&leakhigh $&leaklow $&outhigh $&outlow"', "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", (rise, fall, stop)
+
+
+def read_energy(output, cell, vdd, times):
+    """Energy per output transition in fJ: the supply's charge over the cycle less its leakage, times VDD, over two."""
+    found = [line.split()[1:] for line in output.splitlines() if line.split()[:1] == ["energy"]]
+    if len(found) != 1 or len(found[0]) != 5:
+        raise CompareError(f"{cell.name}: the energy run gives {len(found)} readable energy lines, not one")
+    try:
+        charge, leak_high, leak_low, out_high, out_low = (float(word) for word in found[0])
+    except ValueError:
+        raise CompareError(f"{cell.name}: a measurement of the energy run failed: {' '.join(found[0])}") from None
+    if not all(math.isfinite(value) for value in (charge, leak_high, leak_low, out_high, out_low)):
+        raise CompareError(f"{cell.name}: a measurement of the energy run is not finite")
+    _, _, low, high = stimulus(cell)
+    for what, value, level in (("high", out_high, high), ("low", out_low, low)):
+        if abs(value - level * vdd) > 0.02 * vdd:
+            raise CompareError(f"{cell.name}: with the inputs {what} the output settles at {value:.3f} V, not at {level}")
+    rise, fall, stop = times
+    # ngspice counts a source's current from its positive node through it, so a supply that delivers is negative.
+    leakage = -(leak_high * (fall - rise) + leak_low * (stop - fall)) * 1e-9
+    return (-charge - leakage) * vdd / 2 * 1e15
+
+
+def energy(cell, netlist, folder, corner, slew_ns=verilog.SLEW_NS, load_pf=None):
+    """(energy per transition in fJ, load in pF), by default at the datasheets' slew and load."""
+    load = round(verilog.LOAD_PF * cell.drive, 6) if load_pf is None else load_pf
+    path, order = char.netlist(cell, pathlib.Path(netlist).parent)
+    deck, times = energy_deck(cell, path, order, corner, slew_ns, load)
+    return read_energy(char.run(deck, folder), cell, corner.vdd, times), load
+
+
+# DROOP
+def droop(name, profile, netlist, folder, corner):
+    """{high_pct, low_pct}: keeper's droop bench of one subcircuit under the given profile."""
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text("\n".join(char.header(corner)) + "\n")
+    deck, windows = keeper.droop_deck(name, keeper.ports(netlist, name, profile), header, netlist, corner.vdd, profile)
+    keeper.simulate(deck, "droop", folder)
+    columns = keeper.read_columns(folder / "droop.txt")
+    times, values = columns[next(iter(columns))], keeper.column(columns, profile.probe, "droop.txt")
+    return keeper.worst_holds({(level, mover): keeper.droop_pct(times, values, level, edge * 1e-9, corner.vdd)
+                               for level, mover, edge in windows})
+
+
+# JOBS
+def netlists(entry, extracted):
+    driver = pathlib.Path(extracted) / f"{see.DRIVER}.spice"
+    return [entry.netlist] if entry.netlist == driver else [entry.netlist, driver]
+
+
+def job(task):
+    """One ngspice run in its own folder. Returns (task, value)."""
+    kind, name, entry, extracted, folder, corner, extra = task
+    try:
+        if kind == "energy":
+            return task, energy(entry.cell, entry.netlist, folder, corner)
+        if kind == "droop":
+            return task, droop(entry.droop_cell or name, entry.droop, entry.droop_netlist or entry.netlist, folder, corner)
+        paths = netlists(entry, extracted)
+        circuits = see.read_circuits(paths)
+        dut, driver = see.circuit(circuits, name), see.circuit(circuits, see.DRIVER)
+        if sorted(dut.ports) != sorted(entry.cell.ports):
+            raise CompareError(f"{name}: the netlist's ports {dut.ports} differ from the circuit's {entry.cell.ports}")
+        header = char.header(corner)
+        if kind == "levels":
+            state = extra
+            found = see.levels(entry.cell, dut, driver, header, paths, corner.vdd, state, "levels", folder)
+            return task, see.groups(dut, found, corner.vdd, driven=set(entry.cell.inputs))
+        state, group = extra
+        return task, see.search(entry.cell, dut, driver, header, paths, corner.vdd, state, group, "search", folder)
+    except (CompareError, char.CharacteriseError, see.SeeError, keeper.KeeperError, lef.LefError) as error:
+        raise CompareError(f"{kind} of {name} in {folder}: {error}") from None
+
+
+def study_rows(cell, groups, searches):
+    """The study's rows in the order of see.study: each state, each of its groups."""
+    rows = []
+    for number, state in enumerate(see.states(cell)):
+        for index, group in enumerate(groups[number]):
+            result = searches.get((number, index), see.Result(state, group))
+            rows.append({"state": see.state_text(cell, state), "output": state.level, "members": list(group.members),
+                         "level": group.level, "struck": group.struck, "charge_fc": result.charge_fc,
+                         "lost": result.lost})
+    return rows
+
+
+def measure(found, extracted, runs, workers, tt, hot):
+    """{name: record} of every row, with every ngspice run a job of one pool."""
+    runs = pathlib.Path(runs)
+    tasks = []
+    for name, entry in found.items():
+        tasks.append(("energy", name, entry, str(extracted), str(runs / "energy" / name), tt, None))
+        if entry.droop:
+            tasks.append(("droop", name, entry, str(extracted), str(runs / "droop" / name), hot, None))
+        for number, state in enumerate(see.states(entry.cell)):
+            tasks.append(("levels", name, entry, str(extracted), str(runs / "see" / name / f"state{number}"), tt, state))
+    records = {name: {"groups": {}, "searches": {}} for name in found}
+    failures = []
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        pending = {pool.submit(job, task) for task in tasks}
+        while pending:
+            done, pending = wait(pending, return_when=FIRST_COMPLETED)
+            for future in done:
+                try:
+                    (kind, name, entry, _, folder, _, extra), value = future.result()
+                except CompareError as error:
+                    failures.append(str(error))
+                    continue
+                record = records[name]
+                if kind in ("energy", "droop"):
+                    record[kind] = value
+                elif kind == "levels":
+                    number = int(pathlib.Path(folder).name.removeprefix("state"))
+                    record["groups"][number] = value
+                    for index, group in enumerate(value):
+                        if group.struck is not None:
+                            pending.add(pool.submit(job, ("search", name, entry, str(extracted),
+                                                          f"{folder}_group{index}", tt, (extra, group))))
+                else:
+                    number, index = (int(part) for part in pathlib.Path(folder).name.removeprefix("state")
+                                     .split("_group"))
+                    record["searches"][(number, index)] = value
+    if failures:
+        raise CompareError("; ".join(sorted(failures)))
+    written = {}
+    for name, entry in found.items():
+        record = records[name]
+        load_pf = record["energy"][1]
+        point = ",".join(map(str, char.point(entry.cell, verilog.SLEW_NS, load_pf)))
+        written[name] = {"name": name, "beside": entry.beside, "area_um2": entry.area_um2,
+                         "area_source": entry.area_source, "energy_fj": record["energy"][0],
+                         "slew_ps": verilog.SLEW_NS * 1000, "load_ff": load_pf * 1000, "point": point,
+                         "droop": record.get("droop"), "see": study_rows(entry.cell, record["groups"], record["searches"])}
+    return written
+
+
+def characterise_alone(found, runs, workers):
+    """The tt figures of the kit cells that blotra.kit does not characterise, as blotra.kit would write them."""
+    cells = {name: found[name].cell for name in ALONE}
+    folder = pathlib.Path(found[next(iter(ALONE))].netlist).parent
+    results, _, corners, _ = char.characterise(list(cells), [kit.CORNER], folder, pathlib.Path(runs) / "char",
+                                               workers, cells=cells)
+    return liberty.results_json(results, corners)[kit.CORNER]
+
+
+# TABLES
+def read_json(path, what):
+    try:
+        return json.loads(pathlib.Path(path).read_text())
+    except OSError:
+        raise CompareError(f"no {what} {path}; run make first") from None
+    except json.JSONDecodeError as error:
+        raise CompareError(f"{path}: cannot read the {what} ({error})") from None
+
+
+def number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CompareError(f"{what} is {value!r}, not a number")
+    return float(value)
+
+
+def figure(data, keys, what):
+    for key in keys:
+        if not isinstance(data, dict) or key not in data:
+            raise CompareError(f"{what}: no {key}")
+        data = data[key]
+    return data
+
+
+def slowest(name, figures, index):
+    """(delay in ps, arc text) of the slowest output edge over the cell's arcs that are not enable or disable arcs."""
+    arcs = figure(figures, ["arcs"], name)
+    found = []
+    for tag, arc in arcs.items():
+        if arc.get("timing", "combinational") != "combinational":
+            continue
+        point = figure(arc, ["points", index], f"{name} arc {tag}")
+        for edge in ("rise", "fall"):
+            if edge in point:
+                delay = number(figure(point, [edge], f"{name} arc {tag}")[0], f"{name} arc {tag} {edge} delay")
+                when = f" when {arc['when']}" if arc.get("when") else ""
+                found.append((delay * 1000, f"{arc['related']} to {arc['pin']} {edge}{when}"))
+    if not found:
+        raise CompareError(f"{name}: no data arc at point {index}")
+    return max(found, key=lambda pair: pair[0])
+
+
+def least(rows, keep):
+    """(charge in fC or None above the highest, the row that sets it) over the sensitive rows that keep picks, or
+    None where no such row is sensitive."""
+    sensitive = [row for row in rows if keep(row) and row["struck"]]
+    if not sensitive:
+        return None
+    numbers = [row for row in sensitive if row["charge_fc"] is not None]
+    for row in numbers:
+        number(row["charge_fc"], f"critical charge of {' '.join(row['members'])} at {row['state']}")
+    if not numbers:
+        return None, None
+    lowest = min(numbers, key=lambda row: row["charge_fc"])
+    return lowest["charge_fc"], lowest
+
+
+def charge_text(found, detail=True):
+    if found is None:
+        return "not sensitive"
+    charge, row = found
+    if charge is None:
+        return f"above {see.HIGHEST_FC:g}"
+    if not detail:
+        return f"{charge:.2f}"
+    return f"{charge:.2f} ({' '.join(row['members'])}, {row['state']})"
+
+
+def row(name, record, delays, index):
+    """The figures of one row of the summary, each a column."""
+    for key in ("area_um2", "energy_fj", "see"):
+        figure(record, [key], f"record of {name}")
+    rows = record["see"]
+    if not isinstance(rows, list) or not rows:
+        raise CompareError(f"record of {name}: the study holds no group")
+    for entry in rows:
+        for key in ("state", "output", "members", "level", "struck", "charge_fc"):
+            figure(entry, [key], f"record of {name}, a group")
+    delay, arc = slowest(name, figure(delays, [name], "the characterisation"), index)
+    found = {"cell": name, "area_um2": number(record["area_um2"], f"{name} area"),
+             "energy_fj": number(record["energy_fj"], f"{name} energy"), "delay_ps": delay, "delay_arc": arc,
+             "least_0": least(rows, lambda entry: entry["output"] == 0),
+             "least_1": least(rows, lambda entry: entry["output"] == 1), "droop": None}
+    if record.get("droop") is not None:
+        found["droop"] = {level: number(figure(record["droop"], [f"{level}_pct"], f"{name} droop"),
+                                        f"{name} droop {level}") for level in ("high", "low")}
+    return found
+
+
+def node_rows(rows):
+    """{node: {level: least}} over every net that a group of the study holds."""
+    nodes = list(dict.fromkeys(member for entry in rows for member in entry["members"]))
+    return {node: {level: least(rows, lambda entry, node=node, level=level: node in entry["members"]
+                                and entry["level"] == level)
+                   if any(node in entry["members"] and entry["level"] == level for entry in rows) else "never"
+                   for level in (1, 0)} for node in nodes}
+
+
+def droop_text(found):
+    if found["droop"] is None:
+        return "no floating node"
+    return f"{found['droop']['high']:.2f} / {found['droop']['low']:.2f}"
+
+
+# Each column of the summary: its heading and how a row's figures read in it
+COLUMNS = [("cell", lambda found: found["cell"]),
+           ("area (um2)", lambda found: f"{found['area_um2']:.2f}"),
+           ("energy per transition (fJ)", lambda found: f"{found['energy_fj']:.2f}"),
+           ("delay (ps), slowest edge", lambda found: f"{found['delay_ps']:.1f} ({found['delay_arc']})"),
+           ("least charge, output at 0 (fC)", lambda found: charge_text(found["least_0"])),
+           ("least charge, output at 1 (fC)", lambda found: charge_text(found["least_1"])),
+           ("floating-node droop, high / low (% of VDD)", droop_text)]
+
+
+def summary(figures):
+    lines = ["| " + " | ".join(heading for heading, _ in COLUMNS) + " |", "|---" * len(COLUMNS) + "|"]
+    for found in figures.values():
+        lines.append("| " + " | ".join(text(found) for _, text in COLUMNS) + " |")
+    return lines
+
+
+def detail(name, rows):
+    lines = [f"### {name}", "", "| node | at 1 (fC) | at 0 (fC) |", "|---|---|---|"]
+    for node, levels in node_rows(rows).items():
+        cells = [value if value == "never" else charge_text(value, detail=False) for value in levels.values()]
+        lines.append(f"| {node} | {cells[0]} | {cells[1]} |")
+    return lines
+
+
+def document(records, delays, commit, seconds, workers):
+    """The text of doc/comparison.md from the records of a run and the tt figures of the characterisation."""
+    names = list(records)
+    for name in names:
+        if records[name] is None:
+            raise CompareError(f"no record of {name}")
+    figures = {name: row(name, records[name], delays, figure(records[name], ["point"], f"record of {name}"))
+               for name in names}
+    slews = {number(figure(record, ["slew_ps"], f"record of {name}"), f"{name} slew") for name, record in records.items()}
+    if len(slews) != 1:
+        raise CompareError(f"the records give the slews {sorted(slews)} ps, not one")
+    slew, load_unit = slews.pop(), verilog.LOAD_PF * 1000
+    droops = [name for name in names if records[name].get("droop") is not None]
+    lines = [f"<!-- Generated by blotra.compare on commit {commit}; do not edit. -->", "# Comparison with the kit", "",
+             "We set our merge stages, inverter and buffer beside the kit's nearest cells and its configuration of "
+             "sg13g2_einvn_2 with sg13g2_sighold, each row from the netlist that `signoff extract` writes from its "
+             f"layout. blotra.compare wrote this page with --workers {workers} on commit {commit}, in {seconds:.0f} s.", "",
+             "## Bench", "",
+             "- Area is the cell boundary: layer 189/4 of our GDS, and the LEF SIZE of a kit cell. The configuration's "
+             "area is the sum of the LEF sizes of its cells.",
+             f"- All figures but the droop are at tt, 1.2 V and 25 C, at an input slew of {slew:g} ps and a load of "
+             f"{load_unit:g} fF for each unit of drive, the point of the datasheets.",
+             "- Energy is the charge that VDD delivers over one full input cycle, less the leakage of the two settled "
+             "states, times VDD and over the two output transitions. The load's charge is in it. Every input moves with "
+             "one ideal source but TE_B and S, which stay at 0, so the two inputs of a C-element and the two data "
+             "inputs of the mux carry one signal.",
+             "- Delay is the slowest output edge at that point over the cell's arcs, without the enable and disable "
+             "arcs, from the tt figures of blotra.liberty for our cells and of blotra.kit for the kit's. "
+             f"{', '.join(ALONE)} stands beside none of our cells, so blotra.compare characterises it with the same "
+             "code at tt.",
+             "- Critical charge comes from the full single-event study of blotra.see at tt: every struck group in every "
+             "state, an extracted hr_inv_2 driving each input and four hr_inv_2 inputs on the output, as in the "
+             "gating benches. We split the study into one ngspice run for each state's levels and for each group's "
+             "search. \"above 200\" marks a group that 200 fC does not upset.",
+             f"- Droop is the bench of blotra.keeper, the worse of its 1 us holds at each level, run with the tt models at "
+             f"{DROOP_TEMP:g} C and 1.2 V on {', '.join(droops)}. The C-elements are probed at XB with no load, and "
+             f"the three-state cells at Z with {keeper.TRISTATE.load_pf * 1000:g} fF. The configuration ties TE_B to "
+             "VSS and so floats nothing, so its droop is that of the same two kit cells with TE_B brought out, Z "
+             "floating with the bus holder on it.", "",
+             "## Summary", "",
+             "Each least charge names the group and state that set it.", "", *summary(figures), "",
+             "## Critical charge of each node", "",
+             "Each node's least critical charge over the states in which it stands at 1 and at 0. A node is struck "
+             "through its group, so nodes that share a channel in a state share its figure. \"never\" marks a level "
+             "at which the node never stands, and \"not sensitive\" one at which no group that holds it has the "
+             "diffusion that a strike needs."]
+    for name in names:
+        lines += ["", *detail(name, records[name]["see"])]
+    return "\n".join(lines) + "\n"
+
+
+def read_records(folder, names):
+    folder = pathlib.Path(folder)
+    return {name: read_json(folder / f"{name}.json", f"record of {name}") for name in names}
+
+
+def read_delays(extra):
+    """{cell: tt figures} of our cells, the kit's and those that blotra.compare characterises."""
+    ours = figure(read_json(FIGURES, "characterisation figures"), ["tt"], str(FIGURES))
+    kits = read_json(KIT_FIGURES, "kit figures")
+    return {**ours, **kits, **extra}
+
+
+def commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0 or not result.stdout.strip():
+        raise CompareError(f"git names no commit: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m blotra.compare",
+                                     description="Measure our cells and the kit's nearest ones and write the "
+                                                 "comparison table.")
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)),
+                        help="ngspice runs at once, one thread each; by default one for each core")
+    parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--runs", default=str(RUNS), help="folder of the runs, one folder for each job")
+    parser.add_argument("--extracted", default=str(char.EXTRACTED))
+    arguments = parser.parse_args(argv)
+    start = time.monotonic()
+    runs = pathlib.Path(arguments.runs)
+    try:
+        if arguments.workers < 1:
+            raise CompareError(f"--workers {arguments.workers} is fewer than one")
+        found = entries(arguments.extracted, runs)
+        names = list(found)
+        extra = characterise_alone(found, runs, arguments.workers)
+        (runs / "alone.json").write_text(json.dumps(extra, indent=1, sort_keys=True) + "\n")
+        tt = char.corners()["tt"]
+        hot = dataclasses.replace(tt, temp=DROOP_TEMP)
+        records = measure(found, arguments.extracted, runs, arguments.workers, tt, hot)
+        folder = runs / "records"
+        folder.mkdir(parents=True, exist_ok=True)
+        for name, record in records.items():
+            (folder / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
+        text = document(read_records(folder, names), read_delays(extra), commit(), time.monotonic() - start,
+                        arguments.workers)
+    except (CompareError, char.CharacteriseError, see.SeeError, keeper.KeeperError, lef.LefError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    pathlib.Path(arguments.out).write_text(text)
+    print(f"compared {len(names)} cells in {time.monotonic() - start:.0f} s with {arguments.workers} workers; "
+          f"wrote {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
