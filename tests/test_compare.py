@@ -4,7 +4,7 @@ import json
 import pytest
 
 from blotra import characterise as char
-from blotra import compare
+from blotra import compare, see
 
 
 def group(state, output, members, level, struck, charge):
@@ -199,3 +199,10 @@ def test_held_inputs_that_turn_the_output_off_fail():
                      [], three_state={"Z": "!TE_B"})
     with pytest.raises(compare.CompareError, match="off"):
         compare.stimulus(cell)
+
+
+def test_a_sensitive_group_without_its_search_fails():
+    cell = char.Cell("inv", ["A"], ["Y"], {"Y": "!A"}, 2, "logic", ["A", "Y", "VDD", "VSS"], "", [])
+    struck = see.Group(("Y",), 1, "Y")
+    with pytest.raises(compare.CompareError, match="no search of Y"):
+        compare.study_rows(cell, {0: [struck], 1: [see.Group(("Y",), 0, None)]}, {})

@@ -35,6 +35,8 @@ The routed block `block/hr_block.v` is a bank of four merge lanes that uses ever
 
 `blotra.see` finds the critical charge of every struck group of a cell in every state, with extracted hr_inv_2 drivers on its inputs and four hr_inv_2 inputs on its output, and runs the search of each group in one ngspice process. signoff runs it as command benches for the keeper margin of hr_cel2k_1 over hr_cel2_1 and the least charge of hr_cel2_1 and hr_einvn_2. `doc/see.md` describes the bench and gives the results, and `tools/see_tables.py` writes its tables from a run.
 
+`blotra.compare` sets hr_inv_2, hr_buf_4, both C-elements and hr_einvn_2 beside the kit's nearest cells, sg13g2_mux2_1 and the configuration of hr_cel2k_1. It measures each cell's energy per transition with its own ngspice bench, runs the full single-event study and the droop bench on it, reads the area and the tt delay, and writes `doc/comparison.md`. Every ngspice run is one job of a process pool in its own folder under `build/compare/`.
+
 The step-3 cells and the single-event study are not built yet, and each stands as a row in `signoff/pending`.
 
 ## Use
@@ -46,7 +48,7 @@ make          # draws every cell, writes its views and routes the block under bu
 make check    # unit tests, a full rebuild, the sign-off and the pending list, each stage timed
 ```
 
-`make gds CELL=NAME` draws one cell and `make block` places and routes the block. `make` and `make check` install the Python packages of `requirements.txt`, which the tests and `blotra.kit` need. `.ci/run` installs the system packages and calls `make check`.
+`make gds CELL=NAME` draws one cell and `make block` places and routes the block. `make compare` extracts every cell again and writes the comparison table from the figures and layouts of the last `make`. `WORKERS=N` sets its ngspice runs at once, by default one for each core, and it is not part of `make check`. `make` and `make check` install the Python packages of `requirements.txt`, which the tests and `blotra.kit` need. `.ci/run` installs the system packages and calls `make check`.
 
 ## Tools
 
