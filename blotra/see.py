@@ -568,16 +568,23 @@ def pair_study(cell, circuits, header, netlists, vdd, folder, results, steps=STE
     pairs = []
     for state, found in sorted(singles.items(), key=lambda item: numbers[item[0]]):
         for (i, first), (j, second) in itertools.combinations(enumerate(found), 2):
-            name = f"{cell.name}_state{numbers[state]}_pair{i}_{j}"
-            highest = threshold(first.charge_fc, second.charge_fc)
-            if highest <= LOWEST_FC:
-                raise SeeError(f"{name}: the pair's threshold {highest:.3g} fC lies below the search")
-            deck = strike_deck(cell, dut, driver, header, netlists, vdd, state, (first.group, second.group), steps,
-                               step_ns, highest)
-            trials = read_trials(simulate(deck, name, folder), f"{name}.sp")
-            charge, lost = critical(trials, f"{name}.sp", steps, highest)
-            pairs.append(Pair(state, first, second, charge, lost, len(trials)))
+            pairs.append(pair_search(cell, dut, driver, header, netlists, vdd, first, second,
+                                     f"{cell.name}_state{numbers[state]}_pair{i}_{j}", folder, steps, step_ns))
     return pairs
+
+
+def pair_search(cell, dut, driver, header, netlists, vdd, first, second, name, folder, steps=STEPS, step_ns=STEP_NS):
+    """The Pair of two single results of one state, from one ngspice run that starts at the pair's threshold."""
+    if first.state != second.state:
+        raise SeeError(f"{name}: the two groups of a pair come from different states")
+    highest = threshold(first.charge_fc, second.charge_fc)
+    if highest <= LOWEST_FC:
+        raise SeeError(f"{name}: the pair's threshold {highest:.3g} fC lies below the search")
+    deck = strike_deck(cell, dut, driver, header, netlists, vdd, first.state, (first.group, second.group), steps,
+                       step_ns, highest)
+    trials = read_trials(simulate(deck, name, folder), f"{name}.sp")
+    charge, lost = critical(trials, f"{name}.sp", steps, highest)
+    return Pair(first.state, first, second, charge, lost, len(trials))
 
 
 def least(results):
@@ -612,8 +619,8 @@ def record(cell, results, path):
     pathlib.Path(path).write_text(json.dumps(rows, indent=1) + "\n")
 
 
-def record_pairs(cell, pairs, path):
-    rows = [{"state": state_text(cell, pair.state),
+def pair_rows(cell, pairs):
+    return [{"state": state_text(cell, pair.state),
              "first": {"members": list(pair.first.group.members), "level": pair.first.group.level,
                        "struck": pair.first.group.struck, "charge_fc": pair.first.charge_fc},
              "second": {"members": list(pair.second.group.members), "level": pair.second.group.level,
@@ -621,7 +628,10 @@ def record_pairs(cell, pairs, path):
              "charge_fc": pair.charge_fc, "linear_fc": pair.linear_fc, "threshold_fc": pair.threshold_fc,
              "co_sensitized": pair.co_sensitized}
             for pair in pairs]
-    pathlib.Path(path).write_text(json.dumps(rows, indent=1) + "\n")
+
+
+def record_pairs(cell, pairs, path):
+    pathlib.Path(path).write_text(json.dumps(pair_rows(cell, pairs), indent=1) + "\n")
 
 
 def where(cell, result):

@@ -37,6 +37,8 @@ The routed block `block/hr_block.v` is a bank of four merge lanes that uses ever
 
 The pair search of `blotra.see` strikes every two sensitive groups of a state at once, and `blotra.spacing` measures each co-sensitized pair on the diffusion that the strike needs: in the cell's GDS, whose nets `blotra.netmap` names by matching the layout against the extracted netlist, or over every lane of the routed block where a group holds one of the cell's inputs. signoff runs both as the spacing benches of the two C-elements at tt and ss, against the separation that the specification states.
 
+`blotra.compare` sets hr_inv_2, hr_buf_4, both C-elements and hr_einvn_2 beside the kit's nearest cells, sg13g2_mux2_1 and the configuration of hr_cel2k_1. It measures each cell's energy per transition with its own ngspice bench, runs the full single-event study with the pair search and the droop bench on it, measures the spacing of every co-sensitized pair, reads the area and the tt delay, and writes `doc/comparison.md`. Every ngspice run is one job of a process pool in its own folder under `build/compare/`.
+
 The step-3 cells are not built yet, and each stands as a row in `signoff/pending`.
 
 ## Use
@@ -48,7 +50,7 @@ make          # draws every cell, writes its views and routes the block under bu
 make check    # unit tests, a full rebuild, the sign-off and the pending list, each stage timed
 ```
 
-`make gds CELL=NAME` draws one cell and `make block` places and routes the block and checks the distance between the drivers of each lane. `make route` builds the block from the cells already drawn without that check, for the planted fault that moves a lane's drivers. `make` and `make check` install the Python packages of `requirements.txt`, which the tests and `blotra.kit` need. `.ci/run` installs the system packages and calls `make check`.
+`make gds CELL=NAME` draws one cell and `make block` places and routes the block and checks the distance between the drivers of each lane. `make route` builds the block from the cells already drawn without that check, for the planted fault that moves a lane's drivers. `make compare` extracts every cell again and writes the comparison table from the figures and layouts of the last `make`. `WORKERS=N` sets its ngspice runs at once, by default one for each core, and it is not part of `make check`. `make` and `make check` install the Python packages of `requirements.txt`, which the tests and `blotra.kit` need. `.ci/run` installs the system packages and calls `make check`.
 
 ## Tools
 
