@@ -405,7 +405,7 @@ def pair_spacing(records, found, def_path=None, gds=None):
                                                                  GDS, def_path, gds)
                     pair["distance_um"], pair["where"] = apart, where
                 else:
-                    pair["distance_um"], pair["where"] = None, "input drivers, set by placement"
+                    pair["distance_um"], pair["where"] = None, "a driver of an input, set by placement"
             else:
                 pair["distance_um"] = spacing.pair_distance(pair, spacing.cell_lookup(diffusions), name)
                 pair["where"] = "the cell's layout"

@@ -180,7 +180,7 @@ def test_least_spacing_picks_the_nearer_pair_in_either_order(order):
 
 
 def test_pairs_that_are_not_listed_are_left_out_and_placement_has_no_distance():
-    pairs = [pair(["A"], ["X"], None, listed=False), pair(["A"], ["TE_B"], None, where="input drivers, set by placement")]
+    pairs = [pair(["A"], ["X"], None, listed=False), pair(["A"], ["TE_B"], None, where="a driver of an input, set by placement")]
     found = compare.row("hr_einvn_2", record("hr_einvn_2", ROWS, pairs=pairs), delays("hr_einvn_2"), "1,1")
     assert len(found["pairs"]) == 1 and compare.spacing_text(found) == "set by placement"
 
