@@ -6,6 +6,7 @@ import pytest
 from blotra import block, spacing
 
 from conftest import CASES
+from test_block import block_layout
 
 PAIRS = CASES / "spacing" / "pairs.json"
 LANE = CASES / "block" / "lane.def"
@@ -22,17 +23,6 @@ def cell_layout(folder, name, nets):
             cell.shapes(activ).insert(db.DBox(x0, y0, x1, y1))
     layout.write(str(folder / f"{name}.gds"))
     (folder / f"{name}.diffusion.json").write_text(json.dumps({"cell": name, "nets": nets}))
-
-
-def block_layout(path, placed):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("lane")
-    for instance, (cell, trans) in placed.items():
-        child = layout.cell(cell) or layout.create_cell(cell)
-        top.insert(db.CellInstArray(child.cell_index(), trans), layout.properties_id([[1, instance]]))
-    layout.write(str(path))
-    return path
 
 
 def lane(folder, delayed_at=5760):

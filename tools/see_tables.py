@@ -12,8 +12,8 @@ CORNERS = ("tt", "ss", "ff", "fs", "sf")
 HIGHEST_FC = 200
 
 
-def read(folder, cell, corner):
-    path = pathlib.Path(folder) / BENCHES[cell] / corner / f"{cell}.json"
+def read(folder, cell, corner, benches=BENCHES, suffix=".json"):
+    path = pathlib.Path(folder) / benches[cell] / corner / f"{cell}{suffix}"
     try:
         return json.loads(path.read_text())
     except (OSError, json.JSONDecodeError) as error:
@@ -55,20 +55,12 @@ def least_table(folder):
     return lines
 
 
-def read_spacing(folder, cell, corner):
-    path = pathlib.Path(folder) / SPACING[cell] / corner / f"{cell}.spacing.json"
-    try:
-        return json.loads(path.read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        sys.exit(f"cannot read {path} ({error})")
-
-
 def pair_table(folder):
     lines = ["| cell | corner | state | first group | second group | pair charge (fC) | threshold (fC) | distance (um) "
              "| measured in |", "|---|---|---|---|---|---|---|---|---|"]
     for cell in SPACING:
         for corner in PAIR_CORNERS:
-            for row in read_spacing(folder, cell, corner):
+            for row in read(folder, cell, corner, SPACING, ".spacing.json"):
                 lines.append(f"| {cell} | {corner} | {row['state']} | {' '.join(row['first']['members'])} "
                              f"| {' '.join(row['second']['members'])} | {row['charge_fc']:.2f} "
                              f"| {row['threshold_fc']:.2f} | {row['distance_um']:.3f} | {row['where']} |")

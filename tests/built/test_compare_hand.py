@@ -4,19 +4,10 @@ from blotra import characterise as char
 from blotra import compare, verilog
 
 from conftest import ROOT
+from test_hand import wiring
 
 NETLIST = ROOT / "build" / "extracted" / "hr_inv_2.spice"
 VDD = 1.2
-
-
-def wiring(net):
-    """Extracted wiring capacitance on a net, in pF."""
-    total = 0.0
-    for line in NETLIST.read_text().splitlines():
-        words = line.split()
-        if words and words[0].startswith("Cw") and net in words[1:3]:
-            total += float(words[3]) * 1e12
-    return total
 
 
 @pytest.fixture(scope="module")
