@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The single-event study at a 1 ps step takes 52 to 102 minutes on 2 cores, which takes CI past 60 minutes.
      - high
      - A 10 ps maximum step with a breakpoint at the strike, and only the gating rows in CI. Case 11 widened the bisection to 10 steps between 0.5 and 200 fC.
-     - ``tests/built/test_see_steps.py``: the 10-step, 10 ps search gives 4.319 fC on XB of hr_cel2_1 held low at tt, against 4.340 fC from 14 steps at 1 ps, 0.5% apart; ``signoff run signoff/hr.toml --only spec -j 3`` with the three single-event benches took 777 s on commit afa50e1; ``make check`` on commit 637f410, pinned to 6 of this machine's 8 cores, took 15.6 min, of which the signoff stage, which runs the gating benches beside every other check, took 590 s
+     - ``tests/built/test_see_steps.py``: the 10-step, 10 ps search gives 4.319 fC on XB of hr_cel2_1 held low at tt, against 4.340 fC from 14 steps at 1 ps, 0.5% apart; ``signoff run signoff/hr.toml --only spec -j 3`` with the three single-event benches took 777 s on commit afa50e1; ``make check`` on commit 637f410, pinned to 6 of this machine's 8 cores, took 15.6 min, of which the signoff stage, which runs the gating benches beside every other check, took 590 s; with the spacing benches and without the repeated study of hr_cel2_1, ``make check`` on commit e5f85bb, pinned the same way, took 14.6 min, 637 s of it in the signoff stage
    * - 6
      - Each layout fault rebuilt through ``make`` costs about 150 minutes on 2 cores.
      - high
@@ -110,7 +110,7 @@ The pair search and the comparison changed the plan once more, and gave cases 15
      - Bisecting every pair from 200 fC takes 36 searches of 12 transients for each C-element in each state set, about 200 s for each cell and corner on one core, and the four spacing runs would take the gating benches further past their 15 minute line on 2 cores.
      - medium
      - The rule needs one transient to decide. Each pair is struck first at its threshold, 200 fC where neither single upsets and 0.7 of the linear charge otherwise, and only a pair that upsets there is bisected, between 0.5 fC and the threshold. The bench see_hr_cel2_1, which repeated the study that see_hr_cel2k_1 runs for the keeper margin, is gone, and the stretch row of hr_cel2_1 reads the figure of see_hr_cel2k_1.
-     - ``tests/built/test_pair_threshold.py``: the verdicts of both searches agree on a listed and an unlisted pair of hr_cel2_1; ``tests/test_see.py``: a pair that does not upset at its threshold costs one transient
+     - ``tests/built/test_pair_threshold.py``: the verdicts of both searches agree on a listed and an unlisted pair of hr_cel2_1; ``tests/test_see.py``: a pair that does not upset at its threshold costs one transient; ``make check`` on commit e5f85bb, where the spec check with both spacing benches at tt and ss took 389 s on 6 cores
    * - 16
      - The map that the layout library writes holds each diffusion area as a box, and a keeper device's area is narrower than its box beside the gate, so a distance read from the map can be short, and a kit cell has no map at all.
      - medium

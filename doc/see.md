@@ -35,7 +35,7 @@ Each co-sensitized pair is measured from the diffusion that the strike needs, n 
 
 ## Results
 
-The figures come from `signoff run signoff/hr.toml --only spec -j 3` on commit 20058d2, which took 951 s with a fourth core busy, and 777 s alone on commit afa50e1 with the same figures. In `make check` on commit 637f410, pinned to 6 of this machine's 8 cores, the signoff stage that runs these benches beside every other check took 590 s of a 15.6 min run, against the plan's 2-core budget of 15 min for the gating benches and 60 min for the whole run. Pinned to 2 cores the same run took 34.2 min, with 1434 s in the signoff stage, so the benches exceed their 15 min line while the whole run stays within 60 min. `python3 tools/see_tables.py build/signoff/hr/spec` wrote the tables from the records that each bench leaves in its run folder. A group named by its members is struck at the member in the fourth column. Inner nets of hr_einvn_2 keep the names that Magic gives them: net_2_03_0_48 and net_3_05_0_48 are NA1 and NA2, net_2_03_2_98 and net_3_05_2_98 are PA1 and PA2.
+The figures come from the signoff stage of `make check`, run by `.ci/run` on a clean clone of commit e5f85bb pinned to 6 of this machine's 8 cores. The stage took 637 s of the 14.6 min run, the spec check 389 s of it and the faults check 248 s, most of that the pair_too_close fault, which runs both spacing benches of hr_cel2_1 again. The single-group figures are the same as on commit 20058d2, where the pair search did not exist yet. `python3 tools/see_tables.py build/signoff/hr/spec` wrote the tables from the records that each bench leaves in its run folder. A group named by its members is struck at the member in the fourth column. Inner nets of hr_einvn_2 keep the names that Magic gives them: net_2_03_0_48 and net_3_05_0_48 are NA1 and NA2, net_2_03_2_98 and net_3_05_2_98 are PA1 and PA2.
 
 ### Least critical charge
 
@@ -53,6 +53,23 @@ Each cell's least over its groups and states, with the group and state that set 
 - The held low level of XB (X = 1) is the stronger one in hr_cel2k_1, 12.3 and 12.8 fC at tt, because the keeper's NMOS, which holds it, is stronger than its PMOS of the same size.
 - A strike on an input driver upsets a C-element in a held state at 67 to 88 fC at tt. With A = B a strike on one driver does not upset the cell below 200 fC, which is what the pair search is for.
 - Z of hr_einvn_2 with the cell off sets its least, 13.3 to 19.8 fC, with four inverter inputs as its only load. The stretch row of hr_einvn_2 is met and that of hr_cel2_1 is not.
+
+### Co-sensitized pairs
+
+Each C-element has two co-sensitized pairs at tt and at ss, and both are the pair of its A and B drivers, with A = B. Neither driver upsets the cell alone below 200 fC, and struck together they upset it at 51 to 94 fC. No pair inside a cell is listed, the pair of the keeper's driver X and the merge node XB included, which the thesis warns of: struck together they do not upset hr_cel2k_1 below 0.7 of the linear charge of their singles. The locked spacing rows pass at 3.82 um, the distance at which the block places every lane's drivers, and the pair_too_close fault fails the row of hr_cel2_1 at 0.96 um.
+
+| cell | corner | state | first group | second group | pair charge (fC) | threshold (fC) | distance (um) | measured in |
+|---|---|---|---|---|---|---|---|---|
+| hr_cel2_1 | tt | A=0 B=0 X=0 | A | B | 89.99 | 200.00 | 3.820 | lane0_merge of the block |
+| hr_cel2_1 | tt | A=1 B=1 X=1 | A | B | 75.94 | 200.00 | 3.820 | lane0_merge of the block |
+| hr_cel2_1 | ss | A=0 B=0 X=0 | A | B | 56.02 | 200.00 | 3.820 | lane0_merge of the block |
+| hr_cel2_1 | ss | A=1 B=1 X=1 | A | B | 50.72 | 200.00 | 3.820 | lane0_merge of the block |
+| hr_cel2k_1 | tt | A=0 B=0 X=0 | A | B | 93.75 | 200.00 | 3.820 | lane2_merge of the block |
+| hr_cel2k_1 | tt | A=1 B=1 X=1 | A | B | 83.39 | 200.00 | 3.820 | lane2_merge of the block |
+| hr_cel2k_1 | ss | A=0 B=0 X=0 | A | B | 59.05 | 200.00 | 3.820 | lane2_merge of the block |
+| hr_cel2k_1 | ss | A=1 B=1 X=1 | A | B | 56.68 | 200.00 | 3.820 | lane2_merge of the block |
+
+hr_einvn_2 has co-sensitized pairs too. `doc/comparison.md` lists them at tt, from `make compare`: its A and TE_B drivers where Z is off or low, A with the enable node te, and Z with te, which lie 1.887 um apart in the cell. The specification has no spacing row for hr_einvn_2, and the pending list says so.
 
 ### hr_cel2_1 at tt
 
