@@ -52,6 +52,23 @@ make check    # unit tests, a full rebuild, the sign-off and the pending list, e
 
 `make gds CELL=NAME` draws one cell and `make block` places and routes the block and checks the distance between the drivers of each lane. `make route` builds the block from the cells already drawn without that check, for the planted fault that moves a lane's drivers. `make compare` extracts every cell again and writes the comparison table from the figures and layouts of the last `make`. `WORKERS=N` sets its ngspice runs at once, by default one for each core, and it is not part of `make check`. `make` and `make check` install the Python packages of `requirements.txt`, which the tests and `blotra.kit` need. `.ci/run` installs the system packages and calls `make check`.
 
+## Stage times
+
+`.ci/run` on a clean clone of commit 7543681 with an empty HOME took the times below on this 8-core machine, once pinned to 6 cores and once to 2 at the same time. `make compare` took 216 s with 7 workers on commit 08257bd and its extraction 2 s.
+
+| stage of make check | 6 cores (s) | 2 cores (s) |
+|---|---|---|
+| unit tests | 26 | 25 |
+| characterisation | 84 | 191 |
+| kit cells | 52 | 87 |
+| hand calculations | 97 | 103 |
+| signoff | 593 | 1161 |
+| of which spec | 379 | 939 |
+| of which faults | 213 | 221 |
+| whole run | 864 | 1582 |
+
+The stages of cells and LEF, extraction, Verilog and documents, and block took 5 s or less each. On 2 cores the spec check, which runs every gating bench, takes 15.7 min against the plan's 15 min line, and the whole run stays within 60 min.
+
 ## Tools
 
 The project needs the tools of the machine on PATH: Magic 8.3, KLayout with its Python module, netgen, ngspice, OpenROAD and the IHP SG13G2 kit under `PDK_ROOT`. Sign-off is the command `signoff`, configured in `signoff/hr.toml`, which includes the locked specification `signoff/hr.limits.toml`. Only a last line of SIGNOFF PASS from `signoff run signoff/hr.toml` is a sign-off. While items stay on the pending list the run ends with SIGNOFF OPEN.
