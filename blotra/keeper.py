@@ -4,10 +4,9 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
-from blotra import characterise
+from blotra import characterise, ngspice
 
 # DROOP BENCH
 # Each hold floats XB at one level by moving one input, so that A and B differ, and keeps it there for HOLD_NS.
@@ -259,27 +258,10 @@ def column(columns, name, path):
 
 
 def simulate(deck, name, folder):
-    folder = pathlib.Path(folder)
-    (folder / f"{name}.sp").write_text(deck)
-    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
-    # Outside signoff, the run needs a start-up file that loads the kit's compiled models.
-    if "SPICE_USERINIT_DIR" not in environment:
-        try:
-            (folder / ".spiceinit").write_text(characterise.spiceinit())
-        except characterise.CharacteriseError as error:
-            raise KeeperError(str(error)) from None
-        environment["SPICE_USERINIT_DIR"] = str(folder)
     try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                                env=environment, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise KeeperError("ngspice is not on PATH") from None
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [line.strip()[:200] for line in log.splitlines() if ERROR.search(line)]
-    if result.returncode != 0 or errors:
-        reason = errors[0] if errors else f"exit code {result.returncode}"
-        raise KeeperError(f"ngspice failed on {name}.sp ({reason}), see {folder / name}.log")
+        return ngspice.run(deck, name, folder, ERROR)
+    except ngspice.NgspiceError as error:
+        raise KeeperError(str(error)) from None
 
 
 def droop(cell, header, netlist, folder, vdd):

@@ -6,10 +6,9 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
-from blotra import characterise
+from blotra import characterise, ngspice
 
 # STRIKE
 # A double-exponential current, I0 (exp(-t/FALL) - exp(-t/RISE)) after the strike, of charge I0 (FALL - RISE).
@@ -418,29 +417,10 @@ def strike_deck(cell, dut, driver, header, netlists, vdd, state, struck, steps=S
 
 # RUNS
 def simulate(deck, name, folder):
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(deck)
-    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
-    # Outside signoff, the run needs a start-up file that loads the kit's compiled models.
-    if "SPICE_USERINIT_DIR" not in environment:
-        try:
-            (folder / ".spiceinit").write_text(characterise.spiceinit())
-        except characterise.CharacteriseError as error:
-            raise SeeError(str(error)) from None
-        environment["SPICE_USERINIT_DIR"] = str(folder)
     try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                                env=environment, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise SeeError("ngspice is not on PATH") from None
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [line.strip()[:200] for line in log.splitlines() if ERROR.search(line)]
-    if result.returncode != 0 or errors:
-        reason = errors[0] if errors else f"exit code {result.returncode}"
-        raise SeeError(f"ngspice failed on {name}.sp ({reason}), see {folder / name}.log")
-    return result.stdout
+        return ngspice.run(deck, name, folder, ERROR)
+    except ngspice.NgspiceError as error:
+        raise SeeError(str(error)) from None
 
 
 def read_levels(output, nets, where):

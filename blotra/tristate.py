@@ -3,11 +3,10 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import tomllib
 
-from blotra import characterise as char
+from blotra import characterise as char, ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -263,31 +262,10 @@ def deck(cell, pin, order, header, netlist, vdd, load):
 
 # RUNS
 def simulate(text, folder):
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "tristate.sp").write_text(text)
-    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
-    # Outside signoff, the run needs a start-up file that loads the kit's compiled models.
-    if "SPICE_USERINIT_DIR" not in environment:
-        try:
-            (folder / ".spiceinit").write_text(char.spiceinit())
-        except char.CharacteriseError as error:
-            raise TristateError(str(error)) from None
-        environment["SPICE_USERINIT_DIR"] = str(folder)
     try:
-        result = subprocess.run(["ngspice", "-b", "tristate.sp"], cwd=folder, capture_output=True, text=True,
-                                env=environment, stdin=subprocess.DEVNULL, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise TristateError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise TristateError(f"ngspice ran past {TIMEOUT_S} s in {folder}") from None
-    log = result.stdout + result.stderr
-    (folder / "tristate.log").write_text(log)
-    errors = [line.strip()[:200] for line in log.splitlines() if ERROR.search(line)]
-    if result.returncode != 0 or errors:
-        reason = errors[0] if errors else f"exit code {result.returncode}"
-        raise TristateError(f"ngspice failed ({reason}), see {folder / 'tristate.log'}")
-    return result.stdout
+        return ngspice.run(text, "tristate", folder, ERROR, TIMEOUT_S)
+    except ngspice.NgspiceError as error:
+        raise TristateError(str(error)) from None
 
 
 def read(output, sweeps, vdd):
