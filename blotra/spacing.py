@@ -297,23 +297,23 @@ def bench_main(arguments):
     except characterise.CharacteriseError as error:
         raise SpacingError(str(error)) from None
     limit = separation()
-    # The block is read before the search, so that a missing one fails at once.
+    if arguments.pairs:
+        netlist = arguments.netlist
+    else:
+        header, netlist, folder, vdd = see.signoff_environment()
+    # The layout and the block are read before the search, so that a missing one fails at once.
+    diffusions = layout_diffusions(cell.name, netlist, arguments.layouts)
     block.read_def(arguments.def_path)
     placements(arguments.gds)
     if arguments.pairs:
         pairs = read_pairs(arguments.pairs)
-        netlist = arguments.netlist
     else:
-        header, netlist, folder, vdd = see.signoff_environment()
-        # The layout is matched to the netlist before the search, so that a missing one fails at once too.
-        layout_diffusions(cell.name, netlist, arguments.layouts)
         circuits = see.read_circuits([netlist])
         results = see.study(cell, circuits, header, [netlist], vdd, folder / cell.name)
         found = see.pair_study(cell, circuits, header, [netlist], vdd, folder / cell.name, results)
         see.record(cell, results, folder / f"{cell.name}.json")
         see.record_pairs(cell, found, folder / f"{cell.name}.pairs.json")
         pairs = read_pairs(folder / f"{cell.name}.pairs.json")
-    diffusions = layout_diffusions(cell.name, netlist, arguments.layouts)
     measured = pair_distances(cell.name, cell.inputs, pairs, diffusions, arguments.layouts, arguments.def_path,
                               arguments.gds)
     if not arguments.pairs:
