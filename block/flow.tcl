@@ -34,15 +34,20 @@ place_pins -hor_layers Metal3 -ver_layers Metal2
 tapcell -tapcell_master hr_tap -endcap_master hr_tap -distance 1000
 
 # LANE DRIVERS
-# The two drivers of a lane feed one merge stage, so a strike on both must be unlikely. Each pair is fixed
-# in its own row with a gap of four sites, which keeps their diffusions well over the 1.0 um separation.
+# The two drivers of a lane feed one merge stage, so a strike on both must be unlikely, and the merge stage and the
+# enable inverter drive the two inputs of the lane's three-state output. Each lane's cells are fixed in its own row,
+# in this order with a gap of four sites between neighbours, which keeps each pair's diffusions well over the
+# 1.0 um separation, and the placer builds the rest around them.
 for {set lane 0} {$lane < $lanes} {incr lane} {
   set y [expr {$margin_y + $lane * $height}]
   set orientation [expr {$lane % 2 ? "MX" : "R0"}]
-  set x [expr {$margin_x + 10 * $site_width}]
-  place_inst -name lane${lane}_direct -location [list $x $y] -orientation $orientation -status FIRM
-  set x [expr {$x + (9 + 4) * $site_width}]
-  place_inst -name lane${lane}_delay_last -location [list $x $y] -orientation $orientation -status FIRM
+  set x [expr {$margin_x + 2 * $site_width}]
+  foreach name {direct delay_last merge enable} {
+    set instance lane${lane}_$name
+    place_inst -name $instance -location [list $x $y] -orientation $orientation -status FIRM
+    set master [[[ord::get_db_block] findInst $instance] getMaster]
+    set x [expr {$x + [ord::dbu_to_microns [$master getWidth]] + 4 * $site_width}]
+  }
 }
 
 # GRID

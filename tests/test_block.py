@@ -125,6 +125,46 @@ def test_lane_distance_with_a_flipped_driver(tmp_path):
     assert distance == pytest.approx(((6.76 - 3.4) ** 2 + (13.92 - 1.2) ** 2) ** 0.5)
 
 
+def three_state_lane(folder, enable_driven):
+    """The case lane with hr_einvn_2 on the merge stage's output, its TE_B on a block pin or driven by hr_inv_2."""
+    text = LANE.read_text().replace("COMPONENTS 4 ;", "COMPONENTS 6 ;").replace(
+        "END COMPONENTS", "    - lane0_output hr_einvn_2 + PLACED ( 14400 0 ) N ;\n"
+                          "    - lane0_enable hr_inv_2 + PLACED ( 14400 10080 ) FS ;\nEND COMPONENTS").replace(
+        "- out[0] ( lane0_merge X ) ( PIN out[0] )", "- merged[0] ( lane0_merge X ) ( lane0_output A )").replace(
+        "NETS 4 ;", "NETS 6 ;").replace(
+        "END NETS", "    - out[0] ( lane0_output Z ) ( PIN out[0] ) + USE SIGNAL ;\n"
+                    + ("    - disabled[0] ( lane0_enable Y ) ( lane0_output TE_B ) + USE SIGNAL ;\n" if enable_driven else
+                       "    - enable_b ( lane0_output TE_B ) ( PIN enable_b ) + USE SIGNAL ;\n") + "END NETS")
+    path = folder / "three_state.def"
+    path.write_text(text)
+    diffusion_map(folder, "hr_buf_4", {"X": [["nmos", 3.0, 0.5, 3.4, 1.2]]})
+    diffusion_map(folder, "hr_inv_2", {"Y": [["nmos", 1.0, 0.5, 1.4, 1.2]]})
+    diffusion_map(folder, "hr_cel2_1", {"X": [["nmos", 2.0, 0.5, 2.4, 1.2]]})
+    diffusion_map(folder, "hr_tie", {"L_HI": [["pmos", 1.0, 3.0, 1.4, 4.0]]})
+    diffusion_map(folder, "hr_einvn_2", {"Z": [["nmos", 2.0, 0.5, 2.4, 1.2]]})
+    gds = block_layout(folder / "lane.gds", {
+        "lane0_direct": ("hr_buf_4", db.Trans(0, False, 0, 0)),
+        "lane0_delay_last": ("hr_inv_2", db.Trans(0, False, 5760, 0)),
+        "lane0_merge": ("hr_cel2_1", db.Trans(0, False, 10080, 0)),
+        "constants": ("hr_tie", db.Trans(0, False, 10080, 5040)),
+        "lane0_output": ("hr_einvn_2", db.Trans(0, False, 14400, 0)),
+        "lane0_enable": ("hr_inv_2", db.Trans(0, False, 20160, 0))})
+    return path, gds
+
+
+def test_three_state_stage_is_measured_between_its_a_and_te_b_drivers(tmp_path):
+    path, gds = three_state_lane(tmp_path, enable_driven=True)
+    found = {stage: (first, second, apart) for stage, first, second, apart in spacing.lanes(path, gds, tmp_path)}
+    # merge X from x 12.08 to 12.48, enable Y from 21.16 to 21.56, both from y 0.5 to 1.2
+    assert found["lane0_output"] == ("merged[0]", "disabled[0]", pytest.approx(21.16 - 12.48))
+
+
+def test_three_state_stage_enabled_from_a_block_pin_fails(tmp_path):
+    path, gds = three_state_lane(tmp_path, enable_driven=False)
+    with pytest.raises(spacing.SpacingError, match="net enable_b owns no diffusion"):
+        spacing.lanes(path, gds, tmp_path)
+
+
 def test_merge_input_on_no_net_fails(tmp_path):
     garbled = tmp_path / "lane.def"
     garbled.write_text(LANE.read_text().replace("( lane0_merge B ) ", ""))
@@ -135,7 +175,7 @@ def test_merge_input_on_no_net_fails(tmp_path):
 def test_block_without_a_merge_stage_fails(tmp_path):
     garbled = tmp_path / "lane.def"
     garbled.write_text(LANE.read_text().replace("lane0_merge hr_cel2_1", "lane0_merge hr_inv_2"))
-    with pytest.raises(spacing.SpacingError, match="no merge stage"):
+    with pytest.raises(spacing.SpacingError, match="no merge or three-state stage"):
         spacing.lane_pairs(block.read_def(garbled))
 
 
