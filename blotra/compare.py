@@ -400,7 +400,7 @@ def pair_spacing(records, found, def_path=None, gds=None):
                 else:
                     diffusions = spacing.layout_diffusions(name, entry.netlist, GDS)
             if members & inputs:
-                if name in spacing.MERGES:
+                if name in spacing.STAGES:
                     ((_, apart, where),) = spacing.pair_distances(name, entry.cell.inputs, [pair], diffusions,
                                                                  GDS, def_path, gds)
                     pair["distance_um"], pair["where"] = apart, where
@@ -647,7 +647,7 @@ def document(records, delays, commit, seconds, workers):
     lines += ["", "## Co-sensitized pairs", "",
               "Every co-sensitized pair of the pair search, with the equal charge on each group that upsets the cell and "
               "the threshold below which the pair is listed. A distance is measured on the diffusion that the strike "
-              "needs. A pair that holds an input of a cell that is no merge stage of the block is left to the "
+              "needs. A pair that holds an input of a cell that is no merge or three-state stage of the block is left to the "
               "placement of its drivers.", "",
               "| cell | state | pair | pair charge (fC) | threshold (fC) | distance (um) | measured in |",
               "|---|---|---|---|---|---|---|"]

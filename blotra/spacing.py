@@ -31,6 +31,22 @@ def separation(path=LIMITS):
     return float(limits.pop())
 
 
+def search_corners(cell, path=LIMITS):
+    """The corners of the specification's spacing row of a cell, or None where the row names every corner."""
+    try:
+        rows = tomllib.loads(pathlib.Path(path).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SpacingError(f"{path}: cannot read the specification ({error})") from None
+    found = [row for row in rows if row.get("figure") == f"spacing_{cell}.least_um"]
+    if len(found) != 1:
+        raise SpacingError(f"{path}: {len(found)} rows read spacing_{cell}.least_um, not one")
+    corners = found[0].get("corners")
+    if corners is not None and (not isinstance(corners, list) or not corners
+                                or not all(isinstance(corner, str) for corner in corners)):
+        raise SpacingError(f"{path}: the corners of the spacing row of {cell} are {corners!r}, not a list of names")
+    return corners
+
+
 # DIFFUSIONS
 KINDS = {"nmos": "n", "pmos": "p"}
 
@@ -151,33 +167,33 @@ def segment_distance(one, two):
 
 
 # LANES
-# The merge stages of the block and the two inputs of each, whose drivers must keep the separation.
-MERGES = {"hr_cel2_1": ("A", "B"), "hr_cel2k_1": ("A", "B")}
+# The merge and three-state stages of the block and the two inputs of each, whose drivers must keep the separation.
+STAGES = {"hr_cel2_1": ("A", "B"), "hr_cel2k_1": ("A", "B"), "hr_einvn_2": ("A", "TE_B")}
 
 
 def lane_pairs(design):
-    """(merge instance, net, net) for each merge stage of the block: the nets of its two inputs."""
+    """(stage instance, net, net) for each stage of the block: the nets of its two inputs."""
     pairs = []
     for instance, master in sorted(design.components.items()):
-        if master not in MERGES:
+        if master not in STAGES:
             continue
         nets = []
-        for pin in MERGES[master]:
+        for pin in STAGES[master]:
             found = [net for net, connections in design.nets.items() if (instance, pin) in connections]
             if len(found) != 1:
                 raise SpacingError(f"{design.path}: pin {pin} of {instance} is on {len(found)} nets, not one")
             nets.append(found[0])
         pairs.append((instance, *nets))
     if not pairs:
-        raise SpacingError(f"{design.path}: no merge stage ({', '.join(MERGES)})")
+        raise SpacingError(f"{design.path}: no merge or three-state stage ({', '.join(STAGES)})")
     return pairs
 
 
 def lanes(def_path, gds, folder=GDS):
     design = block.read_def(def_path)
     diffusions = merged(net_diffusions(design, placements(gds), folder))
-    return [(merge, first, second, least_distance(diffusions, first, second))
-            for merge, first, second in lane_pairs(design)]
+    return [(stage, first, second, least_distance(diffusions, first, second))
+            for stage, first, second in lane_pairs(design)]
 
 
 # PAIRS
@@ -283,11 +299,20 @@ def lanes_main(arguments):
     limit = separation()
     found = lanes(arguments.def_path, arguments.gds, arguments.layouts)
     close = [item for item in found if item[3] < limit]
-    for merge, first, second, apart in found:
+    for stage, first, second, apart in found:
         verdict = "below" if apart < limit else "at least"
-        print(f"{merge}: drivers of {first} and {second} {apart:.3f} um apart, {verdict} {limit:g} um")
+        print(f"{stage}: drivers of {first} and {second} {apart:.3f} um apart, {verdict} {limit:g} um")
     if close:
-        raise SpacingError(f"{len(close)} of {len(found)} merge stages have drivers closer than {limit:g} um")
+        raise SpacingError(f"{len(close)} of {len(found)} stages have drivers closer than {limit:g} um")
+
+
+def print_least_charge(cell, results):
+    lowest = see.least(results)
+    if lowest is None:
+        print(f"{cell.name}: every sensitive group withstands {see.HIGHEST_FC:g} fC, so no least charge", file=sys.stderr)
+    else:
+        print(f"{cell.name}: least {lowest.charge_fc:.2f} fC, {see.where(cell, lowest)}", file=sys.stderr)
+        print(f"least_fC = {lowest.charge_fc:.4f}")
 
 
 def bench_main(arguments):
@@ -301,6 +326,17 @@ def bench_main(arguments):
         netlist = arguments.netlist
     else:
         header, netlist, folder, vdd = see.signoff_environment()
+        corners = search_corners(cell.name)
+        corner = see.environment_value("SIGNOFF_CORNER")
+        if corners is not None and corner not in corners:
+            # The single-group study alone serves the rows of other corners, since the pair search is the costly part.
+            circuits = see.read_circuits([netlist])
+            results = see.study(cell, circuits, header, [netlist], vdd, folder / cell.name)
+            see.record(cell, results, folder / f"{cell.name}.json")
+            print_least_charge(cell, results)
+            print(f"{cell.name}: no pair search at {corner}, since the spacing row names {', '.join(corners)}",
+                  file=sys.stderr)
+            return
     # The layout and the block are read before the search, so that a missing one fails at once.
     diffusions = layout_diffusions(cell.name, netlist, arguments.layouts)
     block.read_def(arguments.def_path)
@@ -314,6 +350,7 @@ def bench_main(arguments):
         see.record(cell, results, folder / f"{cell.name}.json")
         see.record_pairs(cell, found, folder / f"{cell.name}.pairs.json")
         pairs = read_pairs(folder / f"{cell.name}.pairs.json")
+        print_least_charge(cell, results)
     measured = pair_distances(cell.name, cell.inputs, pairs, diffusions, arguments.layouts, arguments.def_path,
                               arguments.gds)
     if not arguments.pairs:
@@ -331,7 +368,7 @@ def bench_main(arguments):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m blotra.spacing",
-                                     description="Distance between the input drivers of each merge stage of the routed "
+                                     description="Distance between the input drivers of each merge and three-state stage of the routed "
                                                  "block, or, for one cell, between the groups of each co-sensitized pair.")
     parser.add_argument("cell", nargs="?", help="the cell whose pairs are measured, as signoff's spacing bench")
     parser.add_argument("--pairs", help="a pair list that blotra.see recorded, in place of the pair search")

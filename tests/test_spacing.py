@@ -3,7 +3,7 @@ import json
 import klayout.db as db
 import pytest
 
-from blotra import block, spacing
+from blotra import block, see, spacing
 
 from conftest import CASES
 from test_block import block_layout
@@ -243,3 +243,94 @@ def test_bench_with_no_co_sensitized_pair_prints_no_least(tmp_path, capsys, draw
 def test_pair_list_without_its_netlist_fails(tmp_path, capsys):
     assert spacing.main(["hr_cel2_1", "--pairs", str(PAIRS)]) == 1
     assert "needs its cell and the cell's extracted netlist" in capsys.readouterr().err
+
+
+# CORNERS OF THE PAIR SEARCH
+ROWS = '''
+[[spec]]
+name = "hr_cel2_1_pair_spacing"
+figure = "spacing_hr_cel2_1.least_um"
+min = 1.0
+corners = ["tt", "ss"]
+
+[[spec]]
+name = "hr_einvn_2_pair_spacing"
+figure = "spacing_hr_einvn_2.least_um"
+min = 1.0
+'''
+
+
+def test_search_corners_are_those_of_the_cell_s_spacing_row(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(ROWS)
+    assert spacing.search_corners("hr_cel2_1", limits) == ["tt", "ss"]
+    assert spacing.search_corners("hr_einvn_2", limits) is None
+
+
+@pytest.mark.parametrize("text, message", [
+    (ROWS, "0 rows read spacing_hr_cel2k_1.least_um"),
+    (ROWS.replace("hr_einvn_2.least_um", "hr_cel2k_1.least_um") + ROWS.replace("hr_cel2_1.least_um", "hr_cel2k_1.least_um"),
+     "2 rows read"),
+    (ROWS.replace('["tt", "ss"]', '"tt"').replace("hr_cel2_1.least_um", "hr_cel2k_1.least_um"), "not a list of names"),
+    ("[[spec]\n", "cannot read the specification")])
+def test_search_corners_of_a_missing_doubled_or_garbled_row_fail(tmp_path, text, message):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(spacing.SpacingError, match=message):
+        spacing.search_corners("hr_cel2k_1", limits)
+
+
+def results(*charges):
+    state = see.State((1, 0), 0, ())
+    return [see.Result(state, see.Group((f"N{k}",), 1, f"N{k}"), charge) for k, charge in enumerate(charges)]
+
+
+@pytest.fixture
+def corner_bench(tmp_path, monkeypatch, drawn_from_the_map):
+    """The bench of hr_cel2_1 under signoff's environment at a chosen corner, with the study replaced by fixed results
+    and a pair search that stops the run."""
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.2")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(see, "read_circuits", lambda netlists: {})
+    monkeypatch.setattr(see, "record", lambda cell, found, path: None)
+
+    def pair_study(*arguments):
+        raise see.SeeError("the pair search ran")
+    monkeypatch.setattr(see, "pair_study", pair_study)
+    merge_stage(tmp_path, 995)
+    gds = lane(tmp_path)
+    return ["hr_cel2_1", "--def", str(LANE), "--gds", str(gds), "--layouts", str(tmp_path)]
+
+
+@pytest.mark.parametrize("charges", [(7.5, 4.25), (4.25, 7.5)])
+def test_bench_outside_the_row_s_corners_prints_the_least_charge_only(corner_bench, monkeypatch, capsys, charges):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    monkeypatch.setattr(see, "study", lambda *arguments: results(*charges))
+    assert spacing.main(corner_bench) == 0
+    captured = capsys.readouterr()
+    assert captured.out == "least_fC = 4.2500\n"
+    assert "no pair search at ff" in captured.err
+
+
+def test_bench_at_a_corner_of_the_row_runs_the_pair_search(corner_bench, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    monkeypatch.setattr(see, "study", lambda *arguments: results(4.25))
+    assert spacing.main(corner_bench) == 1
+    assert "the pair search ran" in capsys.readouterr().err
+
+
+def test_bench_without_its_corner_fails(corner_bench, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setattr(see, "study", lambda *arguments: results(4.25))
+    assert spacing.main(corner_bench) == 1
+    assert "SIGNOFF_CORNER is not set" in capsys.readouterr().err
+
+
+def test_bench_where_no_group_upsets_prints_no_least_charge(corner_bench, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    monkeypatch.setattr(see, "study", lambda *arguments: results(None))
+    assert spacing.main(corner_bench) == 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "every sensitive group withstands" in captured.err

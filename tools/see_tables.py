@@ -5,8 +5,8 @@ import pathlib
 import sys
 
 # The bench of hr_cel2k_1 studies hr_cel2_1 too, for the keeper margin, and leaves both records.
-BENCHES = {"hr_cel2_1": "see_hr_cel2k_1", "hr_cel2k_1": "see_hr_cel2k_1", "hr_einvn_2": "see_hr_einvn_2"}
-SPACING = {"hr_cel2_1": "spacing_hr_cel2_1", "hr_cel2k_1": "spacing_hr_cel2k_1"}
+BENCHES = {"hr_cel2_1": "see_hr_cel2k_1", "hr_cel2k_1": "see_hr_cel2k_1", "hr_einvn_2": "spacing_hr_einvn_2"}
+SPACING = {"hr_cel2_1": "spacing_hr_cel2_1", "hr_cel2k_1": "spacing_hr_cel2k_1", "hr_einvn_2": "spacing_hr_einvn_2"}
 PAIR_CORNERS = ("tt", "ss")
 CORNERS = ("tt", "ss", "ff", "fs", "sf")
 HIGHEST_FC = 200

@@ -1,6 +1,6 @@
 # Single-event study
 
-`blotra.see` finds the critical charge of every struck group of a cell in every state, on the extracted netlists at one corner. signoff runs it as the command benches `see_hr_cel2k_1`, which studies hr_cel2_1 as well, and `see_hr_einvn_2`. The pair search and the spacing of co-sensitized pairs run in the benches `spacing_hr_cel2_1` and `spacing_hr_cel2k_1` of `blotra.spacing`.
+`blotra.see` finds the critical charge of every struck group of a cell in every state, on the extracted netlists at one corner. signoff runs it as the command bench `see_hr_cel2k_1`, which studies hr_cel2_1 as well. The pair search and the spacing of co-sensitized pairs run in the benches `spacing_hr_cel2_1`, `spacing_hr_cel2k_1` and `spacing_hr_einvn_2` of `blotra.spacing`. The last also prints hr_einvn_2's least single charge for its stretch row, so that its single-group study runs once, and it runs the pair search only at the corners of the cell's spacing row.
 
 ## Bench
 
