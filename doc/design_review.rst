@@ -121,3 +121,55 @@ The pair search and the comparison changed the plan once more, and gave cases 15
      - medium
      - The spacing bench measures a pair with an input over every lane of the routed block, on the kind of diffusion that the strike needs. The block flow keeps its own lane check in ``make block``. ``make route`` builds the block without it, for the fault that moves a lane's drivers.
      - ``tests/test_spacing.py``: a group at 1 is measured on its n diffusion only; faults: pair_too_close, built with ``make route``
+
+Cases 18 to 25 came from a third reading, of the plan for step 3 against the landed step-2 study and comparison table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 18
+     - The kit configuration beside hr_cel2k_1 ties TE_B of sg13g2_einvn_2 to VSS, so its Z is driven in every state and never floats. Its least critical charge, 54.7 fC at Z, is that of a driven, loaded output, set beside our floating XB at 7.2 fC.
+     - high
+     - Every kit configuration has its rival's function and ports and floats where the rival does: the kit merge (sg13g2_xor2_1 on TE_B, sg13g2_einvn_2, sg13g2_inv_1) beside hr_cel2_1, the same with sg13g2_sighold on its merge node beside hr_cel2k_1, and the kit voter and majority beside the voters.
+     - open: a unit case for each configuration that checks its function in every state, and the droop bench on its floating merge node
+   * - 19
+     - The kit three-state merge races. sg13g2_einvn_2 passes an edge of A in 24 to 28 ps while sg13g2_xor2_1 takes 61 to 99 ps to turn it off, so the held states that the characteriser reaches by moving A are never held.
+     - high
+     - The configuration takes its data from the later copy B, its own next-state function is measured and stated, and only the states that it really holds are characterised. Its upset from a strike on B's driver alone is a result.
+     - open: a unit case that walks the configuration's netlist into each held state, and its single-driver upset in the comparison table
+   * - 20
+     - The mux voter passes one copy's edge. With A = B, A's transmission gate is on and sg13g2_mux2_1 passes A0 in 78 ps, while the cancelling path through the xor and S takes 142 to 238 ps, so a strike on A's driver alone upsets the voter and the pairs with A are never listed.
+     - high
+     - A voter's three driver pairs come from its function, not from the search. Its select leaves A before an edge of A reaches A's gate and returns only after that edge has settled, and the plain form is measured beside it.
+     - open: a case in which a strike on A's driver alone must not upset hr_vote3m_1, and the spacing bench printing all three driver pairs
+   * - 21
+     - Every bench holds A still while Z floats, so the three-state order with the data devices next to Z wins every column, while its harm, an edge of A coupling onto a floating Z through the data devices' overlap, shows nowhere.
+     - medium
+     - The droop bench adds a hold with A toggling, run on both orders, and the floating-node figures rank first.
+     - open: the droop table of both orders with A still and toggling
+   * - 22
+     - The pulse generation ratio injects one charge only, so if no node pulses at that charge both delay cells score zero and the ranking says nothing.
+     - medium
+     - The bench also bisects, for each node over 0.5 to 200 fC, the charge at which the output pulse equals the delay, and claims nothing of strikes that were not run.
+     - open: the table of that charge for each node of hr_dlys_1 and sg13g2_dlygate4sd1_1
+   * - 23
+     - The budget counted the faults twice and the voters' searches short, so the new spacing runs would take 9 to 12 min on 2 cores against the 6 min allowed.
+     - medium
+     - The budget table is rebuilt from the README's stages. A cell's single-group charges and its pair search run in one bench, as ``spacing_hr_einvn_2`` now does, and the fallback is to share transients, never to drop a corner.
+     - open: ``make check`` stage times on 2 cores after the step-3 cells
+   * - 24
+     - The strike lands about 1 ns after the state's last edge. hr_cel2_1's floating XB leaks from 1.38 V to 1.26 V in 1 us at tt and its critical charge falls from 4.29 to 3.85 fC, so the study reports a figure that holds only just after an edge.
+     - medium
+     - Holding and three-state cells are struck early and at the end of the 1 us hold at the corner's temperature, and each group reports the lesser.
+     - open: ``doc/see.md`` at both strike times, and one comparison with a full 1 us transient at the 10 ps step
+   * - 25
+     - The Liberty of hr_einvn_2 indexed Z's tables by the external load and gave Z its off capacitance, 2.89 fF. OpenSTA adds that capacitance to the net, so at 2 fF and 40 ps it reported A to Z fall 49.3 ps against the table's 42.8 ps.
+     - medium
+     - Three-state tables are indexed by the external load plus the pin's own capacitance.
+     - open: a built test of OpenSTA's delay against ngspice at two loads, within 2% or 2 ps

@@ -1,12 +1,14 @@
 # Routed block
 
-The block `hr_block` is a bank of four merge lanes in four rows of the 5.04 um row. Each lane takes one input and makes two copies of it, a direct copy through hr_buf_4 and a delayed copy through two hr_inv_2, and merges them in a C-element: the direct copy drives A and the delayed copy drives B. Lanes 0 and 1 merge in hr_cel2_1 and lanes 2 and 3 in hr_cel2k_1. Each lane drives its output through hr_einvn_2, enabled by the tie's low output in lanes 0 and 1 and by the input enable_b in lanes 2 and 3. hr_tie also drives the constant output high, hr_tap closes each row end, and hr_fill fills the gaps, so the block uses every row cell.
+The block `hr_block` is a bank of four merge lanes in four rows of the 5.04 um row. Each lane takes one input and makes two copies of it, a direct copy through hr_buf_4 and a delayed copy through two hr_inv_2, and merges them in a C-element: the direct copy drives A and the delayed copy drives B. Lanes 0 and 1 merge in hr_cel2_1 and lanes 2 and 3 in hr_cel2k_1. Each lane drives its output through hr_einvn_2, whose TE_B comes from the lane's own hr_inv_2: that inverter takes the tie's high output in lanes 0 and 1 and the input enable in lanes 2 and 3. hr_tie also drives the constant output high, hr_tap closes each row end, and hr_fill fills the gaps, so the block uses every row cell.
 
 ## Lane drivers
 
-The cell that drives a lane's direct copy and the cell that drives its delayed copy feed the two inputs of one merge stage. A strike on both must therefore be unlikely, and the specification holds such a pair of nodes at least 1.0 um apart. `block/flow.tcl` places the two drivers of each lane with `place_inst` before global placement, in the lane's own row, with four sites between them, and fixes them (FIRM) so that the placer builds the rest around them.
+The cell that drives a lane's direct copy and the cell that drives its delayed copy feed the two inputs of one merge stage. A strike on both must therefore be unlikely, and the specification holds such a pair of nodes at least 1.0 um apart. The same holds for the merge stage and the enable inverter, which drive A and TE_B of the lane's three-state output, since the pair search lists those two drivers as co-sensitized (doc/see.md). So every input of a merge or three-state stage is driven by a cell of the block, never by a block pin or the tie alone, and each pair of drivers has two diffusions to measure.
 
-`blotra.spacing` checks the result on the block GDS. It reads each placement and its instance name from `build/block/6_final.gds`, the connections from the DEF, and each cell's source and drain areas from `build/gds/CELL.diffusion.json`. The distance of a lane is the least edge-to-edge distance between the diffusions of the two nets on the merge stage's inputs, NMOS and PMOS alike. `make block` fails when a lane is closer than the separation.
+`block/flow.tcl` places four cells of each lane with `place_inst` before global placement, in the lane's own row: the direct driver, the last delay inverter, the merge stage and the enable inverter, in that order with four sites between neighbours. It fixes them (FIRM) so that the placer builds the rest around them.
+
+`blotra.spacing` checks the result on the block GDS. It reads each placement and its instance name from `build/block/6_final.gds`, the connections from the DEF, and each cell's source and drain areas from `build/gds/CELL.diffusion.json`. The distance of a stage is the least edge-to-edge distance between the diffusions of the two nets on its inputs, NMOS and PMOS alike. `make block` fails when a stage's drivers are closer than the separation, or when an input's net owns no diffusion.
 
 ## Flow
 
