@@ -13,6 +13,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds"
 OUT = ROOT / "build" / "lib"
 LEF = ROOT / "lef"
+# Enough digits for a load of six digits plus a capacitance of six digits
+INDEX_DIGITS = 9
 
 
 def area(name, folder=LEF):
@@ -29,24 +31,31 @@ def area(name, folder=LEF):
     raise char.CharacteriseError(f"{path}: no SIZE")
 
 
-def number(value):
-    return f"{value:.6g}"
+def number(value, digits=6):
+    return f"{value:.{digits}g}"
 
 
-def row(values):
-    return '"' + ", ".join(number(value) for value in values) + '"'
+def row(values, digits=6):
+    return '"' + ", ".join(number(value, digits) for value in values) + '"'
 
 
 def table(kind, slews, loads, grid, pick):
     lines = [f"        {kind} (delay_template) {{",
              f"          index_1 ({row(slews)});",
-             f"          index_2 ({row(loads)});",
+             f"          index_2 ({row(loads, INDEX_DIGITS)});",
              "          values ( \\"]
     body = [row(pick(grid[(i, j)]) for j in range(len(loads))) for i in range(len(slews))]
     ends = [", \\"] * (len(body) - 1) + [" \\"]
     lines += [f"            {text}{end}" for text, end in zip(body, ends)]
     lines += ["          );", "        }"]
     return lines
+
+
+def shifted(loads, capacitance):
+    """The index of a three-state output's tables: each external load plus the output's capacitance with the driver
+    off, as written, so that the sum can be read back exactly."""
+    written = float(number(capacitance))
+    return [round(load + written, INDEX_DIGITS) for load in loads]
 
 
 def power(kind, slews, loads, grid, pick):
@@ -130,6 +139,7 @@ def cell_group(cell, result, lef=LEF):
     for pin in cell.outputs:
         behaviour = f'state_function : "{char.STATE}"' if holding else f'function : "{cell.functions[pin]}"'
         lines += [f"    pin ({pin}) {{", '      direction : "output";', f"      {behaviour};"]
+        index = {"rise": loads, "fall": loads}
         if pin in cell.three_state:
             # A three-state output loads the net with its driver off, which is the capacitance that Liberty gives it.
             rise, fall = result["capacitance"][pin]
@@ -137,8 +147,12 @@ def cell_group(cell, result, lef=LEF):
                       f"      capacitance : {number((rise + fall) / 2)};",
                       f"      rise_capacitance : {number(rise)};",
                       f"      fall_capacitance : {number(fall)};"]
+            # OpenSTA adds this capacitance of the driver's own pin to the net, by the edge of the output, before it
+            # looks up a table. The tables keep the figures of the external load and take that sum as their index.
+            index = {"rise": shifted(loads, rise), "fall": shifted(loads, fall)}
         if cell.inputs:
-            lines.append(f"      max_capacitance : {number(loads[-1])};")
+            most = min(index["rise"][-1], index["fall"][-1])
+            lines.append(f"      max_capacitance : {number(most, INDEX_DIGITS)};")
         pairs = sorted((pair for pair in result["arcs"] if pair[0].pin == pin), key=lambda pair: pair[0].tag)
         for arc, grid in (pair for pair in pairs if pair[0].timing == "combinational"):
             # A holding cell's arc has the tables of its one output edge only.
@@ -149,16 +163,16 @@ def cell_group(cell, result, lef=LEF):
                 lines.append(f'        when : "{arc.when}";')
                 lines.append(f'        sdf_cond : "{arc.when}";')
             for edge in edges:
-                lines += table(f"cell_{edge}", slews, loads, grid, lambda point, edge=edge: point[edge][0])
-                lines += table(f"{edge}_transition", slews, loads, grid, lambda point, edge=edge: point[edge][1])
+                lines += table(f"cell_{edge}", slews, index[edge], grid, lambda point, edge=edge: point[edge][0])
+                lines += table(f"{edge}_transition", slews, index[edge], grid, lambda point, edge=edge: point[edge][1])
             lines.append("      }")
             lines += ["      internal_power () {", f'        related_pin : "{arc.related}";']
             if arc.side:
                 lines.append(f'        when : "{arc.when}";')
             for edge in edges:
-                lines += power(f"{edge}_power", slews, loads, grid, lambda point, edge=edge: point[edge][2])
+                lines += power(f"{edge}_power", slews, index[edge], grid, lambda point, edge=edge: point[edge][2])
             lines.append("      }")
-        lines += three_state_groups([pair for pair in pairs if pair[0].timing != "combinational"], slews, loads)
+        lines += three_state_groups([pair for pair in pairs if pair[0].timing != "combinational"], slews, index)
         lines.append("    }")
     for pin in cell.inputs:
         rise, fall = result["capacitance"][pin]
@@ -171,11 +185,11 @@ def cell_group(cell, result, lef=LEF):
     return lines
 
 
-def three_state_groups(pairs, slews, loads):
+def three_state_groups(pairs, slews, index):
     """One timing group for the enable arcs of each input and one for its disable arcs, each arc giving the tables
     of its one edge, and both edges of a group sharing their sense. A disable arc's rise is 0 to Z and its fall
     1 to Z. Only the enable arcs carry energy, since the energy of a disable goes mostly to the pull that the
-    definition adds."""
+    definition adds. index gives the loads of each edge's tables."""
     merged = {}
     for arc, grid in pairs:
         merged.setdefault((arc.related, arc.timing), []).append((arc, grid))
@@ -185,13 +199,15 @@ def three_state_groups(pairs, slews, loads):
         lines += ["      timing () {", f'        related_pin : "{related}";',
                   f"        timing_sense : {group[0][0].sense};", f"        timing_type : {timing};"]
         for arc, grid in group:
-            lines += table(f"cell_{arc.edge}", slews, loads, grid, lambda point, edge=arc.edge: point[edge][0])
-            lines += table(f"{arc.edge}_transition", slews, loads, grid, lambda point, edge=arc.edge: point[edge][1])
+            lines += table(f"cell_{arc.edge}", slews, index[arc.edge], grid, lambda point, edge=arc.edge: point[edge][0])
+            lines += table(f"{arc.edge}_transition", slews, index[arc.edge], grid,
+                           lambda point, edge=arc.edge: point[edge][1])
         lines.append("      }")
         if timing == "three_state_enable":
             lines += ["      internal_power () {", f'        related_pin : "{related}";']
             for arc, grid in group:
-                lines += power(f"{arc.edge}_power", slews, loads, grid, lambda point, edge=arc.edge: point[edge][2])
+                lines += power(f"{arc.edge}_power", slews, index[arc.edge], grid,
+                               lambda point, edge=arc.edge: point[edge][2])
             lines.append("      }")
     return lines
 

@@ -13,6 +13,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # TOLERANCES
 CAPACITANCE_PCT = 5.0
 DISABLE_PCT = 5.0
+# A slew in ns or a load in pF is a table's index within this, which the nine digits of a shifted index hold.
+INDEX_MATCH = 1e-9
 
 # The grid point of the disable check: the slew and the load per unit of drive that blotra.verilog takes.
 SLEW_NS = 0.04
@@ -154,7 +156,7 @@ def entry(group, slew, load, what):
     """The table's value at a grid point, which must be one of its indices."""
     slews, loads, rows = table(group, what)
     for value, axis, name in ((slew, slews, "slew"), (load, loads, "load")):
-        if not any(abs(value - index) <= 1e-9 for index in axis):
+        if not any(abs(value - index) <= INDEX_MATCH for index in axis):
             raise TristateError(f"{what}: the {name} {value:g} is no index of the table, {axis}")
     i = min(range(len(slews)), key=lambda k: abs(slews[k] - slew))
     j = min(range(len(loads)), key=lambda k: abs(loads[k] - load))
@@ -162,7 +164,8 @@ def entry(group, slew, load, what):
 
 
 def stated(path, cell, pin, control, slew, load):
-    """{capacitance_ff, disable_rise_ps, disable_fall_ps} that the Liberty file states for the pin."""
+    """{capacitance_ff, disable_rise_ps, disable_fall_ps} that the Liberty file states for the pin at the external
+    load, whose tables are indexed by that load plus the pin's capacitance of each edge."""
     path = pathlib.Path(path)
     try:
         text = path.read_text()
@@ -180,8 +183,9 @@ def stated(path, cell, pin, control, slew, load):
     attributes = pins[0].attributes
     if "three_state" not in attributes:
         raise TristateError(f"{path}: {pin} of {cell} has no three_state")
-    if "capacitance" not in attributes:
-        raise TristateError(f"{path}: {pin} of {cell} has no capacitance")
+    for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        if name not in attributes:
+            raise TristateError(f"{path}: {pin} of {cell} has no {name}")
     figures = {"capacitance_ff": number(attributes["capacitance"], f"capacitance of {pin}") * 1000}
     timings = [group for group in pins[0].all("timing") if group.attributes.get("timing_type") == "three_state_disable"
                and group.attributes.get("related_pin") == control]
@@ -191,7 +195,13 @@ def stated(path, cell, pin, control, slew, load):
         tables = timings[0].all(f"cell_{edge}")
         if len(tables) != 1:
             raise TristateError(f"{path}: the disable group of {pin} has {len(tables)} cell_{edge} tables")
-        figures[f"disable_{edge}_ps"] = entry(tables[0], slew, load, f"cell_{edge} of the disable of {pin}") * 1000
+        what = f"cell_{edge} of the disable of {pin}"
+        own = number(attributes[f"{edge}_capacitance"], f"{edge}_capacitance of {pin}")
+        _, loads, _ = table(tables[0], what)
+        if not any(abs(load + own - index) <= INDEX_MATCH for index in loads):
+            raise TristateError(f"{path}: no index_2 of {what} is the load {load:g} plus {edge}_capacitance {own:g}, "
+                                f"{load + own:.9g}: {loads}")
+        figures[f"disable_{edge}_ps"] = entry(tables[0], slew, load + own, what) * 1000
     return figures
 
 

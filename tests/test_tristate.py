@@ -232,6 +232,21 @@ def test_liberty_output_is_three_state_with_its_off_capacitance(group):
     assert 'function : "!A";' in pin and 'direction : "output";' in pin
 
 
+def test_liberty_tables_of_z_take_the_load_plus_the_capacitance_of_their_edge_as_index(cell, group):
+    # OpenSTA adds Z's own capacitance to the net, so each table of Z is indexed by the external load plus the
+    # capacitance of its edge, 3.0 fF for rise and 3.2 fF for fall, and keeps the figures of the external load.
+    pin = group[group.index("    pin (Z) {"):group.index("    pin (A) {")]
+    found = re.findall(r"^        (\w+) \((?:delay|energy)_template\) \{\n.*?index_2 \(\"([^\"]*)\"\);", pin, re.M | re.S)
+    assert len(found) == 16
+    for kind, index in found:
+        own = 0.0030 if "rise" in kind else 0.0032
+        assert [float(value) for value in index.split(", ")] == pytest.approx([load + own for load in char.loads(cell)],
+                                                                               abs=1e-12), kind
+    first = re.search(r"cell_rise \(delay_template\) \{.*?values \( \\\n\s*\"([^\"]*)\"", pin, re.S)[1]
+    assert first.split(", ")[:2] == ["0.05", "0.07"]
+    assert "      max_capacitance : 0.303;\n" in pin
+
+
 def test_liberty_timing_groups_of_each_kind(group):
     found = []
     for body in timing_groups(group):
@@ -393,12 +408,27 @@ def double_capacitance(text):
 
 
 def swap_disable_edges(text):
+    """The values of the disable group's cell_rise and cell_fall swapped, each table keeping its index."""
     start = text.index("timing_type : three_state_disable;")
     end = text.index("\n      }\n", start)
     body = text[start:end]
-    for old, new in (("rise", "RISE"), ("fall", "rise"), ("RISE", "fall")):
-        body = body.replace(f"cell_{old}", f"cell_{new}").replace(f"{old}_transition", f"{new}_transition")
+    # The group holds cell_rise, rise_transition, cell_fall and fall_transition in this order.
+    blocks = list(re.finditer(r"values \( \\\n(.*?)\n          \);", body, re.S))
+    rise, fall = blocks[0], blocks[2]
+    body = body[:rise.start(1)] + fall[1] + body[rise.end(1):fall.start(1)] + rise[1] + body[fall.end(1):]
     return text[:start] + body + text[end:]
+
+
+def scale_disable_entry(edge, factor):
+    """A change of the case Liberty that scales the disable delay of the edge at 40 ps and 12 fF, the second row
+    and the second column of its table."""
+    def change(text):
+        start = text.index(f"cell_{edge} (delay_template)", text.index("timing_type : three_state_disable;"))
+        row = list(re.finditer(r'^ *"([^"]*)"', text[start:], re.M))[1]
+        values = row[1].split(", ")
+        values[1] = liberty.number(float(values[1]) * factor)
+        return text[:start + row.start(1)] + ", ".join(values) + text[start + row.end(1):]
+    return change
 
 
 def stated(path=CASE):
@@ -434,19 +464,37 @@ def test_check_passes_on_the_liberty_of_the_same_netlist(checked):
     assert {"capacitance_ff", "disable_rise_ps", "disable_fall_ps", "disable_rise_liberty_ps"} <= set(figures)
 
 
-@pytest.mark.parametrize("change, message", [(double_capacitance, "the off capacitance differs by 100"),
-                                             (swap_disable_edges, "the disable rise differs by")])
-def test_check_fails_on_a_doubled_capacitance_or_swapped_disable_edges(checked, monkeypatch, tmp_path, capsys, change, message):
-    _, figures = checked
-    measured = {name: figures[name] for name in ("capacitance_ff", "disable_rise_ps", "disable_fall_ps")}
+def bench_against(monkeypatch, tmp_path, measured, change):
+    """blotra.tristate's exit code on the changed case Liberty, with the given figures in place of its ngspice run."""
     monkeypatch.setattr(tristate, "measure", lambda *arguments: (char.describe(CELL), "Z", "TE_B", measured))
     for name, value in {"SIGNOFF_HEADER": "header", "SIGNOFF_NETLIST": "netlist", "SIGNOFF_DIR": str(tmp_path),
                         "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": "tt"}.items():
         monkeypatch.setenv(name, value)
     path = tmp_path / "hr_tt.lib"
     path.write_text(liberty_text(change))
-    assert tristate.main([CELL, "--liberty", str(path)]) == 1
+    return tristate.main([CELL, "--liberty", str(path)])
+
+
+@pytest.mark.parametrize("change, message", [(double_capacitance, "the off capacitance differs by 100"),
+                                             (swap_disable_edges, "the disable rise differs by")])
+def test_check_fails_on_a_doubled_capacitance_or_swapped_disable_edges(checked, monkeypatch, tmp_path, capsys, change, message):
+    _, figures = checked
+    measured = {name: figures[name] for name in ("capacitance_ff", "disable_rise_ps", "disable_fall_ps")}
+    assert bench_against(monkeypatch, tmp_path, measured, change) == 1
     assert message in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("factor, passes", [(1.0499, True), (1.0501, False), (0.9501, True), (0.9499, False)])
+def test_disable_entry_at_the_load_plus_the_capacitance_just_inside_and_just_past_its_tolerance(monkeypatch, tmp_path, capsys,
+                                                                                             edge, factor, passes):
+    # The figures that the case Liberty states stand for the measurement, and only the entry at 12 fF plus Z's
+    # capacitance of the edge moves.
+    assert bench_against(monkeypatch, tmp_path, stated(), scale_disable_entry(edge, factor)) == (0 if passes else 1)
+    said = capsys.readouterr()
+    assert float(re.search(rf"^disable_{edge}_error_pct = (\S+)$", said.out, re.M)[1]) == pytest.approx(
+        abs(factor - 1) * 100, abs=0.002)
+    assert (f"the disable {edge} differs by" in said.err) is not passes, said.err
 
 
 MEASURED = {"capacitance_ff": 3.0, "disable_rise_ps": 60.0, "disable_fall_ps": 20.0}
@@ -478,7 +526,7 @@ def replace_in_case(old, new, count=1):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text[:len(text) // 2], "ends inside"),
+    (lambda text: text[:text.index("\n", len(text) // 2) + 1], "ends inside"),
     (lambda text: text[:text.index("index_1")] + "index_1", "ends inside"),
     (replace_in_case("delay_model : table_lookup;", "delay_model table_lookup;"), "followed by 'table_lookup'"),
     (lambda text: text + "cell (extra) {\n}\n", "goes on after its library group"),
@@ -486,11 +534,19 @@ def replace_in_case(old, new, count=1):
     (replace_in_case('      three_state : "TE_B";\n', ""), "Z of hr_einvn_2 has no three_state"),
     (lambda text: re.sub(r"(pin \(Z\) \{\n(?:.*\n)*?)      capacitance : \S+;\n", r"\1", text, count=1), "has no capacitance"),
     (lambda text: re.sub(r"(pin \(Z\) \{\n(?:.*\n)*?      capacitance : )\S+;", r"\g<1>3.O3e-3;", text, count=1), "not a number"),
+    (replace_in_case("      rise_capacitance : 0.00303388;\n", ""), "Z of hr_einvn_2 has no rise_capacitance"),
+    (replace_in_case("      fall_capacitance : 0.00303195;\n", ""), "Z of hr_einvn_2 has no fall_capacitance"),
+    (replace_in_case("rise_capacitance : 0.00303388;", "rise_capacitance : 3.O3e-3;"), "rise_capacitance of Z is '3.O3e-3', not a"),
     (replace_in_case("timing_type : three_state_disable;", "timing_type : three_state_enable;"), "0 three_state_disable groups"),
     (lambda text: text[:text.index("timing_type : three_state_disable;")] + text[text.index("timing_type : three_state_disable;"):]
      .replace("cell_fall", "cell_rise", 1), "2 cell_rise tables"),
-    (lambda text: text.replace('index_2 ("0.002, 0.012,', 'index_2 ("0.002, 0.013,'), "the load 0.012 is no index"),
-    (lambda text: text.replace('index_2 ("0.002, 0.012,', 'index_2 ("0.002", "0.012,'), "2 strings in index_2"),
+    (lambda text: re.sub(r'index_2 \("0\.00503(388|195), 0\.01503\1, 0\.04303\1, 0\.12303\1, 0\.30303\1"\)',
+                         'index_2 ("0.002, 0.012, 0.04, 0.12, 0.3")', text),
+     r"no index_2 of cell_rise of the disable of Z is the load 0.012 plus rise_capacitance 0.00303388, 0.01503388"),
+    (lambda text: text.replace('"0.00503388, 0.01503388,', '"0.00503195, 0.01503195,'),
+     "no index_2 of cell_rise of the disable of Z is the load 0.012 plus rise_capacitance"),
+    (lambda text: text.replace('index_2 ("0.00503388, 0.01503388,', 'index_2 ("0.00503388", "0.01503388,'),
+     "2 strings in index_2"),
     (lambda text: text.replace('index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");', "index_1 : 0.01;"), "has no index_1 list"),
     (lambda text: re.sub(r'"0\.15548, 0\.17306, 0\.20924, 0\.2959, 0\.49853" \\\n', "", text), "rows for 5 slews"),
     (replace_in_case('time_unit : "1ns"', 'time_unit : "1ps"'), "the time unit is not 1ns"),
@@ -501,6 +557,17 @@ def test_garbled_liberty_fails(tmp_path, change, message):
     path.write_text(liberty_text(change))
     with pytest.raises(tristate.TristateError, match=message):
         stated(path)
+
+
+@pytest.mark.parametrize("offset, passes", [(0.9e-9, True), (-0.9e-9, True), (1.1e-9, False), (-1.1e-9, False)])
+def test_index_just_inside_and_just_past_the_load_plus_the_capacitance(tmp_path, offset, passes):
+    path = tmp_path / "hr_tt.lib"
+    path.write_text(liberty_text(replace_in_case("0.01503388,", f"{0.01503388 + offset:.10g},", count=-1)))
+    if passes:
+        assert stated(path) == stated()
+    else:
+        with pytest.raises(tristate.TristateError, match="no index_2 of cell_rise of the disable of Z is the load 0.012"):
+            stated(path)
 
 
 def test_missing_liberty_fails(tmp_path):
