@@ -35,6 +35,9 @@ An enable arc starts with Z at the rail opposite the level that A sets, where a 
 - `pin (Z)`: direction output, function "!A", three_state "TE_B", and capacitance, rise_capacitance and fall_capacitance measured with TE_B = 1 as charge over swing, the mean of the runs at A = 0 and A = 1. A moves it by less than 0.01%.
 - Timing groups of Z: combinational from A (negative_unate, measured with TE_B = 0 and written with no `when`), three_state_enable from TE_B (negative_unate, cell_rise z to 1 at A = 0, cell_fall z to 0 at A = 1) and three_state_disable from TE_B (positive_unate, cell_rise 0 to Z at A = 1, cell_fall 1 to Z at A = 0).
 - internal_power of Z from A and from TE_B, the latter from the enable arcs.
+- Every table of Z keeps the ngspice figures at the external load of its grid point and takes as index_2 that load plus Z's capacitance of the table's edge, rise_capacitance for the rise tables and fall_capacitance for the fall ones, as the kit's sg13g2_einvn_2 does. OpenSTA adds the driver's own pin capacitance to the net before it looks up a table, so it finds the figures of the external load. max_capacitance is the lesser of the last rise and fall indices.
+- `tests/built/test_sta_tristate.py` runs OpenSTA on hr_einvn_2 at 40 ps with 2 fF and 12 fF on Z and holds its A to Z delays within 2% or 2 ps of a separate ngspice run of the extracted netlist at the same external loads.
+- signoff's arcs check puts a table's index_2 on Z as an external capacitor beside the extracted netlist, which holds Z's capacitance already. Its delay and slew items of Z therefore simulate that capacitance twice and stand in `signoff/pending`, and the OpenSTA test stands in for them.
 - Leakage in all four input states. With TE_B = 1, Z floats in the operating point at the level where the leakages balance.
 - TE_B's capacitance is the mean of its runs at A = 0 and A = 1. At A = 0 the channels of MP2 and MP4 form under TE_B and add to its charge: 5.3 fF against 4.1 fF at tt.
 - OpenSTA 3.1.0 and Yosys read a library with the cell with no warning, and OpenSTA shows the enable arcs as Z1 and Z0 and the disable arcs as 0Z and 1Z (`tests/test_tristate.py`).
@@ -48,7 +51,7 @@ An enable arc starts with Z at the rail opposite the level that A sets, where a 
 signoff's arcs check simulates the data and enable arcs, but not three_state_disable arcs, and it compares no output capacitance. `blotra.tristate` checks both with its own ngspice deck on the netlist that signoff hands it, against the Liberty that the specification names for the corner.
 
 - Z's off capacitance: Z is swept from VSS to VDD and back in 0.1 ns ramps with TE_B = 1, at A = 0 and A = 1, and the mean charge over swing is compared with the capacitance of pin Z. The bound is 5%.
-- The disable delay by the definition above, both edges at 40 ps and 12 fF, with 1 ps time steps against the characterisation's 5 ps, compared with cell_rise and cell_fall of the three_state_disable group. Each edge must agree within 5%, and disable_error_pct is the worse of the two.
+- The disable delay by the definition above, both edges at 40 ps and 12 fF, with 1 ps time steps against the characterisation's 5 ps, compared with cell_rise and cell_fall of the three_state_disable group at the index of 12 fF plus Z's capacitance of the edge. A table with no such index fails the check. Each edge must agree within 5%, and disable_error_pct is the worse of the two.
 - It prints its figures as `name = number` and exits non-zero on a mismatch, a missing or garbled Liberty or netlist, or an ngspice failure.
 - The bench `tristate_hr_einvn_2` in `signoff/hr.toml` runs it at tt, ss and ff, the corners with a Liberty file. Its rows hr_einvn_2_off_capacitance and hr_einvn_2_disable_delay allow at most 5% and stand in `signoff/pending` until the cell is drawn and in the library.
 - `tests/built/test_tristate_hand.py` compares the measured off capacitance with a hand sum of the capacitors on Z in the netlist and the junction, overlap and fringe of each drain on Z, from the kit's typical model parameters. The junctions are averaged over the swing and the overlap is taken at zero bias, so the sum reads high: 3.23 fF against 2.89 fF measured at tt on the extracted netlist. The test allows 0.8 to 1.3 of the measured value.
