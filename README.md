@@ -29,13 +29,13 @@ A tristate cell has its data arcs with the output on, and for each control input
 
 The kit's nearest cells are measured the same way. `signoff extract` extracts each kit cell that a `cell.toml` names in its `kit` list, and `blotra.kit` characterises it at tt with the same code, decks and grid as our own cells. A kit cell's ports and devices come from the kit's circuit file, and the function and three-state condition of each output from the kit's typical Liberty, which liberty-parser reads. No figure is read from the kit's Liberty. A kit cell has the kind of our cell beside it, or the tristate kind where its Liberty gives a three-state condition. Where the kit's nearest match takes several cells, the `kit_configuration` table of `cell.toml` names it and says what it is, and its circuit `cells/CELL/NAME.cdl` places the kit cells in the port order of the kit's circuit file, with unused inputs on a rail. `blotra.kit` joins their extracted netlists into one flat netlist, with each cell's inner nets renamed apart, and characterises it with the function of the kit output on each of its outputs. Its device count is the sum of its cells' and its area the sum of their LEF sizes. hr_cel2k_1 stands beside sg13g2_einvn_2 enabled by TE_B on VSS with sg13g2_sighold on Z. `blotra.datasheet` then writes `doc/datasheets/CELL.md` with both columns, and a second table beside a configuration. The committed views are generated files and must equal the ones that `make` rebuilds.
 
-The routed block `block/hr_block.v` is a bank of four merge lanes that uses every row cell. Each lane takes an input, makes a direct copy through hr_buf_4 and a delayed copy through two hr_inv_2, merges the two in a C-element, hr_cel2_1 in two lanes and hr_cel2k_1 in the other two, and drives the lane's output through hr_einvn_2. The two cells that drive a merge stage's inputs must not be upset by one strike, so `block/flow.tcl` fixes them in one row four sites apart before OpenROAD places the rest. `block/def2gds.py` merges the cell layouts into `build/block/6_final.gds` with klayout.db, and `blotra.spacing` measures the least distance between the diffusions of each merge stage's two input nets on that layout and fails below the separation that the specification states. `doc/block.md` reports the block and `doc/cel2.md` the C-elements.
+The routed block `block/hr_block.v` is a bank of four merge lanes that uses every row cell. Each lane takes an input, makes a direct copy through hr_buf_4 and a delayed copy through two hr_inv_2, merges the two in a C-element, hr_cel2_1 in two lanes and hr_cel2k_1 in the other two, and drives the lane's output through hr_einvn_2. The two cells that drive a merge stage's inputs must not be upset by one strike, and neither must the merge stage and the lane's own enable inverter, which drive A and TE_B of the three-state output. `block/flow.tcl` fixes these four cells of each lane in its row, four sites apart, before OpenROAD places the rest. `block/def2gds.py` merges the cell layouts into `build/block/6_final.gds` with klayout.db, and `blotra.spacing` measures the least distance between the diffusions of each merge or three-state stage's two input nets on that layout and fails below the separation that the specification states. `doc/block.md` reports the block and `doc/cel2.md` the C-elements.
 
 `blotra.keeper` holds the droop and write benches of the C-elements' merge node XB and the droop bench of hr_einvn_2's disabled output, which signoff runs as command benches at every corner, supply and mismatch sample that the specification names. `doc/cel2.md` defines both figures and gives their results, and `doc/einvn.md` gives the droop of hr_einvn_2.
 
 `blotra.see` finds the critical charge of every struck group of a cell in every state, with extracted hr_inv_2 drivers on its inputs and four hr_inv_2 inputs on its output, and runs the search of each group in one ngspice process. signoff runs it as command benches for the keeper margin of hr_cel2k_1 over hr_cel2_1 and the least charge of hr_cel2_1 and hr_einvn_2. `doc/see.md` describes the bench and gives the results, and `tools/see_tables.py` writes its tables from a run.
 
-The pair search of `blotra.see` strikes every two sensitive groups of a state at once, and `blotra.spacing` measures each co-sensitized pair on the diffusion that the strike needs: in the cell's GDS, whose nets `blotra.netmap` names by matching the layout against the extracted netlist, or over every lane of the routed block where a group holds one of the cell's inputs. signoff runs both as the spacing benches of the two C-elements at tt and ss, against the separation that the specification states.
+The pair search of `blotra.see` strikes every two sensitive groups of a state at once, and `blotra.spacing` measures each co-sensitized pair on the diffusion that the strike needs: in the cell's GDS, whose nets `blotra.netmap` names by matching the layout against the extracted netlist, or over every lane of the routed block where a group holds one of the cell's inputs. signoff runs both as the spacing benches of the two C-elements and hr_einvn_2 at tt and ss, against the separation that the specification states. The bench of hr_einvn_2 also prints its least single charge at every corner, for its stretch row.
 
 `blotra.compare` sets hr_inv_2, hr_buf_4, both C-elements and hr_einvn_2 beside the kit's nearest cells, sg13g2_mux2_1 and the configuration of hr_cel2k_1. It measures each cell's energy per transition with its own ngspice bench, runs the full single-event study with the pair search and the droop bench on it, measures the spacing of every co-sensitized pair, reads the area and the tt delay, and writes `doc/comparison.md`. Every ngspice run is one job of a process pool in its own folder under `build/compare/`.
 
@@ -50,7 +50,7 @@ make          # draws every cell, writes its views and routes the block under bu
 make check    # unit tests, a full rebuild, the sign-off and the pending list, each stage timed
 ```
 
-`make gds CELL=NAME` draws one cell and `make block` places and routes the block and checks the distance between the drivers of each lane. `make route` builds the block from the cells already drawn without that check, for the planted fault that moves a lane's drivers. `make compare` extracts every cell again and writes the comparison table from the figures and layouts of the last `make`. `WORKERS=N` sets its ngspice runs at once, by default one for each core, and it is not part of `make check`. `make` and `make check` install the Python packages of `requirements.txt`, which the tests and `blotra.kit` need. `.ci/run` installs the system packages and calls `make check`.
+`make gds CELL=NAME` draws one cell and `make block` places and routes the block and checks the distance between the drivers of each stage's two inputs. `make route` builds the block from the cells already drawn without that check, for the planted fault that moves a lane's drivers. `make compare` extracts every cell again and writes the comparison table from the figures and layouts of the last `make`. `WORKERS=N` sets its ngspice runs at once, by default one for each core, and it is not part of `make check`. `make` and `make check` install the Python packages of `requirements.txt`, which the tests and `blotra.kit` need. `.ci/run` installs the system packages and calls `make check`.
 
 ## Stage times
 

@@ -53,7 +53,7 @@ signoff's arcs check simulates the data and enable arcs, but not three_state_dis
 - Z's off capacitance: Z is swept from VSS to VDD and back in 0.1 ns ramps with TE_B = 1, at A = 0 and A = 1, and the mean charge over swing is compared with the capacitance of pin Z. The bound is 5%.
 - The disable delay by the definition above, both edges at 40 ps and 12 fF, with 1 ps time steps against the characterisation's 5 ps, compared with cell_rise and cell_fall of the three_state_disable group at the index of 12 fF plus Z's capacitance of the edge. A table with no such index fails the check. Each edge must agree within 5%, and disable_error_pct is the worse of the two.
 - It prints its figures as `name = number` and exits non-zero on a mismatch, a missing or garbled Liberty or netlist, or an ngspice failure.
-- The bench `tristate_hr_einvn_2` in `signoff/hr.toml` runs it at tt, ss and ff, the corners with a Liberty file. Its rows hr_einvn_2_off_capacitance and hr_einvn_2_disable_delay allow at most 5% and stand in `signoff/pending` until the cell is drawn and in the library.
+- The bench `tristate_hr_einvn_2` in `signoff/hr.toml` runs it at tt, ss and ff, the corners with a Liberty file. Its rows hr_einvn_2_off_capacitance and hr_einvn_2_disable_delay allow at most 5%.
 - `tests/built/test_tristate_hand.py` compares the measured off capacitance with a hand sum of the capacitors on Z in the netlist and the junction, overlap and fringe of each drain on Z, from the kit's typical model parameters. The junctions are averaged over the swing and the overlap is taken at zero bias, so the sum reads high: 3.23 fF against 2.89 fF measured at tt on the extracted netlist. The test allows 0.8 to 1.3 of the measured value.
 
 ## Results
