@@ -172,4 +172,4 @@ Cases 18 to 25 came from a third reading, of the plan for step 3 against the lan
      - The Liberty of hr_einvn_2 indexed Z's tables by the external load and gave Z its off capacitance, 2.89 fF. OpenSTA adds that capacitance to the net, so at 2 fF and 40 ps it reported A to Z fall 49.3 ps against the table's 42.8 ps.
      - medium
      - Three-state tables are indexed by the external load plus the pin's own capacitance.
-     - open: a built test of OpenSTA's delay against ngspice at two loads, within 2% or 2 ps
+     - ``tests/built/test_sta_tristate.py``: OpenSTA's A to Z delays of hr_einvn_2 at 2 and 12 fF and 40 ps within 2% or 2 ps of ngspice at the same external loads, at tt; ``tests/test_tristate.py``: a table indexed by the bare load fails. signoff's arcs items of Z stand in the pending list under a tool row.

@@ -35,7 +35,7 @@ Each co-sensitized pair is measured from the diffusion that the strike needs, n 
 
 ## Results
 
-The figures come from the signoff stage of `make check`, run by `.ci/run` on a clean clone of commit e5f85bb pinned to 6 of this machine's 8 cores. The stage took 637 s of the 14.6 min run, the spec check 389 s of it and the faults check 248 s, most of that the pair_too_close fault, which runs both spacing benches of hr_cel2_1 again. The single-group figures are the same as on commit 20058d2, where the pair search did not exist yet. `python3 tools/see_tables.py build/signoff/hr/spec` wrote the tables from the records that each bench leaves in its run folder. A group named by its members is struck at the member in the fourth column. Inner nets of hr_einvn_2 keep the names that Magic gives them: net_2_03_0_48 and net_3_05_0_48 are NA1 and NA2, net_2_03_2_98 and net_3_05_2_98 are PA1 and PA2.
+The figures come from the signoff stage of `make check`, run by `.ci/run` on a clean clone of commit 4592598 pinned to 6 of this machine's 8 cores. The stage took 481 s of the 11.0 min run, the spec check 278 s of it and the faults check 202 s. The single-group figures are the same as on commit 20058d2, where the pair search did not exist yet. `python3 tools/see_tables.py build/signoff/hr/spec` wrote the tables from the records that each bench leaves in its run folder. A group named by its members is struck at the member in the fourth column. Inner nets of hr_einvn_2 keep the names that Magic gives them: net_2_03_0_48 and net_3_05_0_48 are NA1 and NA2, net_2_03_2_98 and net_3_05_2_98 are PA1 and PA2.
 
 ### Least critical charge
 
@@ -68,8 +68,18 @@ Each C-element has two co-sensitized pairs at tt and at ss, and both are the pai
 | hr_cel2k_1 | tt | A=1 B=1 X=1 | A | B | 83.39 | 200.00 | 3.820 | lane2_merge of the block |
 | hr_cel2k_1 | ss | A=0 B=0 X=0 | A | B | 59.05 | 200.00 | 3.820 | lane2_merge of the block |
 | hr_cel2k_1 | ss | A=1 B=1 X=1 | A | B | 56.68 | 200.00 | 3.820 | lane2_merge of the block |
+| hr_einvn_2 | tt | A=0 TE_B=1 Z=1 | A | TE_B | 99.40 | 200.00 | 3.944 | lane0_output of the block |
+| hr_einvn_2 | tt | A=0 TE_B=1 Z=1 | A | te | 89.46 | 200.00 | 5.900 | lane0_output of the block |
+| hr_einvn_2 | tt | A=1 TE_B=0 Z=0 | Z net_2_03_0_48 net_2_03_2_98 net_3_05_0_48 net_3_05_2_98 | te | 23.69 | 34.28 | 1.887 | hr_einvn_2's layout |
+| hr_einvn_2 | tt | A=1 TE_B=1 Z=0 | A | TE_B | 84.38 | 200.00 | 3.530 | lane0_output of the block |
+| hr_einvn_2 | ss | A=0 TE_B=1 Z=1 | A | TE_B | 65.61 | 200.00 | 3.944 | lane0_output of the block |
+| hr_einvn_2 | ss | A=0 TE_B=1 Z=1 | A | te | 55.69 | 200.00 | 5.900 | lane0_output of the block |
+| hr_einvn_2 | ss | A=0 TE_B=1 Z=1 | net_2_03_0_48 | te | 16.82 | 20.89 | 1.887 | hr_einvn_2's layout |
+| hr_einvn_2 | ss | A=0 TE_B=1 Z=1 | net_3_05_0_48 | te | 16.82 | 20.89 | 2.447 | hr_einvn_2's layout |
+| hr_einvn_2 | ss | A=1 TE_B=0 Z=0 | Z net_2_03_0_48 net_2_03_2_98 net_3_05_0_48 net_3_05_2_98 | te | 17.01 | 24.44 | 1.887 | hr_einvn_2's layout |
+| hr_einvn_2 | ss | A=1 TE_B=1 Z=0 | A | TE_B | 56.35 | 200.00 | 3.530 | lane0_output of the block |
 
-hr_einvn_2 has co-sensitized pairs too. `doc/comparison.md` lists them at tt, from `make compare`: its A and TE_B drivers where Z is off or low, A with the enable node te, and Z with te, which lie 1.887 um apart in the cell. The specification has no spacing row for hr_einvn_2, and the pending list says so.
+hr_einvn_2 has four co-sensitized pairs at tt and six at ss. Its A and TE_B drivers are listed in both states where Z is off, and A's driver with the enable node te where Z is off and high. Inside the cell, Z's group with te is listed where the cell drives Z low, and at ss NA1 and NA2 each with te where Z is off and high. The locked spacing row of hr_einvn_2 passes at 1.887 um, the distance between te and both Z's group and NA1 in the cell. The drivers are 3.53 um apart or more, since the block fixes every lane's merge stage and its enable inverter four sites apart.
 
 ### hr_cel2_1 at tt
 
