@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS := hr_inv_2 hr_buf_4 hr_tie hr_tap hr_fill hr_cel2_1 hr_cel2k_1 hr_einvn_2
 CELL ?= $(CELLS)
 # The kit's cells that the datasheets set beside ours, and the cells of the kit configurations, as each cell.toml names them
-KIT_CELLS := sg13g2_inv_2 sg13g2_buf_4 sg13g2_tiehi sg13g2_tielo sg13g2_einvn_2 sg13g2_sighold sg13g2_ebufn_2
+KIT_CELLS := sg13g2_inv_2 sg13g2_buf_4 sg13g2_tiehi sg13g2_tielo sg13g2_einvn_2 sg13g2_ebufn_2 sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_xor2_1 sg13g2_inv_1 sg13g2_sighold
 # The kit's cells that only the comparison table sets beside ours
 COMPARE_KIT_CELLS := sg13g2_mux2_1
 STAGE := tools/stage

@@ -4,8 +4,10 @@ import tomllib
 
 KINDS = ("logic", "holding", "tristate", "tie", "tap", "fill")
 KEYS = ("kind", "description", "function", "three_state", "drive", "kit", "kit_configuration")
-# The kit's nearest configuration of several cells names its circuit, cells/CELL/NAME.cdl, and says what it is.
+# Each of the kit's configurations of several cells beside a cell names its circuit, cells/CELL/NAME.cdl, and says
+# what it is. One that stands beside two cells keeps its circuit in one folder, which the other cell's entry names.
 CONFIGURATION_KEYS = ("name", "description")
+CONFIGURATION_OPTIONAL = ("folder",)
 # Keys that each kind must give, beyond kind and description, and keys that it must not give.
 # A holding cell gives each output's next state, in which IQ stands for the state it holds. A tristate cell gives
 # for each output the condition under which it is off, as Liberty's three_state does.
@@ -63,16 +65,28 @@ def read(path):
     kit = data.get("kit", [])
     if not isinstance(kit, list) or not all(isinstance(name, str) and name for name in kit):
         raise CellFileError(f"{path}: kit must be a list of kit cell names, not {kit!r}")
-    configuration = data.get("kit_configuration")
-    if configuration is not None:
-        if not isinstance(configuration, dict) or set(configuration) != set(CONFIGURATION_KEYS):
-            raise CellFileError(f"{path}: kit_configuration must be a table of {' and '.join(CONFIGURATION_KEYS)}, "
+    configurations = data.get("kit_configuration", [])
+    if not isinstance(configurations, list):
+        raise CellFileError(f"{path}: kit_configuration must be an array of tables, [[kit_configuration]], "
+                            f"not {configurations!r}")
+    for configuration in configurations:
+        if not isinstance(configuration, dict) or not set(CONFIGURATION_KEYS) <= set(configuration) or \
+                set(configuration) - set(CONFIGURATION_KEYS) - set(CONFIGURATION_OPTIONAL):
+            raise CellFileError(f"{path}: each kit_configuration must be a table of {' and '.join(CONFIGURATION_KEYS)}"
+                                f", with {' or '.join(CONFIGURATION_OPTIONAL)} where another cell holds its circuit, "
                                 f"not {configuration!r}")
-        if not isinstance(configuration["name"], str) or not re.fullmatch(r"[A-Za-z_]\w*", configuration["name"]):
-            raise CellFileError(f"{path}: kit_configuration's name must be a circuit name, not {configuration['name']!r}")
+        for key in ("name", "folder"):
+            if key in configuration and (not isinstance(configuration[key], str)
+                                         or not re.fullmatch(r"[A-Za-z_]\w*", configuration[key])):
+                raise CellFileError(f"{path}: kit_configuration's {key} must be a "
+                                    f"{'circuit' if key == 'name' else 'cell'} name, not {configuration[key]!r}")
         if not isinstance(configuration["description"], str) or not configuration["description"].strip():
             raise CellFileError(f"{path}: kit_configuration's description must be a sentence, "
                                 f"not {configuration['description']!r}")
-        configuration = dict(configuration)
+    names = [configuration["name"] for configuration in configurations]
+    if len(set(names)) != len(names):
+        twice = next(name for name in names if names.count(name) > 1)
+        raise CellFileError(f"{path}: two kit configurations are named {twice}")
     return {"kind": kind, "description": description, "function": dict(function), "three_state": dict(three_state),
-            "drive": float(drive), "kit": kit, "kit_configuration": configuration}
+            "drive": float(drive), "kit": kit,
+            "kit_configuration": [dict(configuration) for configuration in configurations]}

@@ -131,7 +131,12 @@ class Cell:
     kit: list
     fingers: int = None    # devices that Magic's extraction writes, one for each finger of the circuit
     three_state: dict = dataclasses.field(default_factory=dict)    # output: condition under which it is off
-    kit_configuration: dict = None    # name and description of the kit's nearest configuration of several cells
+    # Each of the kit's configurations of several cells beside it: name, description and, where another cell's folder
+    # holds its circuit, that folder
+    kit_configurations: list = dataclasses.field(default_factory=list)
+    # A configuration's inner node and the condition under which no kit output drives it, as blotra.kit reads them.
+    # None for our own cells, whose merge node cell.toml does not name.
+    floating: dict = None
 
     def evaluate(self, pin, levels):
         return evaluate(self.functions[pin], levels)
@@ -292,14 +297,21 @@ def tristate_arcs(cell):
     return found
 
 
+def floats(cell, levels):
+    """The inner nodes of a configuration that no kit output drives at these input levels."""
+    return [node for node, condition in (cell.floating or {}).items() if evaluate(condition, levels)]
+
+
 def held_states(cell):
     """{(input vector, held level): the shortest run of input vectors that leaves a holding cell there}.
 
-    Power-up leaves the state unknown, so each run starts at a vector that sets the output whatever it held,
-    and then moves one input at a time."""
+    Power-up leaves the state unknown, so each run starts at a vector that sets the output whatever it held and at
+    which no node floats, and then moves one input at a time."""
     pin, found, queue = cell.outputs[0], {}, collections.deque()
     for vector in itertools.product((0, 1), repeat=len(cell.inputs)):
         levels = dict(zip(cell.inputs, vector))
+        if floats(cell, levels):
+            continue
         after = {cell.next_state(pin, levels, held) for held in (0, 1)}
         if len(after) == 1:
             found[(vector, after.pop())] = (vector,)
@@ -715,7 +727,10 @@ def holding_static_deck(cell, corner, extracted=EXTRACTED):
         terms = [f"{vdd:g} * i(VSUP{k})"] + [f"{vdd:g} * i(VS{k}_{name})" for name, level in zip(cell.inputs, state) if level]
         lines.append(f"let power{k} = -({' + '.join(terms)})")
         lines.append(f"let level{k} = v(s{k}_{pin})")
-        lines.append(f"echo \"leak {k} $&power{k} $&level{k}\"")
+        nodes = "".join(f" $&node{k}_{index}" for index in range(len(cell.floating or {})))
+        for index, node in enumerate(cell.floating or {}):
+            lines.append(f"let node{k}_{index} = v(xs{k}.{node.lower()})")
+        lines.append(f"echo \"leak {k} $&power{k} $&level{k}{nodes}\"")
     lines.append(f"tran 5p {stop:.6g}n")
     for name in cell.inputs:
         for edge in "rf":
@@ -814,6 +829,7 @@ def read_arc(output, arc, corner, cell, windows):
 def read_holding(output, arc, corner, cell, window):
     vdd, found = corner.vdd, {}
     rises = arc.edge == "rise"
+    after = {**dict(arc.side), arc.related: 1 - dict(arc.path[-1])[arc.related]}
     for line in output.splitlines():
         if not line.startswith("point "):
             continue
@@ -822,12 +838,17 @@ def read_holding(output, arc, corner, cell, window):
         if abs(held - (0 if rises else vdd)) > 0.02 * vdd:
             raise CharacteriseError(f"{arc.tag} at {corner.name}: {arc.pin} was not at its held level when "
                                     f"{arc.related} switched at point {i}, {j}")
-        if abs(end - (vdd if rises else 0)) > 0.02 * vdd:
+        off_rail = abs(end - (vdd if rises else 0)) > 0.02 * vdd
+        # A node that floats after the edge can leave a configuration's output past VDD/2 but off its rail, which the
+        # point records. Our own cells and a configuration with every node driven must reach the rail.
+        if off_rail and (not floats(cell, after) or (end > vdd / 2) != rises):
             raise CharacteriseError(f"{arc.tag} at {corner.name}: output did not settle at point {i}, {j}")
         energy = -charge * vdd - (-leak) * vdd * window * 1e-9
         if rises:
             energy -= loads(cell)[j] * 1e-12 * vdd * vdd
         found[(i, j)] = {"leak": -leak, arc.edge: ((middle - start) * 1e9, abs(high - low) * 1e9, energy * 1e12)}
+        if off_rail:
+            found[(i, j)]["off_rail_v"] = end
     if len(found) != len(SLEWS_NS) * len(LOADS_PF):
         raise CharacteriseError(f"{arc.tag} at {corner.name}: {len(found)} grid points read, "
                                 f"{len(SLEWS_NS) * len(LOADS_PF)} expected")
@@ -877,12 +898,14 @@ def read_static(output, cell, corner, states):
     of each three-state output.
 
     A holding cell's state ends with its held level. Its leakage is kept where the operating point shows that
-    level, and at a vector that can hold either level, shows the other level in the other state too."""
+    level, and at a vector that can hold either level, shows the other level in the other state too. A configuration's
+    state is kept where the operating point shows its level and each node that floats there at a rail, is left out
+    where a node floats and the point does not, and fails where no node floats and the point loses the level."""
     leakage, inputs, levels, off = {}, {}, {}, {}
     holding = cell.kind == "holding"
     for line in output.splitlines():
         if line.startswith("leak "):
-            k, current, *level = numbers(line[5:], 3 if holding else 2, cell.name)
+            k, current, *level = numbers(line[5:], 3 + len(cell.floating or {}) if holding else 2, cell.name)
             if current < 0:
                 raise CharacteriseError(f"{cell.name} at {corner.name}: the sources of state {int(k)} take in power")
             leakage[states[int(k)]] = current * 1e12  # pW
@@ -905,7 +928,20 @@ def read_static(output, cell, corner, states):
     if len(leakage) != len(states) or set(capacitance) != set(cell.inputs) | set(cell.three_state) or \
             set(off) - set(cell.three_state):
         raise CharacteriseError(f"{cell.name} at {corner.name}: static figures missing from the ngspice output")
-    if holding:
+    if holding and cell.floating is not None:
+        # A node that floats holds its level as charge or in a bus holder, which an operating point need not show.
+        # Where no node floats, the state holds in a loop, whose operating point must show it.
+        for state in states:
+            vector = dict(zip(cell.inputs, state))
+            nodes = [level for node, level in zip(cell.floating, levels[state][1:]) if node in floats(cell, vector)]
+            if all(min(abs(level), abs(corner.vdd - level)) <= 0.02 * corner.vdd for level in nodes) and \
+                    abs(levels[state][0] - state[-1] * corner.vdd) <= 0.02 * corner.vdd:
+                continue
+            if not nodes:
+                raise CharacteriseError(f"{cell.name} at {corner.name}: the operating point loses the level "
+                                        f"{cell.outputs[0]}={state[-1]} at {vector_text(vector)}, where no node floats")
+            del leakage[state]
+    elif holding:
         shown = {state: abs(levels[state][0] - state[-1] * corner.vdd) <= 0.02 * corner.vdd for state in states}
         for state in states:
             twin = state[:-1] + (1 - state[-1],)

@@ -1,5 +1,6 @@
 import argparse
 import dataclasses
+import functools
 import itertools
 import json
 import math
@@ -23,8 +24,6 @@ GDS = ROOT / "build" / "gds"
 
 OURS = ("hr_inv_2", "hr_buf_4", "hr_cel2_1", "hr_cel2k_1", "hr_einvn_2")
 KIT_CELLS = ("sg13g2_inv_2", "sg13g2_buf_4", "sg13g2_einvn_2", "sg13g2_ebufn_2", "sg13g2_mux2_1")
-# The cell of ours whose cell.toml names the kit configuration in the table
-CONFIGURED = "hr_cel2k_1"
 # A kit cell that stands beside none of ours is characterised here with the code of blotra.kit, at this drive.
 ALONE = {"sg13g2_mux2_1": 1}
 BOUNDARY = (189, 4)
@@ -39,14 +38,17 @@ STEP_NS = 0.002
 
 # DROOP BENCH
 DROOP_TEMP = 125.0
-# The configuration ties TE_B to VSS and so has no floating node. Its droop is run on the same two kit cells with
-# TE_B brought out as an input, under this name.
-OPENED = "_te"
 # sg13g2_ebufn_2 is the one cell whose output follows A, so it holds each level with A at that level.
 BUFFER = keeper.Profile(("A", "TE_B"), "Z", "v(z)", {"low": (0, 0), "high": (1, 0)},
                         (("low", "TE_B", (0, 1)), ("high", "TE_B", (1, 1))), keeper.TRISTATE.load_pf)
+# A kit three-state merge floats its node M, which is !B while A = B, by moving A, since an edge of B is driven onto
+# M before sg13g2_einvn_2 turns off. With the bus holder, a fall of B leaves M held low as well.
+MERGE = keeper.Profile(("A", "B"), "X", "v(xdut.m)", {"low": (1, 1), "high": (0, 0)},
+                       (("low", "A", (0, 1)), ("high", "A", (1, 0))), 0.0)
+HOLDER = dataclasses.replace(MERGE, holds=(("low", "A", (0, 1)), ("low", "B", (1, 0)), ("high", "A", (1, 0))))
 DROOP = {"hr_cel2_1": keeper.CELEMENT, "hr_cel2k_1": keeper.CELEMENT, "hr_einvn_2": keeper.TRISTATE,
-         "sg13g2_einvn_2": keeper.TRISTATE, "sg13g2_ebufn_2": BUFFER}
+         "sg13g2_einvn_2": keeper.TRISTATE, "sg13g2_ebufn_2": BUFFER, "kit_three_state_merge": MERGE,
+         "kit_three_state_merge_holder": HOLDER}
 
 
 class CompareError(Exception):
@@ -61,8 +63,7 @@ class Entry:
     area_source: str
     beside: str = None
     droop: keeper.Profile = None
-    droop_cell: str = None       # the subcircuit that the droop bench runs, where it is not the cell itself
-    droop_netlist: pathlib.Path = None
+    instances: list = None       # a configuration's kit cells, [(instance, kit cell, {kit port: net})]
 
 
 # CELLS
@@ -96,20 +97,43 @@ def alone(name, circuit, library, drive):
                      char.count_fingers(circuit, name), three_state)
 
 
-def opened(instances):
-    """The configuration's instances with the enable that it ties to VSS brought out as TE_B."""
-    found = []
-    for instance, cell, connections in instances:
-        if connections.get("TE_B") == "VSS":
-            connections = {**connections, "TE_B": "TE_B"}
-        found.append((instance, cell, connections))
-    if found == instances:
-        raise CompareError("the configuration ties no TE_B to VSS, so it has no enable to bring out")
-    return found
+def configuration(name, beside, ports, instances, library, circuit, recorded):
+    """A configuration as blotra.kit measured it: its ports, devices and floating nodes from its circuit and the kit's
+    Liberty, and the next state and kind that its walk recorded in the kit figures."""
+    cell = kit.configuration_cell(name, beside, ports, instances, library, circuit)
+    for key in ("function", "kind", "floating"):
+        if key not in recorded:
+            raise CompareError(f"the kit figures of {name} have no {key}; run make again")
+    if recorded["floating"] != cell.floating:
+        raise CompareError(f"the kit figures of {name} float {recorded['floating']}, its circuit {cell.floating}; "
+                           "run make again")
+    if set(recorded["function"]) != set(cell.outputs):
+        raise CompareError(f"the kit figures of {name} give the next state of {sorted(recorded['function'])}, "
+                           f"not of {cell.outputs}")
+    return dataclasses.replace(cell, functions=dict(recorded["function"]), kind=recorded["kind"])
+
+
+def check_droop(name, cell, profile):
+    """A configuration's droop bench must probe each node that floats, and each of its holds must hold the output."""
+    nodes = [f"v(xdut.{node.lower()})" for node in cell.floating]
+    if profile is None or [profile.probe] != nodes:
+        raise CompareError(f"{name}: its floating nodes are {nodes or 'none'}, and the droop bench probes "
+                           f"{profile.probe if profile else 'nothing'}")
+    pin = cell.outputs[0]
+    for level, mover, vector in profile.holds:
+        driven = dict(zip(profile.inputs, profile.driven[level]))
+        before = {cell.next_state(pin, driven, held) for held in (0, 1)}
+        if len(before) != 1:
+            raise CompareError(f"{name}: {char.vector_text(driven)} does not set {pin}, so it cannot drive {level}")
+        held = before.pop()
+        after = cell.next_state(pin, dict(zip(profile.inputs, vector)), held)
+        if after != held:
+            raise CompareError(f"{name}: moving {mover} from {char.vector_text(driven)} takes {pin} from {held} to "
+                               f"{after}, so it is no hold")
 
 
 def entries(extracted, runs):
-    """{name: Entry} of every row, ours first, then the kit's cells and the configuration."""
+    """{name: Entry} of every row, ours first, then the kit's cells and configurations."""
     extracted, runs = pathlib.Path(extracted).resolve(), pathlib.Path(runs).resolve()
     circuit = kit.kit_file(kit.KIT_CIRCUIT)
     lef_text = kit.kit_file(kit.KIT_LEF).read_text()
@@ -118,13 +142,13 @@ def entries(extracted, runs):
     missing = [name for name in KIT_CELLS if name not in beside and name not in ALONE]
     if missing:
         raise CompareError(f"{', '.join(missing)} stands beside none of {', '.join(OURS)}")
-    configuration = ours[CONFIGURED].kit_configuration
-    if not configuration:
-        raise CompareError(f"{CONFIGURED} names no kit configuration")
-    name = configuration["name"]
-    ports, instances = kit.read_configuration(ROOT / "cells" / CONFIGURED / f"{name}.cdl", name, circuit)
+    wrappers = kit.configurations(ours, circuit)
+    if not wrappers:
+        raise CompareError(f"none of {', '.join(OURS)} names a kit configuration")
     library = kit.read_liberty(kit.kit_file(kit.KIT_LIBERTY),
-                               list(dict.fromkeys([*KIT_CELLS, *(cell for _, cell, _ in instances)])))
+                               list(dict.fromkeys([*KIT_CELLS, *(cell for _, _, instances in wrappers.values()
+                                                                 for _, cell, _ in instances)])))
+    recorded = read_json(KIT_FIGURES, "kit figures")
 
     found = {}
     for cell in ours.values():
@@ -140,15 +164,16 @@ def entries(extracted, runs):
                                 "LEF SIZE", beside.get(kit_name), DROOP.get(kit_name))
     netlists = pathlib.Path(runs) / "netlists"
     netlists.mkdir(parents=True, exist_ok=True)
-    flat = netlists / f"{name}.spice"
-    flat.write_text(kit.flatten(name, ports, instances, extracted))
-    open_name = name + OPENED
-    open_ports = [ports[0], ("TE_B", "INPUT"), *ports[1:]]
-    open_flat = netlists / f"{open_name}.spice"
-    open_flat.write_text(kit.flatten(open_name, open_ports, opened(instances), extracted))
-    cell = kit.configuration_cell(name, ours[CONFIGURED], ports, instances, library, circuit)
-    found[name] = Entry(cell, flat, sum(kit.lef_area(lef_text, kit_cell) for _, kit_cell, _ in instances),
-                        "LEF SIZE, sum of its cells", CONFIGURED, keeper.TRISTATE, open_name, open_flat)
+    for name, (names, ports, instances) in wrappers.items():
+        flat = netlists / f"{name}.spice"
+        flat.write_text(kit.flatten(name, ports, instances, extracted))
+        cell = configuration(name, [ours[other] for other in names], ports, instances, library, circuit,
+                             figure(recorded, [name], "kit figures"))
+        profile = DROOP.get(name)
+        if cell.floating or profile:
+            check_droop(name, cell, profile)
+        found[name] = Entry(cell, flat, sum(kit.lef_area(lef_text, kit_cell) for _, kit_cell, _ in instances),
+                            "LEF SIZE, sum of its cells", listed(names), profile, instances=instances)
     for entry in found.values():
         char.netlist(entry.cell, entry.netlist.parent)
     return found
@@ -264,7 +289,7 @@ def job(task):
         if kind == "energy":
             return task, energy(entry.cell, entry.netlist, folder, corner)
         if kind == "droop":
-            return task, droop(entry.droop_cell or name, entry.droop, entry.droop_netlist or entry.netlist, folder, corner)
+            return task, droop(name, entry.droop, entry.netlist, folder, corner)
         paths = netlists(entry, extracted)
         circuits = see.read_circuits(paths)
         dut, driver = see.circuit(circuits, name), see.circuit(circuits, see.DRIVER)
@@ -296,9 +321,9 @@ def study_rows(cell, groups, searches):
                 result = searches[number, index]
             else:
                 raise CompareError(f"{cell.name}: no search of {' '.join(group.members)} at {see.state_text(cell, state)}")
-            rows.append({"state": see.state_text(cell, state), "output": state.level, "members": list(group.members),
-                         "level": group.level, "struck": group.struck, "charge_fc": result.charge_fc,
-                         "lost": result.lost})
+            rows.append({"state": see.state_text(cell, state), "inputs": dict(zip(cell.inputs, state.vector)),
+                         "output": state.level, "members": list(group.members), "level": group.level,
+                         "struck": group.struck, "charge_fc": result.charge_fc, "lost": result.lost})
     return rows
 
 
@@ -356,8 +381,10 @@ def measure(found, extracted, runs, workers, tt, hot):
         record = records[name]
         load_pf = record["energy"][1]
         point = ",".join(map(str, char.point(entry.cell, verilog.SLEW_NS, load_pf)))
-        written[name] = {"name": name, "beside": entry.beside, "area_um2": entry.area_um2,
-                         "area_source": entry.area_source, "energy_fj": record["energy"][0],
+        written[name] = {"name": name, "beside": entry.beside, "kind": entry.cell.kind,
+                         "function": entry.cell.functions, "floating": entry.cell.floating,
+                         "cells": [cell for _, cell, _ in entry.instances] if entry.instances else None,
+                         "area_um2": entry.area_um2, "area_source": entry.area_source, "energy_fj": record["energy"][0],
                          "slew_ps": verilog.SLEW_NS * 1000, "load_ff": load_pf * 1000, "point": point,
                          "droop": record.get("droop"), "see": study_rows(entry.cell, record["groups"], record["searches"]),
                          "pairs": see.pair_rows(entry.cell, [record["pairs"][key] for key in sorted(record["pairs"])])}
@@ -374,20 +401,82 @@ def characterise_alone(found, runs, workers):
 
 
 # SPACING
-def pair_spacing(records, found, def_path=None, gds=None):
+def owners(entry):
+    """{(NET, kind): {instance}}: the kit cells of a configuration whose n or p diffusion lies on each net."""
+    try:
+        circuits = see.read_circuits([entry.netlist])
+        dut = see.circuit(circuits, entry.cell.name, str(entry.netlist))
+    except see.SeeError as error:
+        raise CompareError(str(error)) from None
+    found = {}
+    for device in dut.devices:
+        instance = [name for name, _, _ in entry.instances if device.name.upper().endswith("_" + name.upper())]
+        if len(instance) != 1:
+            raise CompareError(f"{entry.netlist}: device {device.name} belongs to {len(instance)} kit cells, not one")
+        for net in (device.drain, device.source):
+            found.setdefault((net.upper(), device.kind), set()).add(instance[0])
+    return found
+
+
+@functools.lru_cache(maxsize=None)
+def kit_diffusions(cell, extracted):
+    """{NET: {kind: Region}} of a kit cell in the kit's GDS, named by its extracted netlist."""
+    try:
+        mapped = spacing.netmap.diffusions(kit.kit_file(KIT_GDS), cell, pathlib.Path(extracted) / f"{cell}.spice")
+    except spacing.netmap.NetmapError as error:
+        raise CompareError(str(error)) from None
+    return {net.upper(): regions for net, regions in mapped.items()}
+
+
+def configuration_distance(name, entry, pair, owned, extracted):
+    """(um, where) of a pair of a configuration that holds no input, from the owners of its nets' diffusion. Where
+    the diffusion that both strikes need lies in one kit cell, the pair is measured in the kit's layout of that cell;
+    where it spans two, the distance is their placement's, and None."""
+    sides = []
+    for side in ("first", "second"):
+        needed = spacing.kind(pair[side])
+        cells = set().union(*(owned.get((member.upper(), needed), set()) for member in pair[side]["members"]))
+        if not cells:
+            raise CompareError(f"{name}: the group {' '.join(pair[side]['members'])} owns no {needed} diffusion")
+        sides.append(cells)
+    cells = {instance: cell for instance, cell, _ in entry.instances}
+    both = sorted(sides[0] | sides[1])
+    if len(both) != 1:
+        return None, f"spans {listed(f'{instance} ({cells[instance]})' for instance in both)}, set by their placement"
+    instance = both[0]
+    connections = next(nets for found, _, nets in entry.instances if found == instance)
+    diffusions = kit_diffusions(cells[instance], str(extracted))
+    suffix = "_" + instance.upper()
+
+    def lookup(net, wanted):
+        region = spacing.db.Region()
+        ports = [port.upper() for port, wired in connections.items() if wired.upper() == net]
+        inner = [net[:-len(suffix)]] if net.endswith(suffix) else []
+        for kit_net in ports + inner:
+            region += diffusions.get(kit_net, {}).get(wanted, spacing.db.Region())
+        return region
+    return spacing.pair_distance(pair, lookup, name), f"{instance} ({cells[instance]}), the kit's layout"
+
+
+def pair_spacing(records, found, def_path=None, gds=None, extracted=char.EXTRACTED):
     """Adds to each co-sensitized pair of every record its distance in um and where it was measured.
 
     A pair inside a cell is measured on the cell's GDS. A pair that holds an input is measured in the routed block
-    where the cell is a merge stage of it, and is left to placement otherwise."""
+    where the cell is a merge stage of it, and is left to placement otherwise. A configuration's pair is measured in
+    the kit's layout where one kit cell holds it."""
     for name, record in records.items():
         entry = found[name]
         listed = [pair for pair in record["pairs"] if pair["co_sensitized"]]
         inputs = {pin.upper() for pin in entry.cell.inputs}
-        diffusions = None
+        diffusions, owned = None, None
         for pair in listed:
             members = {member.upper() for side in ("first", "second") for member in pair[side]["members"]}
-            if name not in OURS and name not in KIT_CELLS:
-                pair["distance_um"], pair["where"] = None, "two cells, set by placement"
+            if entry.instances and members & inputs:
+                pair["distance_um"], pair["where"] = None, "a driver of an input, set by placement"
+                continue
+            if entry.instances:
+                owned = owned or owners(entry)
+                pair["distance_um"], pair["where"] = configuration_distance(name, entry, pair, owned, extracted)
                 continue
             if diffusions is None:
                 if name in KIT_CELLS:
@@ -582,6 +671,32 @@ def listed(names):
     return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else "".join(names)
 
 
+def single_driver(name, rows, inputs):
+    """{input: {level: least}}: the least charge of a strike on the group of one input alone, in the states in which
+    every input stands at that level, or None where none of them has such a group."""
+    for entry in rows:
+        if not isinstance(figure(entry, ["inputs"], f"record of {name}, a group"), dict):
+            raise CompareError(f"record of {name}: the inputs of a group are not a table")
+    return {pin: {level: least(rows, lambda entry, pin=pin, level=level: pin in entry["members"]
+                               and set(entry["inputs"].values()) == {level})
+                  for level in (0, 1)} for pin in inputs}
+
+
+def configuration_lines(records):
+    """The table of the kit's configurations: their cells, the next state that blotra.kit measured and their
+    floating nodes."""
+    lines = ["| configuration | beside | cells | next state | floating node |", "|---|---|---|---|---|"]
+    for name, record in records.items():
+        cells = figure(record, ["cells"], f"record of {name}")
+        if not cells:
+            continue
+        function = ", ".join(f"{pin} = {text}" for pin, text in figure(record, ["function"], f"record of {name}").items())
+        floating = figure(record, ["floating"], f"record of {name}")
+        nodes = ", ".join(f"{node} when {condition}" for node, condition in floating.items()) if floating else "none"
+        lines.append(f"| {name} | {record['beside']} | {', '.join(cells)} | {function} | {nodes} |")
+    return lines
+
+
 def document(records, delays, commit, seconds, workers):
     """The text of doc/comparison.md from the records of a run and the tt figures of the characterisation."""
     names = list(records)
@@ -597,14 +712,23 @@ def document(records, delays, commit, seconds, workers):
     droops = [name for name in names if records[name].get("droop") is not None]
     pairs = [f"{name} beside {records[name]['beside']}" for name in names if records[name].get("beside")]
     lonely = [name for name in names if name.startswith("sg13g2_") and not records[name].get("beside")]
+    merges = [name for name in names if figure(records[name], ["kind"], f"record of {name}") == "holding"]
+    configured = configuration_lines(records)
     lines = [f"<!-- Generated by blotra.compare on commit {commit}; do not edit. -->", "# Comparison with the kit", "",
-             "We set our merge stages, inverter and buffer beside the kit's nearest cells and its configuration of "
-             "sg13g2_einvn_2 with sg13g2_sighold, each row from the netlist that `signoff extract` writes from its "
+             "We set our merge stages, inverter and buffer beside the kit's nearest cells and beside configurations of "
+             "kit cells that do a merge stage's job, each row from the netlist that `signoff extract` writes from its "
              f"layout. blotra.compare wrote this page with --workers {workers} on commit {commit}, in {seconds:.0f} s.",
              "", "The kit's rows stand " + listed(pairs) + (f". {listed(lonely)} stands beside none of ours yet."
                                                             if lonely else "."), "",
+             *(["## Kit configurations", "",
+                "A configuration is the extracted netlists of its kit cells joined into one. Its next state is the one "
+                "that blotra.kit measured in the run of `make` that this page reads, by walking that netlist at tt "
+                "through every input move from each state that it reaches. Every row of a configuration is measured "
+                "in the states that this next state reaches, and each floating node is one that no kit output drives "
+                "under the condition given, as the kit's Liberty reads.", "", *configured, ""]
+               if len(configured) > 2 else []),
              "## Bench", "",
-             "- Area is the cell boundary: layer 189/4 of our GDS, and the LEF SIZE of a kit cell. The configuration's "
+             "- Area is the cell boundary: layer 189/4 of our GDS, and the LEF SIZE of a kit cell. A configuration's "
              "area is the sum of the LEF sizes of its cells.",
              f"- All figures but the droop are at tt, 1.2 V and 25 C, at an input slew of {slew:g} ps and a load of "
              f"{load_unit:g} fF for each unit of drive, the point of the datasheets.",
@@ -613,8 +737,8 @@ def document(records, delays, commit, seconds, workers):
              "one ideal source but TE_B and S, which stay at 0, so the two inputs of a C-element and the two data "
              "inputs of the mux carry one signal.",
              "- Delay is the slowest output edge at that point over the cell's arcs, without the enable and disable "
-             "arcs, from the tt figures of blotra.liberty for our cells and of blotra.kit for the kit's, as `make` last "
-             "wrote them. "
+             "arcs, from the tt figures of blotra.liberty for our cells and of blotra.kit for the kit's cells and "
+             "configurations, as `make` last wrote them. "
              f"{listed(ALONE)} stands beside none of our cells, so blotra.compare characterises it with the same "
              "code at tt.",
              "- Critical charge comes from the full single-event study of blotra.see at tt: every struck group in every "
@@ -622,33 +746,47 @@ def document(records, delays, commit, seconds, workers):
              "gating benches. We split the study into one ngspice run for each state's levels and for each group's "
              "search. \"above 200\" marks a group that 200 fC does not upset.",
              f"- Droop is the bench of blotra.keeper, the worse of its 1 us holds at each level, run with the tt models at "
-             f"{DROOP_TEMP:g} C and 1.2 V on {listed(droops)}. The C-elements are probed at XB with no load, and "
-             f"the three-state cells at Z with {keeper.TRISTATE.load_pf * 1000:g} fF. sg13g2_einvn_2 runs the "
-             "profile of hr_einvn_2, and sg13g2_ebufn_2 the same holds with A at the level held. The configuration "
-             "ties TE_B to VSS and so floats nothing, so its droop is that of the same two kit cells with TE_B "
-             "brought out, Z floating with the bus holder on it.",
+             f"{DROOP_TEMP:g} C and 1.2 V on {listed(droops)}. The C-elements are probed at XB with no load, "
+             f"the three-state cells at Z with {keeper.TRISTATE.load_pf * 1000:g} fF, and the kit three-state merges "
+             "at M with no load on X. sg13g2_einvn_2 runs the profile of hr_einvn_2, and sg13g2_ebufn_2 the same "
+             "holds with A at the level held. A kit three-state merge floats M by moving A, because an edge of B "
+             "reaches M before sg13g2_einvn_2 turns off. The one with the holder also holds M low after a fall of B, "
+             "which its measured next state gives, and that hold is run too. The kit C-element holds in a loop and "
+             "has no floating node.",
              "- The pair search strikes every two sensitive groups of a state at once with equal charge, from the "
              "pair's threshold: 200 fC where neither group upsets the cell alone, 0.7 of the charge at which two "
              "linearly adding strikes would upset it otherwise. A pair that upsets there is co-sensitized and is "
              "bisected down to its critical charge. A pair inside a cell is measured on the cell's GDS, whose nets "
              "blotra.netmap names from the extracted netlist, and a pair with an input of a merge stage over every "
-             "lane of the routed block.",
+             "lane of the routed block. A configuration's pair without an input is measured on the kit's layout of "
+             "the one kit cell that holds the diffusion that both strikes need. Where that diffusion lies in two kit "
+             "cells, their placement sets the distance, and the table leaves it empty.",
              "- `tests/built/test_compare_hand.py` checks the energy bench on hr_inv_2 against C V^2 / 2 of its load "
              "and wiring, and against the energy that five times the load adds.", "",
              "## Summary", "",
              "Each least charge names the group and state that set it.", "", *summary(figures), "",
-             "## Critical charge of each node", "",
-             "Each node's least critical charge over the states in which it stands at 1 and at 0. A node is struck "
-             "through its group, so nodes that share a channel in a state share its figure. \"never\" marks a level "
-             "at which the node never stands, and \"not sensitive\" one at which no group that holds it has the "
-             "diffusion that a strike needs."]
+             "## Strike on one copy's driver", "",
+             "A merge stage exists to reject a strike on the driver of one of its two copies while they agree. Each "
+             "figure is the least critical charge of the group that holds one input, in the states in which every "
+             "input stands at the level given. \"above 200\" marks a strike that 200 fC does not pass through.", "",
+             "| cell | struck input | inputs at 0 (fC) | inputs at 1 (fC) |", "|---|---|---|---|"]
+    for name in merges:
+        inputs = list(dict.fromkeys(pin for entry in records[name]["see"] for pin in entry["inputs"]))
+        for pin, levels in single_driver(name, records[name]["see"], inputs).items():
+            lines.append(f"| {name} | {pin} | {charge_text(levels[0], detail=False)} "
+                         f"| {charge_text(levels[1], detail=False)} |")
+    lines += ["", "## Critical charge of each node", "",
+              "Each node's least critical charge over the states in which it stands at 1 and at 0. A node is struck "
+              "through its group, so nodes that share a channel in a state share its figure. \"never\" marks a level "
+              "at which the node never stands, and \"not sensitive\" one at which no group that holds it has the "
+              "diffusion that a strike needs."]
     for name in names:
         lines += ["", *detail(name, records[name]["see"])]
     lines += ["", "## Co-sensitized pairs", "",
               "Every co-sensitized pair of the pair search, with the equal charge on each group that upsets the cell and "
               "the threshold below which the pair is listed. A distance is measured on the diffusion that the strike "
-              "needs. A pair that holds an input of a cell that is no merge or three-state stage of the block is left to the "
-              "placement of its drivers.", "",
+              "needs. A pair that holds an input of a cell that is no merge or three-state stage of the block is left to "
+              "the placement of its drivers.", "",
               "| cell | state | pair | pair charge (fC) | threshold (fC) | distance (um) | measured in |",
               "|---|---|---|---|---|---|---|"]
     for name in names:
@@ -699,7 +837,8 @@ def main(argv=None):
         (runs / "alone.json").write_text(json.dumps(extra, indent=1, sort_keys=True) + "\n")
         tt = char.corners()["tt"]
         hot = dataclasses.replace(tt, temp=DROOP_TEMP)
-        records = pair_spacing(measure(found, arguments.extracted, runs, arguments.workers, tt, hot), found)
+        records = pair_spacing(measure(found, arguments.extracted, runs, arguments.workers, tt, hot), found,
+                               extracted=arguments.extracted)
         folder = runs / "records"
         folder.mkdir(parents=True, exist_ok=True)
         for name, record in records.items():

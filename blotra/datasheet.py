@@ -2,6 +2,7 @@ import argparse
 import json
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -126,51 +127,61 @@ def holding_rows(cell, ours, kit, slew, load):
 
 
 def configuration_rows(cell, ours, kit, slew, load, abstracts=liberty.LEF):
-    """The second table, beside the kit's nearest configuration of several cells: area, leakage, and the output
-    rise and fall that each input of the configuration makes in both."""
-    if not cell.kit_configuration:
-        return []
-    name = cell.kit_configuration["name"]
-    if not ours:
-        raise DatasheetError(f"{cell.name}: no tt figures of its own; run blotra.liberty first")
-    if name not in kit:
-        raise DatasheetError(f"{cell.name}: no figures of {name}; run blotra.kit first")
-    other = kit[name]
-    index = ",".join(map(str, char.point(cell, slew, load)))
-    functions = ", ".join(f"{pin} = {function}" for pin, function in other["function"].items())
-    lines = ["", "## Beside the kit's nearest configuration", "", f"{cell.kit_configuration['description']}.", "",
-             f"blotra.kit joins the extracted netlists of {' and '.join(other['cells'])} into one netlist of {name}, "
-             f"whose function is {functions}, and characterises it with the same code as {cell.name}. "
-             "Its area is the sum of their LEF sizes.", "",
-             f"| figure | {cell.name} | {name} |", "|---|---|---|",
-             f"| area (um2) | {liberty.area(cell.name, abstracts):.2f} | {other['area_um2']:.2f} |"]
-    if ours["leakage_pw"]:
-        lines.append(f"| leakage, mean of states (pW) | {mean_leakage(ours):.1f} | {mean_leakage(other):.1f} |")
-    notes = []
-    for related in dict.fromkeys(entry["related"] for entry in other["arcs"].values()):
-        entries = [entry for entry in other["arcs"].values() if entry["related"] == related]
-        if len(entries) != 1:
-            raise DatasheetError(f"{name} has {len(entries)} arcs from {related}, and the table takes one")
-        for edge in ("rise", "fall"):
-            point, arc = our_edge(cell, ours, related, edge, index)
-            theirs = entries[0]["points"][index][edge]
-            lines += [f"| {related} to output {edge}, delay (ps) | {point[0] * 1000:.1f} | {theirs[0] * 1000:.1f} |",
-                      f"| {related} to output {edge}, energy (fJ) | {point[2] * 1000:.2f} | {theirs[2] * 1000:.2f} |"]
-            if arc.side:
-                levels = " and ".join(f"{other_input} = {level}" for other_input, level in arc.side)
-                notes.append(f"its {related} to {arc.pin} {edge} when {levels}")
-    lines += ["", f"Delays and energy are taken at an input slew of {slew * 1000:g} ps and a load of {load * 1000:g} fF."
-              + (f" The column of {cell.name} gives {' and '.join(notes)}." if notes else "")]
+    """A table beside each of the kit's configurations of several cells that stand beside the cell: area, leakage,
+    and the delay and energy of every arc of either, with "none" where the other has no such arc."""
+    lines = []
+    for entry in cell.kit_configurations:
+        name = entry["name"]
+        if not ours:
+            raise DatasheetError(f"{cell.name}: no tt figures of its own; run blotra.liberty first")
+        if name not in kit:
+            raise DatasheetError(f"{cell.name}: no figures of {name}; run blotra.kit first")
+        other = kit[name]
+        for key in ("cells", "function", "held", "floating", "arcs", "leakage_pw"):
+            if key not in other:
+                raise DatasheetError(f"{cell.name}: the figures of {name} have no {key}; run blotra.kit again")
+        index = ",".join(map(str, char.point(cell, slew, load)))
+        functions = ", ".join(f"{pin} = {function}" for pin, function in other["function"].items())
+        named = re.findall(r"[A-Za-z_]\w*", " ".join(other["function"].values()))
+        held = f", where {char.STATE} is the level held" if char.STATE in named else ""
+        floating = "".join(f", and no kit output drives its node {node} when {condition} = 1"
+                           for node, condition in other["floating"].items())
+        lines += ["", f"## Beside {name}", "", f"{entry['description']}.", "",
+                  f"blotra.kit joins the extracted netlists of {listed(other['cells'])} into one netlist of {name} "
+                  "and walks it through every input move from each state that it reaches. "
+                  f"Its next state is {functions}{held}{floating}. "
+                  f"We characterise it with the same code as {cell.name} in the states that it holds, "
+                  f"{listed(other['held'])}. Its area is the sum of the LEF sizes of its cells.", "",
+                  f"| figure | {cell.name} | {name} |", "|---|---|---|",
+                  f"| area (um2) | {liberty.area(cell.name, abstracts):.2f} | {other['area_um2']:.2f} |"]
+        if ours["leakage_pw"] and other["leakage_pw"]:
+            lines.append(f"| leakage, mean of states (pW) | {mean_leakage(ours):.1f} | {mean_leakage(other):.1f} |")
+        theirs = {(arc["related"], arc["pin"], arc.get("edge"), arc["when"]): arc for arc in other["arcs"].values()}
+        mine = {(arc.related, arc.pin, arc.edge, arc.when): ours["arcs"][arc.tag] for arc in char.arcs(cell)}
+        for related, pin, edge, when in list(mine) + [key for key in theirs if key not in mine]:
+            found = [side.get((related, pin, edge, when)) for side in (mine, theirs)]
+            points = [arc["points"][index][edge] if arc else None for arc in found]
+            where = f"{related} to {pin} {edge}" + (f" when {when}" if when else "")
+            lines += [f"| {where}, delay (ps) | " + " | ".join("none" if point is None else f"{point[0] * 1000:.1f}"
+                                                             for point in points) + " |",
+                      f"| {where}, energy (fJ) | " + " | ".join("none" if point is None else f"{point[2] * 1000:.2f}"
+                                                              for point in points) + " |"]
+        lines += ["", f"Delays and energy are taken at an input slew of {slew * 1000:g} ps and a load of "
+                      f"{load * 1000:g} fF. \"none\" marks an input edge that leaves the output where it was."]
+        for tag, arc in other["arcs"].items():
+            for point, figures in arc["points"].items():
+                if "off_rail_v" in figures:
+                    i, j = (int(part) for part in point.split(","))
+                    lines[-1] += (f" At a slew of {char.SLEWS_NS[i] * 1000:g} ps and a load of "
+                                  f"{char.loads(cell)[j] * 1000:g} fF, {arc['related']} to {arc['pin']} "
+                                  f"{arc.get('edge')} when {arc['when']} leaves {arc['pin']} at "
+                                  f"{figures['off_rail_v']:.3f} V, off its rail, since a node floats after the edge.")
     return lines
 
 
-def our_edge(cell, ours, related, edge, index):
-    """(figures, arc) of the one arc of our cell in which the input makes the output edge."""
-    found = [arc for arc in char.arcs(cell) if arc.related == related and arc.edge in (edge, None)]
-    if len(found) != 1:
-        raise DatasheetError(f"{cell.name} has {len(found)} arcs in which {related} makes the output {edge}, "
-                             "and the table takes one")
-    return ours["arcs"][found[0].tag]["points"][index][edge], found[0]
+def listed(names):
+    names = list(names)
+    return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else "".join(names)
 
 
 def three_state_rows(cell, ours, kit, index):

@@ -1,5 +1,6 @@
 import argparse
 import dataclasses
+import itertools
 import json
 import os
 import pathlib
@@ -212,9 +213,43 @@ def read_configuration(path, name, circuit):
     return ports, instances
 
 
+def configuration_circuit(cell, entry, folders=ROOT / "cells"):
+    """The circuit file of a configuration that a cell's kit_configuration entry names: in the cell's own folder, or in
+    the folder that the entry names."""
+    return pathlib.Path(folders) / entry.get("folder", cell) / f"{entry['name']}.cdl"
+
+
+def drivers(net, instances, library):
+    """[(instance, {kit port: net}, Pin)] of each kit output on a net that has a function."""
+    return [(instance, connections, library[cell][port]) for instance, cell, connections in instances
+            for port, wired in connections.items() if wired == net and port in library[cell]
+            and library[cell][port].function is not None]
+
+
+def resolve(name, net, instances, library, inputs, through=()):
+    """The function of a net of a configuration in the configuration's inputs, through the kit outputs that drive it.
+
+    Only a rail, an input or a net with one kit output that is always on can be resolved, and a loop cannot."""
+    if net in RAILS:
+        return RAILS[net]
+    if net in inputs:
+        return sympy.Symbol(net)
+    if net in through:
+        raise char.CharacteriseError(f"{name}: {net} lies on a loop of {', '.join(through)}")
+    found = drivers(net, instances, library)
+    if len(found) != 1 or found[0][2].three_state is not None:
+        raise char.CharacteriseError(f"{name}: {net} is not driven by one kit output that is always on, so its function "
+                                f"cannot be read")
+    _, connections, pin = found[0]
+    return pin.function.xreplace({symbol: resolve(name, connections[symbol.name], instances, library, inputs,
+                                                  (*through, net))
+                                  for symbol in pin.function.free_symbols})
+
+
 def configuration_cell(name, beside, ports, instances, library, circuit):
-    """A configuration as the characteriser sees it. Each output takes the function and three-state condition of
-    the one kit output on its net, with each kit input replaced by the wrapper's input or rail on it."""
+    """A configuration as the characteriser sees it before its walk: its ports, its devices, and each inner node that
+    only three-state kit outputs drive, with the condition under which all of them are off, read from the kit's
+    Liberty. measured sets its function and kind."""
     signals = [(port, direction) for port, direction in ports if port not in RAILS]
     inputs = [port for port, direction in signals if direction == "INPUT"]
     outputs = [port for port, direction in signals if direction == "OUTPUT"]
@@ -224,29 +259,31 @@ def configuration_cell(name, beside, ports, instances, library, circuit):
         for port in RAILS:
             if connections.get(port, port) != port:
                 raise char.CharacteriseError(f"{name}: {port} of {instance} is on {connections[port]}")
-    functions, three_state = {}, {}
     for output in outputs:
-        drivers = [(instance, connections, library[cell][port]) for instance, cell, connections in instances
-                   for port, net in connections.items() if net == output and port in library[cell]
-                   and library[cell][port].function is not None]
-        if len(drivers) != 1:
-            raise char.CharacteriseError(f"{name}: {len(drivers)} kit outputs drive {output}, which needs one")
-        instance, connections, pin = drivers[0]
-        terms = pin.function.free_symbols | (pin.three_state.free_symbols if pin.three_state is not None else set())
-        values = {}
-        for symbol in terms:
-            net = connections[symbol.name]
-            if net not in RAILS and net not in inputs:
-                raise char.CharacteriseError(f"{name}: input {symbol.name} of {instance} is on {net}, "
-                                             f"which is neither a rail nor an input of {name}")
-            values[symbol] = RAILS.get(net, sympy.Symbol(net))
-        functions[output] = text(pin.function.xreplace(values))
-        off = pin.three_state.xreplace(values) if pin.three_state is not None else sympy.false
-        if off is not sympy.false:
-            three_state[output] = text(off)
+        found = drivers(output, instances, library)
+        if len(found) != 1:
+            raise char.CharacteriseError(f"{name}: {len(found)} kit outputs drive {output}, which needs one")
+    nets = dict.fromkeys(net for _, _, connections in instances for net in connections.values()
+                         if net not in RAILS and net not in inputs)
+    floating = {}
+    for net in nets:
+        found = drivers(net, instances, library)
+        if not found or any(pin.three_state is None for _, _, pin in found):
+            continue
+        off = sympy.And(*(pin.three_state.xreplace({symbol: resolve(name, connections[symbol.name], instances, library,
+                                                                    inputs)
+                                                    for symbol in pin.three_state.free_symbols})
+                          for _, connections, pin in found))
+        if sympy.satisfiable(off):
+            floating[net] = text(off)
+    drives = {cell.drive for cell in beside}
+    if len(drives) != 1:
+        raise char.CharacteriseError(f"{name}: the cells beside it, {', '.join(cell.name for cell in beside)}, have the "
+                                f"drives {sorted(drives)}, not one")
     fingers = sum(char.count_fingers(circuit, cell) for _, cell, _ in instances)
-    return char.Cell(name, inputs, outputs, functions, beside.drive, "tristate" if three_state else "logic",
-                     [port for port, _ in ports], f"kit configuration beside {beside.name}", [], fingers, three_state)
+    return char.Cell(name, inputs, outputs, {}, drives.pop(), "holding", [port for port, _ in ports],
+                     f"kit configuration beside {' and '.join(cell.name for cell in beside)}", [], fingers, {},
+                     floating=floating)
 
 
 def flatten(name, ports, instances, extracted):
@@ -302,45 +339,226 @@ def flatten(name, ports, instances, extracted):
     return "\n".join(lines) + "\n"
 
 
+# NEXT STATE
+# The walk reads the output this long before each move, and counts a level only within this share of VDD of a rail.
+READ_BEFORE_NS = 0.01
+RAIL_SHARE = 0.1
+
+
+def step_ns():
+    """How long the walk holds each input vector: one edge at the slew that prepares a holding arc, and its settling."""
+    return char.PREPARE_SLEW_NS * char.RAMP_PER_SLEW + char.SETTLE_NS
+
+
+def walk_deck(cell, paths, corner, extracted):
+    """(deck, times): one transient with a copy of the configuration for each run of input vectors, loaded as the
+    datasheets load it, and the times at which the output is read, one for each vector of the longest run."""
+    path, order = char.netlist(cell, extracted)
+    vdd, step = corner.vdd, step_ns()
+    longest = max(len(run) for run in paths)
+    times = [char.START_NS + m * step - READ_BEFORE_NS for m in range(longest)]
+    lines = [f"* next-state walk of {cell.name} at {corner.name}", *char.header(corner), f".include {path}",
+             f"VDD vdd 0 {vdd:g}", "VSS vss 0 0"]
+    for copy, run in enumerate(paths):
+        sources = char.walk(cell.inputs, run, step)
+        nodes = {"VDD": "vdd", "VSS": "vss", cell.outputs[0]: f"out{copy}"}
+        for name, (first, moves) in sources.items():
+            nodes[name] = f"in{copy}_{name}"
+            lines.append(f"V{copy}_{name} in{copy}_{name} 0 {char.waveform(first, moves, vdd)}")
+        lines.append(f"X{copy} " + " ".join(nodes[port] for port in order) + f" {cell.name}")
+        lines.append(f"CL{copy} out{copy} 0 {char.loads(cell)[1]:g}p")
+    lines += [".control", f"tran 5p {times[longest - 1] + READ_BEFORE_NS:.6g}n"]
+    for copy, run in enumerate(paths):
+        for m in range(len(run)):
+            lines.append(f"meas tran w{copy}_{m} find v(out{copy}) at={times[m]:.6g}n")
+            lines.append(f'echo "walk {copy} {m} $&w{copy}_{m}"')
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", times
+
+
+def read_walk(output, cell, paths, vdd):
+    """[[level after each vector] of each run], each level 0 or 1 from the output's voltage."""
+    found = {}
+    for line in output.splitlines():
+        if not line.startswith("walk "):
+            continue
+        copy, m, value = char.numbers(line[5:], 3, f"{cell.name} walk")
+        copy, m = int(copy), int(m)
+        if not (0 <= copy < len(paths) and 0 <= m < len(paths[copy])) or (copy, m) in found:
+            raise char.CharacteriseError(f"{cell.name} walk: cannot place {line.strip()!r}")
+        found[copy, m] = value
+    levels = []
+    for copy, run in enumerate(paths):
+        read = []
+        for m, vector in enumerate(run):
+            if (copy, m) not in found:
+                raise char.CharacteriseError(f"{cell.name} walk: no level of {cell.outputs[0]} after "
+                                             f"{char.vector_text(dict(zip(cell.inputs, vector)))} of run {copy}")
+            value = found[copy, m]
+            level = int(value > vdd / 2)
+            if abs(value - level * vdd) > RAIL_SHARE * vdd:
+                raise char.CharacteriseError(
+                    f"{cell.name} walk: {cell.outputs[0]} stands at {value:.3f} V after "
+                    f"{' then '.join(char.vector_text(dict(zip(cell.inputs, step))) for step in run[:m + 1])}")
+            read.append(level)
+        levels.append(read)
+    return levels
+
+
+def moved(vector, k):
+    return vector[:k] + (1 - vector[k],) + vector[k + 1:]
+
+
+def next_state_walk(cell, extracted, runs, corner):
+    """(transitions, reached): the configuration's output after every input move from every state that it reaches.
+
+    A state is an input vector and the output's level. The walk starts at each vector at which no node floats, from
+    the operating point, and then moves each input in turn from each state that the last round reached, until no
+    new state turns up. Each run repeats the whole walk to its state, and must read the same levels on the way.
+    transitions maps (state, input index) to the level after the move; reached maps each state to its run."""
+    def simulate(paths, name):
+        deck, _ = walk_deck(cell, paths, corner, extracted)
+        return read_walk(char.run(deck, pathlib.Path(runs) / name), cell, paths, corner.vdd)
+
+    starts = [vector for vector in itertools.product((0, 1), repeat=len(cell.inputs))
+              if not char.floats(cell, dict(zip(cell.inputs, vector)))]
+    if not starts:
+        raise char.CharacteriseError(f"{cell.name}: a node floats at every input vector, so no walk can start")
+    reached, levels = {}, {}
+    for vector, (level,) in zip(starts, simulate([(vector,) for vector in starts], "start")):
+        reached[(vector, level)] = (vector,)
+        levels[(vector,)] = [level]
+    transitions, frontier, rounds = {}, list(reached), 0
+    while frontier:
+        rounds += 1
+        moves = [(state, k) for state in frontier for k in range(len(cell.inputs))]
+        paths = [reached[state] + (moved(state[0], k),) for state, k in moves]
+        frontier = []
+        for (state, k), run, found in zip(moves, paths, simulate(paths, f"round{rounds}")):
+            if found[:-1] != levels[run[:-1]]:
+                raise char.CharacteriseError(f"{cell.name} walk: a second walk to {state_text(cell, state)} read "
+                                             f"{found[:-1]}, the first {levels[run[:-1]]}")
+            transitions[(state, k)] = found[-1]
+            after = (run[-1], found[-1])
+            if after not in reached:
+                reached[after], levels[run] = run, found
+                frontier.append(after)
+    return transitions, reached
+
+
+def state_text(cell, state):
+    vector, level = state
+    return f"{char.vector_text(dict(zip(cell.inputs, vector)))} {cell.outputs[0]}={level}"
+
+
+def next_state(cell, transitions):
+    """{(input vector, held level): level after}, from the walk's transitions into each vector.
+
+    The next state must be a function of the new inputs and the level held, so two moves into one vector from one
+    level that end at different levels fail."""
+    table, origins = {}, {}
+    for ((vector, held), k), after in sorted(transitions.items()):
+        key = (moved(vector, k), held)
+        if key in table and table[key] != after:
+            raise char.CharacteriseError(
+                f"{cell.name}: moving {cell.inputs[k]} from {state_text(cell, (vector, held))} ends at "
+                f"{cell.outputs[0]}={after}, moving {origins[key]} ends at {cell.outputs[0]}={table[key]}, so its next "
+                "state is no function of its inputs and the level held")
+        table[key] = after
+        origins.setdefault(key, f"{cell.inputs[k]} from {state_text(cell, (vector, held))}")
+    return table
+
+
+def function_text(cell, table):
+    """The next state in the notation of cell.toml, in the inputs and IQ. A vector and level that no move reaches
+    may take either value."""
+    names = [*cell.inputs, char.STATE]
+    symbols = [sympy.Symbol(name) for name in names]
+    everything = [(vector, held) for vector in itertools.product((0, 1), repeat=len(cell.inputs)) for held in (0, 1)]
+    ones = [[*vector, held] for (vector, held), after in table.items() if after]
+    free = [[*vector, held] for vector, held in everything if (vector, held) not in table]
+    return text(sympy.SOPform(symbols, ones, free))
+
+
+def measured(cell, extracted, runs, corner):
+    """(the configuration with its measured next state, its record): the walk's transitions, the function that
+    they give, and the states that the function reaches, which must be those that the walk reached by moves."""
+    transitions, reached = next_state_walk(cell, extracted, runs, corner)
+    function = function_text(cell, next_state(cell, transitions))
+    holding = char.STATE in re.findall(r"[A-Za-z_]\w*", function) or bool(cell.floating)
+    found = dataclasses.replace(cell, functions={cell.outputs[0]: function}, kind="holding" if holding else "logic")
+    entered = {(moved(vector, k), after) for ((vector, _), k), after in transitions.items()}
+    if holding:
+        held = set(char.held_states(found))
+        if held != entered:
+            raise char.CharacteriseError(
+                f"{cell.name}: its next state {function} reaches {sorted(state_text(cell, s) for s in held)}, and the "
+                f"walk reached {sorted(state_text(cell, s) for s in entered)}")
+    record = {"walk": [{"from": state_text(cell, state), "moved": cell.inputs[k], "to": after}
+                       for (state, k), after in sorted(transitions.items())],
+              "held": [state_text(cell, state) for state in sorted(entered)]}
+    return found, record
+
+
 # MEASURE
-def measure(names, extracted=char.EXTRACTED, runs=char.RUNS, folders=ROOT / "cells"):
-    """{kit cell or configuration: {"beside": our cell, "area_um2": ..., and the characteriser's figures at tt}}."""
+def configurations(ours, circuit, folders=ROOT / "cells"):
+    """{configuration: ([our cells beside it], ports, instances)} of every configuration that our cells name.
+
+    A configuration that two cells name is one configuration, with one circuit."""
+    found, paths = {}, {}
+    for name, cell in ours.items():
+        for entry in cell.kit_configurations:
+            path = configuration_circuit(name, entry, folders)
+            configuration = entry["name"]
+            if configuration in found:
+                if paths[configuration] != path:
+                    raise char.CharacteriseError(f"{configuration}: {found[configuration][0][0]} finds its circuit in "
+                                                 f"{paths[configuration]}, {name} in {path}")
+                found[configuration][0].append(name)
+                continue
+            paths[configuration] = path
+            found[configuration] = ([name], *read_configuration(path, configuration, circuit))
+    return found
+
+
+def measure(names, extracted=char.EXTRACTED, runs=char.RUNS, folders=ROOT / "cells", workers=None):
+    """{kit cell or configuration: {"beside": our cell, or our cells for a configuration, "area_um2": ..., and the
+    characteriser's figures at tt}}. A configuration also gives its cells, kind, floating nodes and its walk."""
     circuit = kit_file(KIT_CIRCUIT)
     lef_text = kit_file(KIT_LEF).read_text()
     ours = {name: char.describe(name, folders) for name in names}
-    wrappers = {}
-    for name, cell in ours.items():
-        if cell.kit_configuration:
-            configuration = cell.kit_configuration["name"]
-            wrappers[configuration] = (name, *read_configuration(pathlib.Path(folders) / name / f"{configuration}.cdl",
-                                                                 configuration, circuit))
+    wrappers = configurations(ours, circuit, folders)
     wanted = list(dict.fromkeys([kit_name for cell in ours.values() for kit_name in cell.kit]
                                 + [cell for _, _, instances in wrappers.values() for _, cell, _ in instances]))
     if not wanted:
         raise char.CharacteriseError(f"no kit cell stands beside {', '.join(names)}")
     library = read_liberty(kit_file(KIT_LIBERTY), wanted)
+    corner = char.corners()[CORNER]
 
-    cells, configurations, entries = {}, {}, {}
+    cells, configured, entries = {}, {}, {}
     for name, cell in ours.items():
         for kit_name in cell.kit:
             cells[kit_name] = describe(kit_name, cell, circuit, library[kit_name])
             entries[kit_name] = {"beside": name, "area_um2": round(lef_area(lef_text, kit_name), 4)}
     flat = pathlib.Path(runs) / "kit" / "configurations"
     flat.mkdir(parents=True, exist_ok=True)
-    for configuration, (name, ports, instances) in wrappers.items():
-        configurations[configuration] = configuration_cell(configuration, ours[name], ports, instances, library, circuit)
+    for configuration, (beside, ports, instances) in wrappers.items():
+        cell = configuration_cell(configuration, [ours[name] for name in beside], ports, instances, library, circuit)
         (flat / f"{configuration}.spice").write_text(flatten(configuration, ports, instances, extracted))
-        entries[configuration] = {"beside": name, "cells": [cell for _, cell, _ in instances],
-                                  "area_um2": round(sum(lef_area(lef_text, cell) for _, cell, _ in instances), 4)}
+        cell, record = measured(cell, flat, pathlib.Path(runs) / "kit" / "walk" / configuration, corner)
+        configured[configuration] = cell
+        entries[configuration] = {"beside": beside, "cells": [cell for _, cell, _ in instances],
+                                  "area_um2": round(sum(lef_area(lef_text, cell) for _, cell, _ in instances), 4),
+                                  "kind": cell.kind, "floating": cell.floating, **record}
 
     figures = {}
-    for described, folder in ((cells, extracted), (configurations, flat)):
+    for described, folder in ((cells, extracted), (configured, flat)):
         if described:
             results, _, corners, _ = char.characterise(list(described), [CORNER], folder, pathlib.Path(runs) / "kit",
-                                                       cells=described)
+                                                       workers, cells=described)
             figures.update(liberty.results_json(results, corners)[CORNER])
     return {name: {**entries[name], "function": cell.functions, "three_state": cell.three_state, **figures[name]}
-            for name, cell in {**cells, **configurations}.items()}
+            for name, cell in {**cells, **configured}.items()}
 
 
 def main(argv=None):
@@ -349,9 +567,10 @@ def main(argv=None):
                                                  "ours, at tt.")
     parser.add_argument("cells", nargs="+", help="our cells, whose cell.toml names the kit cells beside them")
     parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--workers", type=int, help="ngspice runs at once; by default one for each core")
     arguments = parser.parse_args(argv)
     try:
-        data = measure(arguments.cells)
+        data = measure(arguments.cells, workers=arguments.workers)
     except char.CharacteriseError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

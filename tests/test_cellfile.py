@@ -60,24 +60,38 @@ def test_missing_file_fails(tmp_path):
 
 
 # KIT CONFIGURATION
-CONFIGURATION = '\n[kit_configuration]\nname = "probe_pair"\ndescription = "The configuration is probe_einv with probe_hold on Z"\n'
+CONFIGURATION = ('\n[[kit_configuration]]\nname = "probe_pair"\n'
+                 'description = "The configuration is probe_einv with probe_hold on Z"\n')
 
 
-def test_kit_configuration_reads():
+def test_kit_configurations_read():
     data = cellfile.read(ROOT / "cells" / "hr_cel2k_1" / "cell.toml")
-    assert data["kit_configuration"]["name"] == "sg13g2_einvn_2_sighold"
-    assert (ROOT / "cells" / "hr_cel2k_1" / "sg13g2_einvn_2_sighold.cdl").is_file()
-    assert cellfile.read(ROOT / "cells" / "hr_inv_2" / "cell.toml")["kit_configuration"] is None
+    assert [(entry["name"], entry.get("folder")) for entry in data["kit_configuration"]] == \
+        [("kit_c_element", "hr_cel2_1"), ("kit_three_state_merge_holder", None)]
+    assert (ROOT / "cells" / "hr_cel2_1" / "kit_c_element.cdl").is_file()
+    assert (ROOT / "cells" / "hr_cel2k_1" / "kit_three_state_merge_holder.cdl").is_file()
+    assert cellfile.read(ROOT / "cells" / "hr_inv_2" / "cell.toml")["kit_configuration"] == []
+
+
+def test_two_kit_configurations_read(tmp_path):
+    second = CONFIGURATION.replace("probe_pair", "probe_other").replace('"\n', '"\nfolder = "hr_cel2_1"\n', 1)
+    data = cellfile.read(write(tmp_path, INVERTER + CONFIGURATION + second))
+    assert [(entry["name"], entry.get("folder")) for entry in data["kit_configuration"]] == \
+        [("probe_pair", None), ("probe_other", "hr_cel2_1")]
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace('name = "probe_pair"\n', ""), "kit_configuration must be a table of name and description"),
-    (lambda text: text.replace("description", "cells = []\ndescription"), "kit_configuration must be a table"),
+    (lambda text: text.replace('name = "probe_pair"\n', ""), "each kit_configuration must be a table of name and"),
+    (lambda text: text.replace("description", "cells = []\ndescription"), "each kit_configuration must be a table"),
     (lambda text: text.replace('"probe_pair"', '"probe pair"'), "kit_configuration's name must be a circuit name"),
     (lambda text: text.replace('"probe_pair"', "2"), "kit_configuration's name must be a circuit name"),
+    (lambda text: text.replace('"\n', '"\nfolder = "hr cel2_1"\n', 1), "kit_configuration's folder must be a cell"),
     (lambda text: text.replace('"The configuration is probe_einv with probe_hold on Z"', '""'),
      "kit_configuration's description must be a sentence"),
-    (lambda text: '\nkit_configuration = "probe_pair"\n', "kit_configuration must be a table"),
+    (lambda text: '\nkit_configuration = "probe_pair"\n', "kit_configuration must be an array of tables"),
+    (lambda text: '\n[kit_configuration]\nname = "probe_pair"\ndescription = "One"\n',
+     "kit_configuration must be an array of tables"),
+    (lambda text: text + text, "two kit configurations are named probe_pair"),
 ])
 def test_garbled_kit_configuration_fails(tmp_path, change, message):
     assert change(CONFIGURATION) != CONFIGURATION

@@ -1,14 +1,19 @@
 import copy
+import dataclasses
 import json
 
+import klayout.db
 import pytest
 
 from blotra import characterise as char
-from blotra import compare, see
+from blotra import compare, keeper, kit, see
+
+from conftest import ROOT
 
 
 def group(state, output, members, level, struck, charge):
-    return {"state": state, "output": output, "members": members, "level": level, "struck": struck,
+    inputs = {word.split("=")[0]: int(word.split("=")[1]) for word in state.split()[:-1]}
+    return {"state": state, "inputs": inputs, "output": output, "members": members, "level": level, "struck": struck,
             "charge_fc": charge, "lost": None if charge is None else False}
 
 
@@ -16,9 +21,10 @@ def point(rise, fall):
     return {"rise": [rise, 0.02, 0.001], "fall": [fall, 0.02, 0.001], "leak": 1e-9}
 
 
-def record(name, rows, droop=None, pairs=()):
-    return {"name": name, "beside": None, "area_um2": 12.096, "area_source": "GDS boundary", "energy_fj": 11.6,
-            "slew_ps": 40.0, "load_ff": 12.0, "point": "1,1", "droop": droop, "see": rows, "pairs": list(pairs)}
+def record(name, rows, droop=None, pairs=(), kind="logic", cells=None):
+    return {"name": name, "beside": None, "kind": kind, "function": {"Y": "!A"}, "floating": None, "cells": cells,
+            "area_um2": 12.096, "area_source": "GDS boundary", "energy_fj": 11.6, "slew_ps": 40.0, "load_ff": 12.0,
+            "point": "1,1", "droop": droop, "see": rows, "pairs": list(pairs)}
 
 
 def pair(first, second, distance, listed=True, where="the cell's layout"):
@@ -245,3 +251,154 @@ def test_a_sensitive_group_without_its_search_fails():
     struck = see.Group(("Y",), 1, "Y")
     with pytest.raises(compare.CompareError, match="no search of Y"):
         compare.study_rows(cell, {0: [struck], 1: [see.Group(("Y",), 0, None)]}, {})
+
+
+# KIT CONFIGURATIONS
+def merge(function="B"):
+    return char.Cell("kit_three_state_merge", ["A", "B"], ["X"], {"X": function}, 1, "holding",
+                     ["A", "B", "X", "VDD", "VSS"], "", [], 22, floating={"M": "A ^ B"})
+
+
+@pytest.mark.parametrize("function, profile", [("B", compare.MERGE), ("B | (A & IQ)", compare.MERGE),
+                                               ("B | (A & IQ)", compare.HOLDER)])
+def test_droop_holds_of_a_merge_hold_its_output(function, profile):
+    compare.check_droop("kit_three_state_merge", merge(function), profile)
+
+
+def test_droop_hold_that_moves_the_output_fails():
+    # Without the holder, a fall of B from A = B = 1 is driven onto M.
+    with pytest.raises(compare.CompareError, match="moving B from A=1 B=1 takes X from 1 to 0, so it is no hold"):
+        compare.check_droop("kit_three_state_merge", merge(), compare.HOLDER)
+
+
+@pytest.mark.parametrize("profile", [None, keeper.CELEMENT])
+def test_droop_bench_that_misses_the_floating_node_fails(profile):
+    with pytest.raises(compare.CompareError, match="its floating nodes are"):
+        compare.check_droop("kit_three_state_merge", merge(), profile)
+
+
+def test_droop_bench_of_a_configuration_without_a_floating_node_fails():
+    cell = dataclasses.replace(merge("(A & B) | (A & IQ) | (B & IQ)"), floating={})
+    with pytest.raises(compare.CompareError, match="its floating nodes are none"):
+        compare.check_droop("kit_c_element", cell, compare.MERGE)
+
+
+def test_droop_hold_from_a_vector_that_sets_nothing_fails():
+    profile = dataclasses.replace(compare.MERGE, driven={"low": (1, 0), "high": (0, 0)})
+    with pytest.raises(compare.CompareError, match="A=1 B=0 does not set X"):
+        compare.check_droop("kit_three_state_merge", merge("B | (A & IQ)"), profile)
+
+
+def agreeing(first, second):
+    """The study rows of a merge at A = B = 1 with strikes on A's and B's groups of the given charges."""
+    return [group("A=1 B=1 X=1", 1, ["A"], 1, "A", first), group("A=1 B=1 X=1", 1, ["B"], 1, "B", second),
+            group("A=1 B=0 X=1", 1, ["B"], 0, "B", 5.0), group("A=0 B=0 X=0", 0, ["B"], 0, "B", None)]
+
+
+@pytest.mark.parametrize("first, second", [(None, 80.0), (70.0, None)])
+def test_single_driver_takes_only_the_states_where_the_inputs_agree(first, second):
+    # The strike on B at A=1 B=0 upsets at 5 fC and is left out, since the copies differ there.
+    found = compare.single_driver("kit_three_state_merge", agreeing(first, second), ["A", "B"])
+    assert compare.charge_text(found["A"][1], detail=False) == ("above 200" if first is None else f"{first:.2f}")
+    assert compare.charge_text(found["B"][1], detail=False) == ("above 200" if second is None else f"{second:.2f}")
+    assert compare.charge_text(found["B"][0]) == "above 200"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_single_driver_picks_the_least_of_the_agreeing_states(order):
+    rows = [group("A=1 B=1 X=1", 1, ["B"], 1, "B", 80.0), group("A=1 B=1 X=1", 1, ["B", "n1"], 1, "B", 60.0)][::order]
+    assert compare.single_driver("cel", rows, ["B"])["B"][1][0] == 60.0
+
+
+def test_single_driver_without_the_inputs_of_a_group_fails():
+    rows = agreeing(None, 80.0)
+    del rows[1]["inputs"]
+    with pytest.raises(compare.CompareError, match="no inputs"):
+        compare.single_driver("kit_three_state_merge", rows, ["A", "B"])
+
+
+def test_document_lists_configurations_and_the_single_driver_strike():
+    records = {"hr_cel2_1": record("hr_cel2_1", agreeing(None, None), kind="holding"),
+               "kit_three_state_merge": {**record("kit_three_state_merge", agreeing(None, 80.0), kind="holding",
+                                                  cells=["sg13g2_xor2_1", "sg13g2_einvn_2", "sg13g2_inv_1"]),
+                                         "beside": "hr_cel2_1", "function": {"X": "B"}, "floating": {"M": "A ^ B"}}}
+    figures = {**delays("hr_cel2_1"), **delays("kit_three_state_merge")}
+    text = compare.document(records, figures, "abc1234", 10, 3).splitlines()
+    assert "| kit_three_state_merge | hr_cel2_1 | sg13g2_xor2_1, sg13g2_einvn_2, sg13g2_inv_1 | X = B | M when A ^ B |" \
+        in text
+    assert "| hr_cel2_1 | B | above 200 | above 200 |" in text
+    assert "| kit_three_state_merge | B | above 200 | 80.00 |" in text
+
+
+def test_document_of_no_configuration_has_no_configuration_table():
+    text = compare.document({"hr_inv_2": record("hr_inv_2", ROWS)}, delays("hr_inv_2"), "abc1234", 10, 3)
+    assert "## Kit configurations" not in text
+
+
+def pair_of(first, first_level, second, second_level):
+    return {"state": "A=1 B=0 X=0", "first": {"members": first, "level": first_level},
+            "second": {"members": second, "level": second_level}, "charge_fc": 30.0, "threshold_fc": 40.0,
+            "co_sensitized": True}
+
+
+INSTANCES = [("XDIFFER", "sg13g2_xor2_1", {"X": "TE_B", "A": "A", "B": "B", "VDD": "VDD", "VSS": "VSS"}),
+             ("XDRIVE", "sg13g2_einvn_2", {"Z": "M", "A": "B", "TE_B": "TE_B", "VDD": "VDD", "VSS": "VSS"})]
+OWNED = {("M", "n"): {"XDRIVE"}, ("M", "p"): {"XDRIVE"}, ("NET1_XDRIVE", "n"): {"XDRIVE"},
+         ("TE_XDRIVE", "p"): {"XDRIVE"}, ("TE_B", "n"): {"XDIFFER"}, ("NET1_XDIFFER", "p"): {"XDIFFER"}}
+
+
+def test_configuration_pair_in_two_kit_cells_is_left_to_placement():
+    entry = compare.Entry(merge(), None, 36.3, "LEF SIZE", instances=INSTANCES)
+    assert compare.configuration_distance("kit_three_state_merge", entry, pair_of(["M"], 1, ["TE_B"], 1), OWNED,
+                                          "unused") == \
+        (None, "spans XDIFFER (sg13g2_xor2_1) and XDRIVE (sg13g2_einvn_2), set by their placement")
+
+
+def test_configuration_pair_in_one_kit_cell_is_measured_in_its_layout(monkeypatch):
+    # Two squares of 1 um, 2 um apart, on the kit's own names of the nets: Z for M and te for te_XDRIVE.
+    def square(x):
+        return klayout.db.Region(klayout.db.Box(x, 0, x + 1000, 1000))
+    regions = {"Z": {"n": square(0), "p": klayout.db.Region()}, "TE": {"p": square(3000), "n": klayout.db.Region()}}
+    monkeypatch.setattr(compare, "kit_diffusions", lambda cell, extracted: regions if cell == "sg13g2_einvn_2" else {})
+    entry = compare.Entry(merge(), None, 36.3, "LEF SIZE", instances=INSTANCES)
+    distance, where = compare.configuration_distance("kit_three_state_merge", entry,
+                                                     pair_of(["M", "net1_XDRIVE"], 1, ["te_XDRIVE"], 0), OWNED, "unused")
+    assert distance == pytest.approx(2.0) and where == "XDRIVE (sg13g2_einvn_2), the kit's layout"
+
+
+def test_configuration_group_without_the_diffusion_its_strike_needs_fails():
+    entry = compare.Entry(merge(), None, 36.3, "LEF SIZE", instances=INSTANCES)
+    with pytest.raises(compare.CompareError, match="the group te_XDRIVE owns no n diffusion"):
+        compare.configuration_distance("kit_three_state_merge", entry, pair_of(["M"], 1, ["te_XDRIVE"], 1), OWNED,
+                                       "unused")
+
+
+def probe_merge(recorded):
+    case = ROOT / "tests" / "cases" / "kit"
+    ports, instances = kit.read_configuration(case / "probe_merge.cdl", "probe_merge", case / "probe_kit.cdl")
+    library = kit.read_liberty(case / "probe.lib", ["probe_xor", "probe_einv", "probe_hold"])
+    return compare.configuration("probe_merge", [char.describe("hr_cel2k_1")], ports, instances, library,
+                                 case / "probe_kit.cdl", recorded)
+
+
+RECORDED = {"function": {"X": "B | (A & IQ)"}, "kind": "holding", "floating": {"X": "A ^ B"}}
+
+
+def test_configuration_takes_the_next_state_that_its_walk_recorded():
+    cell = probe_merge(RECORDED)
+    assert (cell.functions, cell.kind, cell.floating) == ({"X": "B | (A & IQ)"}, "holding", {"X": "A ^ B"})
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"kind": None}, "the kit figures of probe_merge have no kind; run make again"),
+    ({"function": None}, "have no function"),
+    ({"floating": {"X": "A & B"}}, "float {'X': 'A & B'}, its circuit {'X': 'A \\^ B'}"),
+    ({"function": {"Y": "B"}}, "give the next state of \\['Y'\\], not of \\['X'\\]"),
+])
+def test_configuration_with_a_missing_or_stale_record_fails(change, message):
+    recorded = {**RECORDED, **change}
+    for key, value in change.items():
+        if value is None:
+            del recorded[key]
+    with pytest.raises(compare.CompareError, match=message):
+        probe_merge(recorded)

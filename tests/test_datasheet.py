@@ -40,8 +40,19 @@ def test_mean_leakage():
 
 
 # KIT CONFIGURATION
-CONFIGURATION = {**figures([("A", "Z", "")]), "beside": "hr_cel2k_1", "cells": ["sg13g2_einvn_2", "sg13g2_sighold"],
-                 "area_um2": 25.4016, "function": {"Z": "!A"}, "three_state": {}}
+def merge_figures(arcs, **change):
+    """The kit figures of a made-up configuration: each arc (related, when, edge, delay) at the datasheet's point."""
+    found = {"beside": ["hr_cel2k_1"], "cells": ["sg13g2_xor2_1", "sg13g2_einvn_2", "sg13g2_inv_1", "sg13g2_sighold"],
+             "area_um2": 45.36, "function": {"X": "B | (A & IQ)"}, "floating": {"M": "A ^ B"},
+             "held": ["A=0 B=0 X=0", "A=1 B=1 X=1"], "leakage_pw": {"000": 10.0, "111": 30.0}, "capacitance_pf": {},
+             "arcs": {f"arc{k}": {"related": related, "pin": "X", "when": when, "edge": edge,
+                                  "points": {"1,1": {edge: [delay, 0.03, 0.002], "leak": 1e-11}}}
+                      for k, (related, when, edge, delay) in enumerate(arcs)}}
+    found.update(change)
+    return found
+
+
+MERGE_ARCS = [("B", "!A", "rise", 0.07), ("B", "A", "rise", 0.17), ("B", "!A", "fall", 0.175)]
 
 
 @pytest.fixture
@@ -57,32 +68,68 @@ def holding_figures(cell):
             "leakage_pw": {"000": 100.0, "111": 200.0}, "capacitance_pf": {}}
 
 
-def test_configuration_table_sets_our_edges_beside_its_own(element):
-    rows = datasheet.configuration_rows(element, holding_figures(element),
-                                        {"sg13g2_einvn_2_sighold": CONFIGURATION}, 0.04, 0.006)
-    assert rows[1] == "## Beside the kit's nearest configuration"
-    assert rows[3] == element.kit_configuration["description"] + "."
-    assert "whose function is Z = !A" in rows[5]
-    # The arcs of hr_cel2k_1 run A falling with B = 0 and then A rising with B = 1.
-    assert rows[7:15] == ["| figure | hr_cel2k_1 | sg13g2_einvn_2_sighold |", "|---|---|---|",
-                          "| area (um2) | 24.19 | 25.40 |",
-                          "| leakage, mean of states (pW) | 150.0 | 20.0 |",
-                          "| A to output rise, delay (ps) | 110.0 | 40.0 |",
-                          "| A to output rise, energy (fJ) | 11.00 | 1.00 |",
-                          "| A to output fall, delay (ps) | 100.0 | 30.0 |",
-                          "| A to output fall, energy (fJ) | 10.00 | 2.00 |"]
-    assert rows[-1].endswith("The column of hr_cel2k_1 gives its A to X rise when B = 1 and its A to X fall when B = 0.")
+def kit_figures(merge):
+    return {"kit_c_element": merge_figures([("A", "B", "rise", 0.095)], function={"X": "(A & B) | (A & IQ)"},
+                                           floating={}, cells=["sg13g2_nand2_1", "sg13g2_o21ai_1", "sg13g2_nand2_1"]),
+            "kit_three_state_merge_holder": merge}
+
+
+def test_each_configuration_has_its_own_table(element):
+    rows = datasheet.configuration_rows(element, holding_figures(element), kit_figures(merge_figures(MERGE_ARCS)),
+                                        0.04, 0.006)
+    assert [row for row in rows if row.startswith("## ")] == ["## Beside kit_c_element",
+                                                              "## Beside kit_three_state_merge_holder"]
+    assert rows[3] == element.kit_configurations[0]["description"] + "."
+
+
+def test_configuration_table_sets_every_arc_of_either_beside_the_other(element):
+    rows = datasheet.configuration_rows(element, holding_figures(element), kit_figures(merge_figures(MERGE_ARCS)),
+                                        0.04, 0.006)
+    table = rows[rows.index("## Beside kit_three_state_merge_holder"):]
+    assert "Its next state is X = B | (A & IQ), where IQ is the level held, and no kit output drives its node M " \
+           "when A ^ B = 1." in table[4]
+    assert "in the states that it holds, A=0 B=0 X=0 and A=1 B=1 X=1." in table[4]
+    # hr_cel2k_1's arcs come first in its own order, then those of the configuration that it does not have.
+    assert table[6:21] == ["| figure | hr_cel2k_1 | kit_three_state_merge_holder |", "|---|---|---|",
+                           "| area (um2) | 24.19 | 45.36 |", "| leakage, mean of states (pW) | 150.0 | 20.0 |",
+                           "| A to X fall when !B, delay (ps) | 100.0 | none |",
+                           "| A to X fall when !B, energy (fJ) | 10.00 | none |",
+                           "| A to X rise when B, delay (ps) | 110.0 | none |",
+                           "| A to X rise when B, energy (fJ) | 11.00 | none |",
+                           "| B to X fall when !A, delay (ps) | 120.0 | 175.0 |",
+                           "| B to X fall when !A, energy (fJ) | 12.00 | 2.00 |",
+                           "| B to X rise when A, delay (ps) | 130.0 | 170.0 |",
+                           "| B to X rise when A, energy (fJ) | 13.00 | 2.00 |",
+                           "| B to X rise when !A, delay (ps) | none | 70.0 |",
+                           "| B to X rise when !A, energy (fJ) | none | 2.00 |", ""]
+    assert table[21].endswith('"none" marks an input edge that leaves the output where it was.')
+
+
+def test_configuration_without_a_held_level_names_no_state(element):
+    merge = merge_figures(MERGE_ARCS, function={"X": "B"})
+    rows = datasheet.configuration_rows(element, holding_figures(element), kit_figures(merge), 0.04, 0.006)
+    assert "Its next state is X = B, and no kit output drives" in rows[rows.index("## Beside kit_three_state_merge_holder") + 4]
+
+
+def test_configuration_output_off_its_rail_is_noted(element):
+    merge = merge_figures(MERGE_ARCS)
+    merge["arcs"]["arc2"]["points"]["4,4"] = {"fall": [0.5, 0.3, 0.01], "leak": 1e-11, "off_rail_v": 0.0286}
+    rows = datasheet.configuration_rows(element, holding_figures(element), kit_figures(merge), 0.04, 0.006)
+    assert rows[-1].endswith("At a slew of 1500 ps and a load of 150 fF, B to X fall when !A leaves X at 0.029 V, "
+                             "off its rail, since a node floats after the edge.")
 
 
 def test_configuration_table_without_its_figures_fails(element):
-    with pytest.raises(datasheet.DatasheetError, match="no figures of sg13g2_einvn_2_sighold; run blotra.kit first"):
+    with pytest.raises(datasheet.DatasheetError, match="no figures of kit_c_element; run blotra.kit first"):
         datasheet.configuration_rows(element, holding_figures(element), {}, 0.04, 0.006)
 
 
-def test_configuration_with_two_arcs_from_one_input_fails(element):
-    two = {**CONFIGURATION, **figures([("A", "Z", "TE_B"), ("A", "Z", "!TE_B")])}
-    with pytest.raises(datasheet.DatasheetError, match="sg13g2_einvn_2_sighold has 2 arcs from A"):
-        datasheet.configuration_rows(element, holding_figures(element), {"sg13g2_einvn_2_sighold": two}, 0.04, 0.006)
+@pytest.mark.parametrize("key", ["held", "floating", "function"])
+def test_configuration_figures_without_their_walk_fail(element, key):
+    merge = merge_figures(MERGE_ARCS)
+    del merge[key]
+    with pytest.raises(datasheet.DatasheetError, match=f"kit_three_state_merge_holder have no {key}"):
+        datasheet.configuration_rows(element, holding_figures(element), kit_figures(merge), 0.04, 0.006)
 
 
 def test_cell_without_configuration_has_no_second_table(inverter):
@@ -91,4 +138,4 @@ def test_cell_without_configuration_has_no_second_table(inverter):
 
 def test_configuration_table_without_our_figures_fails(element):
     with pytest.raises(datasheet.DatasheetError, match="hr_cel2k_1: no tt figures of its own"):
-        datasheet.configuration_rows(element, None, {"sg13g2_einvn_2_sighold": CONFIGURATION}, 0.04, 0.006)
+        datasheet.configuration_rows(element, None, kit_figures(merge_figures(MERGE_ARCS)), 0.04, 0.006)

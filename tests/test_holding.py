@@ -1,3 +1,4 @@
+import dataclasses
 import re
 import shutil
 import subprocess
@@ -221,6 +222,105 @@ def test_holding_leakage_line_without_its_level_fails():
         char.read_static("leak 0 1e-10\n", cell, char.corners()["tt"], STATES)
 
 
+# CONFIGURATIONS
+def merge(function="B", floating=None):
+    """A kit three-state merge as blotra.kit describes it after its walk, with M floating while A and B differ."""
+    return char.Cell("kit_three_state_merge", ["A", "B"], ["X"], {"X": function}, 1, "holding",
+                     ["A", "B", "X", "VDD", "VSS"], "", [], 22, floating={"M": "A ^ B"} if floating is None else floating)
+
+
+def test_walk_into_a_merge_starts_only_where_nothing_floats():
+    states = char.held_states(merge())
+    assert states == {((0, 0), 0): ((0, 0),), ((1, 1), 1): ((1, 1),), ((1, 0), 0): ((0, 0), (1, 0)),
+                      ((0, 1), 1): ((0, 0), (0, 1))}
+
+
+def test_walk_into_a_merge_with_holder_reaches_the_held_one_by_b():
+    states = char.held_states(merge("B | (A & IQ)"))
+    assert states[((1, 0), 1)] == ((1, 1), (1, 0)) and len(states) == 5
+
+
+def test_merge_arcs_are_the_edges_of_b():
+    arcs = {(arc.related, arc.when, arc.edge) for arc in char.arcs(merge())}
+    assert arcs == {("B", "!A", "rise"), ("B", "A", "rise"), ("B", "A", "fall"), ("B", "!A", "fall")}
+
+
+MERGE_STATES = [(0, 0, 0), (0, 1, 1), (1, 0, 0), (1, 1, 1)]
+
+
+def merge_static(levels, nodes):
+    return "".join(f"leak {k} {1e-10 + k * 1e-11} {level} {node}\n" for k, (level, node) in enumerate(zip(levels, nodes))) + \
+        "cap A -4.6e-15 4.5e-15\ncap B -3.7e-15 3.8e-15\n"
+
+
+def test_static_deck_reads_the_floating_node_of_each_state():
+    cell = merge()
+    deck, states = char.static_deck(cell, char.corners()["tt"], CASES / "kit" / "merge")
+    assert states == MERGE_STATES
+    assert "let node3_0 = v(xs3.m)" in deck and 'echo "leak 3 $&power3 $&level3 $&node3_0"' in deck
+
+
+def test_merge_state_whose_floating_node_leaves_its_rail_is_left_out():
+    leakage, _ = char.read_static(merge_static([0, 1.2, 0, 1.2], [1.2, 0, 0.7, 0]), merge(), char.corners()["tt"],
+                                  MERGE_STATES)
+    assert list(leakage) == [(0, 0, 0), (0, 1, 1), (1, 1, 1)]
+
+
+def test_merge_node_just_inside_its_rail_is_held():
+    leakage, _ = char.read_static(merge_static([0, 1.2, 0, 1.2], [1.2, 0.023, 1.177, 0]), merge(),
+                                  char.corners()["tt"], MERGE_STATES)
+    assert len(leakage) == 4
+    leakage, _ = char.read_static(merge_static([0, 1.2, 0, 1.2], [1.2, 0.025, 1.177, 0]), merge(),
+                                  char.corners()["tt"], MERGE_STATES)
+    assert list(leakage) == [(0, 0, 0), (1, 0, 0), (1, 1, 1)]
+
+
+def test_merge_state_that_loses_its_level_where_it_floats_is_left_out():
+    leakage, _ = char.read_static(merge_static([0, 0.6, 0, 1.2], [1.2, 0, 1.2, 0]), merge(), char.corners()["tt"],
+                                  MERGE_STATES)
+    assert list(leakage) == [(0, 0, 0), (1, 0, 0), (1, 1, 1)]
+
+
+@pytest.mark.parametrize("levels", [[0.6, 1.2, 0, 1.2], [0, 1.2, 0, 0.6]])
+def test_loop_state_that_the_operating_point_loses_fails(levels):
+    # Where A = B no node floats, so the loop must show the level at either end of the list.
+    with pytest.raises(char.CharacteriseError, match="where no node floats"):
+        char.read_static(merge_static(levels, [1.2, 0, 1.2, 0]), merge(), char.corners()["tt"], MERGE_STATES)
+
+
+def test_configuration_leakage_line_without_its_floating_node_fails():
+    with pytest.raises(char.CharacteriseError, match="cannot read"):
+        char.read_static(static_text([0, 1.2, 0, 1.2]), merge(), char.corners()["tt"], MERGE_STATES)
+
+
+def merge_arc(related="B", edge="fall", when=(("A", 1),)):
+    return next(arc for arc in char.arcs(merge()) if (arc.related, arc.edge, arc.side) == (related, edge, when))
+
+
+def test_merge_arc_that_leaves_the_output_off_its_rail_records_it():
+    # B falls with A = 1, so M floats after the edge.
+    text = every_point(rise=False).replace(f" {1.2 - 1.2} -1e-10", " 0.0286 -1e-10", 1)
+    found = char.read_arc(text, merge_arc(), char.corners()["tt"], merge(), [6.5])
+    assert found[(0, 0)]["off_rail_v"] == 0.0286 and "off_rail_v" not in found[(0, 1)]
+
+
+def test_merge_arc_just_on_its_rail_records_nothing():
+    text = every_point(rise=False).replace(f" {1.2 - 1.2} -1e-10", " 0.024 -1e-10", 1)
+    assert "off_rail_v" not in char.read_arc(text, merge_arc(), char.corners()["tt"], merge(), [6.5])[(0, 0)]
+
+
+def test_merge_arc_back_past_half_vdd_fails():
+    text = every_point(rise=False).replace(f" {1.2 - 1.2} -1e-10", " 0.61 -1e-10", 1)
+    with pytest.raises(char.CharacteriseError, match="did not settle at point 0, 0"):
+        char.read_arc(text, merge_arc(), char.corners()["tt"], merge(), [6.5])
+
+
+def test_configuration_arc_off_its_rail_where_nothing_floats_fails():
+    text = every_point(rise=False).replace(f" {1.2 - 1.2} -1e-10", " 0.0286 -1e-10", 1)
+    with pytest.raises(char.CharacteriseError, match="did not settle at point 0, 0"):
+        char.read_arc(text, merge_arc(), char.corners()["tt"], merge(floating={"M": "A & B & !A"}), [6.5])
+
+
 # LIBERTY
 @pytest.fixture
 def group(c_element):
@@ -353,7 +453,8 @@ def test_model_follows_when_equal_and_holds_otherwise(tmp_path):
 
 # DATASHEET
 def test_datasheet_lists_one_edge_for_each_arc():
-    cell = char.describe("hr_cel2_1")
+    # The tables beside the kit's configurations have tests of their own.
+    cell = dataclasses.replace(char.describe("hr_cel2_1"), kit_configurations=[])
     data = {"hr_cel2_1": {**figures(cell), "leakage_pw": {"000": 120.0, "111": 100.0},
                           "capacitance_pf": {"A": [0.0038, 0.0037], "B": [0.0031, 0.0031]}}}
     text = datasheet.sheet(cell, data, {}, STANDIN)

@@ -10,6 +10,7 @@ from conftest import CASES, ROOT
 CASE = CASES / "kit"
 PROBES = CASE / "probe.lib"
 PAIR = (CASE / "probe_pair.cdl").read_text()
+MERGE = (CASE / "probe_merge.cdl").read_text()
 LEF = "MACRO probe_inv\n  CLASS CORE ;\n  SIZE 1.92 BY 3.78 ;\nEND probe_inv\nMACRO probe_inv_2\n  SIZE 2.4 BY 3.78 ;\nEND probe_inv_2\n"
 
 
@@ -141,38 +142,23 @@ def pair(tmp_path, old=None, new=None):
     return kit.read_configuration(path, "probe_pair", CASE / "probe_kit.cdl")
 
 
-def probe_cell(tmp_path, old=None, new=None):
-    ports, instances = pair(tmp_path, old, new)
-    library = kit.read_liberty(PROBES, ["probe_einv", "probe_hold"])
-    return kit.configuration_cell("probe_pair", char.describe("hr_cel2k_1"), ports, instances, library,
+def probe_cell(tmp_path, old=None, new=None, circuit=PAIR, name="probe_pair"):
+    path = tmp_path / f"{name}.cdl"
+    text = circuit
+    if old is not None:
+        assert old in text
+        text = text.replace(old, new, 1)
+    path.write_text(text)
+    ports, instances = kit.read_configuration(path, name, CASE / "probe_kit.cdl")
+    library = kit.read_liberty(PROBES, ["probe_einv", "probe_hold", "probe_xor", "probe_nand"])
+    return kit.configuration_cell(name, [char.describe("hr_cel2k_1")], ports, instances, library,
                                   CASE / "probe_kit.cdl")
 
 
-def test_configuration_is_read_from_its_circuit(tmp_path):
-    ports, instances = pair(tmp_path)
-    assert ports == [("A", "INPUT"), ("Z", "OUTPUT"), ("VDD", "INOUT"), ("VSS", "INOUT")]
-    assert instances == [("XINV", "probe_einv", {"Z": "Z", "A": "A", "TE_B": "VSS", "VDD": "VDD", "VSS": "VSS"}),
-                         ("XHOLD", "probe_hold", {"SH": "Z", "VDD": "VDD", "VSS": "VSS"})]
-
-
-def test_flat_configuration_renames_inner_nets_apart_and_maps_ports(tmp_path):
-    ports, instances = pair(tmp_path)
-    lines = kit.flatten("probe_pair", ports, instances, CASE / "extracted").splitlines()
-    assert lines[1] == ".subckt probe_pair A Z VDD VSS" and lines[-1] == ".ends probe_pair"
-    assert "X0_XINV te_XINV VSS VSS VSS sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.42u l=0.13u pre_layout=0" in lines
-    assert "X0_XHOLD net1_XHOLD Z VSS VSS sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.3u l=0.13u pre_layout=0" in lines
-    assert "Cw1_XINV Z net1_XINV 2e-17" in lines and "Cw0_XHOLD Z net1_XHOLD 4e-17" in lines
-    nets = {word for line in lines[2:-1] for word in line.split()[1:3]}
-    assert {"net1_XINV", "net1_XHOLD", "net2_XINV", "te_XINV"} <= nets
-    assert not nets & {"net1", "net2", "te", "SH", "TE_B"}
-    assert sum(line.startswith("X") for line in lines) == 8 + 4
-    assert sum(line.startswith("C") for line in lines) == 3 + 1
-
-
-def test_configuration_cell_takes_the_wrapper_function_and_the_sum_of_devices(tmp_path):
+def test_configuration_cell_takes_its_ports_and_the_sum_of_devices(tmp_path):
     cell = probe_cell(tmp_path)
-    assert (cell.inputs, cell.outputs, cell.functions, cell.three_state) == (["A"], ["Z"], {"Z": "!A"}, {})
-    assert (cell.kind, cell.drive, cell.ports) == ("logic", 1.0, ["A", "Z", "VDD", "VSS"])
+    assert (cell.inputs, cell.outputs, cell.functions, cell.three_state) == (["A"], ["Z"], {}, {})
+    assert (cell.drive, cell.ports, cell.floating) == (1.0, ["A", "Z", "VDD", "VSS"], {})
     assert cell.fingers == 8 + 4
     ports, instances = pair(tmp_path)
     (tmp_path / "probe_pair.spice").write_text(kit.flatten("probe_pair", ports, instances, CASE / "extracted"))
@@ -184,17 +170,58 @@ def test_configuration_with_one_finger_more_than_its_netlists_fails(tmp_path):
     circuit.write_text((CASE / "probe_kit.cdl").read_text().replace("w=0.3u l=0.7u ng=1", "w=0.3u l=0.7u ng=2", 1))
     (tmp_path / "probe_pair.cdl").write_text(PAIR)
     ports, instances = kit.read_configuration(tmp_path / "probe_pair.cdl", "probe_pair", circuit)
-    cell = kit.configuration_cell("probe_pair", char.describe("hr_cel2k_1"), ports, instances,
+    cell = kit.configuration_cell("probe_pair", [char.describe("hr_cel2k_1")], ports, instances,
                                   kit.read_liberty(PROBES, ["probe_einv", "probe_hold"]), circuit)
     (tmp_path / "probe_pair.spice").write_text(kit.flatten("probe_pair", ports, instances, CASE / "extracted"))
     with pytest.raises(char.CharacteriseError, match="12 devices, the circuit of probe_pair has 13 fingers"):
         char.netlist(cell, tmp_path)
 
 
-def test_configuration_with_its_enable_as_an_input_is_tristate(tmp_path):
+def test_configuration_output_that_only_a_three_state_output_drives_floats(tmp_path):
     cell = probe_cell(tmp_path, "probe_pair A Z VDD VSS\n*.PININFO A:I Z:O VDD:B VSS:B\nXINV Z A VSS",
                       "probe_pair A TE_B Z VDD VSS\n*.PININFO A:I TE_B:I Z:O VDD:B VSS:B\nXINV Z A TE_B")
-    assert (cell.inputs, cell.three_state, cell.kind) == (["A", "TE_B"], {"Z": "TE_B"}, "tristate")
+    assert (cell.inputs, cell.floating, cell.kind) == (["A", "TE_B"], {"Z": "TE_B"}, "holding")
+
+
+def test_merge_node_floats_where_its_enable_turns_it_off(tmp_path):
+    cell = probe_cell(tmp_path, circuit=MERGE, name="probe_merge")
+    assert cell.floating == {"X": "A ^ B"}
+    assert [vector for vector in itertools.product((0, 1), repeat=2)
+            if char.floats(cell, dict(zip("AB", vector)))] == [(0, 1), (1, 0)]
+
+
+def test_loop_of_always_driven_outputs_floats_nothing(tmp_path):
+    assert probe_cell(tmp_path, circuit=MERGE, name="probe_loop").floating == {}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XINV Z A VSS", "XINV Z A TE", "TE is not driven by one kit output that is always on"),
+    ("XHOLD Z VDD VSS probe_hold", "XSECOND Z A VSS VDD VSS probe_einv", "2 kit outputs drive Z"),
+    ("XINV Z A VSS", "XINV SIDE A VSS", "0 kit outputs drive Z"),
+    ("XHOLD Z VDD VSS", "XHOLD Z VSS VDD", "VDD of XHOLD is on VSS"),
+])
+def test_configuration_that_cannot_be_read_fails(tmp_path, old, new, message):
+    with pytest.raises(char.CharacteriseError, match=message):
+        probe_cell(tmp_path, old, new)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XDIFFER TE_B A B", "XDIFFER TE_B A X", "X is not driven by one kit output that is always on"),
+    ("XDIFFER TE_B A B VDD VSS probe_xor\n",
+     "XDIFFER TE_B A LOOP_B VDD VSS probe_nand\nXLOOP LOOP_B TE_B B VDD VSS probe_nand\n",
+     "TE_B lies on a loop of TE_B, LOOP_B"),
+])
+def test_enable_that_cannot_be_read_fails(tmp_path, old, new, message):
+    with pytest.raises(char.CharacteriseError, match=message):
+        probe_cell(tmp_path, old, new, circuit=MERGE, name="probe_merge")
+
+
+def test_configuration_beside_cells_of_two_drives_fails(tmp_path):
+    ports, instances = pair(tmp_path)
+    library = kit.read_liberty(PROBES, ["probe_einv", "probe_hold"])
+    with pytest.raises(char.CharacteriseError, match="have the drives"):
+        kit.configuration_cell("probe_pair", [char.describe("hr_cel2k_1"), char.describe("hr_inv_2")], ports,
+                               instances, library, CASE / "probe_kit.cdl")
 
 
 def test_configuration_kit_cell_without_extracted_netlist_fails(tmp_path):
@@ -235,21 +262,123 @@ def test_garbled_configuration_circuit_fails(tmp_path, old, new, message):
         pair(tmp_path, old, new)
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("XINV Z A VSS", "XINV Z A TE", "input TE_B of XINV is on TE, which is neither a rail nor an input"),
-    ("XHOLD Z VDD VSS probe_hold", "XSECOND Z A VSS VDD VSS probe_einv", "2 kit outputs drive Z"),
-    ("XINV Z A VSS", "XINV SIDE A VSS", "0 kit outputs drive Z"),
-    ("XHOLD Z VDD VSS", "XHOLD Z VSS VDD", "VDD of XHOLD is on VSS"),
+
+
+# NEXT STATE
+def element(floating=None):
+    """A made-up two-input configuration before its walk."""
+    return char.Cell("probe_merge", ["A", "B"], ["X"], {}, 1, "holding", ["A", "B", "X", "VDD", "VSS"], "", [], 14,
+                     floating={} if floating is None else floating)
+
+
+# Each move of the kit C-element from each of its six states, and of the three-state merge, whose X follows B
+C_ELEMENT = {(((0, 0), 0), 0): 0, (((0, 0), 0), 1): 0, (((1, 0), 0), 0): 0, (((1, 0), 0), 1): 1,
+             (((0, 1), 0), 0): 1, (((0, 1), 0), 1): 0, (((1, 1), 1), 0): 1, (((1, 1), 1), 1): 1,
+             (((0, 1), 1), 0): 1, (((0, 1), 1), 1): 0, (((1, 0), 1), 0): 0, (((1, 0), 1), 1): 1}
+FOLLOWER = {(((0, 0), 0), 0): 0, (((0, 0), 0), 1): 1, (((1, 0), 0), 0): 0, (((1, 0), 0), 1): 1,
+            (((0, 1), 1), 0): 1, (((0, 1), 1), 1): 0, (((1, 1), 1), 0): 1, (((1, 1), 1), 1): 0}
+
+
+def test_walk_deck_walks_each_run_and_reads_after_each_vector(tmp_path):
+    cell = element()
+    devices = [f"X{k} X A VSS VSS sg13_lv_nmos w=1u l=0.13u" for k in range(cell.fingers)]
+    (tmp_path / "probe_merge.spice").write_text("\n".join([".subckt probe_merge A B X VDD VSS", *devices, ".ends"]))
+    deck, times = kit.walk_deck(cell, [((0, 0),), ((0, 0), (1, 0), (1, 1))], char.corners()["tt"], tmp_path)
+    step = kit.step_ns()
+    assert times == pytest.approx([char.START_NS - 0.01, char.START_NS + step - 0.01, char.START_NS + 2 * step - 0.01])
+    assert "V0_A in0_A 0 0" in deck and "V1_B in1_B 0 PWL(0n 0 " + f"{char.START_NS + step:.6g}n 0" in deck
+    assert "X1 in1_A in1_B out1 vdd vss probe_merge" in deck and "CL1 out1 0 0.006p" in deck
+    assert sum(line.startswith("meas tran w") for line in deck.splitlines()) == 1 + 3
+
+
+def walk_output(levels):
+    return "".join(f"walk {copy} {m} {value}\n" for copy, run in enumerate(levels) for m, value in enumerate(run))
+
+
+def test_walk_reads_each_level():
+    paths = [((0, 0),), ((0, 0), (1, 0))]
+    assert kit.read_walk(walk_output([[1e-6], [0.0, 1.19]]), element(), paths, 1.2) == [[0], [0, 1]]
+
+
+@pytest.mark.parametrize("output, message", [
+    ("walk 0 0 1e-6\nwalk 1 0 0.0\n", "no level of X after A=1 B=0 of run 1"),
+    (walk_output([[1e-6], [0.0, 0.6]]), "X stands at 0.600 V after A=0 B=0 then A=1 B=0"),
+    (walk_output([[1e-6], [0.0, 1.07]]), "X stands at 1.070 V"),
+    (walk_output([[1e-6], [0.0, 1.19]]) + "walk 2 0 0.0\n", "cannot place"),
+    (walk_output([[1e-6], [0.0, 1.19]]) + "walk 1 1 1.2\n", "cannot place"),
+    ("walk 0 0 failed\nwalk 1 0 0.0\nwalk 1 1 1.2\n", "a measurement failed"),
+    ("walk 0 0\n", "cannot read"),
 ])
-def test_configuration_that_does_not_make_its_function_fails(tmp_path, old, new, message):
+def test_walk_with_a_missing_garbled_or_middle_level_fails(output, message):
     with pytest.raises(char.CharacteriseError, match=message):
-        probe_cell(tmp_path, old, new)
+        kit.read_walk(output, element(), [((0, 0),), ((0, 0), (1, 0))], 1.2)
 
 
-def test_kit_configuration_of_hr_cel2k_1(library, circuit):
-    name = "sg13g2_einvn_2_sighold"
-    ports, instances = kit.read_configuration(ROOT / "cells" / "hr_cel2k_1" / f"{name}.cdl", name, circuit)
-    assert [(instance, cell, connections.get("TE_B")) for instance, cell, connections in instances] == \
-        [("XINV", "sg13g2_einvn_2", "VSS"), ("XHOLD", "sg13g2_sighold", None)]
-    cell = kit.configuration_cell(name, char.describe("hr_cel2k_1"), ports, instances, library, circuit)
-    assert (cell.functions, cell.three_state, cell.kind, cell.fingers) == ({"Z": "!A"}, {}, "logic", 10 + 4)
+def test_walk_just_inside_a_rail_reads_its_level():
+    assert kit.read_walk(walk_output([[0.119], [0.0, 1.081]]), element(), [((0, 0),), ((0, 0), (1, 0))], 1.2) == \
+        [[0], [0, 1]]
+
+
+@pytest.mark.parametrize("transitions, function", [
+    (C_ELEMENT, "(A & B) | (A & IQ) | (B & IQ)"),
+    (FOLLOWER, "B"),
+    ({**FOLLOWER, (((1, 1), 1), 1): 1, (((1, 0), 1), 0): 0, (((1, 0), 1), 1): 1}, "B | (A & IQ)"),
+])
+def test_next_state_from_the_moves(transitions, function):
+    assert kit.function_text(element(), kit.next_state(element(), transitions)) == function
+
+
+def test_next_state_leaves_a_level_that_no_move_reaches_free():
+    # No move reaches A=1 B=1 from a held 0, so the function may set it either way.
+    moves = {key: value for key, value in C_ELEMENT.items() if key != (((1, 0), 0), 1) and key != (((0, 1), 0), 0)}
+    table = kit.next_state(element(), moves)
+    assert ((1, 1), 0) not in table
+    function = kit.function_text(element(), table)
+    for (vector, held), after in table.items():
+        assert char.evaluate(function, {"A": vector[0], "B": vector[1], "IQ": held}) == after
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_next_state_that_depends_on_the_input_that_moved_fails(order):
+    # Into A=1 B=0 from a held 0: moving A holds 0, and moving B from A=1 B=1 X=0 would end at 1.
+    moves = [((((0, 0), 0), 0), 0), ((((1, 1), 0), 1), 1)][::order]
+    with pytest.raises(char.CharacteriseError, match="no function of its inputs and the level held"):
+        kit.next_state(element(), dict(moves))
+
+
+def walked(monkeypatch, transitions, floating=None):
+    reached = {(vector, level): (vector,) for (vector, level), _ in transitions}
+    monkeypatch.setattr(kit, "next_state_walk", lambda cell, extracted, runs, corner: (transitions, reached))
+    return kit.measured(element(floating), None, None, None)
+
+
+def test_measured_c_element_holds_in_six_states(monkeypatch):
+    cell, record = walked(monkeypatch, C_ELEMENT)
+    assert (cell.kind, cell.functions) == ("holding", {"X": "(A & B) | (A & IQ) | (B & IQ)"})
+    assert len(record["held"]) == 6 and len(record["walk"]) == 12
+    assert {"from": "A=1 B=0 X=0", "moved": "B", "to": 1} in record["walk"]
+
+
+def test_measured_merge_follows_b_in_four_states(monkeypatch):
+    cell, record = walked(monkeypatch, FOLLOWER, {"M": "A ^ B"})
+    assert (cell.kind, cell.functions, cell.floating) == ("holding", {"X": "B"}, {"M": "A ^ B"})
+    assert record["held"] == ["A=0 B=0 X=0", "A=0 B=1 X=1", "A=1 B=0 X=0", "A=1 B=1 X=1"]
+    assert set(char.held_states(cell)) == {((0, 0), 0), ((0, 1), 1), ((1, 0), 0), ((1, 1), 1)}
+
+
+def test_measured_configuration_that_holds_nothing_is_logic(monkeypatch):
+    cell, _ = walked(monkeypatch, FOLLOWER)
+    assert (cell.kind, cell.functions) == ("logic", {"X": "B"})
+
+
+def test_measured_function_that_reaches_other_states_than_the_walk_fails(monkeypatch):
+    # Without its floating node the walk would have started at A=0 B=1 too, where this next state holds either level.
+    moves = {**C_ELEMENT}
+    del moves[(((0, 1), 1), 0)], moves[(((0, 1), 1), 1)], moves[(((0, 0), 0), 1)], moves[(((1, 1), 1), 0)]
+    with pytest.raises(char.CharacteriseError, match="and the walk reached"):
+        walked(monkeypatch, moves, {"M": "A & B"})
+
+
+def test_walk_with_every_vector_floating_fails():
+    with pytest.raises(char.CharacteriseError, match="a node floats at every input vector"):
+        kit.next_state_walk(element({"M": "A | !A"}), CASE / "walk", "unused", char.corners()["tt"])

@@ -17,4 +17,28 @@ library (probe) {
       direction : inout;
     }
   }
+  cell (probe_xor) {
+    pin (A) {
+      direction : input;
+    }
+    pin (B) {
+      direction : input;
+    }
+    pin (X) {
+      direction : output;
+      function : "(A^B)";
+    }
+  }
+  cell (probe_nand) {
+    pin (A) {
+      direction : input;
+    }
+    pin (B) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A&B)";
+    }
+  }
 }
