@@ -690,7 +690,9 @@ def configuration_lines(records):
         cells = figure(record, ["cells"], f"record of {name}")
         if not cells:
             continue
-        function = ", ".join(f"{pin} = {text}" for pin, text in figure(record, ["function"], f"record of {name}").items())
+        # A bar inside a Markdown table cell must be escaped, or it splits the cell.
+        function = ", ".join(f"{pin} = {text}".replace("|", "\\|")
+                             for pin, text in figure(record, ["function"], f"record of {name}").items())
         floating = figure(record, ["floating"], f"record of {name}")
         nodes = ", ".join(f"{node} when {condition}" for node, condition in floating.items()) if floating else "none"
         lines.append(f"| {name} | {record['beside']} | {', '.join(cells)} | {function} | {nodes} |")

@@ -402,3 +402,29 @@ def test_configuration_with_a_missing_or_stale_record_fails(change, message):
             del recorded[key]
     with pytest.raises(compare.CompareError, match=message):
         probe_merge(recorded)
+
+
+def test_configuration_table_escapes_the_bars_of_a_next_state():
+    records = {"kit_c_element": {**record("kit_c_element", agreeing(None, None), kind="holding", cells=["sg13g2_nand2_1"]),
+                                 "beside": "hr_cel2_1", "function": {"X": "(A & B) | (A & IQ)"}, "floating": {}}}
+    lines = compare.configuration_lines(records)
+    assert lines[2] == "| kit_c_element | hr_cel2_1 | sg13g2_nand2_1 | X = (A & B) \\| (A & IQ) | none |"
+
+
+def owned_netlist(tmp_path, extra=""):
+    path = tmp_path / "kit_three_state_merge.spice"
+    path.write_text(".subckt kit_three_state_merge A B X VDD VSS\n"
+                    "X0_XDRIVE M B net1_XDRIVE VSS sg13_lv_nmos w=1u l=0.13u\n"
+                    "X1_XDIFFER TE_B A VDD VDD sg13_lv_pmos w=1u l=0.13u\n" + extra + ".ends\n")
+    return compare.Entry(merge(), path, 36.3, "LEF SIZE", instances=INSTANCES)
+
+
+def test_owners_of_each_diffusion_come_from_the_device_names(tmp_path):
+    found = compare.owners(owned_netlist(tmp_path))
+    assert found[("M", "n")] == {"XDRIVE"} and found[("NET1_XDRIVE", "n")] == {"XDRIVE"}
+    assert found[("TE_B", "p")] == {"XDIFFER"} and ("TE_B", "n") not in found
+
+
+def test_device_of_no_kit_cell_fails(tmp_path):
+    with pytest.raises(compare.CompareError, match="device X2 belongs to 0 kit cells, not one"):
+        compare.owners(owned_netlist(tmp_path, "X2 M B VSS VSS sg13_lv_nmos w=1u l=0.13u\n"))
