@@ -167,7 +167,9 @@ def configuration_rows(cell, ours, kit, slew, load, abstracts=liberty.LEF):
                       f"| {where}, energy (fJ) | " + " | ".join("none" if point is None else f"{point[2] * 1000:.2f}"
                                                               for point in points) + " |"]
         lines += ["", f"Delays and energy are taken at an input slew of {slew * 1000:g} ps and a load of "
-                      f"{load * 1000:g} fF. \"none\" marks an input edge that leaves the output where it was."]
+                      f"{load * 1000:g} fF."]
+        if set(mine) != set(theirs):
+            lines[-1] += " \"none\" marks an input edge that leaves the output where it was."
         for tag, arc in other["arcs"].items():
             for point, figures in arc["points"].items():
                 if "off_rail_v" in figures:

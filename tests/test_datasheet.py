@@ -69,7 +69,9 @@ def holding_figures(cell):
 
 
 def kit_figures(merge):
-    return {"kit_c_element": merge_figures([("A", "B", "rise", 0.095)], function={"X": "(A & B) | (A & IQ)"},
+    return {"kit_c_element": merge_figures([("A", "!B", "fall", 0.17), ("A", "B", "rise", 0.095),
+                                            ("B", "!A", "fall", 0.164), ("B", "A", "rise", 0.098)],
+                                           function={"X": "(A & B) | (A & IQ) | (B & IQ)"},
                                            floating={}, cells=["sg13g2_nand2_1", "sg13g2_o21ai_1", "sg13g2_nand2_1"]),
             "kit_three_state_merge_holder": merge}
 
@@ -80,6 +82,9 @@ def test_each_configuration_has_its_own_table(element):
     assert [row for row in rows if row.startswith("## ")] == ["## Beside kit_c_element",
                                                               "## Beside kit_three_state_merge_holder"]
     assert rows[3] == element.kit_configurations[0]["description"] + "."
+    # The kit C-element has the arcs of hr_cel2k_1, so its table has no "none".
+    table = rows[:rows.index("## Beside kit_three_state_merge_holder")]
+    assert table[-2] == "Delays and energy are taken at an input slew of 40 ps and a load of 6 fF."
 
 
 def test_configuration_table_sets_every_arc_of_either_beside_the_other(element):

@@ -1,4 +1,5 @@
 import itertools
+import shutil
 
 import pytest
 from liberty.boolean_functions import parse_boolean_function
@@ -382,3 +383,32 @@ def test_measured_function_that_reaches_other_states_than_the_walk_fails(monkeyp
 def test_walk_with_every_vector_floating_fails():
     with pytest.raises(char.CharacteriseError, match="a node floats at every input vector"):
         kit.next_state_walk(element({"M": "A | !A"}), CASE / "walk", "unused", char.corners()["tt"])
+
+
+# CONFIGURATIONS OF OUR CELLS
+def test_kit_c_element_is_one_configuration_beside_both_c_elements(circuit):
+    ours = {name: char.describe(name) for name in ("hr_cel2_1", "hr_cel2k_1")}
+    found = kit.configurations(ours, circuit)
+    assert {name: beside for name, (beside, _, _) in found.items()} == {
+        "kit_c_element": ["hr_cel2_1", "hr_cel2k_1"], "kit_three_state_merge": ["hr_cel2_1"],
+        "kit_three_state_merge_holder": ["hr_cel2k_1"]}
+    assert [(instance, cell) for instance, cell, _ in found["kit_three_state_merge_holder"][2]] == [
+        ("XDIFFER", "sg13g2_xor2_1"), ("XDRIVE", "sg13g2_einvn_2"), ("XOUT", "sg13g2_inv_1"), ("XHOLD", "sg13g2_sighold")]
+
+
+def test_configuration_whose_two_cells_find_two_circuits_fails(tmp_path, circuit):
+    for name in ("hr_cel2_1", "hr_cel2k_1"):
+        shutil.copytree(ROOT / "cells" / name, tmp_path / name)
+    shutil.copy(tmp_path / "hr_cel2_1" / "kit_c_element.cdl", tmp_path / "hr_cel2k_1")
+    toml = tmp_path / "hr_cel2k_1" / "cell.toml"
+    toml.write_text(toml.read_text().replace('folder = "hr_cel2_1"\n', ""))
+    ours = {name: char.describe(name, tmp_path) for name in ("hr_cel2_1", "hr_cel2k_1")}
+    with pytest.raises(char.CharacteriseError, match="kit_c_element: hr_cel2_1 finds its circuit in .*, hr_cel2k_1 in"):
+        kit.configurations(ours, circuit, tmp_path)
+
+
+def test_configuration_of_a_folder_without_its_circuit_fails(tmp_path, circuit):
+    shutil.copytree(ROOT / "cells" / "hr_cel2k_1", tmp_path / "hr_cel2k_1")
+    ours = {"hr_cel2k_1": char.describe("hr_cel2k_1", tmp_path)}
+    with pytest.raises(char.CharacteriseError, match="hr_cel2_1/kit_c_element.cdl: cannot read the circuit"):
+        kit.configurations(ours, circuit, tmp_path)
