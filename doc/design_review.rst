@@ -137,12 +137,12 @@ Cases 18 to 25 came from a third reading, of the plan for step 3 against the lan
      - The kit configuration beside hr_cel2k_1 ties TE_B of sg13g2_einvn_2 to VSS, so its Z is driven in every state and never floats. Its least critical charge, 54.7 fC at Z, is that of a driven, loaded output, set beside our floating XB at 7.2 fC.
      - high
      - Every kit configuration has its rival's function and ports and floats where the rival does: the kit merge (sg13g2_xor2_1 on TE_B, sg13g2_einvn_2, sg13g2_inv_1) beside hr_cel2_1, the same with sg13g2_sighold on its merge node beside hr_cel2k_1, and the kit voter and majority beside the voters.
-     - open: a unit case for each configuration that checks its function in every state, and the droop bench on its floating merge node
+     - ``tests/built/test_kit_configurations.py``: the next state that the walk of each configuration's netlist measures, and a bench of its own that walks into every held state; ``doc/comparison.md``: the kit C-element and both kit three-state merges beside the C-elements, with the droop of M of both three-state merges
    * - 19
      - The kit three-state merge races. sg13g2_einvn_2 passes an edge of A in 24 to 28 ps while sg13g2_xor2_1 takes 61 to 99 ps to turn it off, so the held states that the characteriser reaches by moving A are never held.
      - high
      - The configuration takes its data from the later copy B, its own next-state function is measured and stated, and only the states that it really holds are characterised. Its upset from a strike on B's driver alone is a result.
-     - open: a unit case that walks the configuration's netlist into each held state, and its single-driver upset in the comparison table
+     - ``tests/built/test_kit_configurations.py``: the race of both three-state merges, in which an edge of B passes and an edge of A holds; ``doc/comparison.md``: the least charge of a strike on one copy's driver while the copies agree
    * - 20
      - The mux voter passes one copy's edge. With A = B, A's transmission gate is on and sg13g2_mux2_1 passes A0 in 78 ps, while the cancelling path through the xor and S takes 142 to 238 ps, so a strike on A's driver alone upsets the voter and the pairs with A are never listed.
      - high

@@ -27,7 +27,17 @@ hr_einvn_2 draws the two stacks of each ring as one strip of four fingers. The N
 
 A tristate cell has its data arcs with the output on, and for each control input an enable arc, from the rail opposite the level that the data sets, and a disable arc, to a 10% change of the output under a 10 kohm pull toward the opposite rail, each of one output edge. Its Liberty gives the output's three_state and its capacitance with the driver off, and indexes the output's tables by the external load plus that capacitance, which OpenSTA adds to the net. Its model is a bufif or notif gate with six-delay specify paths. `blotra.tristate` measures the off capacitance and both disable edges of hr_einvn_2 again and compares them with the Liberty, as a command bench of the sign-off. `doc/einvn.md` describes the cell, the disable delay and these views.
 
-The kit's nearest cells are measured the same way. `signoff extract` extracts each kit cell that a `cell.toml` names in its `kit` list, and `blotra.kit` characterises it at tt with the same code, decks and grid as our own cells. A kit cell's ports and devices come from the kit's circuit file, and the function and three-state condition of each output from the kit's typical Liberty, which liberty-parser reads. No figure is read from the kit's Liberty. A kit cell has the kind of our cell beside it, or the tristate kind where its Liberty gives a three-state condition. Where the kit's nearest match takes several cells, the `kit_configuration` table of `cell.toml` names it and says what it is, and its circuit `cells/CELL/NAME.cdl` places the kit cells in the port order of the kit's circuit file, with unused inputs on a rail. `blotra.kit` joins their extracted netlists into one flat netlist, with each cell's inner nets renamed apart, and characterises it with the function of the kit output on each of its outputs. Its device count is the sum of its cells' and its area the sum of their LEF sizes. hr_cel2k_1 stands beside sg13g2_einvn_2 enabled by TE_B on VSS with sg13g2_sighold on Z. `blotra.datasheet` then writes `doc/datasheets/CELL.md` with both columns, and a second table beside a configuration. The committed views are generated files and must equal the ones that `make` rebuilds.
+The kit's nearest cells are measured the same way. `signoff extract` extracts each kit cell that a `cell.toml` names in its `kit` list, and `blotra.kit` characterises it at tt with the same code, decks and grid as our own cells. A kit cell's ports and devices come from the kit's circuit file, and the function and three-state condition of each output from the kit's typical Liberty, which liberty-parser reads. No figure is read from the kit's Liberty. A kit cell has the kind of our cell beside it, or the tristate kind where its Liberty gives a three-state condition. `blotra.datasheet` then writes `doc/datasheets/CELL.md` with both columns. The committed views are generated files and must equal the ones that `make` rebuilds.
+
+The kit has no C-element, so both C-elements stand beside configurations of kit cells that do their job. Each `[[kit_configuration]]` entry of a `cell.toml` names one and says what it is, and its circuit `cells/CELL/NAME.cdl` places the kit cells in the port order of the kit's circuit file. The kit C-element stands beside both C-elements and keeps its circuit beside hr_cel2_1, whose folder the entry of hr_cel2k_1 names. `blotra.kit` joins the extracted netlists of a configuration into one flat netlist, with each cell's inner nets renamed apart, and reads from the kit's Liberty which inner node only three-state outputs drive, and when they are all off. It then walks the netlist at tt from each input vector at which no node floats, moving each input in turn from every state that it reaches, and states the next state that the walk gives. The configuration is characterised as a holding cell in the states that this next state reaches, with the same code, decks and grid as our own cells, and its datasheet table sets every arc of either cell beside the other. Its device count is the sum of its cells' and its area the sum of their LEF sizes.
+
+| configuration | kit cells | beside | next state, as blotra.kit measured it on commit cae3ca8 |
+|---|---|---|---|
+| kit_c_element | two sg13g2_nand2_1 and sg13g2_o21ai_1 in a static loop through X | hr_cel2_1, hr_cel2k_1 | X = AB + (A + B) IQ |
+| kit_three_state_merge | sg13g2_xor2_1 makes TE_B = A xor B, sg13g2_einvn_2 drives M = !B while TE_B = 0, sg13g2_inv_1 makes X = !M | hr_cel2_1 | X = B |
+| kit_three_state_merge_holder | the same with sg13g2_sighold on M | hr_cel2k_1 | X = B + A IQ |
+
+An edge of B reaches M through sg13g2_einvn_2 before sg13g2_xor2_1 turns it off, so X of the three-state merge follows B, and an edge of A is held. With the holder, a fall of B is held as well, because the holder keeps M low until the driver turns off. A strike on the driver of B alone therefore passes through both three-state merges, which the comparison gives.
 
 The routed block `block/hr_block.v` is a bank of four merge lanes that uses every row cell. Each lane takes an input, makes a direct copy through hr_buf_4 and a delayed copy through two hr_inv_2, merges the two in a C-element, hr_cel2_1 in two lanes and hr_cel2k_1 in the other two, and drives the lane's output through hr_einvn_2. The two cells that drive a merge stage's inputs must not be upset by one strike, and neither must the merge stage and the lane's own enable inverter, which drive A and TE_B of the three-state output. `block/flow.tcl` fixes these four cells of each lane in its row, four sites apart, before OpenROAD places the rest. `block/def2gds.py` merges the cell layouts into `build/block/6_final.gds` with klayout.db, and `blotra.spacing` measures the least distance between the diffusions of each merge or three-state stage's two input nets on that layout and fails below the separation that the specification states. `doc/block.md` reports the block and `doc/cel2.md` the C-elements.
 
@@ -37,7 +47,7 @@ The routed block `block/hr_block.v` is a bank of four merge lanes that uses ever
 
 The pair search of `blotra.see` strikes every two sensitive groups of a state at once, and `blotra.spacing` measures each co-sensitized pair on the diffusion that the strike needs: in the cell's GDS, whose nets `blotra.netmap` names by matching the layout against the extracted netlist, or over every lane of the routed block where a group holds one of the cell's inputs. signoff runs both as the spacing benches of the two C-elements and hr_einvn_2 at tt and ss, against the separation that the specification states. The bench of hr_einvn_2 also prints its least single charge at every corner, for its stretch row.
 
-`blotra.compare` sets hr_inv_2, hr_buf_4, both C-elements and hr_einvn_2 beside the kit's nearest cells, sg13g2_mux2_1 and the configuration of hr_cel2k_1. It measures each cell's energy per transition with its own ngspice bench, runs the full single-event study with the pair search and the droop bench on it, measures the spacing of every co-sensitized pair, reads the area and the tt delay, and writes `doc/comparison.md`. Every ngspice run is one job of a process pool in its own folder under `build/compare/`.
+`blotra.compare` sets hr_inv_2, hr_buf_4, both C-elements and hr_einvn_2 beside the kit's nearest cells, sg13g2_mux2_1 and the three kit configurations. It measures each cell's energy per transition with its own ngspice bench, runs the full single-event study with the pair search and the droop bench on it, measures the spacing of every co-sensitized pair, reads the area and the tt delay, and writes `doc/comparison.md`. It also gives the least charge of a strike on one copy's driver while the copies agree. The droop of a kit three-state merge is that of M, and a configuration's pair is measured in the kit's layout where one kit cell holds the diffusion of both groups. Every ngspice run is one job of a process pool in its own folder under `build/compare/`.
 
 The step-3 cells are not built yet, and each stands as a row in `signoff/pending`.
 

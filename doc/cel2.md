@@ -42,6 +42,24 @@ Over 30 mismatch samples at tt, the same run gave at most 0.21% high droop and 0
 
 Without a keeper, a held-low XB rises by 34% of VDD in 1 us at tt and by 88% at ff, and a held-high XB falls by 24% at fs. hr_cel2_1 misses its stretch rows at eight of ten points for the low level and at two for the high level, which is the loss of a held level that the keeper exists to prevent.
 
+## Beside the kit
+
+The kit has no C-element, so we set three configurations of kit cells beside ours and measure them with the same code. The README describes how blotra.kit joins and walks them. The walk on commit cae3ca8 gave the next states below, and `make compare` on the same commit the other figures, which `doc/comparison.md` holds in full.
+
+| figure | hr_cel2_1 | hr_cel2k_1 | kit_c_element | kit_three_state_merge | kit_three_state_merge_holder |
+|---|---|---|---|---|---|
+| next state | C-element | C-element | C-element | X = B | X = B + A IQ |
+| area (um2) | 16.93 | 24.19 | 23.59 | 36.29 | 45.36 |
+| slowest edge at 40 ps and 6 fF (ps) | 102.5 | 140.9 | 170.5 | 174.8 | 201.2 |
+| least critical charge (fC) | 4.29 | 7.23 | 29.61 | 5.96 | 11.61 |
+| droop of the floating node at 125 C, high / low (% of VDD) | 4.72 / 33.53 | 0.20 / 0.06 | no floating node | 0.92 / 11.87 | 0.12 / 0.50 |
+| strike on the driver of B alone, A = B = 0 / 1 (fC) | above 200 | above 200 | above 200 | 99.40 / 80.99 | 101.75 / above 200 |
+
+- The kit C-element holds its state in a static loop through X and has no floating node. It rejects a strike on either driver, as ours do, and its least charge lies at the output of sg13g2_o21ai_1.
+- The kit three-state merge is no C-element. An edge of B reaches M through sg13g2_einvn_2 before sg13g2_xor2_1 turns it off, so X follows B, and only an edge of A is held. A strike on the driver of B alone therefore passes through it.
+- With sg13g2_sighold on M, a fall of B is held as well, because the holder keeps M low until the driver turns off. A rise of B still passes, and so does a strike that pulls B up.
+- At an input slew of 1.5 ns and a load of 150 fF, a fall of B with A = 1 leaves X of the kit three-state merge 0.029 V off its rail, because M floats after the edge. blotra.kit records that point in its figures, and the datasheet of hr_cel2_1 names it.
+
 ## Checks of the measurements
 
 - The droop of hr_cel2_1 is compared with a hand calculation in `tests/built/test_keeper_hand.py`: the leakage current of XB from two DC runs, times 1 us, over XB's capacitance measured as charge over swing, plus the charge that the input edge couples in. At tt, 125 C and 1.08 V the estimate was 27.8% against the bench's 25.9% for the hold entered by B.

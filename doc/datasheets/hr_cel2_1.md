@@ -35,3 +35,49 @@ No single kit cell stands beside this cell.
 | B to X rise when A, energy (fJ) | 3.73 |
 
 Delays and energy are taken at an input slew of 40 ps and a load of 6 fF. Each arc of hr_cel2_1 makes one output edge, from the level that the cell held.
+
+## Beside kit_c_element
+
+The kit C-element is two sg13g2_nand2_1 and one sg13g2_o21ai_1 wired as X = AB + (A + B) X, which holds its state in a static loop through X and has no floating node.
+
+blotra.kit joins the extracted netlists of sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1 into one netlist of kit_c_element and walks it through every input move from each state that it reaches. Its next state is X = (A & B) | (A & IQ) | (B & IQ), where IQ is the level held. We characterise it with the same code as hr_cel2_1 in the states that it holds, A=0 B=0 X=0, A=0 B=1 X=0, A=0 B=1 X=1, A=1 B=0 X=0, A=1 B=0 X=1 and A=1 B=1 X=1. Its area is the sum of the LEF sizes of its cells.
+
+| figure | hr_cel2_1 | kit_c_element |
+|---|---|---|
+| area (um2) | 16.93 | 23.59 |
+| leakage, mean of states (pW) | 109.7 | 283.5 |
+| A to X fall when !B, delay (ps) | 102.5 | 170.5 |
+| A to X fall when !B, energy (fJ) | 9.64 | 18.89 |
+| A to X rise when B, delay (ps) | 88.6 | 94.8 |
+| A to X rise when B, energy (fJ) | 4.78 | 9.30 |
+| B to X fall when !A, delay (ps) | 97.1 | 164.0 |
+| B to X fall when !A, energy (fJ) | 9.34 | 16.98 |
+| B to X rise when A, delay (ps) | 85.4 | 97.6 |
+| B to X rise when A, energy (fJ) | 3.73 | 9.50 |
+
+Delays and energy are taken at an input slew of 40 ps and a load of 6 fF.
+
+## Beside kit_three_state_merge
+
+The kit three-state merge is sg13g2_xor2_1, which turns sg13g2_einvn_2 off while A and B differ, sg13g2_einvn_2, which drives the merge node M to !B, and sg13g2_inv_1, which makes X from M, so that M floats while A and B differ.
+
+blotra.kit joins the extracted netlists of sg13g2_xor2_1, sg13g2_einvn_2 and sg13g2_inv_1 into one netlist of kit_three_state_merge and walks it through every input move from each state that it reaches. Its next state is X = B, and no kit output drives its node M when A ^ B = 1. We characterise it with the same code as hr_cel2_1 in the states that it holds, A=0 B=0 X=0, A=0 B=1 X=1, A=1 B=0 X=0 and A=1 B=1 X=1. Its area is the sum of the LEF sizes of its cells.
+
+| figure | hr_cel2_1 | kit_three_state_merge |
+|---|---|---|
+| area (um2) | 16.93 | 36.29 |
+| leakage, mean of states (pW) | 109.7 | 455.0 |
+| A to X fall when !B, delay (ps) | 102.5 | none |
+| A to X fall when !B, energy (fJ) | 9.64 | none |
+| A to X rise when B, delay (ps) | 88.6 | none |
+| A to X rise when B, energy (fJ) | 4.78 | none |
+| B to X fall when !A, delay (ps) | 97.1 | 174.8 |
+| B to X fall when !A, energy (fJ) | 9.34 | 32.10 |
+| B to X rise when A, delay (ps) | 85.4 | 170.6 |
+| B to X rise when A, energy (fJ) | 3.73 | 13.07 |
+| B to X rise when !A, delay (ps) | none | 66.5 |
+| B to X rise when !A, energy (fJ) | none | 10.47 |
+| B to X fall when A, delay (ps) | none | 71.7 |
+| B to X fall when A, energy (fJ) | none | 20.95 |
+
+Delays and energy are taken at an input slew of 40 ps and a load of 6 fF. "none" marks an input edge that leaves the output where it was. At a slew of 1500 ps and a load of 150 fF, B to X fall when A leaves X at 0.029 V, off its rail, since a node floats after the edge.

@@ -36,19 +36,46 @@ No single kit cell stands beside this cell.
 
 Delays and energy are taken at an input slew of 40 ps and a load of 6 fF. Each arc of hr_cel2k_1 makes one output edge, from the level that the cell held.
 
-## Beside the kit's nearest configuration
+## Beside kit_c_element
 
-The configuration is the kit's three-state inverter sg13g2_einvn_2 with the bus holder sg13g2_sighold on its output Z, a pair that does the C-element's job only when a separate enable TE_B turns the inverter off while A and B differ, and the configuration leaves TE_B low.
+The kit C-element is two sg13g2_nand2_1 and one sg13g2_o21ai_1 wired as X = AB + (A + B) X, which holds its state in a static loop through X and has no floating node.
 
-blotra.kit joins the extracted netlists of sg13g2_einvn_2 and sg13g2_sighold into one netlist of sg13g2_einvn_2_sighold, whose function is Z = !A, and characterises it with the same code as hr_cel2k_1. Its area is the sum of their LEF sizes.
+blotra.kit joins the extracted netlists of sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1 into one netlist of kit_c_element and walks it through every input move from each state that it reaches. Its next state is X = (A & B) | (A & IQ) | (B & IQ), where IQ is the level held. We characterise it with the same code as hr_cel2k_1 in the states that it holds, A=0 B=0 X=0, A=0 B=1 X=0, A=0 B=1 X=1, A=1 B=0 X=0, A=1 B=0 X=1 and A=1 B=1 X=1. Its area is the sum of the LEF sizes of its cells.
 
-| figure | hr_cel2k_1 | sg13g2_einvn_2_sighold |
+| figure | hr_cel2k_1 | kit_c_element |
 |---|---|---|
-| area (um2) | 24.19 | 25.40 |
-| leakage, mean of states (pW) | 176.4 | 373.4 |
-| A to output rise, delay (ps) | 105.6 | 60.1 |
-| A to output rise, energy (fJ) | 8.33 | 19.25 |
-| A to output fall, delay (ps) | 140.9 | 45.0 |
-| A to output fall, energy (fJ) | 15.34 | 6.99 |
+| area (um2) | 24.19 | 23.59 |
+| leakage, mean of states (pW) | 176.4 | 283.5 |
+| A to X fall when !B, delay (ps) | 140.9 | 170.5 |
+| A to X fall when !B, energy (fJ) | 15.34 | 18.89 |
+| A to X rise when B, delay (ps) | 105.6 | 94.8 |
+| A to X rise when B, energy (fJ) | 8.33 | 9.30 |
+| B to X fall when !A, delay (ps) | 137.1 | 164.0 |
+| B to X fall when !A, energy (fJ) | 15.44 | 16.98 |
+| B to X rise when A, delay (ps) | 101.3 | 97.6 |
+| B to X rise when A, energy (fJ) | 7.33 | 9.50 |
 
-Delays and energy are taken at an input slew of 40 ps and a load of 6 fF. The column of hr_cel2k_1 gives its A to X rise when B = 1 and its A to X fall when B = 0.
+Delays and energy are taken at an input slew of 40 ps and a load of 6 fF.
+
+## Beside kit_three_state_merge_holder
+
+The kit three-state merge with holder is the kit three-state merge of sg13g2_xor2_1, sg13g2_einvn_2 and sg13g2_inv_1 with the bus holder sg13g2_sighold on its merge node M, which holds M while A and B differ.
+
+blotra.kit joins the extracted netlists of sg13g2_xor2_1, sg13g2_einvn_2, sg13g2_inv_1 and sg13g2_sighold into one netlist of kit_three_state_merge_holder and walks it through every input move from each state that it reaches. Its next state is X = B | (A & IQ), where IQ is the level held, and no kit output drives its node M when A ^ B = 1. We characterise it with the same code as hr_cel2k_1 in the states that it holds, A=0 B=0 X=0, A=0 B=1 X=1, A=1 B=0 X=0, A=1 B=0 X=1 and A=1 B=1 X=1. Its area is the sum of the LEF sizes of its cells.
+
+| figure | hr_cel2k_1 | kit_three_state_merge_holder |
+|---|---|---|
+| area (um2) | 24.19 | 45.36 |
+| leakage, mean of states (pW) | 176.4 | 559.0 |
+| A to X fall when !B, delay (ps) | 140.9 | 201.2 |
+| A to X fall when !B, energy (fJ) | 15.34 | 41.10 |
+| A to X rise when B, delay (ps) | 105.6 | none |
+| A to X rise when B, energy (fJ) | 8.33 | none |
+| B to X fall when !A, delay (ps) | 137.1 | 195.7 |
+| B to X fall when !A, energy (fJ) | 15.44 | 42.52 |
+| B to X rise when A, delay (ps) | 101.3 | 179.1 |
+| B to X rise when A, energy (fJ) | 7.33 | 20.96 |
+| B to X rise when !A, delay (ps) | none | 76.7 |
+| B to X rise when !A, energy (fJ) | none | 18.61 |
+
+Delays and energy are taken at an input slew of 40 ps and a load of 6 fF. "none" marks an input edge that leaves the output where it was.
