@@ -238,8 +238,8 @@ def resolve(name, net, instances, library, inputs, through=()):
         raise char.CharacteriseError(f"{name}: {net} lies on a loop of {', '.join(through)}")
     found = drivers(net, instances, library)
     if len(found) != 1 or found[0][2].three_state is not None:
-        raise char.CharacteriseError(f"{name}: {net} is not driven by one kit output that is always on, so its function "
-                                f"cannot be read")
+        raise char.CharacteriseError(f"{name}: {net} is not driven by one kit output that is always on, so its "
+                                     "function cannot be read")
     _, connections, pin = found[0]
     return pin.function.xreplace({symbol: resolve(name, connections[symbol.name], instances, library, inputs,
                                                   (*through, net))
@@ -270,16 +270,18 @@ def configuration_cell(name, beside, ports, instances, library, circuit):
         found = drivers(net, instances, library)
         if not found or any(pin.three_state is None for _, _, pin in found):
             continue
-        off = sympy.And(*(pin.three_state.xreplace({symbol: resolve(name, connections[symbol.name], instances, library,
-                                                                    inputs)
-                                                    for symbol in pin.three_state.free_symbols})
-                          for _, connections, pin in found))
+        conditions = []
+        for _, connections, pin in found:
+            levels = {symbol: resolve(name, connections[symbol.name], instances, library, inputs)
+                      for symbol in pin.three_state.free_symbols}
+            conditions.append(pin.three_state.xreplace(levels))
+        off = sympy.And(*conditions)
         if sympy.satisfiable(off):
             floating[net] = text(off)
     drives = {cell.drive for cell in beside}
     if len(drives) != 1:
-        raise char.CharacteriseError(f"{name}: the cells beside it, {', '.join(cell.name for cell in beside)}, have the "
-                                f"drives {sorted(drives)}, not one")
+        raise char.CharacteriseError(f"{name}: the cells beside it, {', '.join(cell.name for cell in beside)}, "
+                                     f"have the drives {sorted(drives)}, not one")
     fingers = sum(char.count_fingers(circuit, cell) for _, cell, _ in instances)
     return char.Cell(name, inputs, outputs, {}, drives.pop(), "holding", [port for port, _ in ports],
                      f"kit configuration beside {' and '.join(cell.name for cell in beside)}", [], fingers, {},
@@ -410,12 +412,12 @@ def moved(vector, k):
 
 
 def next_state_walk(cell, extracted, runs, corner):
-    """(transitions, reached): the configuration's output after every input move from every state that it reaches.
+    """{(state, input index): level after}: the configuration's output after every input move from every state that
+    it reaches.
 
     A state is an input vector and the output's level. The walk starts at each vector at which no node floats, from
     the operating point, and then moves each input in turn from each state that the last round reached, until no
-    new state turns up. Each run repeats the whole walk to its state, and must read the same levels on the way.
-    transitions maps (state, input index) to the level after the move; reached maps each state to its run."""
+    new state turns up. Each run repeats the whole walk to its state, and must read the same levels on the way."""
     def simulate(paths, name):
         deck, _ = walk_deck(cell, paths, corner, extracted)
         return read_walk(char.run(deck, pathlib.Path(runs) / name), cell, paths, corner.vdd)
@@ -443,7 +445,7 @@ def next_state_walk(cell, extracted, runs, corner):
             if after not in reached:
                 reached[after], levels[run] = run, found
                 frontier.append(after)
-    return transitions, reached
+    return transitions
 
 
 def state_text(cell, state):
@@ -483,7 +485,7 @@ def function_text(cell, table):
 def measured(cell, extracted, runs, corner):
     """(the configuration with its measured next state, its record): the walk's transitions, the function that
     they give, and the states that the function reaches, which must be those that the walk reached by moves."""
-    transitions, reached = next_state_walk(cell, extracted, runs, corner)
+    transitions = next_state_walk(cell, extracted, runs, corner)
     function = function_text(cell, next_state(cell, transitions))
     holding = char.STATE in re.findall(r"[A-Za-z_]\w*", function) or bool(cell.floating)
     found = dataclasses.replace(cell, functions={cell.outputs[0]: function}, kind="holding" if holding else "logic")
@@ -492,8 +494,8 @@ def measured(cell, extracted, runs, corner):
         held = set(char.held_states(found))
         if held != entered:
             raise char.CharacteriseError(
-                f"{cell.name}: its next state {function} reaches {sorted(state_text(cell, s) for s in held)}, and the "
-                f"walk reached {sorted(state_text(cell, s) for s in entered)}")
+                f"{cell.name}: its next state {function} reaches {sorted(state_text(cell, state) for state in held)}, "
+                f"and the walk reached {sorted(state_text(cell, state) for state in entered)}")
     record = {"walk": [{"from": state_text(cell, state), "moved": cell.inputs[k], "to": after}
                        for (state, k), after in sorted(transitions.items())],
               "held": [state_text(cell, state) for state in sorted(entered)]}

@@ -348,8 +348,7 @@ def test_next_state_that_depends_on_the_input_that_moved_fails(order):
 
 
 def walked(monkeypatch, transitions, floating=None):
-    reached = {(vector, level): (vector,) for (vector, level), _ in transitions}
-    monkeypatch.setattr(kit, "next_state_walk", lambda cell, extracted, runs, corner: (transitions, reached))
+    monkeypatch.setattr(kit, "next_state_walk", lambda cell, extracted, runs, corner: transitions)
     return kit.measured(element(floating), None, None, None)
 
 
