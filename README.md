@@ -37,7 +37,7 @@ The kit has no C-element, so both C-elements stand beside configurations of kit 
 | kit_three_state_merge | sg13g2_xor2_1 makes TE_B = A xor B, sg13g2_einvn_2 drives M = !B while TE_B = 0, sg13g2_inv_1 makes X = !M | hr_cel2_1 | X = B |
 | kit_three_state_merge_holder | the same with sg13g2_sighold on M | hr_cel2k_1 | X = B + A IQ |
 
-An edge of B reaches M through sg13g2_einvn_2 before sg13g2_xor2_1 turns it off, so X of the three-state merge follows B, and an edge of A is held. With the holder, a fall of B is held as well, because the holder keeps M low until the driver turns off. A strike on the driver of B alone therefore passes through both three-state merges, which the comparison gives.
+An edge of B reaches M through sg13g2_einvn_2 before sg13g2_xor2_1 turns it off, so X of the three-state merge follows B, and an edge of A is held. With the holder, a fall of B is held as well, because the holder keeps M low until the driver turns off. A strike on the driver of B alone therefore passes through the three-state merge at either level, and through the one with the holder where it pulls B up, as the comparison gives.
 
 The routed block `block/hr_block.v` is a bank of four merge lanes that uses every row cell. Each lane takes an input, makes a direct copy through hr_buf_4 and a delayed copy through two hr_inv_2, merges the two in a C-element, hr_cel2_1 in two lanes and hr_cel2k_1 in the other two, and drives the lane's output through hr_einvn_2. The two cells that drive a merge stage's inputs must not be upset by one strike, and neither must the merge stage and the lane's own enable inverter, which drive A and TE_B of the three-state output. `block/flow.tcl` fixes these four cells of each lane in its row, four sites apart, before OpenROAD places the rest. `block/def2gds.py` merges the cell layouts into `build/block/6_final.gds` with klayout.db, and `blotra.spacing` measures the least distance between the diffusions of each merge or three-state stage's two input nets on that layout and fails below the separation that the specification states. `doc/block.md` reports the block and `doc/cel2.md` the C-elements.
 
