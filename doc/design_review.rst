@@ -136,7 +136,7 @@ Cases 18 to 25 came from a third reading, of the plan for step 3 against the lan
    * - 18
      - The kit configuration beside hr_cel2k_1 ties TE_B of sg13g2_einvn_2 to VSS, so its Z is driven in every state and never floats. Its least critical charge, 54.7 fC at Z, is that of a driven, loaded output, set beside our floating XB at 7.2 fC.
      - high
-     - Every kit configuration has its rival's function and ports and floats where the rival does: the kit merge (sg13g2_xor2_1 on TE_B, sg13g2_einvn_2, sg13g2_inv_1) beside hr_cel2_1, the same with sg13g2_sighold on its merge node beside hr_cel2k_1, and the kit voter and majority beside the voters.
+     - Every kit configuration has its rival's ports and does its rival's job, and a merge floats where the rival does: the kit C-element beside both C-elements, the kit three-state merge (sg13g2_xor2_1 on TE_B, sg13g2_einvn_2, sg13g2_inv_1) beside hr_cel2_1, the same with sg13g2_sighold on its merge node beside hr_cel2k_1, and the kit voter and majority beside the voters. The three-state merges do not have the C-element's function: the walk of their netlists measured X = B without the holder and X = B + A IQ with it, and the comparison states that function.
      - ``tests/built/test_kit_configurations.py``: the next state that the walk of each configuration's netlist measures, and a bench of its own that walks into every held state; ``doc/comparison.md``: the kit C-element and both kit three-state merges beside the C-elements, with the droop of M of both three-state merges
    * - 19
      - The kit three-state merge races. sg13g2_einvn_2 passes an edge of A in 24 to 28 ps while sg13g2_xor2_1 takes 61 to 99 ps to turn it off, so the held states that the characteriser reaches by moving A are never held.
