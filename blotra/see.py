@@ -8,7 +8,7 @@ import pathlib
 import re
 import sys
 
-from blotra import characterise, ngspice
+from blotra import characterise, keeper, ngspice
 
 # STRIKE
 # A double-exponential current, I0 (exp(-t/FALL) - exp(-t/RISE)) after the strike, of charge I0 (FALL - RISE).
@@ -25,6 +25,20 @@ STEPS = 10
 # PAIRS
 # A pair is co-sensitized below this share of the charge at which two linearly adding strikes would upset.
 PAIR_RATIO = 0.7
+
+# STRIKE TIMES
+# A floating node leaks after the state's last edge, so a holding or three-state cell is struck early and again at the
+# end of the droop bench's hold, and each group reports the lesser charge. A tie goes to the early strike.
+EARLY, LATE = "early", "late"
+TIMES = (EARLY, LATE)
+HOLD_NS = keeper.HOLD_NS
+# The late bench starts this long before its strike from every net's level, which one run of the walk and the hold at
+# the droop bench's step gives, so that no trial of the search runs the hold again.
+LEAD_NS = 1.0
+HOLD_STEP_NS = keeper.STEP_NS
+# The figure of a group that the lowest charge already upsets at the late strike, or whose state has leaked away by
+# then. It is below the search and counts as no charge.
+BELOW_FC = 0.0
 
 # BENCH
 DRIVER = "hr_inv_2"
@@ -81,12 +95,22 @@ class Group:
 
 
 @dataclasses.dataclass
+class Start:
+    voltages: dict    # bench net: its level LEAD_NS before the late strike
+    leaked: bool      # the output has crossed VDD/2 away from the state's level by then
+
+
+@dataclasses.dataclass
 class Result:
     state: State
     group: Group
-    charge_fc: float = None    # None where 200 fC does not upset the cell
+    charge_fc: float = None    # None where 200 fC does not upset the cell, BELOW_FC below the search
     lost: bool = None          # the output ends the window on the far side of VDD/2
     trials: int = 0
+    time: str = None           # the strike time that gave the charge, None where the group is not struck
+    times: tuple = ()          # the Result at each of the cell's strike times, where the study has chosen among them
+    leaked: bool = False       # the output had left the state's level before the late strike
+    start: Start = dataclasses.field(default=None, repr=False)    # the late bench's start, for the pair search
 
     @property
     def sensitive(self):
@@ -101,17 +125,28 @@ class Pair:
     charge_fc: float = None    # the equal charge on each group that upsets the cell, None above the pair's threshold
     lost: bool = None
     trials: int = 0
+    time: str = EARLY
+
+    @property
+    def below(self):
+        """One group upsets the cell below the search alone, so the pair has no threshold and is not struck."""
+        return BELOW_FC in (self.first.charge_fc, self.second.charge_fc)
 
     @property
     def linear_fc(self):
-        return linear(self.first.charge_fc, self.second.charge_fc)
+        return None if self.below else linear(self.first.charge_fc, self.second.charge_fc)
 
     @property
     def threshold_fc(self):
-        return threshold(self.first.charge_fc, self.second.charge_fc)
+        return None if self.below else threshold(self.first.charge_fc, self.second.charge_fc)
 
     @property
     def co_sensitized(self):
+        if self.below:
+            return False
+        # A late pair that the lowest charge upsets lies below any threshold within the search.
+        if self.charge_fc == BELOW_FC:
+            return True
         return co_sensitized(self.charge_fc, self.first.charge_fc, self.second.charge_fc)
 
 
@@ -253,6 +288,16 @@ def states(cell):
             for vector in itertools.product((0, 1), repeat=len(cell.inputs))]
 
 
+def strike_times(cell):
+    """Early and late for a holding or three-state cell, early alone for any other."""
+    return TIMES if cell.kind == "holding" or cell.three_state else (EARLY,)
+
+
+def hold_time(state):
+    """The late strike's time in the walk, in ns: the droop bench's hold after the state's last edge."""
+    return (len(state.path) - 1) * VECTOR_NS + HOLD_NS
+
+
 def state_text(cell, state):
     text = " ".join(f"{name}={level}" for name, level in zip(cell.inputs, state.vector))
     return f"{text} {cell.outputs[0]}={state.level}"
@@ -319,25 +364,50 @@ def connect(circuit_ports, nets):
     return " ".join(nets[port] for port in circuit_ports)
 
 
-def bench(cell, dut, driver, header, netlists, vdd, state):
-    """The lines of the bench: drivers on the inputs, the cell, and the load on its output. Returns (lines, strike time)."""
+def held_source(name, vector, vdd):
+    return f"VIN_{name} drive_{name.lower()} 0 {(1 - vector[name]) * vdd:g}"
+
+
+def bench_nodes(cell, dut, driver):
+    """Every net of the bench that no source drives: the cell's signal ports, the load outputs and the inner nets of
+    the cell and of each driver and load."""
+    nodes = [port.lower() for port in dut.ports if port not in RAILS]
+    nodes += [f"load{k}" for k in range(1, LOADS + 1)]
+    nodes += [top_net(dut, net) for net in sorted(dut.nets) if net not in dut.ports]
+    inner = [net.lower() for net in sorted(driver.nets) if net not in driver.ports]
+    instances = [f"xdrive_{name.lower()}" for name in cell.inputs] + [f"xload{k}" for k in range(1, LOADS + 1)]
+    return nodes + [f"{instance}.{net}" for instance in instances for net in inner]
+
+
+def bench(cell, dut, driver, header, netlists, vdd, state, start=None):
+    """The lines of the bench: drivers on the inputs, the cell, and the load on its output. Returns (lines, strike time).
+
+    Without a start the inputs walk the path and the strike follows it. With one, the inputs stand at the path's
+    last vector, every net starts at its level LEAD_NS before the late strike, and the strike lands LEAD_NS later."""
     path = [dict(zip(cell.inputs, vector)) for vector in state.path]
     output = cell.outputs[0]
     for port, role in (("A", "input"), ("Y", "output")):
         if port not in driver.ports:
             raise SeeError(f"{driver.name} has no {role} {port}")
-    lines = [f"* single-event bench of {cell.name}, {state_text(cell, state)}", *header,
-             *(f'.include "{netlist}"' for netlist in netlists),
-             f"VDD vdd 0 {vdd:g}", "VSS vss 0 0"]
+    title = f"* single-event bench of {cell.name}, {state_text(cell, state)}"
+    if start is not None:
+        title += f", struck {HOLD_NS:g} ns after the last edge"
+    lines = [title, *header, *(f'.include "{netlist}"' for netlist in netlists), f"VDD vdd 0 {vdd:g}", "VSS vss 0 0"]
     for name in cell.inputs:
-        lines.append(walk_source(name, path, vdd))
+        lines.append(walk_source(name, path, vdd) if start is None else held_source(name, path[-1], vdd))
         nets = {"A": f"drive_{name.lower()}", "Y": name.lower(), "VDD": "vdd", "VSS": "vss"}
         lines.append(f"XDRIVE_{name} {connect(driver.ports, nets)} {driver.name}")
     lines.append(f"XDUT {connect(dut.ports, {port: port.lower() for port in dut.ports})} {dut.name}")
     for k in range(1, LOADS + 1):
         nets = {"A": output.lower(), "Y": f"load{k}", "VDD": "vdd", "VSS": "vss"}
         lines.append(f"XLOAD{k} {connect(driver.ports, nets)} {driver.name}")
-    return lines, (len(state.path) + 1) * VECTOR_NS
+    if start is None:
+        return lines, (len(state.path) + 1) * VECTOR_NS
+    missing = sorted(set(bench_nodes(cell, dut, driver)) - set(start.voltages))
+    if missing:
+        raise SeeError(f"{cell.name}: the late start gives no level for {', '.join(missing)}")
+    lines += [f".ic v({node})={volts:.10g}" for node, volts in start.voltages.items()]
+    return lines, LEAD_NS
 
 
 def levels_deck(cell, dut, driver, header, netlists, vdd, state):
@@ -348,6 +418,18 @@ def levels_deck(cell, dut, driver, header, netlists, vdd, state):
         lines += [f"meas tran level{k} FIND v({top_net(dut, net)}) AT={strike:g}n", f"echo level {k} $&level{k}"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", nets
+
+
+def hold_deck(cell, dut, driver, header, netlists, vdd, state):
+    """The walk and the hold up to LEAD_NS before the late strike, at the droop bench's step, printing every bench net."""
+    lines, _ = bench(cell, dut, driver, header, netlists, vdd, state)
+    nodes = bench_nodes(cell, dut, driver)
+    end = hold_time(state) - LEAD_NS
+    lines += [".control", "set numdgt=10", f"tran 1p {end:g}n 0 {HOLD_STEP_NS:g}n"]
+    for k, node in enumerate(nodes):
+        lines += [f"meas tran level{k} FIND v({node}) AT={end:g}n", f"echo level {k} $&level{k}"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", nodes
 
 
 def strike_shape(strike_ns):
@@ -368,13 +450,14 @@ def peak(charge):
 
 
 def strike_deck(cell, dut, driver, header, netlists, vdd, state, struck, steps=STEPS, step_ns=STEP_NS,
-                highest=HIGHEST_FC):
-    """One ngspice run of the whole search for one group, or for two groups struck at once with equal charge.
+                highest=HIGHEST_FC, start=None):
+    """One ngspice run of the whole search for one group, or for two groups struck at once with equal charge, at the
+    early strike, or at the late one from its start.
 
     The search runs at the highest charge, then at 0.5 fC, then the geometric bisection between them. A pair's
     highest is its threshold, so that a pair that is not co-sensitized costs one transient."""
     struck = (struck,) if isinstance(struck, Group) else tuple(struck)
-    lines, strike = bench(cell, dut, driver, header, netlists, vdd, state)
+    lines, strike = bench(cell, dut, driver, header, netlists, vdd, state, start)
     stop = strike + WINDOW_NS
     shape = strike_shape(strike)
     output = f"v({cell.outputs[0].lower()})"
@@ -462,10 +545,11 @@ def read_trials(output, where):
     return found
 
 
-def critical(trials, where, steps=STEPS, highest=HIGHEST_FC):
+def critical(trials, where, steps=STEPS, highest=HIGHEST_FC, below=False):
     """(critical charge in fC or None above the highest, lost at the least charge that upset), from the trials.
 
-    The trials must follow the search exactly: the highest charge, the lowest, then each bisection step."""
+    The trials must follow the search exactly: the highest charge, the lowest, then each bisection step. Where below
+    is true, as at the late strike, an upset at the lowest charge gives BELOW_FC; otherwise it fails."""
     if not trials:
         raise SeeError(f"{where}: the run reports no trial")
     charge, upset, lost = trials[0]
@@ -478,7 +562,11 @@ def critical(trials, where, steps=STEPS, highest=HIGHEST_FC):
     if len(trials) < 2 or not math.isclose(trials[1][0], LOWEST_FC, rel_tol=1e-5):
         raise SeeError(f"{where}: no trial at {LOWEST_FC:g} fC after {highest:g} fC")
     if trials[1][1]:
-        raise SeeError(f"{where}: {LOWEST_FC:g} fC already upsets the cell, below the search")
+        if not below:
+            raise SeeError(f"{where}: {LOWEST_FC:g} fC already upsets the cell, below the search")
+        if len(trials) != 2:
+            raise SeeError(f"{where}: {len(trials) - 2} trials after an upset at {LOWEST_FC:g} fC")
+        return BELOW_FC, trials[1][2]
     if len(trials) != steps + 2:
         raise SeeError(f"{where}: {len(trials) - 2} bisection steps, not {steps}")
     lower, upper, upper_lost = LOWEST_FC, highest, lost
@@ -505,11 +593,66 @@ def levels(cell, dut, driver, header, netlists, vdd, state, name, folder):
     return found
 
 
-def search(cell, dut, driver, header, netlists, vdd, state, group, name, folder, steps=STEPS, step_ns=STEP_NS):
-    output = simulate(strike_deck(cell, dut, driver, header, netlists, vdd, state, group, steps, step_ns), name, folder)
-    trials = read_trials(output, f"{name}.sp")
-    charge, lost = critical(trials, f"{name}.sp", steps)
-    return Result(state, group, charge, lost, len(trials))
+def hold(cell, dut, driver, header, netlists, vdd, state, name, folder):
+    """The Start of one state's late bench, from one ngspice run of the walk and the hold."""
+    deck, nodes = hold_deck(cell, dut, driver, header, netlists, vdd, state)
+    voltages = read_levels(simulate(deck, name, folder), nodes, f"{name}.sp")
+    output = voltages[cell.outputs[0].lower()]
+    return Start(voltages, output < vdd / 2 if state.level else output > vdd / 2)
+
+
+def search(cell, dut, driver, header, netlists, vdd, state, group, name, folder, steps=STEPS, step_ns=STEP_NS,
+           start=None):
+    """The Result of one group at the early strike, or at the late one from its start.
+
+    A state that has leaked away before the late strike needs no charge, and its groups are not struck."""
+    if start is None:
+        deck = strike_deck(cell, dut, driver, header, netlists, vdd, state, group, steps, step_ns)
+        trials = read_trials(simulate(deck, name, folder), f"{name}.sp")
+        return Result(state, group, *critical(trials, f"{name}.sp", steps), len(trials), EARLY)
+    if start.leaked:
+        return Result(state, group, BELOW_FC, True, 0, LATE, leaked=True, start=start)
+    deck = strike_deck(cell, dut, driver, header, netlists, vdd, state, group, steps, step_ns, start=start)
+    trials = read_trials(simulate(deck, name, folder), f"{name}.sp")
+    charge, lost = critical(trials, f"{name}.sp", steps, below=True)
+    return Result(state, group, charge, lost, len(trials), LATE, start=start)
+
+
+def rank(result):
+    """A result's place in the order of charges: below the search, each number, above the search, then the earlier
+    strike first. A charge or time that the search cannot give fails."""
+    charge = result.charge_fc
+    number = isinstance(charge, (int, float)) and not isinstance(charge, bool) and math.isfinite(charge)
+    if not (charge is None or number and (charge == BELOW_FC or LOWEST_FC <= charge <= HIGHEST_FC)):
+        raise SeeError(f"a critical charge of {charge!r} fC is not one that the search gives")
+    if result.time not in TIMES:
+        raise SeeError(f"a result struck at {result.time!r}, not at one of {', '.join(TIMES)}")
+    return (math.inf if charge is None else charge, TIMES.index(result.time))
+
+
+def lesser(results):
+    """One group's Result from its Result at each strike time: the least charge, with every time's Result kept."""
+    if not results:
+        raise SeeError("no strike time to choose from")
+    first = results[0]
+    if any(result.state != first.state or result.group != first.group for result in results):
+        raise SeeError("the strike times to choose from belong to different groups")
+    times = [result.time for result in results]
+    if len(set(times)) != len(times):
+        raise SeeError(f"two results of one strike time among {', '.join(map(str, times))}")
+    chosen = min(results, key=rank)
+    return dataclasses.replace(chosen, times=tuple(sorted(results, key=lambda result: TIMES.index(result.time))))
+
+
+def at_time(result, time):
+    """A struck group's Result at one strike time."""
+    if result.times:
+        found = [each for each in result.times if each.time == time]
+    else:
+        found = [result] if time == EARLY and result.time in (None, EARLY) else []
+    if len(found) != 1:
+        raise SeeError(f"{' '.join(result.group.members)} has no result of the {time} strike")
+    return found[0]
 
 
 def study(cell, circuits, header, netlists, vdd, folder, steps=STEPS, step_ns=STEP_NS):
@@ -519,20 +662,27 @@ def study(cell, circuits, header, netlists, vdd, folder, steps=STEPS, step_ns=ST
     if sorted(dut.ports) != sorted(cell.ports):
         raise SeeError(f"{cell.name}: the netlist's ports {dut.ports} differ from the circuit's {cell.ports}")
     results = []
+    late = LATE in strike_times(cell)
     for number, state in enumerate(states(cell)):
         name = f"{cell.name}_state{number}"
         found = levels(cell, dut, driver, header, netlists, vdd, state, name, folder)
+        start = hold(cell, dut, driver, header, netlists, vdd, state, f"{name}_hold", folder) if late else None
         for index, group in enumerate(groups(dut, found, vdd, driven=set(cell.inputs))):
             if group.struck is None:
                 results.append(Result(state, group))
-            else:
-                results.append(search(cell, dut, driver, header, netlists, vdd, state, group,
-                                      f"{name}_group{index}", folder, steps, step_ns))
+                continue
+            struck = [search(cell, dut, driver, header, netlists, vdd, state, group, f"{name}_group{index}", folder,
+                             steps, step_ns)]
+            if late:
+                struck.append(search(cell, dut, driver, header, netlists, vdd, state, group,
+                                     f"{name}_group{index}_late", folder, steps, step_ns, start))
+            results.append(lesser(struck))
     return results
 
 
 def pair_study(cell, circuits, header, netlists, vdd, folder, results, steps=STEPS, step_ns=STEP_NS):
-    """[Pair] of every two sensitive groups of each state, struck at once with equal charge, from the study's results.
+    """[Pair] of every two sensitive groups of each state at each strike time, struck at once with equal charge, from
+    the study's results at that time.
 
     Each pair's search starts at its threshold. A pair that does not upset there is not co-sensitized and has no
     critical charge; a pair that does is bisected between 0.5 fC and the threshold."""
@@ -545,26 +695,43 @@ def pair_study(cell, circuits, header, netlists, vdd, folder, results, steps=STE
             raise SeeError(f"{cell.name}: a result of {state_text(cell, result.state)}, which is not a state of the cell")
         if result.sensitive:
             singles.setdefault(result.state, []).append(result)
-    pairs = []
+    # Each result is found at every strike time before the first run, so that a missing one fails at once.
+    plan = []
     for state, found in sorted(singles.items(), key=lambda item: numbers[item[0]]):
-        for (i, first), (j, second) in itertools.combinations(enumerate(found), 2):
+        for time in strike_times(cell):
+            suffix = "" if time == EARLY else f"_{time}"
+            plan.append((f"{cell.name}_state{numbers[state]}", suffix, [at_time(result, time) for result in found]))
+    pairs = []
+    for prefix, suffix, struck in plan:
+        for (i, first), (j, second) in itertools.combinations(enumerate(struck), 2):
             pairs.append(pair_search(cell, dut, driver, header, netlists, vdd, first, second,
-                                     f"{cell.name}_state{numbers[state]}_pair{i}_{j}", folder, steps, step_ns))
+                                     f"{prefix}_pair{i}_{j}{suffix}", folder, steps, step_ns))
     return pairs
 
 
 def pair_search(cell, dut, driver, header, netlists, vdd, first, second, name, folder, steps=STEPS, step_ns=STEP_NS):
-    """The Pair of two single results of one state, from one ngspice run that starts at the pair's threshold."""
+    """The Pair of two single results of one state and strike time, from one ngspice run that starts at the pair's
+    threshold. Where one group upsets the cell below the search alone, the pair is not struck."""
     if first.state != second.state:
         raise SeeError(f"{name}: the two groups of a pair come from different states")
+    time = first.time or EARLY
+    if (second.time or EARLY) != time:
+        raise SeeError(f"{name}: the two groups of a pair come from different strike times")
+    if BELOW_FC in (first.charge_fc, second.charge_fc):
+        return Pair(first.state, first, second, time=time)
+    start = None
+    if time == LATE:
+        start = first.start
+        if start is None or second.start is not start:
+            raise SeeError(f"{name}: the late results of the pair carry no common start")
     highest = threshold(first.charge_fc, second.charge_fc)
     if highest <= LOWEST_FC:
         raise SeeError(f"{name}: the pair's threshold {highest:.3g} fC lies below the search")
     deck = strike_deck(cell, dut, driver, header, netlists, vdd, first.state, (first.group, second.group), steps,
-                       step_ns, highest)
+                       step_ns, highest, start)
     trials = read_trials(simulate(deck, name, folder), f"{name}.sp")
-    charge, lost = critical(trials, f"{name}.sp", steps, highest)
-    return Pair(first.state, first, second, charge, lost, len(trials))
+    charge, lost = critical(trials, f"{name}.sp", steps, highest, below=start is not None)
+    return Pair(first.state, first, second, charge, lost, len(trials), time)
 
 
 def least(results):
@@ -576,16 +743,23 @@ def least(results):
     return min(numbers, key=lambda result: result.charge_fc) if numbers else None
 
 
+def bound(result):
+    """A least result's charge for the margin: the highest charge above the search, the lowest below it."""
+    if result is None:
+        return HIGHEST_FC
+    return LOWEST_FC if result.charge_fc == BELOW_FC else result.charge_fc
+
+
 def margin(keeper, plain):
     """The keeper's least critical charge less the plain cell's, in fC, from the two least results.
 
-    Above the highest charge the least is known only as a bound. Where both are above it, the margin is not decided.
-    Where one is, the margin is bounded by the highest charge, and the bound keeps its sign."""
+    Above the highest charge and below the lowest the least is known only as a bound. Where both cells lie beyond
+    the same end, the margin is not decided. Otherwise the margin is taken against that end, and it keeps its sign."""
     if keeper is None and plain is None:
         raise SeeError(f"both cells withstand {HIGHEST_FC:g} fC everywhere, so the margin is not decided")
-    keeper_fc = HIGHEST_FC if keeper is None else keeper.charge_fc
-    plain_fc = HIGHEST_FC if plain is None else plain.charge_fc
-    return keeper_fc - plain_fc
+    if keeper is not None and plain is not None and keeper.charge_fc == plain.charge_fc == BELOW_FC:
+        raise SeeError(f"both cells upset below {LOWEST_FC:g} fC, so the margin is not decided")
+    return bound(keeper) - bound(plain)
 
 
 def short(name):
@@ -593,14 +767,18 @@ def short(name):
 
 
 def record(cell, results, path):
+    """Each group's chosen figure and the strike time that set it, with its figure at every strike time."""
     rows = [{"state": state_text(cell, result.state), "members": list(result.group.members),
              "level": result.group.level, "struck": result.group.struck, "charge_fc": result.charge_fc,
-             "lost": result.lost} for result in results]
+             "lost": result.lost, "time": result.time,
+             "times": {each.time: {"charge_fc": each.charge_fc, "lost": each.lost, "leaked": each.leaked}
+                       for each in result.times}}
+            for result in results]
     pathlib.Path(path).write_text(json.dumps(rows, indent=1) + "\n")
 
 
 def pair_rows(cell, pairs):
-    return [{"state": state_text(cell, pair.state),
+    return [{"state": state_text(cell, pair.state), "time": pair.time,
              "first": {"members": list(pair.first.group.members), "level": pair.first.group.level,
                        "struck": pair.first.group.struck, "charge_fc": pair.first.charge_fc},
              "second": {"members": list(pair.second.group.members), "level": pair.second.group.level,
@@ -615,7 +793,18 @@ def record_pairs(cell, pairs, path):
 
 
 def where(cell, result):
-    return f"{' '.join(result.group.members)} at {state_text(cell, result.state)}"
+    text = f"{' '.join(result.group.members)} at {state_text(cell, result.state)}"
+    if result.time == LATE:
+        text += f", struck {HOLD_NS:g} ns after the last edge"
+        if result.leaked:
+            text += ", where the state had leaked away before it"
+    return text
+
+
+def least_text(result):
+    if result.charge_fc == BELOW_FC:
+        return f"below {LOWEST_FC:g} fC"
+    return f"{result.charge_fc:.2f} fC"
 
 
 # COMMAND
@@ -666,11 +855,13 @@ def main(argv=None):
                 print(f"{name}: every sensitive group withstands {HIGHEST_FC:g} fC", file=sys.stderr)
             else:
                 figures[f"{prefix}least_fC"] = lowest.charge_fc
-                print(f"{name}: least {lowest.charge_fc:.2f} fC, {where(cell, lowest)}", file=sys.stderr)
+                print(f"{name}: least {least_text(lowest)}, {where(cell, lowest)}", file=sys.stderr)
         if len(args.cells) == 2:
             figures["keeper_margin_fC"] = margin(*found)
             if None in found:
                 print(f"keeper margin: taken against {HIGHEST_FC:g} fC, a bound with the margin's sign", file=sys.stderr)
+            if any(result is not None and result.charge_fc == BELOW_FC for result in found):
+                print(f"keeper margin: taken against {LOWEST_FC:g} fC, a bound with the margin's sign", file=sys.stderr)
     except SeeError as error:
         print(f"see of {' '.join(args.cells)}: {error}", file=sys.stderr)
         return 1

@@ -292,7 +292,8 @@ def pair_distances(cell, inputs, pairs, diffusions, folder=GDS, def_path=None, g
 
 
 def pair_text(pair):
-    return (f"{' '.join(pair['first']['members'])} and {' '.join(pair['second']['members'])} at {pair['state']}")
+    text = f"{' '.join(pair['first']['members'])} and {' '.join(pair['second']['members'])} at {pair['state']}"
+    return text + f", {pair['time']} strike" if pair.get("time") else text
 
 
 def lanes_main(arguments):
@@ -311,7 +312,7 @@ def print_least_charge(cell, results):
     if lowest is None:
         print(f"{cell.name}: every sensitive group withstands {see.HIGHEST_FC:g} fC, so no least charge", file=sys.stderr)
     else:
-        print(f"{cell.name}: least {lowest.charge_fc:.2f} fC, {see.where(cell, lowest)}", file=sys.stderr)
+        print(f"{cell.name}: least {see.least_text(lowest)}, {see.where(cell, lowest)}", file=sys.stderr)
         print(f"least_fC = {lowest.charge_fc:.4f}")
 
 

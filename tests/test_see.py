@@ -1,3 +1,5 @@
+import dataclasses
+import json
 import math
 
 import pytest
@@ -461,3 +463,301 @@ def test_pair_of_a_state_the_cell_does_not_have_fails(tmp_path):
     stray = Result(State((0,), 0, ((0,),)), Group(("Y",), 0, "Y"), 3.0)
     with pytest.raises(SeeError, match="not a state of the cell"):
         see.pair_study(cell, {"hr_inv_2": inverter}, header, netlists, vdd, tmp_path, [stray])
+
+
+# STRIKE TIMES
+def celement():
+    """hr_cel2_1's devices as its circuit file names them, with its inner nets."""
+    devices = [Device("X0", "p", "ps", "B", "VDD"), Device("X1", "n", "ns", "B", "VSS"), Device("X2", "p", "xb", "A", "ps"),
+               Device("X3", "p", "X", "xb", "VDD"), Device("X4", "n", "X", "xb", "VSS"), Device("X5", "n", "xb", "A", "ns")]
+    return Circuit("hr_cel2_1", ["A", "B", "X", "VDD", "VSS"], devices, {"A", "B", "X", "ns", "ps", "xb"})
+
+
+def bench_of_celement():
+    cell = see.characterise.describe("hr_cel2_1")
+    inverter = bench_of_inverter()[1]
+    return cell, celement(), inverter, [".temp 125"], ["cells.spice"], VDD
+
+
+# A=1 B=0 with X low, reached from A=B=0, so that the last edge is at 1 ns.
+FLOATING = State((1, 0), 0, ((0, 0), (1, 0)))
+XB = Group(("ns", "xb"), 1, "ns")
+
+
+def start_of(bench, **changed):
+    cell, dut, driver = bench[:3]
+    voltages = {node: 0.0 for node in see.bench_nodes(cell, dut, driver)} | {"a": VDD, "xdut.xb": 1.26, "xdut.ns": 1.01}
+    return see.Start(voltages | changed, False)
+
+
+def test_holding_and_three_state_cells_are_struck_early_and_late():
+    assert see.strike_times(see.characterise.describe("hr_cel2_1")) == (see.EARLY, see.LATE)
+    assert see.strike_times(see.characterise.describe("hr_cel2k_1")) == (see.EARLY, see.LATE)
+    assert see.strike_times(see.characterise.describe("hr_einvn_2")) == (see.EARLY, see.LATE)
+    assert see.strike_times(see.characterise.describe("hr_inv_2")) == (see.EARLY,)
+
+
+def test_late_strike_ends_the_droop_bench_s_hold():
+    assert see.HOLD_NS == see.keeper.HOLD_NS == 1000.0
+    assert see.hold_time(FLOATING) == 1001.0
+    assert see.hold_time(State((1, 1), 1, ((1, 1),))) == 1000.0
+
+
+def test_hold_deck_runs_the_walk_and_the_hold_to_the_lead_at_the_droop_step():
+    bench = bench_of_celement()
+    deck, nodes = see.hold_deck(*bench, FLOATING)
+    assert "VIN_A drive_a 0 PWL(0 1.2 1n 1.2 1.02n 0)" in deck
+    assert f"tran 1p 1000n 0 {see.keeper.STEP_NS:g}n" in deck
+    assert ".temp 125" in deck
+    assert nodes[:7] == ["a", "b", "x", "load1", "load2", "load3", "load4"]
+    assert {"xdut.ns", "xdut.ps", "xdut.xb"} <= set(nodes)
+    for k, node in enumerate(nodes):
+        assert f"meas tran level{k} FIND v({node}) AT=1000n" in deck
+
+
+def test_early_deck_strikes_two_vectors_after_the_last_edge():
+    deck = see.strike_deck(*bench_of_celement(), FLOATING, XB)
+    assert "ISTRIKE xdut.ns 0 EXP(0 0 3n 5e-12 3n 1e-10)" in deck
+    assert "tran 1p 8n 0 0.01n" in deck
+    assert ".ic" not in deck
+
+
+def test_late_deck_starts_from_the_held_levels_and_strikes_after_the_lead():
+    bench = bench_of_celement()
+    deck = see.strike_deck(*bench, FLOATING, XB, start=start_of(bench))
+    assert deck.startswith("* single-event bench of hr_cel2_1, A=1 B=0 X=0, struck 1000 ns after the last edge\n")
+    assert "VIN_A drive_a 0 0\n" in deck and "VIN_B drive_b 0 1.2\n" in deck and "PWL(0 1.2" not in deck
+    assert ".ic v(xdut.xb)=1.26\n" in deck and ".ic v(a)=1.2\n" in deck
+    assert "ISTRIKE xdut.ns 0 EXP(0 0 1n 5e-12 1n 1e-10)" in deck
+    assert "tran 1p 6n 0 0.01n" in deck
+    assert "meas tran vmax MAX v(x) from=1n to=6n" in deck
+
+
+def test_late_deck_without_the_level_of_a_net_fails():
+    bench = bench_of_celement()
+    start = start_of(bench)
+    del start.voltages["xdut.ps"]
+    with pytest.raises(SeeError, match="no level for xdut.ps"):
+        see.strike_deck(*bench, FLOATING, XB, start=start)
+
+
+def levels_output(nodes, output, level=0.0):
+    return "".join(f"level {k} {output if node == 'x' else level}\n" for k, node in enumerate(nodes))
+
+
+@pytest.mark.parametrize("state, output, leaked", [
+    (FLOATING, 0.59, False), (FLOATING, 0.61, True),
+    (State((0, 1), 1, ((1, 1), (0, 1))), 0.61, False), (State((0, 1), 1, ((1, 1), (0, 1))), 0.59, True)])
+def test_state_has_leaked_when_its_output_is_past_half_of_vdd(monkeypatch, tmp_path, state, output, leaked):
+    bench = bench_of_celement()
+    nodes = see.bench_nodes(*bench[:3])
+    monkeypatch.setattr(see, "simulate", lambda deck, name, folder: levels_output(nodes, output))
+    start = see.hold(*bench, state, "hold", tmp_path)
+    assert start.leaked is leaked
+    assert start.voltages["x"] == output and set(start.voltages) == set(nodes)
+
+
+@pytest.mark.parametrize("output", ["level 0 1.2\n", "level 0 1.2\nlevel 1 failed\n"])
+def test_hold_with_a_missing_or_garbled_level_fails(monkeypatch, tmp_path, output):
+    monkeypatch.setattr(see, "simulate", lambda deck, name, folder: output)
+    with pytest.raises(SeeError):
+        see.hold(*bench_of_celement(), FLOATING, "hold", tmp_path)
+
+
+def test_late_search_of_a_leaked_state_needs_no_charge_and_no_run(monkeypatch, tmp_path):
+    def simulate(deck, name, folder):
+        raise AssertionError("the search ran")
+    monkeypatch.setattr(see, "simulate", simulate)
+    bench = bench_of_celement()
+    found = see.search(*bench, FLOATING, XB, "late", tmp_path, start=see.Start(start_of(bench).voltages, True))
+    assert (found.charge_fc, found.lost, found.trials, found.time, found.leaked) == (see.BELOW_FC, True, 0, see.LATE, True)
+
+
+def test_late_search_that_the_lowest_charge_upsets_is_below_the_search(monkeypatch, tmp_path):
+    monkeypatch.setattr(see, "simulate", lambda deck, name, folder: "trial 2e-13 1 1\ntrial 5e-16 1 0\n")
+    bench = bench_of_celement()
+    found = see.search(*bench, FLOATING, XB, "late", tmp_path, start=start_of(bench))
+    assert (found.charge_fc, found.lost, found.trials, found.time) == (see.BELOW_FC, False, 2, see.LATE)
+    with pytest.raises(SeeError, match="below the search"):
+        see.search(*bench, FLOATING, XB, "early", tmp_path)
+
+
+def test_trials_after_an_upset_at_the_lowest_charge_fail():
+    trials = [(see.HIGHEST_FC, True, True), (see.LOWEST_FC, True, True), (10.0, True, True)]
+    with pytest.raises(SeeError, match="1 trials after an upset"):
+        see.critical(trials, "case", below=True)
+    assert see.critical(trials[:2], "case", below=True) == (see.BELOW_FC, True)
+
+
+# LESSER OF THE STRIKE TIMES
+def struck(charge, time):
+    return Result(FLOATING, XB, charge, charge is not None, 12, time)
+
+
+@pytest.mark.parametrize("early, late, chosen", [
+    (4.29, 3.86, see.LATE), (3.86, 4.29, see.EARLY), (4.29, 4.29, see.EARLY), (None, 58.7, see.LATE),
+    (58.7, None, see.EARLY), (None, None, see.EARLY), (4.29, see.BELOW_FC, see.LATE), (see.BELOW_FC, 0.51, see.EARLY)])
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_lesser_of_the_strike_times_in_either_order(early, late, chosen, order):
+    given = [struck(early, see.EARLY), struck(late, see.LATE)]
+    found = see.lesser([given[k] for k in order])
+    assert found.time == chosen
+    assert found.charge_fc == (early if chosen == see.EARLY else late)
+    assert [each.time for each in found.times] == [see.EARLY, see.LATE]
+    assert [each.charge_fc for each in found.times] == [early, late]
+
+
+@pytest.mark.parametrize("garbled", [float("nan"), -1.0, 0.3, 250.0, "4.29", True])
+def test_lesser_of_a_garbled_charge_fails(garbled):
+    with pytest.raises(SeeError, match="not one that the search gives"):
+        see.lesser([struck(4.29, see.EARLY), struck(garbled, see.LATE)])
+
+
+@pytest.mark.parametrize("times, message", [
+    ((see.EARLY, None), "struck at None"), ((see.EARLY, "noon"), "struck at 'noon'"),
+    ((see.LATE, see.LATE), "two results of one strike time")])
+def test_lesser_of_a_missing_or_doubled_time_fails(times, message):
+    with pytest.raises(SeeError, match=message):
+        see.lesser([struck(4.29, times[0]), struck(3.86, times[1])])
+
+
+def test_lesser_of_nothing_or_of_two_groups_fails():
+    with pytest.raises(SeeError, match="no strike time"):
+        see.lesser([])
+    other = Result(FLOATING, Group(("X",), 0, "X"), 58.7, False, 12, see.LATE)
+    with pytest.raises(SeeError, match="different groups"):
+        see.lesser([struck(4.29, see.EARLY), other])
+
+
+def study_of(monkeypatch, tmp_path, cell_name, charges):
+    """The study of a cell with its runs replaced: each search gives charges[time][members]."""
+    bench = bench_of_celement() if cell_name == "hr_cel2_1" else bench_of_inverter()
+    cell, dut, driver = bench[:3]
+    searched = []
+
+    def levels(cell, dut, driver, header, netlists, vdd, state, name, folder):
+        return {net: (VDD if net in ("xb", "ns", "A") else 0.0) for net in dut.nets}
+
+    def hold(cell, dut, driver, header, netlists, vdd, state, name, folder):
+        searched.append(name)
+        return see.Start({}, False)
+
+    def search(cell, dut, driver, header, netlists, vdd, state, group, name, folder, steps, step_ns, start=None):
+        time = see.EARLY if start is None else see.LATE
+        searched.append(name)
+        return Result(state, group, charges[time].get(group.members), False, 12, time, start=start)
+    monkeypatch.setattr(see, "levels", levels)
+    monkeypatch.setattr(see, "hold", hold)
+    monkeypatch.setattr(see, "search", search)
+    circuits = {cell.name.lower(): dut, "hr_inv_2": driver}
+    return see.study(cell, circuits, bench[3], bench[4], VDD, tmp_path), searched
+
+
+def test_study_of_a_holding_cell_strikes_each_group_early_and_late(monkeypatch, tmp_path):
+    charges = {see.EARLY: {("ns", "xb"): 4.29, ("X",): 58.7}, see.LATE: {("ns", "xb"): 3.86, ("X",): 61.0}}
+    results, searched = study_of(monkeypatch, tmp_path, "hr_cel2_1", charges)
+    assert "hr_cel2_1_state0_hold" in searched
+    assert "hr_cel2_1_state0_group0" in searched and "hr_cel2_1_state0_group0_late" in searched
+    found = {result.group.members: result for result in results if result.state == results[0].state}
+    assert (found[("ns", "xb")].charge_fc, found[("ns", "xb")].time) == (3.86, see.LATE)
+    assert (found[("X",)].charge_fc, found[("X",)].time) == (58.7, see.EARLY)
+    assert all(len(result.times) == 2 for result in results if result.sensitive)
+
+
+def test_study_of_a_logic_cell_strikes_each_group_once(monkeypatch, tmp_path):
+    results, searched = study_of(monkeypatch, tmp_path, "hr_inv_2", {see.EARLY: {("A",): 70.0, ("Y",): 30.0}})
+    assert searched and not any(name.endswith(("_late", "_hold")) for name in searched)
+    assert all(result.time == see.EARLY and len(result.times) == 1 for result in results if result.sensitive)
+
+
+def test_record_gives_both_strike_times_and_the_one_that_set_the_charge(tmp_path):
+    chosen = see.lesser([struck(4.29, see.EARLY), struck(3.86, see.LATE)])
+    path = tmp_path / "record.json"
+    see.record(see.characterise.describe("hr_cel2_1"), [chosen, Result(FLOATING, Group(("ps",), 1, None))], path)
+    rows = json.loads(path.read_text())
+    assert rows[0]["charge_fc"] == 3.86 and rows[0]["time"] == see.LATE
+    assert rows[0]["times"] == {see.EARLY: {"charge_fc": 4.29, "lost": True, "leaked": False},
+                                see.LATE: {"charge_fc": 3.86, "lost": True, "leaked": False}}
+    assert rows[1]["time"] is None and rows[1]["times"] == {}
+
+
+def test_margin_against_a_least_below_the_search_keeps_its_sign():
+    below = Result(FLOATING, XB, see.BELOW_FC, True, 0, see.LATE)
+    assert see.margin(result(5.8), below) == pytest.approx(5.3)
+    assert see.margin(below, result(3.4)) == pytest.approx(-2.9)
+    with pytest.raises(SeeError, match="not decided"):
+        see.margin(below, below)
+
+
+# PAIRS AT BOTH STRIKE TIMES
+def test_pair_study_of_a_holding_cell_strikes_each_pair_at_each_time(monkeypatch, tmp_path):
+    bench = bench_of_celement()
+    cell, dut, driver = bench[:3]
+    start = start_of(bench)
+    groups = [Group(("A",), 1, "A"), XB, Group(("X",), 0, "X")]
+    charges = {see.EARLY: (None, 4.29, 58.7), see.LATE: (None, see.BELOW_FC, 61.0)}
+    results = []
+    for k, group in enumerate(groups):
+        early = Result(FLOATING, group, charges[see.EARLY][k], False, 12, see.EARLY)
+        late = Result(FLOATING, group, charges[see.LATE][k], False, 12, see.LATE, start=start)
+        results.append(see.lesser([early, late]))
+    decks = {}
+
+    def simulate(deck, name, folder):
+        # Each pair is struck at its threshold only, and does not upset there.
+        decks[name] = deck
+        charge = next(line for line in deck.splitlines() if line.startswith("let charge = ")).split()[-1]
+        return f"trial {charge} 0 0\n"
+    monkeypatch.setattr(see, "simulate", simulate)
+    pairs = see.pair_study(cell, {"hr_cel2_1": dut, "hr_inv_2": driver}, *bench[3:], tmp_path, results)
+    assert [(pair.time, pair.first.group.members, pair.second.group.members) for pair in pairs] == [
+        (see.EARLY, ("A",), ("ns", "xb")), (see.EARLY, ("A",), ("X",)), (see.EARLY, ("ns", "xb"), ("X",)),
+        (see.LATE, ("A",), ("ns", "xb")), (see.LATE, ("A",), ("X",)), (see.LATE, ("ns", "xb"), ("X",))]
+    # A=1 B=0 X=0 is the fourth state of the walk.
+    assert sorted(decks) == ["hr_cel2_1_state3_pair0_1", "hr_cel2_1_state3_pair0_2", "hr_cel2_1_state3_pair0_2_late",
+                             "hr_cel2_1_state3_pair1_2"]
+    late = decks["hr_cel2_1_state3_pair0_2_late"]
+    assert ".ic v(xdut.xb)=1.26" in late and "EXP(0 0 1n" in late
+    assert f"let charge = {see.threshold(None, 61.0):.10g}e-15" in late
+    skipped = [pair for pair in pairs if pair.time == see.LATE and pair.below]
+    assert len(skipped) == 2 and all(pair.trials == 0 and not pair.co_sensitized and pair.threshold_fc is None
+                                     for pair in skipped)
+
+
+def test_pair_study_of_a_holding_cell_without_its_late_results_fails(tmp_path):
+    bench = bench_of_celement()
+    cell, dut, driver = bench[:3]
+    results = [Result(FLOATING, XB, 4.29, True, 12, see.EARLY), Result(FLOATING, Group(("X",), 0, "X"), 58.7, False, 12,
+                                                                        see.EARLY)]
+    with pytest.raises(SeeError, match="no result of the late strike"):
+        see.pair_study(cell, {"hr_cel2_1": dut, "hr_inv_2": driver}, *bench[3:], tmp_path, results)
+
+
+def test_pair_of_two_strike_times_or_a_late_pair_without_its_start_fails(tmp_path):
+    bench = bench_of_celement()
+    early = Result(FLOATING, XB, 4.29, True, 12, see.EARLY)
+    late = Result(FLOATING, Group(("X",), 0, "X"), 58.7, False, 12, see.LATE)
+    with pytest.raises(SeeError, match="different strike times"):
+        see.pair_search(*bench, early, late, "pair", tmp_path)
+    with pytest.raises(SeeError, match="no common start"):
+        see.pair_search(*bench, dataclasses.replace(early, time=see.LATE), late, "pair", tmp_path)
+
+
+def test_late_pair_that_the_lowest_charge_upsets_is_co_sensitized():
+    first, second = struck(4.29, see.LATE), struck(58.7, see.LATE)
+    assert see.Pair(FLOATING, first, second, see.BELOW_FC, True, 2, see.LATE).co_sensitized
+    assert not see.Pair(FLOATING, first, second, None, None, 1, see.LATE).co_sensitized
+
+
+def test_command_names_the_strike_time_that_set_the_least(monkeypatch, tmp_path, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(GOOD)
+    for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", netlist),
+                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", VDD)):
+        monkeypatch.setenv(name, str(value))
+    chosen = see.lesser([struck(4.29, see.EARLY), struck(see.BELOW_FC, see.LATE)])
+    monkeypatch.setattr(see, "study", lambda cell, *_: [chosen])
+    assert see.main(["hr_cel2_1"]) == 0
+    captured = capsys.readouterr()
+    assert captured.out == "least_fC = 0.0000\n"
+    assert "least below 0.5 fC, ns xb at A=1 B=0 X=0, struck 1000 ns after the last edge" in captured.err
