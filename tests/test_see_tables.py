@@ -13,8 +13,24 @@ def tables():
     return module
 
 
-def row(members, charge, struck="x"):
-    return {"state": "A=1 B=0 X=0", "members": members, "level": 1, "struck": struck, "charge_fc": charge, "lost": None}
+def row(members, early, late=None, struck="x", leaked=False):
+    """A struck group's record with its charge at both strike times and the lesser chosen, a tie to the early one."""
+    late = early if late is None else late
+    order = {"early": early, "late": late}
+    ranked = {time: float("inf") if charge is None else charge for time, charge in order.items()}
+    time = "late" if ranked["late"] < ranked["early"] else "early"
+    return {"state": "A=1 B=0 X=0", "members": members, "level": 1, "struck": struck, "charge_fc": order[time],
+            "lost": None, "time": time,
+            "times": {name: {"charge_fc": charge, "lost": None, "leaked": leaked and name == "late"}
+                      for name, charge in order.items()}}
+
+
+def write(folder, cell, corner, rows):
+    module = tables()
+    path = folder / module.BENCHES[cell] / corner / f"{cell}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(rows))
+    return path
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -23,10 +39,31 @@ def test_least_picks_the_lower_charge_in_either_order(order):
     assert tables().least([rows[k] for k in order])["members"] == ["xb"]
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_least_at_each_strike_time_in_either_order(order):
+    # xb is least early and X late; the least of both is xb's late figure.
+    rows = [row(["xb"], 4.3, 3.9), row(["X"], 5.0, 3.1)]
+    rows = [rows[k] for k in order]
+    module = tables()
+    assert module.least(rows, "early")["members"] == ["xb"]
+    assert module.least(rows, "late")["members"] == ["X"]
+    chosen = module.least(rows)
+    assert chosen["members"] == ["X"] and chosen["time"] == "late" and chosen["charge_fc"] == 3.1
+
+
 def test_least_passes_over_groups_above_and_not_sensitive():
-    rows = [row(["A"], None), row(["ps"], 2.0, struck=None), row(["X"], 58.7)]
+    rows = [row(["A"], None), {**row(["ps"], 2.0), "struck": None}, row(["X"], 58.7)]
     assert tables().least(rows)["members"] == ["X"]
     assert tables().least(rows[:2]) is None
+
+
+def test_below_the_search_is_the_least_and_a_leaked_state_says_so():
+    module = tables()
+    rows = [row(["xb"], 4.3, 0.0, leaked=True), row(["X"], 58.7)]
+    chosen = module.least(rows)
+    assert chosen["members"] == ["xb"] and chosen["time"] == "late"
+    assert module.row_charge(chosen) == "leaked before the strike"
+    assert module.row_charge(row(["xb"], 4.3, 0.0)) == "below 0.5"
 
 
 def test_missing_record_fails(tmp_path):
@@ -43,10 +80,76 @@ def test_garbled_record_fails(tmp_path):
         module.read(tmp_path, "hr_cel2_1", "tt", module.SPACING, ".spacing.json")
 
 
-def test_pair_table_gives_each_listed_pair(tmp_path):
+def without_late(given):
+    del given["times"]["late"]
+    return given
+
+
+@pytest.mark.parametrize("garbled", [
+    lambda given: without_late(given),
+    lambda given: {**given, "time": "noon"},
+    lambda given: {**given, "charge_fc": 5.0},
+    lambda given: {**given, "charge_fc": float("nan")},
+    lambda given: {**given, "charge_fc": 0.3, "times": {**given["times"], "late": {**given["times"]["late"], "charge_fc": 0.3}}},
+    lambda given: {**given, "charge_fc": 4.3, "time": "early"},
+    lambda given: {key: value for key, value in given.items() if key != "times"},
+    lambda given: {**given, "level": 2},
+    lambda given: "xb"])
+def test_record_without_a_strike_time_or_with_a_garbled_figure_fails(tmp_path, garbled):
+    write(tmp_path, "hr_cel2_1", "tt", [row(["X"], 58.7), garbled(row(["xb"], 4.3, 3.9))])
+    with pytest.raises(SystemExit, match="cannot read"):
+        tables().read(tmp_path, "hr_cel2_1", "tt")
+
+
+def test_record_of_a_group_that_is_not_struck_needs_no_strike_time(tmp_path):
+    given = {"state": "A=1 B=0 X=0", "members": ["ps"], "level": 1, "struck": None, "charge_fc": None, "lost": None,
+             "time": None, "times": {}}
+    write(tmp_path, "hr_cel2_1", "tt", [given])
+    assert tables().read(tmp_path, "hr_cel2_1", "tt") == [given]
+
+
+def values(folder, lines):
+    (folder / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
+
+
+def test_margins_come_from_the_rows_values_at_every_corner(tmp_path):
     module = tables()
-    pair = {"state": "A=1 B=1 X=1", "first": {"members": ["A"]}, "second": {"members": ["B"]}, "charge_fc": 75.94,
-            "threshold_fc": 200.0, "distance_um": 3.82, "where": "lane0_merge of the block"}
+    values(tmp_path, [f"{module.MARGIN},{corner},{k + 2.5},fC,layout" for k, corner in enumerate(module.CORNERS)]
+           + ["hr_cel2k_1_write_margin,tt,36.2,% of VDD,layout"])
+    assert module.margins(tmp_path) == {corner: k + 2.5 for k, corner in enumerate(module.CORNERS)}
+
+
+@pytest.mark.parametrize("lines", [None, ["hr_cel2k_1_keeper_margin,tt,2.9,fC,layout"],
+                                   [f"hr_cel2k_1_keeper_margin,{corner},failed,fC,layout"
+                                    for corner in ("tt", "ss", "ff", "fs", "sf")]])
+def test_missing_or_garbled_margins_fail(tmp_path, lines):
+    if lines is not None:
+        values(tmp_path, lines)
+    with pytest.raises(SystemExit, match="cannot read"):
+        tables().margins(tmp_path)
+
+
+def test_least_table_gives_both_strike_times_of_each_cell(tmp_path):
+    module = tables()
+    for corner in module.CORNERS:
+        for cell in module.BENCHES:
+            write(tmp_path, cell, corner, [row(["ns", "xb"], 4.29, 3.86), row(["X"], 58.7, 57.0)])
+    lines = module.least_table(tmp_path)
+    assert len(lines) == 2 + len(module.CORNERS) * len(module.BENCHES)
+    assert lines[2] == ("| tt | hr_cel2_1 | 4.29 (ns xb, A=1 B=0 X=0) | 3.86 (ns xb, A=1 B=0 X=0) | 3.86 "
+                        "| late strike |")
+
+
+def test_group_table_gives_both_strike_times(tmp_path):
+    lines = tables().group_table("hr_cel2_1", [row(["ns", "xb"], 4.29, 3.86), row(["A"], None, 70.8)])
+    assert lines[4] == "| A=1 B=0 X=0 | ns xb | 1 | x | 4.29 | 3.86 | late |  |"
+    assert lines[5] == "| A=1 B=0 X=0 | A | 1 | x | above 200 | 70.80 | late |  |"
+
+
+def test_pair_table_gives_each_listed_pair_with_its_strike_time(tmp_path):
+    module = tables()
+    pair = {"state": "A=1 B=1 X=1", "time": "late", "first": {"members": ["A"]}, "second": {"members": ["B"]},
+            "charge_fc": 75.94, "threshold_fc": 200.0, "distance_um": 3.82, "where": "lane0_merge of the block"}
     for cell in module.SPACING:
         for corner in module.PAIR_CORNERS:
             folder = tmp_path / module.SPACING[cell] / corner
@@ -54,4 +157,14 @@ def test_pair_table_gives_each_listed_pair(tmp_path):
             (folder / f"{cell}.spacing.json").write_text(json.dumps([pair]))
     lines = module.pair_table(tmp_path)
     assert len(lines) == 2 + len(module.SPACING) * len(module.PAIR_CORNERS)
-    assert lines[2] == "| hr_cel2_1 | tt | A=1 B=1 X=1 | A | B | 75.94 | 200.00 | 3.820 | lane0_merge of the block |"
+    assert lines[2] == ("| hr_cel2_1 | tt | late | A=1 B=1 X=1 | A | B | 75.94 | 200.00 | 3.820 "
+                        "| lane0_merge of the block |")
+
+
+def test_pair_without_its_strike_time_fails(tmp_path):
+    module = tables()
+    folder = tmp_path / module.SPACING["hr_cel2_1"] / "tt"
+    folder.mkdir(parents=True)
+    (folder / "hr_cel2_1.spacing.json").write_text(json.dumps([{"state": "A=1 B=1 X=1", "first": {"members": ["A"]}}]))
+    with pytest.raises(SystemExit, match="a pair is garbled"):
+        module.pair_table(tmp_path)
