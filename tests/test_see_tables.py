@@ -64,6 +64,8 @@ def test_below_the_search_is_the_least_and_a_leaked_state_says_so():
     assert chosen["members"] == ["xb"] and chosen["time"] == "late"
     assert module.row_charge(chosen) == "leaked before the strike"
     assert module.row_charge(row(["xb"], 4.3, 0.0)) == "below 0.5"
+    assert module.least_text(chosen) == "leaked before the strike (A=1 B=0 X=0)"
+    assert module.least_text(chosen, "early") == "4.30 (xb, A=1 B=0 X=0)"
 
 
 def test_missing_record_fails(tmp_path):

@@ -96,8 +96,10 @@ def least(rows, time=None):
 def least_text(row, time=None):
     if row is None:
         return f"above {HIGHEST_FC}"
-    leaked = row["times"][time or row["time"]]["leaked"]
-    return f"{charge(figure(row, time), leaked)} ({' '.join(row['members'])}, {row['state']})"
+    # Every group of a state that has leaked away needs no charge, so the state alone is named.
+    if row["times"][time or row["time"]]["leaked"]:
+        return f"{charge(figure(row, time), True)} ({row['state']})"
+    return f"{charge(figure(row, time))} ({' '.join(row['members'])}, {row['state']})"
 
 
 def margins(folder):
