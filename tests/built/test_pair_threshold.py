@@ -25,13 +25,12 @@ def test_verdict_at_the_threshold_agrees_with_a_full_search(tmp_path):
     singles = {members: see.search(cell, dut, driver, header, netlists, corner.vdd, state, groups[members],
                                    f"single_{'_'.join(members)}", tmp_path)
                for members in (("A",), ("B",), ("X",), ("ns", "xb"))}
-    short = see.pair_study(cell, circuits, header, netlists, corner.vdd, tmp_path / "short", list(singles.values()))
-    verdicts = {(pair.first.group.members, pair.second.group.members): pair for pair in short}
     for first, second, listed in ((("A",), ("B",), True), (("X",), ("ns", "xb"), False)):
+        pair = see.pair_search(cell, dut, driver, header, netlists, corner.vdd, singles[first], singles[second],
+                               f"short_{first[0]}", tmp_path)
         deck = see.strike_deck(cell, dut, driver, header, netlists, corner.vdd, state, (groups[first], groups[second]))
         trials = see.read_trials(see.simulate(deck, f"full_{first[0]}", tmp_path), "full")
         full, _ = see.critical(trials, "full")
-        pair = verdicts[(first, second)]
         assert full is not None
         assert pair.co_sensitized == listed == see.co_sensitized(full, singles[first].charge_fc, singles[second].charge_fc)
         if listed:
