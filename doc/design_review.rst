@@ -167,7 +167,7 @@ Cases 18 to 25 came from a third reading, of the plan for step 3 against the lan
      - The strike lands about 1 ns after the state's last edge. hr_cel2_1's floating XB leaks from 1.38 V to 1.26 V in 1 us at tt and its critical charge falls from 4.29 to 3.85 fC, so the study reports a figure that holds only just after an edge.
      - medium
      - Holding and three-state cells are struck early and at the end of the 1 us hold at the corner's temperature, and each group reports the lesser.
-     - open: ``doc/see.md`` at both strike times, and one comparison with a full 1 us transient at the 10 ps step
+     - ``signoff run signoff/hr.toml``, spec: ``see_hr_cel2k_1`` strikes both C-elements and ``spacing_hr_einvn_2`` strikes hr_einvn_2 early and late at every corner, and the keeper margin reads the lesser; ``tests/built/test_see_hold.py``: the late search on XB of hr_cel2_1 at tt within 2% of one transient of the whole hold at the 10 ps step; ``tests/test_see.py``: the lesser of the two times in both orders, a missing or garbled result and the strike time in each deck; ``doc/see.md`` gives both times at every corner
    * - 25
      - The Liberty of hr_einvn_2 indexed Z's tables by the external load and gave Z its off capacitance, 2.89 fF. OpenSTA adds that capacitance to the net, so at 2 fF and 40 ps it reported A to Z fall 49.3 ps against the table's 42.8 ps.
      - medium
