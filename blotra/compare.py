@@ -297,47 +297,130 @@ def job(task):
             raise CompareError(f"{name}: the netlist's ports {dut.ports} differ from the circuit's {entry.cell.ports}")
         header = char.header(corner)
         if kind == "levels":
-            state = extra
+            _, state = extra
             found = see.levels(entry.cell, dut, driver, header, paths, corner.vdd, state, "levels", folder)
             return task, see.groups(dut, found, corner.vdd, driven=set(entry.cell.inputs))
+        if kind == "hold":
+            _, state = extra
+            return task, see.hold(entry.cell, dut, driver, header, paths, corner.vdd, state, "hold", folder)
         if kind == "pair":
-            first, second = extra
+            *_, first, second = extra
             return task, see.pair_search(entry.cell, dut, driver, header, paths, corner.vdd, first, second, "pair",
                                          folder)
-        state, group = extra
-        return task, see.search(entry.cell, dut, driver, header, paths, corner.vdd, state, group, "search", folder)
+        *_, state, group, start = extra
+        return task, see.search(entry.cell, dut, driver, header, paths, corner.vdd, state, group, "search", folder,
+                                start=start)
     except (CompareError, char.CharacteriseError, see.SeeError, keeper.KeeperError, lef.LefError) as error:
         raise CompareError(f"{kind} of {name} in {folder}: {error}") from None
 
 
-def study_rows(cell, groups, searches):
-    """The study's rows in the order of see.study: each state, each of its groups."""
+def study_rows(cell, groups, results):
+    """The study's rows in the order of see.study: each state, each of its groups, with the strike time that set
+    each figure."""
     rows = []
     for number, state in enumerate(see.states(cell)):
         for index, group in enumerate(groups[number]):
             if group.struck is None:
                 result = see.Result(state, group)
-            elif (number, index) in searches:
-                result = searches[number, index]
+            elif (number, index) in results:
+                result = results[number, index]
             else:
                 raise CompareError(f"{cell.name}: no search of {' '.join(group.members)} at {see.state_text(cell, state)}")
             rows.append({"state": see.state_text(cell, state), "inputs": dict(zip(cell.inputs, state.vector)),
                          "output": state.level, "members": list(group.members), "level": group.level,
-                         "struck": group.struck, "charge_fc": result.charge_fc, "lost": result.lost})
+                         "struck": group.struck, "charge_fc": result.charge_fc, "lost": result.lost,
+                         "time": result.time, "leaked": result.leaked})
     return rows
+
+
+class Study:
+    """The single-event runs of one row: each state's levels and hold, each group's search at each strike time, and
+    the pairs of each state once its groups are searched at every strike."""
+
+    def __init__(self, name, entry, extracted, runs, corner):
+        self.name, self.entry, self.extracted, self.corner = name, entry, str(extracted), corner
+        self.folder = pathlib.Path(runs) / "see" / name
+        self.times = see.strike_times(entry.cell)
+        self.groups, self.starts, self.searches, self.results, self.pairs = {}, {}, {}, {}, {}
+
+    def task(self, kind, folder, extra):
+        return (kind, self.name, self.entry, self.extracted, str(self.folder / folder), self.corner, extra)
+
+    def first_tasks(self):
+        tasks = []
+        for number, state in enumerate(see.states(self.entry.cell)):
+            tasks.append(self.task("levels", f"state{number}", (number, state)))
+            if see.LATE in self.times:
+                tasks.append(self.task("hold", f"state{number}_hold", (number, state)))
+        return tasks
+
+    def sensitive(self, number):
+        return [index for index, group in enumerate(self.groups[number]) if group.struck is not None]
+
+    def searches_of(self, number, strike):
+        """The search tasks of one state at one strike time, once what they need is known."""
+        if number not in self.groups or strike == see.LATE and number not in self.starts:
+            return []
+        state = see.states(self.entry.cell)[number]
+        start = self.starts.get(number) if strike == see.LATE else None
+        suffix = "" if strike == see.EARLY else f"_{strike}"
+        return [self.task("search", f"state{number}_group{index}{suffix}",
+                          (number, index, strike, state, self.groups[number][index], start))
+                for index in self.sensitive(number)]
+
+    def take(self, kind, extra, value):
+        """Records one finished run and returns the runs that it makes possible."""
+        if kind == "levels":
+            number, _ = extra
+            self.groups[number] = value
+            return [task for strike in self.times for task in self.searches_of(number, strike)]
+        if kind == "hold":
+            number, _ = extra
+            self.starts[number] = value
+            return self.searches_of(number, see.LATE)
+        if kind == "pair":
+            number, first, second, strike, *_ = extra
+            self.pairs[number, first, second, strike] = value
+            return []
+        number, index, strike, *_ = extra
+        if strike == see.LATE:
+            # Both results of a late pair must carry the one start of their state, which the pair's run checks.
+            value = dataclasses.replace(value, start=self.starts[number])
+        self.searches[number, index, strike] = value
+        sensitive = self.sensitive(number)
+        if not all((number, k, each) in self.searches for k in sensitive for each in self.times):
+            return []
+        tasks = []
+        for k in sensitive:
+            self.results[number, k] = see.lesser([self.searches[number, k, each] for each in self.times])
+        for each in self.times:
+            suffix = "" if each == see.EARLY else f"_{each}"
+            for first, second in itertools.combinations(sensitive, 2):
+                tasks.append(self.task("pair", f"state{number}_pair{first}_{second}{suffix}",
+                                       (number, first, second, each, see.at_time(self.results[number, first], each),
+                                        see.at_time(self.results[number, second], each))))
+        return tasks
+
+    def rows(self):
+        return study_rows(self.entry.cell, self.groups, self.results)
+
+    def pair_rows(self):
+        order = {strike: position for position, strike in enumerate(see.TIMES)}
+        keys = sorted(self.pairs, key=lambda key: (key[0], order[key[3]], key[1], key[2]))
+        return see.pair_rows(self.entry.cell, [self.pairs[key] for key in keys])
 
 
 def measure(found, extracted, runs, workers, tt, hot):
     """{name: record} of every row, with every ngspice run a job of one pool."""
     runs = pathlib.Path(runs)
     tasks = []
+    studies = {name: Study(name, entry, extracted, runs, tt) for name, entry in found.items()}
     for name, entry in found.items():
         tasks.append(("energy", name, entry, str(extracted), str(runs / "energy" / name), tt, None))
         if entry.droop:
             tasks.append(("droop", name, entry, str(extracted), str(runs / "droop" / name), hot, None))
-        for number, state in enumerate(see.states(entry.cell)):
-            tasks.append(("levels", name, entry, str(extracted), str(runs / "see" / name / f"state{number}"), tt, state))
-    records = {name: {"groups": {}, "searches": {}, "pairs": {}} for name in found}
+        tasks += studies[name].first_tasks()
+    records = {name: {} for name in found}
     failures = []
     with ProcessPoolExecutor(max_workers=workers) as pool:
         pending = {pool.submit(job, task) for task in tasks}
@@ -345,35 +428,14 @@ def measure(found, extracted, runs, workers, tt, hot):
             done, pending = wait(pending, return_when=FIRST_COMPLETED)
             for future in done:
                 try:
-                    (kind, name, entry, _, folder, _, extra), value = future.result()
+                    (kind, name, _, _, _, _, extra), value = future.result()
                 except CompareError as error:
                     failures.append(str(error))
                     continue
-                record = records[name]
                 if kind in ("energy", "droop"):
-                    record[kind] = value
-                elif kind == "levels":
-                    number = int(pathlib.Path(folder).name.removeprefix("state"))
-                    record["groups"][number] = value
-                    for index, group in enumerate(value):
-                        if group.struck is not None:
-                            pending.add(pool.submit(job, ("search", name, entry, str(extracted),
-                                                          f"{folder}_group{index}", tt, (extra, group))))
-                elif kind == "pair":
-                    number, indices = pathlib.Path(folder).name.removeprefix("state").split("_pair")
-                    record["pairs"][(int(number), *(int(index) for index in indices.split("_")))] = value
+                    records[name][kind] = value
                 else:
-                    number, index = (int(part) for part in pathlib.Path(folder).name.removeprefix("state")
-                                     .split("_group"))
-                    record["searches"][(number, index)] = value
-                    # Once every sensitive group of a state has its search, each two of them are struck together.
-                    sensitive = [k for k, group in enumerate(record["groups"][number]) if group.struck is not None]
-                    if all((number, k) in record["searches"] for k in sensitive):
-                        for first, second in itertools.combinations(sensitive, 2):
-                            pending.add(pool.submit(job, (
-                                "pair", name, entry, str(extracted),
-                                str(pathlib.Path(folder).parent / f"state{number}_pair{first}_{second}"), tt,
-                                (record["searches"][(number, first)], record["searches"][(number, second)]))))
+                    pending |= {pool.submit(job, task) for task in studies[name].take(kind, extra, value)}
     if failures:
         raise CompareError("; ".join(sorted(failures)))
     written = {}
@@ -386,8 +448,7 @@ def measure(found, extracted, runs, workers, tt, hot):
                          "cells": [cell for _, cell, _ in entry.instances] if entry.instances else None,
                          "area_um2": entry.area_um2, "area_source": entry.area_source, "energy_fj": record["energy"][0],
                          "slew_ps": verilog.SLEW_NS * 1000, "load_ff": load_pf * 1000, "point": point,
-                         "droop": record.get("droop"), "see": study_rows(entry.cell, record["groups"], record["searches"]),
-                         "pairs": see.pair_rows(entry.cell, [record["pairs"][key] for key in sorted(record["pairs"])])}
+                         "droop": record.get("droop"), "see": studies[name].rows(), "pairs": studies[name].pair_rows()}
     return written
 
 
@@ -564,9 +625,16 @@ def charge_text(found, detail=True):
     charge, row = found
     if charge is None:
         return f"above {see.HIGHEST_FC:g}"
+    late = row.get("time") == see.LATE
+    if row.get("leaked"):
+        text = "leaked"
+    elif charge == see.BELOW_FC:
+        text = f"below {see.LOWEST_FC:g}"
+    else:
+        text = f"{charge:.2f}"
     if not detail:
-        return f"{charge:.2f}"
-    return f"{charge:.2f} ({' '.join(row['members'])}, {row['state']})"
+        return text + (" (late)" if late else "")
+    return f"{text} ({' '.join(row['members'])}, {row['state']}{', late' if late else ''})"
 
 
 def row(name, record, delays, index):
@@ -745,8 +813,12 @@ def document(records, delays, commit, seconds, workers):
              "code at tt.",
              "- Critical charge comes from the full single-event study of blotra.see at tt: every struck group in every "
              "state, an extracted hr_inv_2 driving each input and four hr_inv_2 inputs on the output, as in the "
-             "gating benches. We split the study into one ngspice run for each state's levels and for each group's "
-             "search. \"above 200\" marks a group that 200 fC does not upset.",
+             "gating benches. A holding or three-state cell, and a configuration, is struck early, 2 ns after the "
+             "state's last edge, and again at the end of the droop bench's 1 us hold, and each group gives the lesser "
+             "charge, marked late where the late strike set it. We split the study into one ngspice run for each "
+             "state's levels, one for its hold and one for each group's search at each strike time. \"above 200\" "
+             "marks a group that 200 fC does not upset, \"below 0.5\" one that 0.5 fC upsets at the late strike, and "
+             "\"leaked\" a state whose output has left its level before the late strike.",
              f"- Droop is the bench of blotra.keeper, the worse of its 1 us holds at each level, run with the tt models at "
              f"{DROOP_TEMP:g} C and 1.2 V on {listed(droops)}. The C-elements are probed at XB with no load, "
              f"the three-state cells at Z with {keeper.TRISTATE.load_pf * 1000:g} fF, and the kit three-state merges "
@@ -785,8 +857,8 @@ def document(records, delays, commit, seconds, workers):
     for name in names:
         lines += ["", *detail(name, records[name]["see"])]
     lines += ["", "## Co-sensitized pairs", "",
-              "Every co-sensitized pair of the pair search, with the equal charge on each group that upsets the cell and "
-              "the threshold below which the pair is listed. A distance is measured on the diffusion that the strike "
+              "Every co-sensitized pair of the pair search at each strike time, with the equal charge on each group that "
+              "upsets the cell and the threshold below which the pair is listed. A distance is measured on the diffusion that the strike "
               "needs. A pair that holds an input of a cell that is no merge or three-state stage of the block is left to "
               "the placement of its drivers.", "",
               "| cell | state | pair | pair charge (fC) | threshold (fC) | distance (um) | measured in |",
@@ -794,7 +866,9 @@ def document(records, delays, commit, seconds, workers):
     for name in names:
         for pair in figures[name]["pairs"]:
             distance = "" if pair["distance_um"] is None else f"{pair['distance_um']:.3f}"
-            lines.append(f"| {name} | {pair['state']} | {pair_names(pair)} | {pair['charge_fc']:.2f} "
+            late = ", late" if pair.get("time") == see.LATE else ""
+            charge = f"below {see.LOWEST_FC:g}" if pair["charge_fc"] == see.BELOW_FC else f"{pair['charge_fc']:.2f}"
+            lines.append(f"| {name} | {pair['state']}{late} | {pair_names(pair)} | {charge} "
                          f"| {pair['threshold_fc']:.2f} | {distance} | {pair['where']} |")
     return "\n".join(lines) + "\n"
 

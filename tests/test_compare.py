@@ -1,6 +1,7 @@
 import copy
 import dataclasses
 import json
+import pathlib
 
 import klayout.db
 import pytest
@@ -428,3 +429,95 @@ def test_owners_of_each_diffusion_come_from_the_device_names(tmp_path):
 def test_device_of_no_kit_cell_fails(tmp_path):
     with pytest.raises(compare.CompareError, match="device X2 belongs to 0 kit cells, not one"):
         compare.owners(owned_netlist(tmp_path, "X2 M B VSS VSS sg13_lv_nmos w=1u l=0.13u\n"))
+
+
+# STUDY RUNS
+def study_of(name):
+    entry = compare.Entry(char.describe(name), ROOT / f"{name}.spice", 1.0, "GDS boundary")
+    return compare.Study(name, entry, "extracted", "runs", char.corners()["tt"])
+
+
+def kinds(tasks):
+    return sorted((task[0], pathlib.PurePath(task[4]).name) for task in tasks)
+
+
+def searched(study, task, charge):
+    number, index, strike, state, struck, start = task[6]
+    return see.Result(state, struck, charge, False, 1, strike, start=None if start is None else see.Start({}, False))
+
+
+def run_state(study, number, charges, hold_first):
+    """Feeds one state's levels and hold in either order and every search, and returns the pair tasks."""
+    state = see.states(study.entry.cell)[number]
+    groups = [see.Group(("A",), state.vector[0], "A"), see.Group(("XB",), 1, "XB"), see.Group(("VDD",), 1, None)]
+    start = see.Start({"xb": 1.2}, False)
+    order = [("hold", start), ("levels", groups)] if hold_first else [("levels", groups), ("hold", start)]
+    tasks = []
+    for kind, value in order:
+        tasks += study.take(kind, (number, state), value)
+    searches = [task for task in tasks if task[0] == "search"]
+    assert kinds(searches) == [("search", f"state{number}_group{k}{suffix}") for k in (0, 1) for suffix in ("", "_late")]
+    pairs = []
+    for task in searches:
+        _, index, strike, *_ = task[6]
+        pairs += study.take("search", task[6], searched(study, task, charges[index, strike]))
+    return pairs, start
+
+
+@pytest.mark.parametrize("hold_first", [False, True])
+def test_holding_cell_searches_both_times_once_levels_and_hold_are_known(hold_first):
+    study = study_of("hr_cel2_1")
+    state = see.states(study.entry.cell)[0]
+    first = study.take("hold" if hold_first else "levels", (0, state),
+                       see.Start({}, False) if hold_first else [see.Group(("XB",), 1, "XB")])
+    assert [task[0] for task in first] == ([] if hold_first else ["search"])
+
+
+@pytest.mark.parametrize("hold_first", [False, True])
+@pytest.mark.parametrize("early, late, chosen", [(4.29, 3.86, see.LATE), (3.86, 4.29, see.EARLY)])
+def test_holding_cell_keeps_the_lesser_time_and_pairs_each_time(hold_first, early, late, chosen):
+    study = study_of("hr_cel2_1")
+    charges = {(0, see.EARLY): 150.0, (0, see.LATE): 140.0, (1, see.EARLY): early, (1, see.LATE): late}
+    pairs, start = run_state(study, 0, charges, hold_first)
+    assert study.results[0, 1].time == chosen and study.results[0, 1].charge_fc == min(early, late)
+    assert kinds(pairs) == [("pair", "state0_pair0_1"), ("pair", "state0_pair0_1_late")]
+    late_pair = next(task for task in pairs if task[4].endswith("_late"))
+    *_, first, second = late_pair[6]
+    # Both late results carry the state's one start, which see.pair_search asks for.
+    assert first.start is start and second.start is start
+    assert (first.charge_fc, second.charge_fc) == (140.0, late)
+
+
+def test_logic_cell_is_struck_early_only():
+    study = study_of("hr_inv_2")
+    state = see.states(study.entry.cell)[0]
+    assert [task[0] for task in study.first_tasks()].count("hold") == 0
+    tasks = study.take("levels", (0, state), [see.Group(("A",), state.vector[0], "A"), see.Group(("Y",), 1, "Y")])
+    assert kinds(tasks) == [("search", "state0_group0"), ("search", "state0_group1")]
+    assert study.take("search", tasks[0][6], searched(study, tasks[0], 74.0)) == []
+    pairs = study.take("search", tasks[1][6], searched(study, tasks[1], 76.0))
+    assert kinds(pairs) == [("pair", "state0_pair0_1")]
+
+
+def test_study_with_a_group_never_searched_fails():
+    study = study_of("hr_cel2_1")
+    state = see.states(study.entry.cell)[0]
+    study.take("levels", (0, state), [see.Group(("XB",), 1, "XB")])
+    with pytest.raises(compare.CompareError, match="no search of XB"):
+        study.rows()
+
+
+# LATE FIGURES
+@pytest.mark.parametrize("row, text", [
+    ({"members": ["XB"], "state": "A=1 B=0 X=0", "time": see.LATE, "leaked": False}, "3.86 (XB, A=1 B=0 X=0, late)"),
+    ({"members": ["XB"], "state": "A=1 B=0 X=0", "time": see.EARLY, "leaked": False}, "3.86 (XB, A=1 B=0 X=0)"),
+    ({"members": ["XB"], "state": "A=1 B=0 X=0"}, "3.86 (XB, A=1 B=0 X=0)")])
+def test_charge_text_marks_a_late_figure(row, text):
+    assert compare.charge_text((3.86, row)) == text
+
+
+def test_charge_text_of_a_leaked_state_and_below_the_search():
+    leaked = {"members": ["XB"], "state": "A=0 B=1 X=1", "time": see.LATE, "leaked": True}
+    below = {"members": ["XB"], "state": "A=0 B=1 X=1", "time": see.LATE, "leaked": False}
+    assert compare.charge_text((see.BELOW_FC, leaked), detail=False) == "leaked (late)"
+    assert compare.charge_text((see.BELOW_FC, below), detail=False) == "below 0.5 (late)"
