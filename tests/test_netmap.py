@@ -1,8 +1,8 @@
 """The diffusion map of a kit cell, measured from its layout and named after its extracted netlist.
 
-These tests read the kit's GDS and the netlists of tests/cases/netmap, which are the extractions of two kit cells
-that `signoff extract` wrote, so they need no build. The comparison with our own cells' maps, which needs the
-build, is tests/built/test_netmap_cells.py."""
+These tests read the kit's GDS and the netlists of tests/cases/netmap, written here in the form of Magic's extraction
+from the kit's circuits, so they need no build. The maps of the extractions that `signoff extract` writes, of our
+own cells and of the kit's, are tests/built/test_netmap_cells.py."""
 import os
 import pathlib
 import subprocess
@@ -106,9 +106,9 @@ def test_another_cells_netlist_fails(kit, tmp_path):
         netmap.diffusions(kit, CELL, CASE / "sg13g2_inv_2.spice")
 
 
-@pytest.mark.parametrize("old, new", [("X0 net2 A Z VDD", "X0 net2 TE_B Z VDD"),          # one gate moved
+@pytest.mark.parametrize("old, new", [("X8 Z A net2 VDD", "X8 Z TE_B net2 VDD"),          # one gate moved
                                       ("w=0.64u", "w=0.9u"),                               # one width off
-                                      ("X9 te TE_B VSS VSS sg13_lv_nmos", "X9 te TE_B VSS VSS sg13_lv_pmos")])
+                                      ("X0 te TE_B VSS VSS sg13_lv_nmos", "X0 te TE_B VSS VSS sg13_lv_pmos")])
 def test_a_netlist_one_change_away_fails(kit, tmp_path, old, new):
     text = NETLIST.read_text()
     assert text.count(old) == 1
@@ -118,7 +118,7 @@ def test_a_netlist_one_change_away_fails(kit, tmp_path, old, new):
 
 
 def test_a_resistor_in_a_wire_fails(kit, tmp_path):
-    text = NETLIST.read_text().replace("X4 Z A net1 VSS", "X4 Z A net1b VSS")
+    text = NETLIST.read_text().replace("X3 Z A net1 VSS", "X3 Z A net1b VSS")
     (tmp_path / "wire.spice").write_text(text.replace(".ends", "R1 net1 net1b 12\n.ends"))
     with pytest.raises(netmap.NetmapError, match="split a wire"):
         netmap.diffusions(kit, CELL, tmp_path / "wire.spice")

@@ -3,6 +3,8 @@
 Two measurements of which net owns which source and drain: build/gds/CELL.diffusion.json from the generator's
 strips, and blotra.netmap from the drawn GDS and the netlist that `signoff extract` wrote."""
 import json
+import os
+import pathlib
 import re
 
 import klayout.db as db
@@ -108,3 +110,19 @@ def test_another_cells_netlist_fails(cell, other, tmp_path):
     (tmp_path / "renamed.spice").write_text(spice.read_text().replace(other, cell))
     with pytest.raises(netmap.NetmapError, match="does not match"):
         netmap.diffusions(gds, cell, tmp_path / "renamed.spice")
+
+
+def test_kit_extraction_gives_the_map_of_the_netlist_written_here():
+    # The unit tests of blotra.netmap read the kit's sg13g2_einvn_2 with a netlist written from its circuit; the
+    # extraction that `signoff extract` wrote of the same layout must give every net the same areas.
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "gds" \
+        / "sg13g2_stdcell.gds"
+    extracted = EXTRACTED / "sg13g2_einvn_2.spice"
+    assert kit.is_file(), f"no kit layout {kit}; set PDK_ROOT"
+    assert extracted.is_file(), f"no {extracted}; run the build first (make extract)"
+    written = netmap.diffusions(kit, "sg13g2_einvn_2", ROOT / "tests" / "cases" / "netmap" / "sg13g2_einvn_2.spice")
+    measured = netmap.diffusions(kit, "sg13g2_einvn_2", extracted)
+    assert set(written) == set(measured)
+    for net in written:
+        for kind in netmap.KINDS:
+            assert (written[net][kind] ^ measured[net][kind]).is_empty(), (net, kind)

@@ -1,13 +1,12 @@
-* hr_inv_2, extracted by Magic
+* hr_inv_2, made up in the form of Magic's extraction from the circuit's four fingers, with round wiring capacitances
 .subckt hr_inv_2 A Y VDD VSS
-X0 Y A VDD VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.3808p ps=2.92u w=1.12u l=0.13u pre_layout=0
-X1 VSS A Y VSS sg13_lv_nmos ad=0.2516p pd=2.16u as=0.1406p ps=1.12u w=0.74u l=0.13u pre_layout=0
-X2 VDD A Y VDD sg13_lv_pmos ad=0.3808p pd=2.92u as=0.2128p ps=1.5u w=1.12u l=0.13u pre_layout=0
-X3 Y A VSS VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.2516p ps=2.16u w=0.74u l=0.13u pre_layout=0
-Cw0 A VDD 2.6116e-16
-Cw1 A VSS 3.3904e-16
-Cw2 A Y 2.7852e-16
-Cw3 VDD VSS 1.9232e-16
-Cw4 VDD Y 3.3578e-16
-Cw5 VSS Y 2.8606e-16
+X0 Y A VDD VDD sg13_lv_pmos ad=0.2p pd=1.5u as=0.4p ps=3u w=1.12u l=0.13u pre_layout=0
+X1 VSS A Y VSS sg13_lv_nmos ad=0.25p pd=2u as=0.15p ps=1u w=0.74u l=0.13u pre_layout=0
+X2 VDD A Y VDD sg13_lv_pmos ad=0.4p pd=3u as=0.2p ps=1.5u w=1.12u l=0.13u pre_layout=0
+X3 Y A VSS VSS sg13_lv_nmos ad=0.15p pd=1u as=0.25p ps=2u w=0.74u l=0.13u pre_layout=0
+Cw0 A VDD 3e-16
+Cw1 A VSS 3e-16
+Cw2 A Y 3e-16
+Cw3 VDD Y 3e-16
+Cw4 VSS Y 3e-16
 .ends hr_inv_2
