@@ -27,6 +27,15 @@ The figures below come from `.ci/run` on a clean clone of commit 4592598, pinned
 | OpenROAD runtime | 1.2 s |
 | least distance between a merge stage's input drivers, each of the four lanes | 3.820 um, against 1.0 um |
 | least distance between the A and TE_B drivers of a three-state stage | 3.530 um in lanes 0 and 1 and 4.970 um in lanes 2 and 3, against 1.0 um |
-| worst path at tt | in[3] to out[3] through lane3_direct, lane3_merge (hr_cel2k_1) and lane3_output (hr_einvn_2), arrival 0.466 ns, slack 1.334 ns |
+| worst path at tt | in[3] to out[3] through lane3_direct, lane3_merge (hr_cel2k_1) and lane3_output (hr_einvn_2), arrival 0.542 ns, slack 1.258 ns, from `make block` on commit 2a7eef4 |
 
-OpenSTA took the worst path from lib/hr_tt.lib with wire parasitics estimated from global routing on Metal2, against the 2 ns clock of `block/hr_block.sdc` with 0.2 ns of input and output delay and 10 fF on each output. Z's tables of hr_einvn_2 are indexed by the external load plus Z's own capacitance, which OpenSTA adds to the net (`doc/einvn.md`).
+OpenSTA took the worst path from lib/hr_tt.lib with wire parasitics estimated from global routing on Metal2, against the constraints of `block/hr_block.sdc`.
+
+| constraint | value | reason |
+|---|---|---|
+| clock | 2 ns | the lanes' period |
+| input and output delay | 0.2 ns | a tenth of the period on each side |
+| output load | 20 fF | the input of a like block, 16 fF with its wiring, and the wire between the blocks |
+| input transition | 0.12 ns | the slowest edge that the block's outputs give into that load at tt |
+
+Before the input transition was stated, OpenSTA timed the inputs with a 0 ps edge, and hr_buf_4 took 43 ps of the path where it now takes 87 ps. Z's tables of hr_einvn_2 are indexed by the external load plus Z's own capacitance, which OpenSTA adds to the net (`doc/einvn.md`).
