@@ -1,21 +1,28 @@
 import argparse
+import contextlib
+import ctypes
 import dataclasses
 import functools
 import itertools
 import json
 import math
+import multiprocessing
 import os
 import pathlib
+import signal
 import subprocess
 import sys
+import tempfile
 import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from concurrent.futures.process import BrokenProcessPool
 
 import klayout.db
 
 from blotra import block, characterise as char, keeper, kit, lef, liberty, see, spacing, verilog
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
 OUT = ROOT / "doc" / "comparison.md"
 RUNS = ROOT / "build" / "compare"
 FIGURES = ROOT / "build" / "lib" / "figures.json"
@@ -23,8 +30,8 @@ KIT_FIGURES = ROOT / "build" / "lib" / "kit.json"
 GDS = ROOT / "build" / "gds"
 
 OURS = ("hr_inv_2", "hr_buf_4", "hr_cel2_1", "hr_cel2k_1", "hr_einvn_2")
-KIT_CELLS = ("sg13g2_inv_2", "sg13g2_buf_4", "sg13g2_einvn_2", "sg13g2_ebufn_2", "sg13g2_mux2_1")
-# A kit cell that stands beside none of ours is characterised here with the code of blotra.kit, at this drive.
+# The kit's rows are the cells that the kit lists of ours name, and a kit cell that stands beside none of ours, which
+# is characterised here with the code of blotra.kit, at this drive.
 ALONE = {"sg13g2_mux2_1": 1}
 BOUNDARY = (189, 4)
 KIT_GDS = kit.KIT / "gds" / "sg13g2_stdcell.gds"
@@ -132,21 +139,25 @@ def check_droop(name, cell, profile):
                                f"{after}, so it is no hold")
 
 
-def entries(extracted, runs):
+def entries(extracted, runs, cells=None):
     """{name: Entry} of every row, ours first, then the kit's cells and configurations."""
     extracted, runs = pathlib.Path(extracted).resolve(), pathlib.Path(runs).resolve()
+    cells = CELLS if cells is None else pathlib.Path(cells)
     circuit = kit.kit_file(kit.KIT_CIRCUIT)
     lef_text = kit.kit_file(kit.KIT_LEF).read_text()
-    ours = {name: char.describe(name) for name in OURS}
+    ours = {name: char.describe(name, cells) for name in OURS}
     beside = {kit_name: name for name, cell in ours.items() for kit_name in cell.kit}
-    missing = [name for name in KIT_CELLS if name not in beside and name not in ALONE]
-    if missing:
-        raise CompareError(f"{', '.join(missing)} stands beside none of {', '.join(OURS)}")
-    wrappers = kit.configurations(ours, circuit)
+    for name in ALONE:
+        if name in beside:
+            raise CompareError(f"{name} stands beside {beside[name]}, and blotra.compare characterises it as a cell "
+                               "that stands beside none of ours")
+    kit_cells = list(dict.fromkeys([*beside, *ALONE]))
+    wrappers = kit.configurations(ours, circuit, cells)
     if not wrappers:
         raise CompareError(f"none of {', '.join(OURS)} names a kit configuration")
+    # Every kit cell of a kit list is read here, so that one that the kit lacks is refused as blotra.kit refuses it.
     library = kit.read_liberty(kit.kit_file(kit.KIT_LIBERTY),
-                               list(dict.fromkeys([*KIT_CELLS, *(cell for _, _, instances in wrappers.values()
+                               list(dict.fromkeys([*kit_cells, *(cell for _, _, instances in wrappers.values()
                                                                  for _, cell, _ in instances)])))
     recorded = read_json(KIT_FIGURES, "kit figures")
 
@@ -155,7 +166,7 @@ def entries(extracted, runs):
         found[cell.name] = Entry(cell, pathlib.Path(extracted) / f"{cell.name}.spice",
                                  boundary_area(GDS / f"{cell.name}.gds"), "GDS boundary",
                                  droop=DROOP.get(cell.name))
-    for kit_name in KIT_CELLS:
+    for kit_name in kit_cells:
         if kit_name in beside:
             cell = kit.describe(kit_name, ours[beside[kit_name]], circuit, library[kit_name])
         else:
@@ -410,6 +421,124 @@ class Study:
         return see.pair_rows(self.entry.cell, [self.pairs[key] for key in keys])
 
 
+# POOL
+# The prctl option that has the kernel signal a process when the thread that forked it ends.
+PR_SET_PDEATHSIG = 1
+
+
+def processes():
+    """{pid: (parent pid, state)} of every process that /proc lists."""
+    found = {}
+    for entry in pathlib.Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            text = (entry / "stat").read_text()
+        except OSError:
+            continue
+        # The command name stands in parentheses and may hold spaces, so the fields are read after its last one.
+        fields = text.rpartition(")")[2].split()
+        found[int(entry.name)] = (int(fields[1]), fields[0])
+    return found
+
+
+def below(table, pid):
+    """The processes under pid in a table of processes: its children, theirs, and so on."""
+    found, parents = set(), {pid}
+    while parents:
+        parents = {child for child, (parent, _) in table.items() if parent in parents} - found
+        found |= parents
+    return found
+
+
+def send(pid, number):
+    try:
+        os.kill(pid, number)
+    except ProcessLookupError:
+        pass
+
+
+def stop_descendants():
+    """Kills every process under this one: the pool's workers and the ngspice runs that they started.
+
+    Each is paused first, and the list is read again until every one has stopped and no new one has appeared, so that
+    no worker starts an ngspice run between the list and the kill."""
+    paused = set()
+    deadline = time.monotonic() + 5
+    while time.monotonic() < deadline:
+        table = processes()
+        found = below(table, os.getpid()) - paused
+        running = [pid for pid in paused if pid in table and table[pid][1] not in "tTZX"]
+        if not found and not running:
+            break
+        for pid in found:
+            send(pid, signal.SIGSTOP)
+        paused |= found
+        time.sleep(0.005)
+    for pid in paused:
+        send(pid, signal.SIGKILL)
+
+
+def terminated(number, frame):
+    stop_descendants()
+    sys.stdout.flush()
+    print(f"error: blotra.compare stopped by {signal.Signals(number).name}; its workers and their ngspice runs are "
+          "killed", file=sys.stderr, flush=True)
+    os._exit(128 + number)
+
+
+@contextlib.contextmanager
+def termination_guard():
+    """While it is in use, a SIGTERM to this process kills its workers and their ngspice runs before it exits."""
+    previous = signal.signal(signal.SIGTERM, terminated)
+    try:
+        yield
+    finally:
+        signal.signal(signal.SIGTERM, previous)
+
+
+def end_worker(number, frame):
+    stop_descendants()
+    os._exit(128 + number)
+
+
+def start_worker(parent):
+    """A worker ends with the process that forked it, and takes its ngspice runs with it.
+
+    That process may be killed with no chance to stop the pool, so the kernel signals each worker then."""
+    signal.signal(signal.SIGTERM, end_worker)
+    libc = ctypes.CDLL(None, use_errno=True)
+    if libc.prctl(PR_SET_PDEATHSIG, signal.SIGTERM, 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl cannot set the death signal of a worker")
+    # The parent may have ended before the death signal was set.
+    if os.getppid() != parent:
+        end_worker(signal.SIGTERM, None)
+
+
+def run_jobs(tasks, workers, take, work=job):
+    """Runs each task as a job of one pool, and the tasks that take(task, value) returns as each job ends.
+
+    A job returns (task, value). The CompareError of each failed job is raised together once the pool is done."""
+    failures = []
+    # Workers are forked, so that each one is a child of the thread that asks for its death signal.
+    with ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("fork"),
+                             initializer=start_worker, initargs=(os.getpid(),)) as pool:
+        pending = {pool.submit(work, task) for task in tasks}
+        while pending:
+            done, pending = wait(pending, return_when=FIRST_COMPLETED)
+            for future in done:
+                try:
+                    task, value = future.result()
+                except CompareError as error:
+                    failures.append(str(error))
+                    continue
+                except BrokenProcessPool:
+                    raise CompareError("a worker of the pool ended before its job was done") from None
+                pending |= {pool.submit(work, later) for later in take(task, value)}
+    if failures:
+        raise CompareError("; ".join(sorted(failures)))
+
+
 def measure(found, extracted, runs, workers, tt, hot):
     """{name: record} of every row, with every ngspice run a job of one pool."""
     runs = pathlib.Path(runs)
@@ -421,23 +550,14 @@ def measure(found, extracted, runs, workers, tt, hot):
             tasks.append(("droop", name, entry, str(extracted), str(runs / "droop" / name), hot, None))
         tasks += studies[name].first_tasks()
     records = {name: {} for name in found}
-    failures = []
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        pending = {pool.submit(job, task) for task in tasks}
-        while pending:
-            done, pending = wait(pending, return_when=FIRST_COMPLETED)
-            for future in done:
-                try:
-                    (kind, name, _, _, _, _, extra), value = future.result()
-                except CompareError as error:
-                    failures.append(str(error))
-                    continue
-                if kind in ("energy", "droop"):
-                    records[name][kind] = value
-                else:
-                    pending |= {pool.submit(job, task) for task in studies[name].take(kind, extra, value)}
-    if failures:
-        raise CompareError("; ".join(sorted(failures)))
+
+    def take(task, value):
+        kind, name, _, _, _, _, extra = task
+        if kind in ("energy", "droop"):
+            records[name][kind] = value
+            return []
+        return studies[name].take(kind, extra, value)
+    run_jobs(tasks, workers, take)
     written = {}
     for name, entry in found.items():
         record = records[name]
@@ -540,7 +660,7 @@ def pair_spacing(records, found, def_path=None, gds=None, extracted=char.EXTRACT
                 pair["distance_um"], pair["where"] = configuration_distance(name, entry, pair, owned, extracted)
                 continue
             if diffusions is None:
-                if name in KIT_CELLS:
+                if name not in OURS:
                     layout = kit.kit_file(KIT_GDS)
                     try:
                         mapped = spacing.netmap.diffusions(layout, name, entry.netlist)
@@ -885,6 +1005,30 @@ def read_delays(extra):
     return {**ours, **kits, **extra}
 
 
+def writable(path, what):
+    """Refuses a file that cannot be written before any run starts. A file that exists is opened to append, which
+    leaves it as it is, and one that does not is made and removed."""
+    path = pathlib.Path(path)
+    existed = path.exists()
+    try:
+        with path.open("a"):
+            pass
+        if not existed:
+            path.unlink()
+    except OSError as error:
+        raise CompareError(f"cannot write {what} {path} ({error.strerror})") from None
+
+
+def writable_folder(path, what):
+    path = pathlib.Path(path)
+    try:
+        path.mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryFile(dir=path):
+            pass
+    except OSError as error:
+        raise CompareError(f"cannot write {what} in {path} ({error.strerror})") from None
+
+
 def commit():
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0 or not result.stdout.strip():
@@ -892,21 +1036,14 @@ def commit():
     return result.stdout.strip()
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m blotra.compare",
-                                     description="Measure our cells and the kit's nearest ones and write the "
-                                                 "comparison table.")
-    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)),
-                        help="ngspice runs at once, one thread each; by default one for each core")
-    parser.add_argument("--out", default=str(OUT))
-    parser.add_argument("--runs", default=str(RUNS), help="folder of the runs, one folder for each job")
-    parser.add_argument("--extracted", default=str(char.EXTRACTED))
-    arguments = parser.parse_args(argv)
+def write_comparison(arguments):
     start = time.monotonic()
     runs = pathlib.Path(arguments.runs)
     try:
         if arguments.workers < 1:
             raise CompareError(f"--workers {arguments.workers} is fewer than one")
+        writable(arguments.out, "the comparison table")
+        writable_folder(runs, "the runs")
         found = entries(arguments.extracted, runs)
         names = list(found)
         extra = characterise_alone(found, runs, arguments.workers)
@@ -925,10 +1062,28 @@ def main(argv=None):
             spacing.SpacingError, block.BlockError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    pathlib.Path(arguments.out).write_text(text)
+    try:
+        pathlib.Path(arguments.out).write_text(text)
+    except OSError as error:
+        print(f"error: cannot write the comparison table {arguments.out} ({error.strerror})", file=sys.stderr)
+        return 1
     print(f"compared {len(names)} cells in {time.monotonic() - start:.0f} s with {arguments.workers} workers; "
           f"wrote {arguments.out}")
     return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m blotra.compare",
+                                     description="Measure our cells and the kit's nearest ones and write the "
+                                                 "comparison table.")
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)),
+                        help="ngspice runs at once, one thread each; by default one for each core")
+    parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--runs", default=str(RUNS), help="folder of the runs, one folder for each job")
+    parser.add_argument("--extracted", default=str(char.EXTRACTED))
+    arguments = parser.parse_args(argv)
+    with termination_guard():
+        return write_comparison(arguments)
 
 
 if __name__ == "__main__":

@@ -60,10 +60,12 @@ def cell_diffusions(name, folder=GDS):
         raise SpacingError(f"no diffusion map {path}; draw the cell first") from None
     except json.JSONDecodeError as error:
         raise SpacingError(f"{path}: not valid JSON ({error})") from None
-    if data.get("cell") != name or not isinstance(data.get("nets"), dict):
+    if not isinstance(data, dict) or data.get("cell") != name or not isinstance(data.get("nets"), dict):
         raise SpacingError(f"{path}: not the diffusion map of {name}")
     found = {}
     for net, areas in data["nets"].items():
+        if not isinstance(areas, list):
+            raise SpacingError(f"{path}: the areas of {net} are not a list")
         regions = {kind: db.Region() for kind in KINDS.values()}
         for area in areas:
             try:
@@ -109,8 +111,11 @@ def placements(gds):
         raise SpacingError(f"{gds}: cannot read the layout ({error})") from None
     if abs(layout.dbu - 0.001) > 1e-12:
         raise SpacingError(f"{gds}: database unit {layout.dbu}, expected 0.001")
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise SpacingError(f"{gds}: {len(tops)} top cells, not one")
     found = {}
-    for instance in layout.top_cell().each_inst():
+    for instance in tops[0].each_inst():
         name = instance.property(INSTANCE_PROPERTY)
         if name is not None:
             found[str(name)] = (instance.cell.name, instance.trans)

@@ -1,7 +1,13 @@
 import copy
 import dataclasses
 import json
+import os
 import pathlib
+import shutil
+import signal
+import subprocess
+import sys
+import time
 
 import klayout.db
 import pytest
@@ -521,3 +527,123 @@ def test_charge_text_of_a_leaked_state_and_below_the_search():
     below = {"members": ["XB"], "state": "A=0 B=1 X=1", "time": see.LATE, "leaked": False}
     assert compare.charge_text((see.BELOW_FC, leaked), detail=False) == "leaked (late)"
     assert compare.charge_text((see.BELOW_FC, below), detail=False) == "below 0.5 (late)"
+
+
+# BAD INPUT
+def one_line(capsys):
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith("error: ")
+    return error
+
+
+def test_kit_list_naming_a_cell_that_the_kit_lacks_is_refused(tmp_path, monkeypatch, capsys):
+    cells = tmp_path / "cells"
+    shutil.copytree(ROOT / "cells", cells)
+    toml = cells / "hr_inv_2" / "cell.toml"
+    toml.write_text(toml.read_text().replace('kit = ["sg13g2_inv_2"]', 'kit = ["sg13g2_inv_2", "nokit_inv"]'))
+    monkeypatch.setattr(compare, "CELLS", cells)
+    out = tmp_path / "comparison.md"
+    out.write_text("the table of an earlier run\n")
+    assert compare.main(["--out", str(out), "--runs", str(tmp_path / "runs"), "--workers", "1"]) == 1
+    assert "nokit_inv: no such cell in the kit's Liberty sg13g2_stdcell_typ_1p20V_25C.lib" in one_line(capsys)
+    assert out.read_text() == "the table of an earlier run\n"
+
+
+@pytest.mark.parametrize("unwritable", ["folder", "table"])
+def test_unwritable_table_fails_before_any_run(tmp_path, monkeypatch, capsys, unwritable):
+    # A regular file where the folder stands, or a folder where the table stands, stops root as well as anyone.
+    if unwritable == "folder":
+        (tmp_path / "doc").write_text("a file where the folder should be\n")
+    else:
+        (tmp_path / "doc" / "comparison.md").mkdir(parents=True)
+    out = tmp_path / "doc" / "comparison.md"
+
+    def never(*arguments):
+        raise AssertionError("the runs started")
+    monkeypatch.setattr(compare, "entries", never)
+    assert compare.main(["--out", str(out), "--runs", str(tmp_path / "runs"), "--workers", "1"]) == 1
+    assert f"cannot write the comparison table {out}" in one_line(capsys)
+
+
+def test_runs_folder_that_cannot_be_written_fails_before_any_run(tmp_path, monkeypatch, capsys):
+    (tmp_path / "runs").write_text("a file where the folder should be\n")
+    monkeypatch.setattr(compare, "entries", lambda *arguments: pytest.fail("the runs started"))
+    assert compare.main(["--out", str(tmp_path / "comparison.md"), "--runs", str(tmp_path / "runs")]) == 1
+    assert f"cannot write the runs in {tmp_path / 'runs'}" in one_line(capsys)
+    assert not (tmp_path / "comparison.md").exists()
+
+
+# STOPPED POOL
+# Two jobs of the pool each start a child that sleeps, as an ngspice run would, and the pool waits on them.
+POOL = """
+import subprocess
+import sys
+from blotra import compare
+
+
+def sleeper(task):
+    subprocess.run(["sleep", "300"])
+    return task, None
+
+
+with compare.termination_guard():
+    compare.run_jobs([0, 1], 2, lambda task, value: [], work=sleeper)
+"""
+
+
+def descendants(pid):
+    table = compare.processes()
+    return {child for child in compare.below(table, pid) if table[child][1] != "Z"}
+
+
+def alive(pids):
+    table = compare.processes()
+    return {pid for pid in pids if pid in table and table[pid][1] not in "ZX"}
+
+
+def started_pool(tmp_path):
+    """The pool's process and every process under it once both sleepers run. Its output goes to files, which the
+    workers cannot hold open as they would hold a pipe."""
+    script = tmp_path / "pool.py"
+    script.write_text(POOL)
+    with open(tmp_path / "pool.err", "w") as error:
+        process = subprocess.Popen([sys.executable, str(script)], cwd=ROOT, env={**os.environ, "PYTHONPATH": str(ROOT)},
+                                   stdout=subprocess.DEVNULL, stderr=error)
+    deadline = time.monotonic() + 30
+    while time.monotonic() < deadline:
+        below = descendants(process.pid)
+        table = compare.processes()
+        sleepers = [pid for pid in below if pathlib.Path(f"/proc/{pid}/comm").read_text().strip() == "sleep"]
+        if len(sleepers) == 2 and all(table[pid][0] in below for pid in sleepers):
+            return process, below
+        time.sleep(0.05)
+    process.kill()
+    pytest.fail("the pool's sleepers did not start within 30 s")
+
+
+def survivors(pids):
+    """The processes that are still alive 10 s on, each then killed so that a failed case leaves none behind."""
+    deadline = time.monotonic() + 10
+    while alive(pids) and time.monotonic() < deadline:
+        time.sleep(0.05)
+    found = alive(pids)
+    for pid in found:
+        compare.send(pid, signal.SIGKILL)
+    return found
+
+
+def test_sigterm_to_compare_kills_its_workers_and_their_runs(tmp_path):
+    process, below = started_pool(tmp_path)
+    process.send_signal(signal.SIGTERM)
+    process.wait(timeout=30)
+    assert survivors(below) == set()
+    assert process.returncode != 0
+    error = (tmp_path / "pool.err").read_text()
+    assert error.count("\n") == 1 and error.startswith("error: blotra.compare stopped by SIGTERM")
+
+
+def test_killed_compare_takes_its_workers_and_their_runs_with_it(tmp_path):
+    process, below = started_pool(tmp_path)
+    process.kill()
+    process.wait(timeout=30)
+    assert survivors(below) == set()

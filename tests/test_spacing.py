@@ -334,3 +334,15 @@ def test_bench_where_no_group_upsets_prints_no_least_charge(corner_bench, monkey
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "every sensitive group withstands" in captured.err
+
+
+@pytest.mark.parametrize("text, message", [("[]", "not the diffusion map of hr_inv_2"),
+                                           ('{"cell": "hr_inv_2", "nets": {"Y": 3}}', "the areas of Y are not a list")])
+def test_diffusion_map_that_holds_no_map_is_one_line(tmp_path, capsys, text, message):
+    gds = lane(tmp_path)
+    merge_stage(tmp_path, 1005)
+    path = tmp_path / "hr_inv_2.diffusion.json"
+    path.write_text(text)
+    assert spacing.main(["--def", str(LANE), "--gds", str(gds), "--layouts", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert error == f"error: {path}: {message}\n"
