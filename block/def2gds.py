@@ -24,14 +24,32 @@ def kit_file(relative):
     return path
 
 
+def readable(path):
+    """Refuses a cell GDS that klayout cannot read, such as one cut short, naming the file."""
+    try:
+        db.Layout().read(str(path))
+    except RuntimeError as error:
+        detail = " ".join(str(error).split(", in file:")[0].split())
+        raise block.BlockError(f"{path}: cannot read the layout ({detail})") from None
+
+
 def merge(def_path, gds_folder, lef_folder, out, top="hr_block"):
+    # The old block goes first, so that a merge that fails leaves none for blotra.spacing to measure.
+    out = pathlib.Path(out)
+    try:
+        out.unlink(missing_ok=True)
+    except OSError as error:
+        raise block.BlockError(f"{out}: cannot remove the old block layout ({error.strerror})") from None
     design = block.read_def(def_path)
-    cells = block.layouts(design, gds_folder)
+    # klayout reads a relative macro layout from the DEF's folder, so every path is made absolute.
+    cells = block.layouts(design, pathlib.Path(gds_folder).resolve())
+    for path in cells.values():
+        readable(path)
+    lef_folder = pathlib.Path(lef_folder).resolve()
     options = db.LoadLayoutOptions()
     lefdef = options.lefdef_config
-    lefdef.lef_files = [str(kit_file("libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")),
-                        str(pathlib.Path(lef_folder) / "hr_site.lef")]
-    lefdef.lef_files += [str(pathlib.Path(lef_folder) / f"{cell}.lef") for cell in sorted(cells)]
+    lefdef.lef_files = [str(kit_file("libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")), str(lef_folder / "hr_site.lef")]
+    lefdef.lef_files += [str(lef_folder / f"{cell}.lef") for cell in sorted(cells)]
     lefdef.map_file = str(kit_file("libs.tech/klayout/tech/sg13g2.map"))
     lefdef.read_lef_with_def = False
     lefdef.instance_property_name = INSTANCE_PROPERTY
@@ -39,16 +57,21 @@ def merge(def_path, gds_folder, lef_folder, out, top="hr_block"):
     lefdef.macro_resolution_mode = 2
     lefdef.macro_layout_files = [str(path) for _, path in sorted(cells.items())]
     layout = db.Layout()
-    layout.read(str(design.path), options)
-    cell = layout.top_cell()
-    if cell is None or cell.name != top:
+    try:
+        layout.read(str(design.path), options)
+    except RuntimeError as error:
+        raise block.BlockError(f"{design.path}: klayout cannot merge the block ({' '.join(str(error).split())})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1 or tops[0].name != top:
         raise block.BlockError(f"{design.path}: the DEF gave no top cell {top}")
     empty = [name for name in cells if layout.cell(name) is None or layout.cell(name).bbox().empty()]
     if empty:
         raise block.BlockError(f"{design.path}: no layout was merged for {', '.join(sorted(empty))}")
-    out = pathlib.Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
+    try:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        layout.write(str(out))
+    except (OSError, RuntimeError) as error:
+        raise block.BlockError(f"{out}: cannot write the block layout ({' '.join(str(error).split())})") from None
     return out
 
 

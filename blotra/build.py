@@ -2,6 +2,7 @@ import argparse
 import importlib.util
 import pathlib
 import sys
+import tempfile
 import traceback
 
 from blotra import layout, magic, template as templates
@@ -48,10 +49,28 @@ def outputs(folder, name):
 
 def remove(folder, name):
     for path in outputs(folder, name):
-        path.unlink(missing_ok=True)
+        try:
+            path.unlink(missing_ok=True)
+        except OSError as error:
+            raise layout.LayoutError(f"{shown(path)}: cannot remove the old output ({error.strerror})") from None
+
+
+def writable(folder, what):
+    """Makes a missing folder, and refuses one that cannot take a new file before any cell is drawn."""
+    folder = pathlib.Path(folder)
+    if folder.exists() and not folder.is_dir():
+        raise layout.LayoutError(f"{shown(folder)} is not a folder, so {what} cannot be written there")
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryFile(dir=folder):
+            pass
+    except OSError as error:
+        raise layout.LayoutError(f"{shown(folder)}: cannot write {what} there ({error.strerror})") from None
 
 
 def build(names, folder=layout.GDS, devices=magic.DEVICES, template=templates.DEFAULT):
+    writable(folder, "the cell layouts")
+    writable(devices, "the device layouts")
     # Old outputs go first, so that a draw that fails leaves nothing for the LEF writer or extraction to read.
     for name in names:
         remove(folder, name)
@@ -68,7 +87,12 @@ def build(names, folder=layout.GDS, devices=magic.DEVICES, template=templates.DE
             raise
         except Exception as error:
             raise failure(CELLS / name / "layout.py", error) from None
-        cell.finish().write()
+        finished = cell.finish()
+        try:
+            finished.write()
+        except (OSError, RuntimeError) as error:
+            remove(folder, name)
+            raise layout.LayoutError(f"{shown(path)}: cannot write the layout ({error})") from None
         try:
             layout.ring_report(path, name)
         except layout.LayoutError as error:

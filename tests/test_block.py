@@ -76,6 +76,21 @@ def test_def2gds_refuses_a_missing_def(tmp_path, capsys):
     assert "cannot read the DEF" in capsys.readouterr().err
 
 
+def test_def2gds_names_a_cell_layout_that_is_cut_short(tmp_path, capsys):
+    for name in ("hr_buf_4", "hr_inv_2", "hr_cel2_1", "hr_tie"):
+        layout = db.Layout()
+        layout.create_cell(name).shapes(layout.layer(1, 0)).insert(db.Box(0, 0, 1000, 1000))
+        layout.write(str(tmp_path / f"{name}.gds"))
+    cut = tmp_path / "hr_inv_2.gds"
+    cut.write_bytes(cut.read_bytes()[:-40])
+    out = tmp_path / "lane.gds"
+    out.write_text("left by an earlier merge")
+    assert def2gds().main(["--def", str(LANE), "--gds", str(tmp_path), "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith(f"error: {cut}: cannot read the layout (")
+    assert not out.exists()
+
+
 # DISTANCE
 @pytest.mark.parametrize("gap, expected", [(995, 0.995), (1005, 1.005)])
 @pytest.mark.parametrize("first, second", [("A", "B"), ("B", "A")])

@@ -75,3 +75,18 @@ def test_template_error_is_one_line(tmp_path, capsys):
                        "--template", str(bad)]) == 1
     assert "row.toml: row.height = 5.4 breaks the relation" in one_line(capsys)
     assert not (tmp_path / "gds" / "hr_inv_2.gds").exists()
+
+
+# FOLDERS THAT CANNOT BE WRITTEN
+# A regular file where a folder should stand stops root as well as anyone, where a folder without write permission
+# would not.
+@pytest.mark.parametrize("file, folder, message", [
+    ("gds", "gds", " is not a folder, so the cell layouts cannot be written there"),
+    ("gds", "gds/hr", ": cannot write the cell layouts there (Not a directory)"),
+    ("devices", "devices", " is not a folder, so the device layouts cannot be written there"),
+])
+def test_folder_that_cannot_be_written_is_one_line(tmp_path, capsys, file, folder, message):
+    (tmp_path / file).write_text("a file where the folder should be\n")
+    folders = {"gds": tmp_path / "gds", "devices": tmp_path / "devices", file: tmp_path / folder}
+    assert build.main(["hr_inv_2", "--out", str(folders["gds"]), "--devices", str(folders["devices"])]) == 1
+    assert one_line(capsys) == f"error: {tmp_path / folder}{message}\n"
