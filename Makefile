@@ -19,8 +19,9 @@ EXTRACT = signoff extract signoff/hr.toml $(CELLS) $(KIT_CELLS) $(COMPARE_KIT_CE
 CHARACTERISE = $(PYTHON) -m blotra.liberty $(CELLS)
 KIT = $(PYTHON) -m blotra.kit $(CELLS)
 MODELS = $(PYTHON) -m blotra.verilog $(CELLS)
-# The block reads the committed LEF and Liberty and the cell GDS that the draw has just written.
-ROUTE = $(PYTHON) -m blotra.template --tcl build/block/template.tcl --cells $(CELLS) && \
+# The block reads the committed LEF and Liberty and the cell GDS that the draw has just written. Its old outputs go
+# first, so that a flow that fails or is stopped leaves no DEF or GDS for the spacing check to measure.
+ROUTE = rm -rf build/block && $(PYTHON) -m blotra.template --tcl build/block/template.tcl --cells $(CELLS) && \
   { openroad -no_init -exit block/flow.tcl > build/block/flow.log 2>&1 || { tail -n 20 build/block/flow.log; exit 1; }; } && \
   grep -E "^(Design area|routing violations|flow runtime)" build/block/flow.log && \
   $(PYTHON) block/def2gds.py

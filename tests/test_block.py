@@ -1,5 +1,9 @@
 import importlib.util
 import json
+import os
+import shutil
+import subprocess
+import sys
 
 import klayout.db as db
 import pytest
@@ -89,6 +93,28 @@ def test_def2gds_names_a_cell_layout_that_is_cut_short(tmp_path, capsys):
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and error.startswith(f"error: {cut}: cannot read the layout (")
     assert not out.exists()
+
+
+# STOPPED FLOW
+def test_block_stopped_in_its_flow_leaves_no_old_block_to_measure(tmp_path, capsys):
+    old = tmp_path / "build" / "block"
+    old.mkdir(parents=True)
+    shutil.copy(LANE, old / "6_final.def")
+    block_layout(old / "6_final.gds", {"lane0_merge": ("hr_cel2_1", db.Trans())})
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    # An OpenROAD that is stopped by SIGTERM as soon as it starts.
+    (tools / "openroad").write_text("#!/bin/sh\nkill -TERM $$\n")
+    (tools / "openroad").chmod(0o755)
+    # make runs in a folder of its own, so the block that it clears is the one made here, and the cells are not drawn.
+    result = subprocess.run(["make", "--no-print-directory", "-f", str(ROOT / "Makefile"), "-o", "gds", "block",
+                             f"PYTHON={sys.executable}"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
+                            env={**os.environ, "PATH": f"{tools}{os.pathsep}{os.environ['PATH']}",
+                                 "PYTHONPATH": str(ROOT)})
+    assert result.returncode != 0
+    assert sorted(path.name for path in old.iterdir()) == ["flow.log", "template.tcl"]
+    assert spacing.main(["--def", str(old / "6_final.def"), "--gds", str(old / "6_final.gds")]) == 1
+    assert "cannot read the DEF" in capsys.readouterr().err
 
 
 # DISTANCE
