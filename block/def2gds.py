@@ -41,7 +41,7 @@ def merge(def_path, gds_folder, lef_folder, out, top="hr_block"):
     except OSError as error:
         raise block.BlockError(f"{out}: cannot remove the old block layout ({error.strerror})") from None
     design = block.read_def(def_path)
-    # klayout reads a relative macro layout from the DEF's folder, so every path is made absolute.
+    # klayout merges no macro layout that a relative path names, so every path is made absolute.
     cells = block.layouts(design, pathlib.Path(gds_folder).resolve())
     for path in cells.values():
         readable(path)

@@ -482,8 +482,8 @@ def stop_descendants():
 def terminated(number, frame):
     stop_descendants()
     sys.stdout.flush()
-    print(f"error: blotra.compare stopped by {signal.Signals(number).name}; its workers and their ngspice runs are "
-          "killed", file=sys.stderr, flush=True)
+    print(f"error: blotra.compare stopped by {signal.Signals(number).name}, after killing its workers and their "
+          "ngspice runs", file=sys.stderr, flush=True)
     os._exit(128 + number)
 
 
