@@ -557,10 +557,7 @@ def test_unwritable_table_fails_before_any_run(tmp_path, monkeypatch, capsys, un
     else:
         (tmp_path / "doc" / "comparison.md").mkdir(parents=True)
     out = tmp_path / "doc" / "comparison.md"
-
-    def never(*arguments):
-        raise AssertionError("the runs started")
-    monkeypatch.setattr(compare, "entries", never)
+    monkeypatch.setattr(compare, "entries", lambda *arguments: pytest.fail("the runs started"))
     assert compare.main(["--out", str(out), "--runs", str(tmp_path / "runs"), "--workers", "1"]) == 1
     assert f"cannot write the comparison table {out}" in one_line(capsys)
 
@@ -577,7 +574,6 @@ def test_runs_folder_that_cannot_be_written_fails_before_any_run(tmp_path, monke
 # Two jobs of the pool each start a child that sleeps, as an ngspice run would, and the pool waits on them.
 POOL = """
 import subprocess
-import sys
 from blotra import compare
 
 
@@ -594,6 +590,13 @@ with compare.termination_guard():
 def descendants(pid):
     table = compare.processes()
     return {child for child in compare.below(table, pid) if table[child][1] != "Z"}
+
+
+def command(pid):
+    try:
+        return pathlib.Path(f"/proc/{pid}/comm").read_text().strip()
+    except OSError:
+        return None
 
 
 def alive(pids):
@@ -613,7 +616,7 @@ def started_pool(tmp_path):
     while time.monotonic() < deadline:
         below = descendants(process.pid)
         table = compare.processes()
-        sleepers = [pid for pid in below if pathlib.Path(f"/proc/{pid}/comm").read_text().strip() == "sleep"]
+        sleepers = [pid for pid in below if command(pid) == "sleep"]
         if len(sleepers) == 2 and all(table[pid][0] in below for pid in sleepers):
             return process, below
         time.sleep(0.05)
