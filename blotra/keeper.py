@@ -44,6 +44,9 @@ TRISTATE = Profile(("A", "TE_B"), "Z", "v(z)", {"low": (1, 0), "high": (0, 0)},
 PROFILES = {"hr_cel2_1": CELEMENT, "hr_cel2k_1": CELEMENT, "hr_einvn_2": TRISTATE}
 
 # WRITE BENCH
+# The keeper is every device of the circuit that X gates with its drain or source on XB.
+NODE = "XB"
+CELLS = characterise.ROOT / "cells"
 SWEEP_STEP = 0.001    # fraction of VDD between the points of the forced sweep of XB
 HOLD_OHMS = 1.0
 OPEN_OHMS = 1e12
@@ -144,6 +147,32 @@ def margins(v_low, v_high, switching, vdd):
     return {"low_pct": low, "high_pct": high, "margin_pct": min(low, high)}
 
 
+# CIRCUIT
+def keeper_devices(cell, cells=CELLS):
+    """The names of the keeper devices in the cell's circuit."""
+    path = pathlib.Path(cells) / cell / f"{cell}.cdl"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise KeeperError(f"{path}: cannot read the circuit ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise KeeperError(f"{path}: the circuit is not text") from None
+    body = re.search(rf"^\.subckt\s+{re.escape(cell)}\b[^\n]*\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise KeeperError(f"{path}: no complete .SUBCKT {cell}")
+    found = []
+    for line in body.group(1).splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "Mm":
+            continue
+        if len(words) < 6:
+            raise KeeperError(f"{path}: {words[0]} lacks its drain, gate, source, bulk or model")
+        drain, gate, source = (word.upper() for word in words[1:4])
+        if gate == CELEMENT.output and NODE in (drain, source):
+            found.append(words[0])
+    return found
+
+
 # DECKS
 def schedule(profile=CELEMENT):
     """(steps, windows, stop): the levels of the two inputs from each time on, (level, input, edge) of each hold, and
@@ -176,6 +205,8 @@ def ports(netlist, cell, profile=CELEMENT):
         text = pathlib.Path(netlist).read_text()
     except OSError as error:
         raise KeeperError(f"{netlist}: cannot read the netlist ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise KeeperError(f"{netlist}: the netlist is not text") from None
     found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]+)$", text, re.M | re.I)
     if not found:
         raise KeeperError(f"{netlist}: no .subckt {cell}")
@@ -230,6 +261,8 @@ def read_columns(path):
         lines = path.read_text().splitlines()
     except OSError:
         raise KeeperError(f"ngspice wrote no {path.name}") from None
+    except UnicodeDecodeError:
+        raise KeeperError(f"{path.name} is not text") from None
     if not lines:
         raise KeeperError(f"{path.name} is empty")
     names = lines[0].split()
@@ -264,14 +297,22 @@ def simulate(deck, name, folder):
         raise KeeperError(str(error)) from None
 
 
+def clear(folder, names):
+    """Removes the files of an earlier run, so that a run that writes none of its own fails."""
+    for name in names:
+        try:
+            (folder / name).unlink(missing_ok=True)
+        except OSError as error:
+            raise KeeperError(f"cannot remove {folder / name} of an earlier run ({error.strerror})") from None
+
+
 def droop(cell, header, netlist, folder, vdd):
     """{high_pct, low_pct, and each hold's own figure}, each level the worse of its holds."""
     if cell not in PROFILES:
         raise KeeperError(f"no droop bench for {cell}, only for {', '.join(PROFILES)}")
     profile = PROFILES[cell]
     folder = pathlib.Path(folder)
-    for name in ("droop.txt", "droop.log"):
-        (folder / name).unlink(missing_ok=True)
+    clear(folder, ("droop.txt", "droop.log"))
     deck, windows = droop_deck(cell, ports(netlist, cell, profile), header, netlist, vdd, profile)
     simulate(deck, "droop", folder)
     columns = read_columns(folder / "droop.txt")
@@ -282,9 +323,10 @@ def droop(cell, header, netlist, folder, vdd):
 
 
 def write(cell, header, netlist, folder, vdd):
+    if not keeper_devices(cell):
+        raise KeeperError(f"{cell} has no keeper device in its circuit, so it has no write bench")
     folder = pathlib.Path(folder)
-    for name in ("low.txt", "high.txt", "sweep.txt", "write.log"):
-        (folder / name).unlink(missing_ok=True)
+    clear(folder, ("low.txt", "high.txt", "sweep.txt", "write.log"))
     simulate(write_deck(cell, ports(netlist, cell), header, netlist, vdd), "write", folder)
     held = {}
     for name in ("low", "high"):

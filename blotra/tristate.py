@@ -171,6 +171,8 @@ def stated(path, cell, pin, control, slew, load):
         text = path.read_text()
     except OSError as error:
         raise TristateError(f"cannot read the Liberty {path} ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise TristateError(f"the Liberty {path} is not text") from None
     library = parse(text)
     if library.attributes.get("time_unit") != "1ns" or library.attributes.get("capacitive_load_unit") != ["1", "pf"]:
         raise TristateError(f"{path}: the time unit is not 1ns or the load unit is not 1 pf")
@@ -211,6 +213,8 @@ def ports(netlist, cell):
         text = pathlib.Path(netlist).read_text()
     except OSError as error:
         raise TristateError(f"{netlist}: cannot read the netlist ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise TristateError(f"{netlist}: the netlist is not text") from None
     found = re.search(rf"^\.subckt\s+{re.escape(cell.name)}\s+([^\n]+)$", text, re.M | re.I)
     if not found or not re.search(rf"^\.ends\b", text[found.end():], re.M | re.I):
         raise TristateError(f"{netlist}: no complete .subckt {cell.name}")
@@ -358,7 +362,7 @@ def corner_liberty(corner, limits=char.LIMITS):
     """The Liberty file that the specification names for the corner."""
     try:
         data = tomllib.loads(pathlib.Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise TristateError(f"{limits}: cannot read the corners ({error})") from None
     found = [item for item in data.get("corner", []) if item.get("name") == corner]
     if len(found) != 1:

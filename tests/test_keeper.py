@@ -141,6 +141,25 @@ def test_sweep_without_one_crossing_fails(output):
         keeper.switching_point([k * 0.1 for k in range(12)], output)
 
 
+# KEEPER DEVICES
+def test_keeper_devices_are_those_that_x_gates_on_xb():
+    assert keeper.keeper_devices("hr_cel2k_1") == ["MN3", "MP3"]
+    assert keeper.keeper_devices("hr_cel2_1") == []
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "hr_cel2k_1.cdl: cannot read the circuit"),
+    ("* nothing\n", "no complete .SUBCKT hr_cel2k_1"),
+    (".SUBCKT hr_cel2k_1 A B X VDD VSS\nMN3 XB X VSS\n.ENDS\n", "MN3 lacks"),
+])
+def test_missing_or_garbled_circuit_fails(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "hr_cel2k_1").mkdir()
+        (tmp_path / "hr_cel2k_1" / "hr_cel2k_1.cdl").write_text(text)
+    with pytest.raises(keeper.KeeperError, match=message):
+        keeper.keeper_devices("hr_cel2k_1", tmp_path)
+
+
 # SCHEDULE AND DECKS
 def test_each_hold_floats_xb_for_the_whole_window():
     steps, windows, stop = keeper.schedule()
@@ -255,22 +274,30 @@ for k in range(int(stop) + 1):
     lines.append(f" {{k * 1e-9:.9e}} {{0.1 if low else 1.15}}")
 pathlib.Path("droop.txt").write_text("\\n".join(lines) + "\\n")
 """
+# Its good write run holds XB at 0.02 V and 1.1 V, and X meets XB at 0.6 V in the sweep.
+GOOD_WRITE = """
+for name, value in (("low", 0.02), ("high", 1.1)):
+    pathlib.Path(f"{name}.txt").write_text(f" vdd v(xdut.xb)\\n 1.2 {value}\\n")
+points = [k * 0.012 for k in range(101)]
+lines = [f" {point:.4f} {point:.4f} {1.2 - point:.4f}" for point in points]
+pathlib.Path("sweep.txt").write_text("\\n".join([" v-sweep v(xdut.xb) v(x)", *lines]) + "\\n")
+"""
 
 
-def command(tmp_path, body, bench="droop"):
+def command(tmp_path, body, bench="droop", cell="hr_cel2k_1"):
     tools = tmp_path / "tools"
     tools.mkdir()
     stand_in = tools / "ngspice"
     stand_in.write_text(STAND_IN.format(python=sys.executable, body=body))
     stand_in.chmod(stand_in.stat().st_mode | stat.S_IEXEC)
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt hr_cel2k_1 A B X VDD VSS\n.ends\n")
+    netlist.write_text(f".subckt {cell} A B X VDD VSS\n.ends\n")
     header = tmp_path / "header.spice"
     header.write_text(".temp 125\n")
     environment = {**os.environ, "PATH": f"{tools}:{os.environ['PATH']}", "SIGNOFF_HEADER": str(header),
                    "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2",
                    "SPICE_USERINIT_DIR": str(tmp_path), "PYTHONPATH": str(ROOT)}
-    return subprocess.run([sys.executable, "-m", "blotra.keeper", bench, "hr_cel2k_1"], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, "-m", "blotra.keeper", bench, cell], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
 
 
@@ -302,6 +329,21 @@ def test_write_command_fails_without_its_sweep(tmp_path):
     result = command(tmp_path, body, "write")
     assert result.returncode != 0
     assert "ngspice wrote no sweep.txt" in result.stderr
+
+
+def test_write_command_prints_the_margins_of_a_cell_with_a_keeper(tmp_path):
+    result = command(tmp_path, GOOD_WRITE, "write")
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    assert figures == pytest.approx({"low_pct": 48.3333, "high_pct": 41.6667, "margin_pct": 41.6667, "vm_pct": 50.0},
+                                    abs=1e-3)
+
+
+def test_write_command_refuses_a_cell_without_keeper_devices(tmp_path):
+    # The stand-in's good run would give hr_cel2_1 a margin, which is only its output inverter's switching point.
+    result = command(tmp_path, GOOD_WRITE, "write", "hr_cel2_1")
+    assert result.returncode != 0 and result.stdout == ""
+    assert result.stderr == "keeper write of hr_cel2_1: hr_cel2_1 has no keeper device in its circuit, so it has no write bench\n"
 
 
 def test_command_fails_outside_signoff():
