@@ -74,6 +74,7 @@ class Circuit:
     devices: list
     nets: set      # every net of the circuit but the rails
     wires: list = dataclasses.field(default_factory=list)    # (net, net) of each resistor, pieces of one wire
+    path: str = None     # the netlist that holds it
 
     def diffusions(self, net):
         """The kinds of diffusion, n and p, that touch a net."""
@@ -203,6 +204,8 @@ def read_circuits(paths):
             text = pathlib.Path(path).read_text()
         except OSError as error:
             raise SeeError(f"{path}: cannot read the netlist ({error.strerror})") from None
+        except UnicodeDecodeError:
+            raise SeeError(f"{path}: the netlist is not text") from None
         current = None
         for number, line in enumerate(logical_lines(text), 1):
             words = line.split()
@@ -213,7 +216,7 @@ def read_circuits(paths):
             if keyword == ".subckt":
                 if current or len(words) < 2:
                     raise SeeError(f"{where}: a .subckt inside another or without a name")
-                current = Circuit(words[1], [port.upper() for port in words[2:]], [], set())
+                current = Circuit(words[1], [port.upper() for port in words[2:]], [], set(), path=str(path))
                 continue
             if keyword == ".ends":
                 if not current:
@@ -253,6 +256,16 @@ def circuit(circuits, name, path="the netlist"):
     if not found.devices:
         raise SeeError(f"{path}: .subckt {name} has no transistor")
     return found
+
+
+def check_devices(cell, found):
+    """Refuses a netlist whose .subckt of the cell has another device count than the fingers that the characteriser
+    counts in the cell's circuit."""
+    if cell.fingers is None:
+        raise SeeError(f"{cell.name}: the circuit's device count is not known")
+    if len(found.devices) != cell.fingers:
+        raise SeeError(f"{found.path or 'the netlist'}: {len(found.devices)} devices, the circuit of {cell.name} "
+                       f"has {cell.fingers} fingers")
 
 
 # STATES
@@ -661,6 +674,11 @@ def study(cell, circuits, header, netlists, vdd, folder, steps=STEPS, step_ns=ST
     driver = circuit(circuits, DRIVER)
     if sorted(dut.ports) != sorted(cell.ports):
         raise SeeError(f"{cell.name}: the netlist's ports {dut.ports} differ from the circuit's {cell.ports}")
+    check_devices(cell, dut)
+    try:
+        check_devices(characterise.describe(DRIVER), driver)
+    except characterise.CharacteriseError as error:
+        raise SeeError(str(error)) from None
     results = []
     late = LATE in strike_times(cell)
     for number, state in enumerate(states(cell)):
@@ -766,6 +784,26 @@ def short(name):
     return re.sub(r"_\d+$", "", name.removeprefix("hr_"))
 
 
+def write_json(path, rows):
+    """Writes the rows under a temporary name beside the path and moves them into place when complete, so that a
+    stopped run leaves no part of a record."""
+    path = pathlib.Path(path)
+    partial = path.with_name(path.name + ".part")
+    try:
+        partial.write_text(json.dumps(rows, indent=1) + "\n")
+        os.replace(partial, path)
+    except OSError as error:
+        raise SeeError(f"cannot write {path} ({error.strerror})") from None
+
+
+def remove_record(path):
+    """Removes the record of an earlier run, so that a run stopped before its own leaves none."""
+    try:
+        pathlib.Path(path).unlink(missing_ok=True)
+    except OSError as error:
+        raise SeeError(f"cannot remove {path} of an earlier run ({error.strerror})") from None
+
+
 def record(cell, results, path):
     """Each group's chosen figure and the strike time that set it, with its figure at every strike time."""
     rows = [{"state": state_text(cell, result.state), "members": list(result.group.members),
@@ -774,7 +812,7 @@ def record(cell, results, path):
              "times": {each.time: {"charge_fc": each.charge_fc, "lost": each.lost, "leaked": each.leaked}
                        for each in result.times}}
             for result in results]
-    pathlib.Path(path).write_text(json.dumps(rows, indent=1) + "\n")
+    write_json(path, rows)
 
 
 def pair_rows(cell, pairs):
@@ -789,7 +827,7 @@ def pair_rows(cell, pairs):
 
 
 def record_pairs(cell, pairs, path):
-    pathlib.Path(path).write_text(json.dumps(pair_rows(cell, pairs), indent=1) + "\n")
+    write_json(path, pair_rows(cell, pairs))
 
 
 def where(cell, result):
@@ -839,16 +877,18 @@ def main(argv=None):
         if len(args.cells) > 2:
             raise SeeError("name one cell, or a keeper cell and its plain cell")
         header, netlist, folder, vdd = signoff_environment()
+        try:
+            cells = [characterise.describe(name) for name in args.cells]
+        except characterise.CharacteriseError as error:
+            raise SeeError(str(error)) from None
+        for name in args.cells:
+            remove_record(folder / f"{name}.json")
         circuits = read_circuits([netlist])
         figures, found = {}, []
-        for name in args.cells:
-            try:
-                cell = characterise.describe(name)
-            except characterise.CharacteriseError as error:
-                raise SeeError(str(error)) from None
+        for name, cell in zip(args.cells, cells):
             results = study(cell, circuits, header, [netlist], vdd, folder / name)
-            record(cell, results, folder / f"{name}.json")
             lowest = least(results)
+            record(cell, results, folder / f"{name}.json")
             found.append(lowest)
             prefix = "" if len(args.cells) == 1 else short(name) + "_"
             if lowest is None:

@@ -1,11 +1,17 @@
 import dataclasses
 import json
 import math
+import os
+import pathlib
+import subprocess
+import sys
 
 import pytest
 
 from blotra import see
 from blotra.see import Circuit, Device, Group, Result, SeeError, State
+
+from conftest import CASES, ROOT
 
 VDD = 1.2
 
@@ -56,9 +62,11 @@ def test_strike_pulls_a_group_at_one_down():
 
 
 def bench_of_inverter():
+    """hr_inv_2 with the two fingers of each device that its extracted netlist holds."""
     cell = see.characterise.describe("hr_inv_2")
-    inverter = Circuit("hr_inv_2", ["A", "Y", "VDD", "VSS"],
-                       [Device("X0", "n", "Y", "A", "VSS"), Device("X1", "p", "Y", "A", "VDD")], {"A", "Y"})
+    devices = [Device("X0", "p", "Y", "A", "VDD"), Device("X1", "n", "VSS", "A", "Y"),
+               Device("X2", "p", "VDD", "A", "Y"), Device("X3", "n", "Y", "A", "VSS")]
+    inverter = Circuit("hr_inv_2", ["A", "Y", "VDD", "VSS"], devices, {"A", "Y"})
     return cell, inverter, inverter, [], ["cells.spice"], VDD
 
 
@@ -203,6 +211,56 @@ def test_netlist_without_the_cell_fails(tmp_path):
         see.circuit(see.read_circuits([path]), "hr_inv_2")
 
 
+def test_netlist_that_is_not_text_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_bytes(b"\xff\xfe")
+    with pytest.raises(SeeError, match="cells.spice: the netlist is not text"):
+        see.read_circuits([path])
+
+
+# DEVICE COUNT
+def netlist_of(tmp_path, deleted):
+    """hr_einvn_2's stand-in and the case hr_inv_2 in one netlist, as signoff gives its cells to a command bench,
+    without the devices that deleted names for each file."""
+    text = ""
+    for name in ("standin/hr_einvn_2.spice", "extracted/hr_inv_2.spice"):
+        for line in (CASES / name).read_text().splitlines():
+            if line.split()[:1] and line.split()[0] in deleted.get(name, ()):
+                continue
+            text += line + "\n"
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return path
+
+
+def test_netlist_with_the_device_count_of_each_circuit_is_taken(tmp_path):
+    circuits = see.read_circuits([netlist_of(tmp_path, {})])
+    for name in ("hr_einvn_2", "hr_inv_2"):
+        see.check_devices(see.characterise.describe(name), see.circuit(circuits, name))
+
+
+@pytest.mark.parametrize("deleted, message", [
+    ({"standin/hr_einvn_2.spice": ("X2", "X8")}, "8 devices, the circuit of hr_einvn_2 has 10 fingers"),
+    ({"extracted/hr_inv_2.spice": ("X3",)}, "3 devices, the circuit of hr_inv_2 has 4 fingers"),
+])
+def test_study_refuses_a_netlist_with_devices_deleted_before_any_run(monkeypatch, tmp_path, deleted, message):
+    path = netlist_of(tmp_path, deleted)
+    monkeypatch.setattr(see, "simulate", lambda *_: pytest.fail("the study ran ngspice"))
+    with pytest.raises(SeeError, match=f"cells.spice: {message}"):
+        see.study(see.characterise.describe("hr_einvn_2"), see.read_circuits([path]), [], [path], VDD,
+                  tmp_path / "run")
+
+
+def test_command_refuses_a_netlist_with_two_devices_deleted_in_one_line(tmp_path):
+    path = netlist_of(tmp_path, {"standin/hr_einvn_2.spice": ("X2", "X8")})
+    environment = {**os.environ, "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(path),
+                   "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD)}
+    result = subprocess.run([sys.executable, "-m", "blotra.see", "hr_einvn_2"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0 and result.stdout == ""
+    assert result.stderr == f"see of hr_einvn_2: {path}: 8 devices, the circuit of hr_einvn_2 has 10 fingers\n"
+
+
 def test_failing_ngspice_run_fails(tmp_path):
     deck = "* broken\nX1 n 0 nothing_of_the_kind\nR1 n 0 1\n.control\ntran 1p 1n\nquit\n.endc\n.end\n"
     with pytest.raises(SeeError, match="ngspice failed"):
@@ -320,12 +378,16 @@ def held(charge):
     return Result(State((0, 1), 1, ((1, 1), (0, 1))), Group(("ps", "xb"), 0, "ps"), charge, True)
 
 
-def run_command(monkeypatch, tmp_path, capsys, charges):
+def signoff_environment(monkeypatch, tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(GOOD)
     for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", netlist),
                         ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", VDD)):
         monkeypatch.setenv(name, str(value))
+
+
+def run_command(monkeypatch, tmp_path, capsys, charges):
+    signoff_environment(monkeypatch, tmp_path)
     monkeypatch.setattr(see, "study", lambda cell, *_: [held(charges[cell.name])])
     code = see.main(list(charges))
     return code, capsys.readouterr().out
@@ -361,6 +423,53 @@ def test_command_of_one_cell_prints_its_least_and_fails_without_its_netlist(monk
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
     assert see.main(["hr_cel2_1"]) == 1
     assert "cannot read the netlist" in capsys.readouterr().err
+
+
+# RECORDS
+def test_stopped_run_leaves_no_record_of_an_earlier_run(monkeypatch, tmp_path):
+    for name in ("hr_cel2k_1", "hr_cel2_1"):
+        see.record(see.characterise.describe(name), [held(4.0)], tmp_path / f"{name}.json")
+    signoff_environment(monkeypatch, tmp_path)
+
+    def study(cell, *_):
+        if cell.name == "hr_cel2_1":
+            raise KeyboardInterrupt
+        return [held(7.0)]
+    monkeypatch.setattr(see, "study", study)
+    with pytest.raises(KeyboardInterrupt):
+        see.main(["hr_cel2k_1", "hr_cel2_1"])
+    assert json.loads((tmp_path / "hr_cel2k_1.json").read_text())[0]["charge_fc"] == 7.0
+    assert not (tmp_path / "hr_cel2_1.json").exists()
+
+
+def test_record_stopped_while_it_is_written_leaves_no_record(monkeypatch, tmp_path):
+    path = tmp_path / "hr_cel2_1.json"
+    write_text = pathlib.Path.write_text
+
+    def stopped(self, text, *arguments, **keywords):
+        write_text(self, text[:len(text) // 2])
+        raise KeyboardInterrupt
+    monkeypatch.setattr(pathlib.Path, "write_text", stopped)
+    with pytest.raises(KeyboardInterrupt):
+        see.record(see.characterise.describe("hr_cel2_1"), [held(4.0)], path)
+    monkeypatch.undo()
+    assert not path.exists()
+    see.record(see.characterise.describe("hr_cel2_1"), [held(4.0)], path)
+    assert json.loads(path.read_text())[0]["charge_fc"] == 4.0
+
+
+@pytest.mark.parametrize("blocked, message", [("hr_cel2_1.json", "cannot remove {} of an earlier run"),
+                                              ("hr_cel2_1.json.part", "cannot write {}")])
+def test_record_that_cannot_be_removed_or_written_fails_in_one_line(monkeypatch, tmp_path, capsys, blocked, message):
+    # A folder at the path stops the removal and the write for root as well.
+    (tmp_path / blocked).mkdir()
+    signoff_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(see, "study", lambda cell, *_: [held(4.0)])
+    assert see.main(["hr_cel2_1"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("see of hr_cel2_1: " + message.format(tmp_path / "hr_cel2_1.json"))
+    assert len(captured.err.splitlines()) == 1
 
 
 # PAIR RULE
