@@ -1,5 +1,7 @@
 import importlib.util
 import json
+import subprocess
+import sys
 
 import pytest
 
@@ -103,11 +105,88 @@ def test_record_without_a_strike_time_or_with_a_garbled_figure_fails(tmp_path, g
         tables().read(tmp_path, "hr_cel2_1", "tt")
 
 
+def without(given, *keys):
+    """The group without the keys, each a path into it."""
+    given = json.loads(json.dumps(given))
+    for key in keys:
+        inside = given
+        for step in key[:-1]:
+            inside = inside[step]
+        del inside[key[-1]]
+    return given
+
+
+@pytest.mark.parametrize("garbled", [
+    lambda given: without(given, ("struck",)),
+    lambda given: without(given, ("lost",)),
+    lambda given: without(given, ("state",)),
+    lambda given: without(given, ("times", "late", "leaked")),
+    lambda given: without(given, ("times", "early", "charge_fc")),
+    lambda given: {**given, "members": [1]},
+    lambda given: {**given, "members": []},
+    lambda given: {**given, "struck": 5},
+    lambda given: {**given, "times": ["early", "late"]},
+    lambda given: {**given, "times": {"early": given["times"]["early"], "late": 3.9}}],
+    ids=["no struck", "no lost", "no state", "no late leaked", "no early charge", "a number as member", "no member",
+         "a number as struck", "times as a list", "a number as late"])
+def test_group_without_a_key_that_the_tables_read_fails(tmp_path, garbled):
+    write(tmp_path, "hr_cel2_1", "tt", [row(["X"], 58.7), garbled(row(["xb"], 4.3, 3.9))])
+    with pytest.raises(SystemExit, match="group 2 is garbled"):
+        tables().read(tmp_path, "hr_cel2_1", "tt")
+
+
+@pytest.mark.parametrize("rows, message", [([], "no group"), ({}, "not a list of groups"),
+                                           ([{**row(["ps"], 2.0), "struck": None}], "no struck group")])
+def test_record_of_no_group_or_no_struck_group_fails(tmp_path, rows, message):
+    write(tmp_path, "hr_cel2_1", "tt", rows)
+    with pytest.raises(SystemExit, match=message):
+        tables().read(tmp_path, "hr_cel2_1", "tt")
+
+
+def test_record_that_is_not_text_fails(tmp_path):
+    path = write(tmp_path, "hr_cel2_1", "tt", [])
+    path.write_bytes(b"\xff\xfe")
+    with pytest.raises(SystemExit, match="cannot read"):
+        tables().read(tmp_path, "hr_cel2_1", "tt")
+
+
+@pytest.mark.parametrize("pairs", [{}, "pairs", 3])
+def test_pair_record_that_is_not_a_list_fails(tmp_path, pairs):
+    module = tables()
+    folder = tmp_path / module.SPACING["hr_cel2_1"] / "tt"
+    folder.mkdir(parents=True)
+    (folder / "hr_cel2_1.spacing.json").write_text(json.dumps(pairs))
+    with pytest.raises(SystemExit, match="not a list of pairs"):
+        module.read(tmp_path, "hr_cel2_1", "tt", module.SPACING, ".spacing.json")
+
+
+@pytest.mark.parametrize("empty", ["[]", "{}"])
+def test_command_on_an_empty_record_fails_in_one_line_naming_it(tmp_path, empty):
+    # Every record but one holds a group, so that only the empty one can stop the tables.
+    module = tables()
+    for corner in module.CORNERS:
+        for cell in module.BENCHES:
+            write(tmp_path, cell, corner, [row(["ns", "xb"], 4.29, 3.86)])
+    values(tmp_path, [f"{module.MARGIN},{corner},2.5,fC,layout" for corner in module.CORNERS])
+    path = write(tmp_path, "hr_cel2_1", "tt", [])
+    path.write_text(empty)
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "see_tables.py"), str(tmp_path)],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0 and result.stdout == ""
+    assert result.stderr.startswith(f"cannot read {path} (") and len(result.stderr.splitlines()) == 1
+
+
+def test_margins_that_are_not_text_fail(tmp_path):
+    (tmp_path / "values.csv").write_bytes(b"\xff\xfe")
+    with pytest.raises(SystemExit, match="cannot read"):
+        tables().margins(tmp_path)
+
+
 def test_record_of_a_group_that_is_not_struck_needs_no_strike_time(tmp_path):
     given = {"state": "A=1 B=0 X=0", "members": ["ps"], "level": 1, "struck": None, "charge_fc": None, "lost": None,
              "time": None, "times": {}}
-    write(tmp_path, "hr_cel2_1", "tt", [given])
-    assert tables().read(tmp_path, "hr_cel2_1", "tt") == [given]
+    write(tmp_path, "hr_cel2_1", "tt", [given, row(["X"], 58.7)])
+    assert tables().read(tmp_path, "hr_cel2_1", "tt") == [given, row(["X"], 58.7)]
 
 
 def values(folder, lines):

@@ -26,10 +26,12 @@ def read(folder, cell, corner, benches=BENCHES, suffix=".json"):
     path = pathlib.Path(folder) / benches[cell] / corner / f"{cell}{suffix}"
     try:
         rows = json.loads(path.read_text())
-    except (OSError, json.JSONDecodeError) as error:
+    except (OSError, ValueError) as error:
         fail(path, error)
     if suffix == ".json":
         check(rows, path)
+    elif not isinstance(rows, list):
+        fail(path, "not a list of pairs")
     return rows
 
 
@@ -46,26 +48,37 @@ def order(charge):
     return float("inf") if charge is None else charge
 
 
+def is_text(value):
+    return isinstance(value, str) and value != ""
+
+
 def check(rows, path):
-    """Fails on a record that is not a list of groups, or on a struck group without its figure at each strike time
-    or whose chosen figure is not the lesser of them."""
+    """Fails on a record that is not a list of groups or has no struck group, on a group without the keys that the
+    tables read, or on a struck group without its figure at each strike time or whose chosen figure is not the
+    lesser of them."""
     if not isinstance(rows, list):
         fail(path, "not a list of groups")
+    if not rows:
+        fail(path, "no group")
     for number, row in enumerate(rows, 1):
         try:
-            ok = (isinstance(row["state"], str) and isinstance(row["members"], list) and row["level"] in (0, 1)
-                  and known(row["charge_fc"]))
+            ok = (is_text(row["state"]) and isinstance(row["members"], list) and row["members"]
+                  and all(is_text(member) for member in row["members"]) and row["level"] in (0, 1)
+                  and (row["struck"] is None or is_text(row["struck"])) and known(row["charge_fc"]))
             if ok and row["struck"]:
                 times = row["times"]
-                ok = (sorted(times) == sorted(TIMES) and row["time"] in TIMES
-                      and all(known(times[time]["charge_fc"]) and times[time]["leaked"] in (True, False)
-                              for time in TIMES)
+                ok = (isinstance(times, dict) and sorted(times) == sorted(TIMES) and row["time"] in TIMES
+                      and row["lost"] in (True, False, None)
+                      and all(isinstance(times[time], dict) and known(times[time]["charge_fc"])
+                              and times[time]["leaked"] in (True, False) for time in TIMES)
                       and row["charge_fc"] == times[row["time"]]["charge_fc"]
                       and order(row["charge_fc"]) == min(order(times[time]["charge_fc"]) for time in TIMES))
         except (KeyError, TypeError):
             ok = False
         if not ok:
             fail(path, f"group {number} is garbled or lacks a strike time")
+    if not any(row["struck"] for row in rows):
+        fail(path, "no struck group, which blotra.see refuses")
 
 
 def charge(figure, leaked=False):
@@ -108,7 +121,7 @@ def margins(folder):
     try:
         with open(path, newline="") as stream:
             rows = [row for row in csv.DictReader(stream) if row.get("row") == MARGIN]
-    except OSError as error:
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
         fail(path, error)
     found = {}
     for row in rows:
