@@ -195,6 +195,13 @@ def test_ports_of_the_cell_are_read_from_the_netlist(tmp_path):
         keeper.ports(netlist, "hr_cel2k_1")
 
 
+def test_netlist_that_is_not_text_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_bytes(b"\xff\xfe")
+    with pytest.raises(keeper.KeeperError, match="cells.spice: the netlist is not text"):
+        keeper.ports(netlist, "hr_cel2k_1")
+
+
 def test_three_state_output_floats_when_disabled():
     steps, windows, stop = keeper.schedule(keeper.TRISTATE)
     assert [(level, mover) for level, mover, _ in windows] == [("low", "TE_B"), ("high", "TE_B")]

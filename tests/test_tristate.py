@@ -588,6 +588,17 @@ def test_missing_or_garbled_netlist_fails(tmp_path, cell, text, message):
         tristate.ports(path, cell)
 
 
+def test_files_that_are_not_text_fail(tmp_path, cell):
+    path = tmp_path / "binary"
+    path.write_bytes(b"\xff\xfe")
+    with pytest.raises(tristate.TristateError, match="binary: the netlist is not text"):
+        tristate.ports(path, cell)
+    with pytest.raises(tristate.TristateError, match="the Liberty .*binary is not text"):
+        stated(path)
+    with pytest.raises(tristate.TristateError, match="binary: cannot read the corners"):
+        tristate.corner_liberty("tt", path)
+
+
 ECHOED = "sweep 0 -3.6e-15 3.6e-15\nsweep 1 -3.6e-15 3.6e-15\ndisable rise 2.3e-10 0.1 2.9e-10\ndisable fall 2.3e-10 1.0 2.5e-10\n"
 
 
