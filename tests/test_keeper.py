@@ -350,7 +350,8 @@ def test_write_command_refuses_a_cell_without_keeper_devices(tmp_path):
     # The stand-in's good run would give hr_cel2_1 a margin, which is only its output inverter's switching point.
     result = command(tmp_path, GOOD_WRITE, "write", "hr_cel2_1")
     assert result.returncode != 0 and result.stdout == ""
-    assert result.stderr == "keeper write of hr_cel2_1: hr_cel2_1 has no keeper device in its circuit, so it has no write bench\n"
+    assert result.stderr == ("keeper write of hr_cel2_1: hr_cel2_1 has no keeper device in its circuit, "
+                             "so it has no write bench\n")
 
 
 def test_command_fails_outside_signoff():
