@@ -1,14 +1,18 @@
 import argparse
 import collections
+import ctypes
 import dataclasses
 import itertools
 import json
 import math
+import multiprocessing
 import os
 import pathlib
 import re
+import signal
 import subprocess
 import sys
+import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 
@@ -406,13 +410,21 @@ def netlist(cell, folder=EXTRACTED):
     order = match.group(1).split()
     if sorted(order) != sorted(cell.ports):
         raise CharacteriseError(f"{path}: ports {order} differ from the circuit's {cell.ports}")
-    body = text[match.end():match.end() + end.start()].splitlines()
-    devices = sum(1 for line in body if line[:1] in ("X", "x") and re.search(r"\bsg13_lv_[np]mos\b", line))
+    check_device_count(cell, count_devices(text[match.end():match.end() + end.start()]), path)
+    return path, order
+
+
+def count_devices(body):
+    """The transistors in the body of a .subckt of Magic's extraction."""
+    return sum(1 for line in body.splitlines() if line[:1] in ("X", "x") and re.search(r"\bsg13_lv_[np]mos\b", line))
+
+
+def check_device_count(cell, devices, path):
+    """Refuses a netlist whose .subckt of the cell has another device count than the fingers of its circuit."""
     if cell.fingers is None:
         raise CharacteriseError(f"{cell.name}: the circuit's device count is not known")
     if devices != cell.fingers:
         raise CharacteriseError(f"{path}: {devices} devices, the circuit of {cell.name} has {cell.fingers} fingers")
-    return path, order
 
 
 def loads(cell):
@@ -969,6 +981,90 @@ def job(task):
     return task, read_static(run(deck, folder), cell, corner, states)
 
 
+# POOL
+# The prctl option that has the kernel signal a process when the thread that forked it ends.
+PR_SET_PDEATHSIG = 1
+
+
+def processes():
+    """{pid: (parent pid, state)} of every process that /proc lists."""
+    found = {}
+    for entry in pathlib.Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            text = (entry / "stat").read_text()
+        except OSError:
+            continue
+        # The command name stands in parentheses and may hold spaces, so the fields are read after its last one.
+        fields = text.rpartition(")")[2].split()
+        found[int(entry.name)] = (int(fields[1]), fields[0])
+    return found
+
+
+def below(table, pid):
+    """The processes under pid in a table of processes: its children, theirs, and so on."""
+    found, parents = set(), {pid}
+    while parents:
+        parents = {child for child, (parent, _) in table.items() if parent in parents} - found
+        found |= parents
+    return found
+
+
+def send(pid, number):
+    try:
+        os.kill(pid, number)
+    except ProcessLookupError:
+        pass
+
+
+def stop_descendants():
+    """Kills every process under this one: the pool's workers and the ngspice runs that they started.
+
+    Each is paused first, and the list is read again until every one has stopped and no new one has appeared, so that
+    no worker starts an ngspice run between the list and the kill."""
+    paused = set()
+    deadline = time.monotonic() + 5
+    while time.monotonic() < deadline:
+        table = processes()
+        found = below(table, os.getpid()) - paused
+        running = [pid for pid in paused if pid in table and table[pid][1] not in "tTZX"]
+        if not found and not running:
+            break
+        for pid in found:
+            send(pid, signal.SIGSTOP)
+        paused |= found
+        time.sleep(0.005)
+    for pid in paused:
+        send(pid, signal.SIGKILL)
+
+
+def end_worker(number, frame):
+    stop_descendants()
+    os._exit(128 + number)
+
+
+def start_worker(parent):
+    """A worker ends with the process that forked it, and takes its ngspice runs with it.
+
+    That process may be killed with no chance to stop the pool, so the kernel signals each worker then."""
+    signal.signal(signal.SIGTERM, end_worker)
+    libc = ctypes.CDLL(None, use_errno=True)
+    if libc.prctl(PR_SET_PDEATHSIG, signal.SIGTERM, 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl cannot set the death signal of a worker")
+    # The parent may have ended before the death signal was set.
+    if os.getppid() != parent:
+        end_worker(signal.SIGTERM, None)
+
+
+def map_jobs(work, tasks, workers):
+    """The value of each task in order, from a pool whose workers end with this process."""
+    # Workers are forked, so that each one is a child of the thread that asks for its death signal.
+    with ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("fork"),
+                             initializer=start_worker, initargs=(os.getpid(),)) as pool:
+        yield from pool.map(work, tasks)
+
+
 def characterise(names, corner_names=None, extracted=EXTRACTED, runs=RUNS, workers=None, cells=None):
     """{corner: {cell: {"arcs": [(arc, points)], "leakage": ..., "capacitance": ...}}}.
 
@@ -985,11 +1081,10 @@ def characterise(names, corner_names=None, extracted=EXTRACTED, runs=RUNS, worke
             tasks += [("arc", cell, corner, arc, str(extracted), str(runs)) for arc in arcs(cell)]
     results = {corner.name: {name: {"arcs": [], "leakage": {}, "capacitance": {}} for name in cells} for corner in chosen}
     workers = workers or len(os.sched_getaffinity(0))
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        for (kind, cell, corner, arc, *_), value in pool.map(job, tasks):
-            entry = results[corner.name][cell.name]
-            if kind == "arc":
-                entry["arcs"].append((arc, value))
-            else:
-                entry["leakage"], entry["capacitance"] = value
+    for (kind, cell, corner, arc, *_), value in map_jobs(job, tasks, workers):
+        entry = results[corner.name][cell.name]
+        if kind == "arc":
+            entry["arcs"].append((arc, value))
+        else:
+            entry["leakage"], entry["capacitance"] = value
     return results, cells, {corner.name: corner for corner in chosen}, len(tasks)

@@ -1,6 +1,5 @@
 import argparse
 import contextlib
-import ctypes
 import dataclasses
 import functools
 import itertools
@@ -422,65 +421,8 @@ class Study:
 
 
 # POOL
-# The prctl option that has the kernel signal a process when the thread that forked it ends.
-PR_SET_PDEATHSIG = 1
-
-
-def processes():
-    """{pid: (parent pid, state)} of every process that /proc lists."""
-    found = {}
-    for entry in pathlib.Path("/proc").iterdir():
-        if not entry.name.isdigit():
-            continue
-        try:
-            text = (entry / "stat").read_text()
-        except OSError:
-            continue
-        # The command name stands in parentheses and may hold spaces, so the fields are read after its last one.
-        fields = text.rpartition(")")[2].split()
-        found[int(entry.name)] = (int(fields[1]), fields[0])
-    return found
-
-
-def below(table, pid):
-    """The processes under pid in a table of processes: its children, theirs, and so on."""
-    found, parents = set(), {pid}
-    while parents:
-        parents = {child for child, (parent, _) in table.items() if parent in parents} - found
-        found |= parents
-    return found
-
-
-def send(pid, number):
-    try:
-        os.kill(pid, number)
-    except ProcessLookupError:
-        pass
-
-
-def stop_descendants():
-    """Kills every process under this one: the pool's workers and the ngspice runs that they started.
-
-    Each is paused first, and the list is read again until every one has stopped and no new one has appeared, so that
-    no worker starts an ngspice run between the list and the kill."""
-    paused = set()
-    deadline = time.monotonic() + 5
-    while time.monotonic() < deadline:
-        table = processes()
-        found = below(table, os.getpid()) - paused
-        running = [pid for pid in paused if pid in table and table[pid][1] not in "tTZX"]
-        if not found and not running:
-            break
-        for pid in found:
-            send(pid, signal.SIGSTOP)
-        paused |= found
-        time.sleep(0.005)
-    for pid in paused:
-        send(pid, signal.SIGKILL)
-
-
 def terminated(number, frame):
-    stop_descendants()
+    char.stop_descendants()
     sys.stdout.flush()
     print(f"error: blotra.compare stopped by {signal.Signals(number).name}, after killing its workers and their "
           "ngspice runs", file=sys.stderr, flush=True)
@@ -497,24 +439,6 @@ def termination_guard():
         signal.signal(signal.SIGTERM, previous)
 
 
-def end_worker(number, frame):
-    stop_descendants()
-    os._exit(128 + number)
-
-
-def start_worker(parent):
-    """A worker ends with the process that forked it, and takes its ngspice runs with it.
-
-    That process may be killed with no chance to stop the pool, so the kernel signals each worker then."""
-    signal.signal(signal.SIGTERM, end_worker)
-    libc = ctypes.CDLL(None, use_errno=True)
-    if libc.prctl(PR_SET_PDEATHSIG, signal.SIGTERM, 0, 0, 0) != 0:
-        raise OSError(ctypes.get_errno(), "prctl cannot set the death signal of a worker")
-    # The parent may have ended before the death signal was set.
-    if os.getppid() != parent:
-        end_worker(signal.SIGTERM, None)
-
-
 def run_jobs(tasks, workers, take, work=job):
     """Runs each task as a job of one pool, and the tasks that take(task, value) returns as each job ends.
 
@@ -522,7 +446,7 @@ def run_jobs(tasks, workers, take, work=job):
     failures = []
     # Workers are forked, so that each one is a child of the thread that asks for its death signal.
     with ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("fork"),
-                             initializer=start_worker, initargs=(os.getpid(),)) as pool:
+                             initializer=char.start_worker, initargs=(os.getpid(),)) as pool:
         pending = {pool.submit(work, task) for task in tasks}
         while pending:
             done, pending = wait(pending, return_when=FIRST_COMPLETED)

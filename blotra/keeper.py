@@ -200,7 +200,7 @@ def source(name, steps, vdd, profile=CELEMENT):
     return f"V{name} {name.lower()} 0 PWL({' '.join(points)})"
 
 
-def ports(netlist, cell, profile=CELEMENT):
+def ports(netlist, cell, profile=CELEMENT, cells=CELLS):
     try:
         text = pathlib.Path(netlist).read_text()
     except OSError as error:
@@ -214,6 +214,14 @@ def ports(netlist, cell, profile=CELEMENT):
     expected = sorted([*profile.inputs, profile.output, "VDD", "VSS"])
     if sorted(order) != expected:
         raise KeeperError(f"{netlist}: {cell} has ports {order}, not {' '.join(expected)}")
+    end = re.search(r"^\.ends\b", text[found.end():], re.M | re.I)
+    if not end:
+        raise KeeperError(f"{netlist}: no complete .subckt {cell}")
+    try:
+        characterise.check_device_count(characterise.describe(cell, cells),
+                                        characterise.count_devices(text[found.end():found.end() + end.start()]), netlist)
+    except characterise.CharacteriseError as error:
+        raise KeeperError(str(error)) from None
     return order
 
 

@@ -259,13 +259,11 @@ def circuit(circuits, name, path="the netlist"):
 
 
 def check_devices(cell, found):
-    """Refuses a netlist whose .subckt of the cell has another device count than the fingers that the characteriser
-    counts in the cell's circuit."""
-    if cell.fingers is None:
-        raise SeeError(f"{cell.name}: the circuit's device count is not known")
-    if len(found.devices) != cell.fingers:
-        raise SeeError(f"{found.path or 'the netlist'}: {len(found.devices)} devices, the circuit of {cell.name} "
-                       f"has {cell.fingers} fingers")
+    """Refuses a netlist whose .subckt of the cell has another device count than the fingers of its circuit."""
+    try:
+        characterise.check_device_count(cell, len(found.devices), found.path or "the netlist")
+    except characterise.CharacteriseError as error:
+        raise SeeError(str(error)) from None
 
 
 # STATES

@@ -332,14 +332,16 @@ def bench_main(arguments):
         netlist = arguments.netlist
     else:
         header, netlist, folder, vdd = see.signoff_environment()
+        for suffix in (".json", ".pairs.json", ".spacing.json"):
+            see.remove_record(folder / f"{cell.name}{suffix}")
         corners = search_corners(cell.name)
         corner = see.environment_value("SIGNOFF_CORNER")
         if corners is not None and corner not in corners:
             # The single-group study alone serves the rows of other corners, since the pair search is the costly part.
             circuits = see.read_circuits([netlist])
             results = see.study(cell, circuits, header, [netlist], vdd, folder / cell.name)
-            see.record(cell, results, folder / f"{cell.name}.json")
             print_least_charge(cell, results)
+            see.record(cell, results, folder / f"{cell.name}.json")
             print(f"{cell.name}: no pair search at {corner}, since the spacing row names {', '.join(corners)}",
                   file=sys.stderr)
             return
@@ -353,15 +355,15 @@ def bench_main(arguments):
         circuits = see.read_circuits([netlist])
         results = see.study(cell, circuits, header, [netlist], vdd, folder / cell.name)
         found = see.pair_study(cell, circuits, header, [netlist], vdd, folder / cell.name, results)
+        print_least_charge(cell, results)
         see.record(cell, results, folder / f"{cell.name}.json")
         see.record_pairs(cell, found, folder / f"{cell.name}.pairs.json")
         pairs = read_pairs(folder / f"{cell.name}.pairs.json")
-        print_least_charge(cell, results)
     measured = pair_distances(cell.name, cell.inputs, pairs, diffusions, arguments.layouts, arguments.def_path,
                               arguments.gds)
     if not arguments.pairs:
         rows = [{**pair, "distance_um": apart, "where": where} for pair, apart, where in measured]
-        (folder / f"{cell.name}.spacing.json").write_text(json.dumps(rows, indent=1) + "\n")
+        see.write_json(folder / f"{cell.name}.spacing.json", rows)
     for pair, apart, where in measured:
         verdict = "below" if apart < limit else "at least"
         print(f"{cell.name}: {pair_text(pair)}, {apart:.3f} um apart in {where}, {verdict} {limit:g} um", file=sys.stderr)

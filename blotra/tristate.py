@@ -221,6 +221,11 @@ def ports(netlist, cell):
     order = found.group(1).split()
     if sorted(order) != sorted(cell.ports):
         raise TristateError(f"{netlist}: {cell.name} has ports {order}, not {cell.ports}")
+    end = re.search(r"^\.ends\b", text[found.end():], re.M | re.I)
+    try:
+        char.check_device_count(cell, char.count_devices(text[found.end():found.end() + end.start()]), netlist)
+    except char.CharacteriseError as error:
+        raise TristateError(str(error)) from None
     return order
 
 

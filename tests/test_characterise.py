@@ -4,7 +4,7 @@ import pytest
 
 from blotra import characterise as char, liberty
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, started_pool, survivors
 
 
 @pytest.fixture
@@ -205,3 +205,26 @@ def test_skewed_corner_runs_without_liberty(tmp_path):
     assert liberty.main(["hr_tap", "--corners", "fs", "--out", str(tmp_path)]) == 0
     assert list(tmp_path.glob("*.lib")) == []
     assert list(json.loads((tmp_path / "figures.json").read_text())) == ["fs"]
+
+
+# STOPPED POOL
+# Two jobs of the characterisation's pool each start a child that sleeps, as an ngspice run would.
+POOL = """
+import subprocess
+from blotra import characterise
+
+
+def sleeper(task):
+    subprocess.run(["sleep", "300"])
+    return task
+
+
+list(characterise.map_jobs(sleeper, [0, 1], 2))
+"""
+
+
+def test_killed_characterisation_takes_its_workers_and_their_runs_with_it(tmp_path):
+    process, below = started_pool(tmp_path, POOL)
+    process.kill()
+    process.wait(timeout=30)
+    assert survivors(below) == set()

@@ -15,7 +15,7 @@ import pytest
 from blotra import characterise as char
 from blotra import compare, keeper, kit, see
 
-from conftest import ROOT
+from conftest import ROOT, started_pool, survivors
 
 
 def group(state, output, members, level, struck, charge):
@@ -587,56 +587,8 @@ with compare.termination_guard():
 """
 
 
-def descendants(pid):
-    table = compare.processes()
-    return {child for child in compare.below(table, pid) if table[child][1] != "Z"}
-
-
-def command(pid):
-    try:
-        return pathlib.Path(f"/proc/{pid}/comm").read_text().strip()
-    except OSError:
-        return None
-
-
-def alive(pids):
-    table = compare.processes()
-    return {pid for pid in pids if pid in table and table[pid][1] not in "ZX"}
-
-
-def started_pool(tmp_path):
-    """The pool's process and every process under it once both sleepers run. Its output goes to files, which the
-    workers cannot hold open as they would hold a pipe."""
-    script = tmp_path / "pool.py"
-    script.write_text(POOL)
-    with open(tmp_path / "pool.err", "w") as error:
-        process = subprocess.Popen([sys.executable, str(script)], cwd=ROOT, env={**os.environ, "PYTHONPATH": str(ROOT)},
-                                   stdout=subprocess.DEVNULL, stderr=error)
-    deadline = time.monotonic() + 30
-    while time.monotonic() < deadline:
-        below = descendants(process.pid)
-        table = compare.processes()
-        sleepers = [pid for pid in below if command(pid) == "sleep"]
-        if len(sleepers) == 2 and all(table[pid][0] in below for pid in sleepers):
-            return process, below
-        time.sleep(0.05)
-    process.kill()
-    pytest.fail("the pool's sleepers did not start within 30 s")
-
-
-def survivors(pids):
-    """The processes that are still alive 10 s on, each then killed so that a failed case leaves none behind."""
-    deadline = time.monotonic() + 10
-    while alive(pids) and time.monotonic() < deadline:
-        time.sleep(0.05)
-    found = alive(pids)
-    for pid in found:
-        compare.send(pid, signal.SIGKILL)
-    return found
-
-
 def test_sigterm_to_compare_kills_its_workers_and_their_runs(tmp_path):
-    process, below = started_pool(tmp_path)
+    process, below = started_pool(tmp_path, POOL)
     process.send_signal(signal.SIGTERM)
     process.wait(timeout=30)
     assert survivors(below) == set()
@@ -646,7 +598,7 @@ def test_sigterm_to_compare_kills_its_workers_and_their_runs(tmp_path):
 
 
 def test_killed_compare_takes_its_workers_and_their_runs_with_it(tmp_path):
-    process, below = started_pool(tmp_path)
+    process, below = started_pool(tmp_path, POOL)
     process.kill()
     process.wait(timeout=30)
     assert survivors(below) == set()

@@ -9,7 +9,14 @@ import pytest
 
 from blotra import keeper
 
-from conftest import ROOT
+from conftest import CASES, ROOT
+
+
+def subcircuit(cell, ports):
+    """The stand-in netlist of a cell, with its devices under the port order given."""
+    text = (CASES / "standin" / f"{cell}.spice").read_text()
+    body = text[text.index("\n", text.index(".subckt")) + 1:]
+    return f".subckt {cell} {ports}\n{body}"
 
 VDD = 1.2
 EDGE = 20e-9
@@ -185,13 +192,21 @@ def test_inputs_move_in_fifty_picoseconds():
 
 def test_ports_of_the_cell_are_read_from_the_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt hr_cel2k_1 VDD VSS A B X\n.ends\n")
+    netlist.write_text(subcircuit("hr_cel2k_1", "VDD VSS A B X"))
     order = keeper.ports(netlist, "hr_cel2k_1")
     assert keeper.instance("hr_cel2k_1", order) == "XDUT vdd vss a b x hr_cel2k_1"
     with pytest.raises(keeper.KeeperError, match="no .subckt hr_cel2_1"):
         keeper.ports(netlist, "hr_cel2_1")
-    netlist.write_text(".subckt hr_cel2k_1 A B Y VDD VSS\n.ends\n")
+    netlist.write_text(subcircuit("hr_cel2k_1", "A B Y VDD VSS"))
     with pytest.raises(keeper.KeeperError, match="not A B VDD VSS X"):
+        keeper.ports(netlist, "hr_cel2k_1")
+
+
+def test_netlist_with_a_device_deleted_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    lines = subcircuit("hr_cel2k_1", "A B X VDD VSS").splitlines(keepends=True)
+    netlist.write_text("".join(line for line in lines if not line.startswith("X6 XB X VSS")))
+    with pytest.raises(keeper.KeeperError, match="cells.spice: 7 devices, the circuit of hr_cel2k_1 has 8 fingers"):
         keeper.ports(netlist, "hr_cel2k_1")
 
 
@@ -215,7 +230,7 @@ def test_three_state_output_floats_when_disabled():
 
 def test_three_state_droop_deck_loads_and_probes_z(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt hr_einvn_2 A TE_B Z VDD VSS\n.ends\n")
+    netlist.write_text(subcircuit("hr_einvn_2", "A TE_B Z VDD VSS"))
     order = keeper.ports(netlist, "hr_einvn_2", keeper.TRISTATE)
     deck, _ = keeper.droop_deck("hr_einvn_2", order, "header.spice", str(netlist), 1.2, keeper.TRISTATE)
     assert "XDUT a te_b z vdd vss hr_einvn_2" in deck
@@ -298,7 +313,7 @@ def command(tmp_path, body, bench="droop", cell="hr_cel2k_1"):
     stand_in.write_text(STAND_IN.format(python=sys.executable, body=body))
     stand_in.chmod(stand_in.stat().st_mode | stat.S_IEXEC)
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(f".subckt {cell} A B X VDD VSS\n.ends\n")
+    netlist.write_text(subcircuit(cell, "A B X VDD VSS"))
     header = tmp_path / "header.spice"
     header.write_text(".temp 125\n")
     environment = {**os.environ, "PATH": f"{tools}:{os.environ['PATH']}", "SIGNOFF_HEADER": str(header),

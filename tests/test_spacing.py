@@ -336,6 +336,19 @@ def test_bench_where_no_group_upsets_prints_no_least_charge(corner_bench, monkey
     assert "every sensitive group withstands" in captured.err
 
 
+def test_bench_stopped_in_its_search_leaves_no_record_of_an_earlier_run(corner_bench, monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    for suffix in (".json", ".pairs.json", ".spacing.json"):
+        (tmp_path / f"hr_cel2_1{suffix}").write_text("[]\n")
+
+    def study(*arguments):
+        raise KeyboardInterrupt
+    monkeypatch.setattr(see, "study", study)
+    with pytest.raises(KeyboardInterrupt):
+        spacing.main(corner_bench)
+    assert not any((tmp_path / f"hr_cel2_1{suffix}").exists() for suffix in (".json", ".pairs.json", ".spacing.json"))
+
+
 @pytest.mark.parametrize("text, message", [("[]", "not the diffusion map of hr_inv_2"),
                                            ('{"cell": "hr_inv_2", "nets": {"Y": 3}}', "the areas of Y are not a list")])
 def test_diffusion_map_that_holds_no_map_is_one_line(tmp_path, capsys, text, message):

@@ -642,3 +642,15 @@ def test_corner_without_one_liberty_fails(corner, message):
     assert tristate.corner_liberty("tt") == ROOT / "build" / "lib" / "hr_tt.lib"
     with pytest.raises(tristate.TristateError, match=message):
         tristate.corner_liberty(corner)
+
+
+def test_netlist_with_two_devices_deleted_fails(tmp_path, cell):
+    lines = (CASES / "standin" / f"{CELL}.spice").read_text().splitlines(keepends=True)
+    devices = [line for line in lines if line.startswith("X")]
+    path = tmp_path / f"{CELL}.spice"
+    path.write_text("".join(line for line in lines if line not in devices[:2]))
+    with pytest.raises(tristate.TristateError, match=f"{len(devices) - 2} devices, the circuit of {CELL} has "
+                                                     f"{len(devices)} fingers"):
+        tristate.ports(path, cell)
+    path.write_text("".join(lines))
+    assert sorted(tristate.ports(path, cell)) == sorted(cell.ports)
