@@ -1,3 +1,5 @@
+import json
+
 import klayout.db as db
 import pytest
 
@@ -75,3 +77,22 @@ def test_template_error_is_one_line(tmp_path, capsys):
                        "--template", str(bad)]) == 1
     assert "row.toml: row.height = 5.4 breaks the relation" in one_line(capsys)
     assert not (tmp_path / "gds" / "hr_inv_2.gds").exists()
+
+
+# STUDY CELL
+def regions(path, *layers):
+    drawn = db.Layout()
+    drawn.read(str(path))
+    cell = drawn.top_cell()
+    return [db.Region(cell.begin_shapes_rec(drawn.find_layer(*layer))).merged() for layer in layers]
+
+
+def test_study_cell_draws_from_the_three_state_generator(drawn, tmp_path):
+    # The enable inverter shares one diffusion with the stacks in each ring, which is what saves the ninth site.
+    path, = build.build(["hr_einvn_2_data_next"], tmp_path, drawn["devices"])
+    assert layout.ring_report(path) == {"ptap": 1, "ntap": 1}
+    activ, poly, boundary = regions(path, layout.ACTIV, layout.GATPOLY, layout.BOUNDARY)
+    assert activ.interacting(poly & activ).count() == 2
+    assert boundary.bbox().width() == 8 * 480
+    owners = json.loads(path.with_suffix(".diffusion.json").read_text())["nets"]
+    assert sorted(owners) == ["NA1", "NA2", "PA1", "PA2", "TE", "VDD", "VSS", "Z"]

@@ -71,3 +71,79 @@ def draw(cell):
     cell.probe("TE", left, te_level)
     cell.pin("VSS", cell.width / 2, 0, width=cell.width, height=cell.template.rails.width)
     cell.pin("VDD", cell.width / 2, cell.template.row.height, width=cell.width, height=cell.template.rails.width)
+
+
+# DATA DEVICES NEXT TO Z
+# The study cell hr_einvn_2_data_next draws the same devices with the series order swapped, in eight sites. Its
+# enable inverter shares the stacks' left supply column, which the nine sites above keep apart.
+DATA_NEXT_SITES = 8
+
+
+def draw_data_next(cell):
+    # The inverter stands 0.54 left of the stacks rather than one column pitch of 0.51, so that its gate keeps Gat.d
+    # 0.07 clear of the wider stack Activ that its own narrower source column abuts.
+    stack = 1.05
+    enable = stack - 0.54
+    enable_down = cell.place(DEVICES["MN0"], enable, ["TE", ("VSS", False)], ["TE_B"])
+    enable_up = cell.place(DEVICES["MP0"], enable, ["TE", ("VDD", False)], ["TE_B"])
+    stack_down = cell.place(DEVICES["MN1234"], stack, ["VSS", ("NA1", False), "Z", ("NA2", False), "VSS"],
+                            ["TE", "A", "A", "TE"])
+    stack_up = cell.place(DEVICES["MP1234"], stack, ["VDD", ("PA1", False), "Z", ("PA2", False), "VDD"],
+                          ["TE_B", "A", "A", "TE_B"])
+    for strip in (stack_down, stack_up):
+        cell.to_rail(strip, 0)
+        cell.to_rail(strip, 4)
+
+    # TE and TE_B each cross A and Z on one Metal2 jumper, because their outer gates close around them. TE also
+    # crosses the inverter's TE_B wire on Metal2 from drain to drain.
+    # The contacts of the inverter gate, the first TE finger and A stand 0.48 apart, the least that keeps Gat.b
+    # between their straps and M1.b between their pads.
+    rules = cell.template.metal2
+    pad = rules.via + 2 * rules.metal1_enclosure
+    gate, near, data, far = stack - 0.31, stack + 0.17, stack + 0.65, stack_down.gate(3)
+
+    # ENABLE INVERTER
+    # One PMOS strap takes the inverter gate and the first TE_B finger. The second contact on it, 0.48 to the
+    # right, holds the jumper's via clear of the TE drain jumper.
+    low = cell.strap(enable_down, [0], gate)
+    high = cell.strap(stack_up, [0], gate)
+    cell.wire("TE_B", [low, high])
+    start = cell.strap(stack_up, [0], near)
+    # Run at the height of the contacts, clear of the TE drain above.
+    cell.wire("TE_B", [high, start], width=cell.template.rings.contact)
+    end = cell.strap(stack_up, [3], far)
+    cell.wire("TE_B", [cell.via("TE_B", *start, along="x"), cell.via("TE_B", *end, along="x")], metal=2)
+
+    # TE
+    drain = enable_down.column(0)
+    # The short column of the NMOS drain runs on down to 0.70 to reach the 0.09 um2 of M1.d.
+    cell.riser(enable_down, 0, 0.70)
+    bottom = cell.via("TE", drain, sum(enable_down.column_metal(0)) / 2)
+    top = cell.via("TE", drain, sum(enable_up.column_metal(0)) / 2)
+    cell.wire("TE", [bottom, top], metal=2)
+    first = cell.strap(stack_down, [0], near)
+    last = cell.strap(stack_down, [3], far)
+    cell.wire("TE", [(drain, first[1]), cell.via("TE", *first, along="x"), cell.via("TE", *last, along="x")],
+              metal=2)
+
+    # The lone via pads run on 0.34 into the band, which gives each the 0.09 um2 of M1.d.
+    for net, (x, y), step in (("TE", first, 0.34), ("TE", last, 0.34), ("TE_B", end, -0.34)):
+        cell.wire(net, [(x, y), (x, y + step)], width=pad)
+
+    # INPUT
+    cell.wire("A", [cell.strap(stack_down, [1, 2], data), cell.strap(stack_up, [1, 2], data)])
+
+    # OUTPUT
+    # Z rises on the right 0.19 of its column, clear of the A wire.
+    output, width = stack_down.column(2), cell.template.metal1.width
+    cell.rect("Z", output - 0.06, stack_down.column_metal(2)[1] - width,
+              output + width / 2, stack_up.column_metal(2)[0] + width)
+
+    # PINS
+    # Each pin sits on the Metal2 track nearest its wire, on a tab of its own width.
+    for net, track in (("TE_B", 0.72), ("A", 1.68), ("Z", 2.16)):
+        cell.rect(net, track - width / 2, 2.31 - width / 2, track + width / 2, 2.31 + width / 2)
+        cell.pin(net, track, 2.31)
+    cell.probe("TE", drain, bottom[1])
+    cell.pin("VSS", cell.width / 2, 0, width=cell.width, height=cell.template.rails.width)
+    cell.pin("VDD", cell.width / 2, cell.template.row.height, width=cell.width, height=cell.template.rails.width)
