@@ -23,6 +23,8 @@ In both C-elements A is the device next to XB in both stacks, so A, B and XB nee
 
 hr_einvn_2 draws the two stacks of each ring as one strip of four fingers. The NMOS strip has the columns VSS, NA1, Z, NA2, VSS under the gates A, TE, TE, A, and the PMOS strip is alike with TE_B for TE, so the stacks share the Z column and the enable devices sit next to Z. The enable inverter that makes TE from TE_B stands to their left. This is the one cell with Metal2. The A gates at the two ends of each strip close around Z, and the inverter's TE column stands between its gates and the stacks, so Metal1 alone cannot join A or TE. Each of these nets crosses on one short Metal2 jumper inside the cell, which the LEF gives as an obstruction, and every pin stays on Metal1. The inner nodes NA1, NA2, PA1 and PA2 carry no label, and TE carries a probe label.
 
+The study cell hr_einvn_2_data_next draws the devices of hr_einvn_2 with the data devices next to Z, as the kit does, in eight sites. It stays out of the library until a comparison chooses its order. `doc/einvn.md` describes it and the commands that draw it and check it with `signoff/study.toml`.
+
 `blotra.liberty` characterises each cell with ngspice on the netlist that `signoff extract` writes, at the tt, ss and ff corners of the specification, and writes `lib/hr_CORNER.lib`. The skewed corners fs and sf of the specification carry no Liberty. A holding cell has one arc for each input edge that changes its output from a held level, with the tables of that one edge. Its deck first walks the inputs to the arc's start, and its Liberty states the next state as a statetable on the internal pin IQ. Leakage is given for each held state whose operating point keeps the level, so a merge node that holds only as charge gives no state of its own. `--extracted` and `--lef` point the characterisation at other netlists and abstracts, such as the stand-ins of `tests/cases/standin` for a cell whose layout is not drawn yet. `blotra.verilog` writes `verilog/CELL.v` with specify delays read from the typical figures. A holding cell's model is a sequential primitive of its next state.
 
 A tristate cell has its data arcs with the output on, and for each control input an enable arc, from the rail opposite the level that the data sets, and a disable arc, to a 10% change of the output under a 10 kohm pull toward the opposite rail, each of one output edge. Its Liberty gives the output's three_state and its capacitance with the driver off, and indexes the output's tables by the external load plus that capacitance, which OpenSTA adds to the net. Its model is a bufif or notif gate with six-delay specify paths. `blotra.tristate` measures the off capacitance and both disable edges of hr_einvn_2 again and compares them with the Liberty, as a command bench of the sign-off. `doc/einvn.md` describes the cell, the disable delay and these views.

@@ -67,3 +67,40 @@ These figures come from `make check` on commit 70d3764, on the netlist that `sig
 | ff | 51.6 | 47.3 | 41.6 | 63.9 | 54.2 | 19.6 | 2.83 | 5.18 | 7.23 |
 
 In the same run blotra.tristate agreed with these tables within 0.2% for both disable edges and 0.05% for the capacitance at all three corners. The droop bench (`blotra.keeper droop hr_einvn_2`) drives Z to a level, disables the cell with a 50 ps TE_B edge and holds it 1 us at 125 C under 12 fF. Z droops at most 2.0% of VDD high (fs) and 31.2% low (ff) over 1 us at 125 C. These are stretch rows, printed beside the C-elements, and hr_einvn_2 has no keeper.
+
+## Study layout with the data devices next to Z
+
+`doc/comparison.md` sets hr_einvn_2 beside the kit's sg13g2_einvn_2, which is faster on A to Z rise and smaller. The kit puts the data devices next to Z. We draw that order as a study cell, hr_einvn_2_data_next, to compare it with hr_einvn_2 before either order is chosen. It is not a library cell, so `signoff/hr.toml`, `lib/`, `lef/`, `verilog/` and the Makefile's CELLS leave it out.
+
+- Its circuit `cells/hr_einvn_2_data_next/hr_einvn_2_data_next.cdl` holds the ten devices of hr_einvn_2 with the same names and sizes and each stack's series order swapped. MN1 and MN3 (gate A) run from NA1 and NA2 to Z, and MN2 and MN4 (gate TE) from VSS to NA1 and NA2. The PMOS side is alike.
+- The function `draw_data_next` of `cells/hr_einvn_2/layout.py` draws it with the devices of hr_einvn_2, and `cells/hr_einvn_2_data_next/layout.py` hands that function to `blotra.build`. The layout of hr_einvn_2 is unchanged.
+- The NMOS strip has the columns VSS, NA1, Z, NA2, VSS under the gates TE, A, A, TE, and the PMOS strip VDD, PA1, Z, PA2, VDD under TE_B, A, A, TE_B.
+
+### Layout
+
+- The enable inverter's source column is the left supply column of the stacks, so each ring holds one diffusion. Apart, the inverter, the Act.b space and the four-finger strip need 3.36 um across, and eight sites leave 3.12 um between the ring clearances. Shared, they need 2.88 um, which fits eight sites but not the 2.64 um of seven.
+- The inverter stands 0.03 um further left than one column pitch, so that its gate keeps Gat.d from the wider Activ of the stack beside its own narrower source column.
+- Poly cannot cross the ring band, so A joins its NMOS and PMOS straps on one straight Metal1 wire, as in hr_inv_2. Z rises on the right of its column beside it.
+- The outer TE gates and the outer TE_B gates each close around A and Z, so each net crosses them on one Metal2 jumper along its strap row. TE's jumper also joins the inverter's two drains over the TE_B wire. The inverter gate and the first TE_B finger share one PMOS strap.
+- Every pin stays on Metal1 at y = 2.31 on a Metal2 track, TE_B at 0.72, A at 1.68 and Z at 2.16. The LEF gives the Metal2 as an obstruction.
+
+### Drawing and checking it
+
+The study configuration `signoff/study.toml` lists the study cell beside every library cell, so its abutment check places the study cell next to each of them. It reads the library cells from `build/gds`, so it runs after `make`. The study cell's LEF goes to `build/study`, because signoff's rebuilt check compares every LEF in `build/lef` with a committed one.
+
+```
+make gds CELL=hr_einvn_2_data_next
+python3 -m blotra.lef --out build/study hr_einvn_2_data_next
+signoff run signoff/study.toml --only drc,lvs,abutment,pex,lef,original
+signoff extract signoff/study.toml hr_einvn_2_data_next
+```
+
+The run ends with SIGNOFF PARTIAL, since it leaves the model and specification checks out. It is not a sign-off. The layout is `build/gds/hr_einvn_2_data_next.gds` and the extracted netlist `build/extracted/hr_einvn_2_data_next.spice`.
+
+| cell | row height (um) | width (um) | area (um2) | devices |
+|---|---|---|---|---|
+| hr_einvn_2 | 5.04 | 4.32 | 21.77 | 10 |
+| hr_einvn_2_data_next | 5.04 | 3.84 | 19.35 | 10 |
+| sg13g2_einvn_2 | 3.78 | 4.32 | 16.33 | 10 |
+
+The areas are signoff's CELL.area_um2 and the kit's LEF size, and the device counts those of the extracted netlists. The study cell is one 0.48 um site narrower than the kit cell and larger only by the height that our rings take. drc, lvs, abutment, pex, lef and original all pass on the study cell. Its delays and energy are not measured yet.
