@@ -21,6 +21,9 @@ PSD = (14, 0)
 NWELL = (31, 0)
 BOUNDARY = (189, 4)
 DEVICE_LAYERS = (ACTIV, GATPOLY, CONT, METAL1, PSD, NWELL)
+# Magic grows each Via1 cut by 0.11 um when it reads a GDS and merges cuts that then touch, so two cuts at V1.b's
+# least space of 0.22 um become one contact. Cuts of two nets must stand further apart, or LVS finds them shorted.
+MAGIC_VIA_MERGE = 0.22
 
 
 class LayoutError(Exception):
@@ -358,6 +361,7 @@ class Cell:
                                                          if contacted and box is not None])
         if self.metal2:
             self.check_shorts(shapes[METAL2], self.metal2, layer="Metal2")
+        self.check_cuts()
 
         for layer, region in sorted(shapes.items()):
             index = self.layout.layer(*layer)
@@ -372,6 +376,15 @@ class Cell:
         boundary = self.layout.layer(*BOUNDARY)
         self.top.shapes(boundary).insert(db.Box(0, 0, self.nm(self.width), self.nm(self.template.row.height)))
         return self
+
+    def check_cuts(self):
+        """Via1 cuts of two nets must not come within MAGIC_VIA_MERGE of each other."""
+        reach = self.nm(MAGIC_VIA_MERGE / 2)
+        for index, (net, box) in enumerate(self.vias):
+            for other, near in self.vias[index + 1:]:
+                if other != net and box.enlarged(reach, reach).touches(near.enlarged(reach, reach)):
+                    raise LayoutError(f"{self.name}: Via1 cuts of {net} at {box} and {other} at {near} stand within "
+                                      f"{MAGIC_VIA_MERGE} um, which Magic reads as one contact")
 
     def check_shorts(self, metal, owned, layer="Metal1"):
         """Pieces of two nets must not touch, and every pin and label must sit on its own net's Metal1."""

@@ -188,6 +188,24 @@ def test_metal2_short_fails(drawn):
         cell.finish()
 
 
+def test_via_cuts_of_two_nets_at_the_least_space_fail(drawn):
+    # The cuts stand 0.22 apart, V1.b's least space, which Magic closes when it reads the layout.
+    cell = layout.Cell("cuts", 5, devices=drawn["devices"])
+    cell.place(layout.nmos(0.74, nf=2), 0.72, ["VSS", "Y", "VSS"], ["A", "A"])
+    cell.via("A", 0.72, 1.9, along="x")
+    cell.via("Y", 0.72, 2.31, along="x")
+    with pytest.raises(layout.LayoutError, match="Via1 cuts of A .* and Y .* stand within 0.22 um"):
+        cell.finish()
+
+
+def test_via_cuts_of_two_nets_one_grid_step_further_pass(drawn):
+    cell = layout.Cell("cuts", 5, path=drawn["folder"] / "cuts.gds", devices=drawn["devices"])
+    cell.place(layout.nmos(0.74, nf=2), 0.72, ["VSS", "Y", "VSS"], ["A", "A"])
+    cell.via("A", 0.72, 1.9, along="x")
+    cell.via("Y", 0.72, 2.315, along="x")
+    cell.finish()
+
+
 def test_wire_on_metal3_fails(drawn):
     cell = layout.Cell("metal3", 5, devices=drawn["devices"])
     with pytest.raises(layout.LayoutError, match="Metal3"):

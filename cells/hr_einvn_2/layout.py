@@ -94,41 +94,43 @@ def draw_data_next(cell):
         cell.to_rail(strip, 0)
         cell.to_rail(strip, 4)
 
-    # TE and TE_B each cross A and Z on one Metal2 jumper, because their outer gates close around them. TE also
-    # crosses the inverter's TE_B wire on Metal2 from drain to drain.
+    # TE and TE_B each cross A and Z on one Metal2 jumper, because their outer gates close around them. Both
+    # jumpers run below the pins, so that every pin can leave upward on its Metal2 track. TE_B's runs at 1.855, which
+    # keeps its right cut 0.225 from the TE cut below, past MAGIC_VIA_MERGE, and M2.b to a via pad on a pin.
     # The contacts of the inverter gate, the first TE finger and A stand 0.48 apart, the least that keeps Gat.b
     # between their straps and M1.b between their pads.
     rules = cell.template.metal2
     pad = rules.via + 2 * rules.metal1_enclosure
     gate, near, data, far = stack - 0.31, stack + 0.17, stack + 0.65, stack_down.gate(3)
+    te_b_level = 1.855
 
-    # ENABLE INVERTER
-    # One PMOS strap takes the inverter gate and the first TE_B finger. The second contact on it, 0.48 to the
-    # right, holds the jumper's via clear of the TE drain jumper.
+    # TE_B
+    # One PMOS strap takes the inverter gate and the first TE_B finger.
     low = cell.strap(enable_down, [0], gate)
     high = cell.strap(stack_up, [0], gate)
     cell.wire("TE_B", [low, high])
-    start = cell.strap(stack_up, [0], near)
-    # Run at the height of the contacts, clear of the TE drain above.
-    cell.wire("TE_B", [high, start], width=cell.template.rings.contact)
     end = cell.strap(stack_up, [3], far)
-    cell.wire("TE_B", [cell.via("TE_B", *start, along="x"), cell.via("TE_B", *end, along="x")], metal=2)
-
-    # TE
-    drain = enable_down.column(0)
-    # The short column of the NMOS drain runs on down to 0.70 to reach the 0.09 um2 of M1.d.
-    cell.riser(enable_down, 0, 0.70)
-    bottom = cell.via("TE", drain, sum(enable_down.column_metal(0)) / 2)
-    top = cell.via("TE", drain, sum(enable_up.column_metal(0)) / 2)
-    cell.wire("TE", [bottom, top], metal=2)
-    first = cell.strap(stack_down, [0], near)
-    last = cell.strap(stack_down, [3], far)
-    cell.wire("TE", [(drain, first[1]), cell.via("TE", *first, along="x"), cell.via("TE", *last, along="x")],
+    cell.wire("TE_B", [end, (far, te_b_level)], width=pad)
+    cell.wire("TE_B", [cell.via("TE_B", gate, te_b_level, along="x"), cell.via("TE_B", far, te_b_level, along="x")],
               metal=2)
 
-    # The lone via pads run on 0.34 into the band, which gives each the 0.09 um2 of M1.d.
-    for net, (x, y), step in (("TE", first, 0.34), ("TE", last, 0.34), ("TE_B", end, -0.34)):
-        cell.wire(net, [(x, y), (x, y + step)], width=pad)
+    # TE
+    # The inverter's drains join on the first track, clear of the TE_B pin's track. Each reaches it on a stub as
+    # tall as its via pad, which leaves no M1.b notch between them.
+    track = 0.24
+    drains = []
+    for strip in (enable_down, enable_up):
+        y = sum(strip.column_metal(0)) / 2
+        cell.wire("TE", [(strip.column(0), y), (track, y)], width=rules.via + 2 * rules.endcap)
+        drains.append(cell.via("TE", track, y))
+    cell.wire("TE", drains, metal=2)
+    first = cell.strap(stack_down, [0], near)
+    last = cell.strap(stack_down, [3], far)
+    cell.wire("TE", [(track, first[1]), cell.via("TE", *first, along="x"), cell.via("TE", *last, along="x")],
+              metal=2)
+    # The lone via pads run on to reach the 0.09 um2 of M1.d, the first up into the band and the last to the right.
+    cell.wire("TE", [first, (near, first[1] + 0.34)], width=pad)
+    cell.wire("TE", [last, (far + 0.29, last[1])], width=pad)
 
     # INPUT
     cell.wire("A", [cell.strap(stack_down, [1, 2], data), cell.strap(stack_up, [1, 2], data)])
@@ -141,9 +143,9 @@ def draw_data_next(cell):
 
     # PINS
     # Each pin sits on the Metal2 track nearest its wire, on a tab of its own width.
-    for net, track in (("TE_B", 0.72), ("A", 1.68), ("Z", 2.16)):
-        cell.rect(net, track - width / 2, 2.31 - width / 2, track + width / 2, 2.31 + width / 2)
-        cell.pin(net, track, 2.31)
-    cell.probe("TE", drain, bottom[1])
+    for net, x in (("TE_B", 0.72), ("A", 1.68), ("Z", 2.16)):
+        cell.rect(net, x - width / 2, 2.31 - width / 2, x + width / 2, 2.31 + width / 2)
+        cell.pin(net, x, 2.31)
+    cell.probe("TE", enable_down.column(0), drains[0][1])
     cell.pin("VSS", cell.width / 2, 0, width=cell.width, height=cell.template.rails.width)
     cell.pin("VDD", cell.width / 2, cell.template.row.height, width=cell.width, height=cell.template.rails.width)

@@ -4,7 +4,7 @@ Blotra is a cell library for IHP SG13G2 built around merge stages for spacecraft
 
 ## Design
 
-The row is defined once in `template/hr_template.toml` and described in `doc/template.md`. Devices come from Magic's IHP device generators, run in batch from Tcl that `blotra.magic` writes, one GDS per device variant under `build/devices/`. The layout library `blotra.layout` places those devices with klayout.db, shares the diffusion of series devices, draws gate straps and Metal1 wiring, closes both rings, and writes `build/gds/CELL.gds` with a map of which net owns which source and drain area. Each cell has a short generator, `cells/CELL/layout.py`, and a circuit, `cells/CELL/CELL.cdl`, written from the circuit and never from the layout. Its `cells/CELL/cell.toml` gives its kind (logic, holding, tristate, tie, tap or fill) and description, the function of each output of a logic, tristate or tie cell or the next state of a holding cell, in which IQ stands for the level held, the condition under which each output of a tristate cell is off, and the drive of a logic, holding or tristate cell. `blotra.build` removes a cell's old GDS before drawing it and checks both rings of the new one. An open ring or a device outside its ring stops the build and leaves no GDS of that cell. `blotra.lef` writes the LEF abstract of each cell from its layout and the template.
+The row is defined once in `template/hr_template.toml` and described in `doc/template.md`. Devices come from Magic's IHP device generators, run in batch from Tcl that `blotra.magic` writes, one GDS per device variant under `build/devices/`. The layout library `blotra.layout` places those devices with klayout.db, shares the diffusion of series devices, draws gate straps and Metal1 wiring, closes both rings, and writes `build/gds/CELL.gds` with a map of which net owns which source and drain area. Each cell has a short generator, `cells/CELL/layout.py`, and a circuit, `cells/CELL/CELL.cdl`, written from the circuit and never from the layout. Its `cells/CELL/cell.toml` gives its kind (logic, holding, tristate, tie, tap or fill) and description, the function of each output of a logic, tristate or tie cell or the next state of a holding cell, in which IQ stands for the level held, the condition under which each output of a tristate cell is off, and the drive of a logic, holding or tristate cell. `blotra.build` removes a cell's old GDS before drawing it and checks both rings of the new one. An open ring or a device outside its ring stops the build and leaves no GDS of that cell. So do Via1 cuts of two nets within 0.22 um of each other, which Magic reads as one contact. `blotra.lef` writes the LEF abstract of each cell from its layout and the template.
 
 | cell | function | sites | area (um2) |
 |---|---|---|---|
