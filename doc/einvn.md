@@ -82,9 +82,9 @@ In the same run blotra.tristate agreed with these tables within 0.2% for both di
 - The inverter stands 0.03 um further left than one column pitch, so that its gate keeps Gat.d from the wider Activ of the stack beside its own narrower source column.
 - Poly cannot cross the ring band, so A joins its NMOS and PMOS straps on one straight Metal1 wire, as in hr_inv_2. Z rises on the right of its column beside it.
 - The outer TE gates and the outer TE_B gates each close around A and Z, so each net crosses them on one Metal2 jumper. TE's runs along the NMOS strap row and TE_B's 0.415 um above it, both below the pins. TE_B comes down to its jumper on Metal1 at the right end. The inverter gate and the first TE_B finger share one PMOS strap.
-- TE's jumper also joins the inverter's two drains on the first Metal2 track, over the TE_B wire and clear of the TE_B pin's track.
+- TE's jumper also joins the inverter's two drains on the first Metal2 track, over the inverter's TE_B wire and clear of the TE_B pin's track.
 - Every pin stays on Metal1 at y = 2.31 on a Metal2 track, TE_B at 0.72, A at 1.68 and Z at 2.16, and each can leave upward on its track over no Metal2 of the cell. The LEF gives the Metal2 as an obstruction.
-- The via of the TE_B jumper at the right end stands 0.225 um from the TE via below it. At the 0.22 um of V1.b, Magic reads the two cuts as one contact and LVS finds TE and TE_B shorted, so `blotra.layout` stops a draw with Via1 cuts of two nets that close.
+- The via of the TE_B jumper at the right end stands 0.225 um from the TE via below it. At the 0.22 um of V1.b, Magic reads the two cuts as one contact and LVS finds TE and TE_B shorted, so `blotra.layout` stops a draw in which Via1 cuts of two nets come that close.
 
 ### Drawing and checking it
 
