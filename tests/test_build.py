@@ -1,3 +1,5 @@
+import json
+
 import klayout.db as db
 import pytest
 
@@ -90,3 +92,22 @@ def test_folder_that_cannot_be_written_is_one_line(tmp_path, capsys, file, folde
     folders = {"gds": tmp_path / "gds", "devices": tmp_path / "devices", file: tmp_path / folder}
     assert build.main(["hr_inv_2", "--out", str(folders["gds"]), "--devices", str(folders["devices"])]) == 1
     assert one_line(capsys) == f"error: {tmp_path / folder}{message}\n"
+
+
+# STUDY CELL
+def regions(path, *layers):
+    drawn = db.Layout()
+    drawn.read(str(path))
+    cell = drawn.top_cell()
+    return [db.Region(cell.begin_shapes_rec(drawn.find_layer(*layer))).merged() for layer in layers]
+
+
+def test_study_cell_draws_from_the_three_state_generator(drawn, tmp_path):
+    # The enable inverter shares one diffusion with the stacks in each ring, which is what saves the ninth site.
+    path, = build.build(["hr_einvn_2_data_next"], tmp_path, drawn["devices"])
+    assert layout.ring_report(path) == {"ptap": 1, "ntap": 1}
+    activ, poly, boundary = regions(path, layout.ACTIV, layout.GATPOLY, layout.BOUNDARY)
+    assert activ.interacting(poly & activ).count() == 2
+    assert boundary.bbox().width() == 8 * 480
+    owners = json.loads(path.with_suffix(".diffusion.json").read_text())["nets"]
+    assert sorted(owners) == ["NA1", "NA2", "PA1", "PA2", "TE", "VDD", "VSS", "Z"]

@@ -4,7 +4,7 @@ Blotra is a cell library for IHP SG13G2 built around merge stages for spacecraft
 
 ## Design
 
-The row is defined once in `template/hr_template.toml` and described in `doc/template.md`. Devices come from Magic's IHP device generators, run in batch from Tcl that `blotra.magic` writes, one GDS per device variant under `build/devices/`. The layout library `blotra.layout` places those devices with klayout.db, shares the diffusion of series devices, draws gate straps and Metal1 wiring, closes both rings, and writes `build/gds/CELL.gds` with a map of which net owns which source and drain area. Each cell has a short generator, `cells/CELL/layout.py`, and a circuit, `cells/CELL/CELL.cdl`, written from the circuit and never from the layout. Its `cells/CELL/cell.toml` gives its kind (logic, holding, tristate, tie, tap or fill) and description, the function of each output of a logic, tristate or tie cell or the next state of a holding cell, in which IQ stands for the level held, the condition under which each output of a tristate cell is off, and the drive of a logic, holding or tristate cell. `blotra.build` removes a cell's old GDS before drawing it and checks both rings of the new one. An open ring or a device outside its ring stops the build and leaves no GDS of that cell. `blotra.lef` writes the LEF abstract of each cell from its layout and the template.
+The row is defined once in `template/hr_template.toml` and described in `doc/template.md`. Devices come from Magic's IHP device generators, run in batch from Tcl that `blotra.magic` writes, one GDS per device variant under `build/devices/`. The layout library `blotra.layout` places those devices with klayout.db, shares the diffusion of series devices, draws gate straps and Metal1 wiring, closes both rings, and writes `build/gds/CELL.gds` with a map of which net owns which source and drain area. Each cell has a short generator, `cells/CELL/layout.py`, and a circuit, `cells/CELL/CELL.cdl`, written from the circuit and never from the layout. Its `cells/CELL/cell.toml` gives its kind (logic, holding, tristate, tie, tap or fill) and description, the function of each output of a logic, tristate or tie cell or the next state of a holding cell, in which IQ stands for the level held, the condition under which each output of a tristate cell is off, and the drive of a logic, holding or tristate cell. `blotra.build` removes a cell's old GDS before drawing it and checks both rings of the new one. An open ring or a device outside its ring stops the build and leaves no GDS of that cell. So do Via1 cuts of two nets within 0.22 um of each other, which Magic reads as one contact. `blotra.lef` writes the LEF abstract of each cell from its layout and the template.
 
 | cell | function | sites | area (um2) |
 |---|---|---|---|
@@ -22,6 +22,8 @@ The areas are those that `signoff run signoff/hr.toml` reports as CELL.area_um2.
 In both C-elements A is the device next to XB in both stacks, so A, B and XB need no crossing in the ring band and neither cell uses Metal2. The inner stack nodes NS and PS are shared diffusion with no contact, so they carry no Metal1 label. In hr_cel2k_1 the keeper's gate X and drain XB do cross the output stage, and the output gate straps carry XB in poly under the X riser to the keeper drains.
 
 hr_einvn_2 draws the two stacks of each ring as one strip of four fingers. The NMOS strip has the columns VSS, NA1, Z, NA2, VSS under the gates A, TE, TE, A, and the PMOS strip is alike with TE_B for TE, so the stacks share the Z column and the enable devices sit next to Z. The enable inverter that makes TE from TE_B stands to their left. This is the one cell with Metal2. The A gates at the two ends of each strip close around Z, and the inverter's TE column stands between its gates and the stacks, so Metal1 alone cannot join A or TE. Each of these nets crosses on one short Metal2 jumper inside the cell, which the LEF gives as an obstruction, and every pin stays on Metal1. The inner nodes NA1, NA2, PA1 and PA2 carry no label, and TE carries a probe label.
+
+The study cell hr_einvn_2_data_next draws the devices of hr_einvn_2 with the data devices next to Z, as the kit does, in eight sites. It stays out of the library until a comparison chooses its order. `doc/einvn.md` describes it and the commands that draw it and check it with `signoff/study.toml`.
 
 `blotra.liberty` characterises each cell with ngspice on the netlist that `signoff extract` writes, at the tt, ss and ff corners of the specification, and writes `lib/hr_CORNER.lib`. The skewed corners fs and sf of the specification carry no Liberty. A holding cell has one arc for each input edge that changes its output from a held level, with the tables of that one edge. Its deck first walks the inputs to the arc's start, and its Liberty states the next state as a statetable on the internal pin IQ. Leakage is given for each held state whose operating point keeps the level, so a merge node that holds only as charge gives no state of its own. `--extracted` and `--lef` point the characterisation at other netlists and abstracts, such as the stand-ins of `tests/cases/standin` for a cell whose layout is not drawn yet. `blotra.verilog` writes `verilog/CELL.v` with specify delays read from the typical figures. A holding cell's model is a sequential primitive of its next state.
 
