@@ -20,6 +20,7 @@ from blotra import cellfile, lef
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "hr.limits.toml"
+SIGNOFF = ROOT / "signoff" / "hr.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 RUNS = ROOT / "build" / "char"
 
@@ -122,6 +123,17 @@ def choose(names=None, path=LIMITS):
 
 
 # CELL DESCRIPTION
+def library_cells(path=SIGNOFF):
+    """The library's cells, as signoff's configuration lists them. A cell of cells/ outside this list is a study cell."""
+    try:
+        cells = tomllib.loads(pathlib.Path(path).read_text()).get("library", {}).get("cells")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"{path}: cannot read the library ({error})") from None
+    if not isinstance(cells, list) or not cells or not all(isinstance(name, str) for name in cells):
+        raise CharacteriseError(f"{path}: the library's cells are {cells!r}, not a list of names")
+    return cells
+
+
 @dataclasses.dataclass
 class Cell:
     name: str

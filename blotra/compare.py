@@ -53,7 +53,7 @@ MERGE = keeper.Profile(("A", "B"), "X", "v(xdut.m)", {"low": (1, 1), "high": (0,
                        (("low", "A", (0, 1)), ("high", "A", (1, 0))), 0.0)
 HOLDER = dataclasses.replace(MERGE, holds=(("low", "A", (0, 1)), ("low", "B", (1, 0)), ("high", "A", (1, 0))))
 DROOP = {"hr_cel2_1": keeper.CELEMENT, "hr_cel2k_1": keeper.CELEMENT, "hr_einvn_2": keeper.TRISTATE,
-         "sg13g2_einvn_2": keeper.TRISTATE, "sg13g2_ebufn_2": BUFFER, "kit_three_state_merge": MERGE,
+         "hr_einvn_2_data_next": keeper.TRISTATE, "sg13g2_einvn_2": keeper.TRISTATE, "sg13g2_ebufn_2": BUFFER, "kit_three_state_merge": MERGE,
          "kit_three_state_merge_holder": HOLDER}
 
 
@@ -70,6 +70,8 @@ class Entry:
     beside: str = None
     droop: keeper.Profile = None
     instances: list = None       # a configuration's kit cells, [(instance, kit cell, {kit port: net})]
+    ours: bool = False
+    alone: bool = False          # characterised here, since make wrote no figures of it
 
 
 # CELLS
@@ -138,21 +140,35 @@ def check_droop(name, cell, profile):
                                f"{after}, so it is no hold")
 
 
-def entries(extracted, runs, cells=None):
-    """{name: Entry} of every row, ours first, then the kit's cells and configurations."""
+def study_cells(names):
+    """The named cells that the library leaves out."""
+    library = char.library_cells()
+    return [name for name in names if name not in library]
+
+
+def entries(extracted, runs, cells=None, chosen=None):
+    """{name: Entry} of every row, ours first, then the kit's cells and configurations.
+
+    chosen names our cells in place of OURS, and leaves out the kit cells that stand beside none of ours."""
     extracted, runs = pathlib.Path(extracted).resolve(), pathlib.Path(runs).resolve()
     cells = CELLS if cells is None else pathlib.Path(cells)
+    names = OURS if chosen is None else list(dict.fromkeys(chosen))
+    for name in names:
+        if not (cells / name / "cell.toml").is_file():
+            raise CompareError(f"no cell {name} in {cells}")
+    lonely = ALONE if chosen is None else {}
+    study = study_cells(names)
     circuit = kit.kit_file(kit.KIT_CIRCUIT)
     lef_text = kit.kit_file(kit.KIT_LEF).read_text()
-    ours = {name: char.describe(name, cells) for name in OURS}
+    ours = {name: char.describe(name, cells) for name in names}
     beside = {kit_name: name for name, cell in ours.items() for kit_name in cell.kit}
-    for name in ALONE:
+    for name in lonely:
         if name in beside:
             raise CompareError(f"{name} stands beside {beside[name]}, and blotra.compare characterises it as a cell "
                                "that stands beside none of ours")
-    kit_cells = list(dict.fromkeys([*beside, *ALONE]))
+    kit_cells = list(dict.fromkeys([*beside, *lonely]))
     wrappers = kit.configurations(ours, circuit, cells)
-    if not wrappers:
+    if not wrappers and chosen is None:
         raise CompareError(f"none of {', '.join(OURS)} names a kit configuration")
     # Every kit cell of a kit list is read here, so that one that the kit lacks is refused as blotra.kit refuses it.
     library = kit.read_liberty(kit.kit_file(kit.KIT_LIBERTY),
@@ -164,14 +180,14 @@ def entries(extracted, runs, cells=None):
     for cell in ours.values():
         found[cell.name] = Entry(cell, pathlib.Path(extracted) / f"{cell.name}.spice",
                                  boundary_area(GDS / f"{cell.name}.gds"), "GDS boundary",
-                                 droop=DROOP.get(cell.name))
+                                 droop=DROOP.get(cell.name), ours=True, alone=cell.name in study)
     for kit_name in kit_cells:
         if kit_name in beside:
             cell = kit.describe(kit_name, ours[beside[kit_name]], circuit, library[kit_name])
         else:
-            cell = alone(kit_name, circuit, library, ALONE[kit_name])
+            cell = alone(kit_name, circuit, library, lonely[kit_name])
         found[kit_name] = Entry(cell, pathlib.Path(extracted) / f"{kit_name}.spice", kit.lef_area(lef_text, kit_name),
-                                "LEF SIZE", beside.get(kit_name), DROOP.get(kit_name))
+                                "LEF SIZE", beside.get(kit_name), DROOP.get(kit_name), alone=kit_name in lonely)
     netlists = pathlib.Path(runs) / "netlists"
     netlists.mkdir(parents=True, exist_ok=True)
     for name, (names, ports, instances) in wrappers.items():
@@ -497,9 +513,12 @@ def measure(found, extracted, runs, workers, tt, hot):
 
 
 def characterise_alone(found, runs, workers):
-    """The tt figures of the kit cells that blotra.kit does not characterise, as blotra.kit would write them."""
-    cells = {name: found[name].cell for name in ALONE}
-    folder = pathlib.Path(found[next(iter(ALONE))].netlist).parent
+    """The tt figures of the kit cells that blotra.kit does not characterise and of the study cells, which have no
+    Liberty, as blotra.kit and blotra.liberty would write them."""
+    cells = {name: entry.cell for name, entry in found.items() if entry.alone}
+    if not cells:
+        return {}
+    folder = pathlib.Path(found[next(iter(cells))].netlist).parent
     results, _, corners, _ = char.characterise(list(cells), [kit.CORNER], folder, pathlib.Path(runs) / "char",
                                                workers, cells=cells)
     return liberty.results_json(results, corners)[kit.CORNER]
@@ -584,7 +603,7 @@ def pair_spacing(records, found, def_path=None, gds=None, extracted=char.EXTRACT
                 pair["distance_um"], pair["where"] = configuration_distance(name, entry, pair, owned, extracted)
                 continue
             if diffusions is None:
-                if name not in OURS:
+                if not entry.ours:
                     layout = kit.kit_file(KIT_GDS)
                     try:
                         mapped = spacing.netmap.diffusions(layout, name, entry.netlist)
@@ -811,8 +830,74 @@ def configuration_lines(records):
     return lines
 
 
-def document(records, delays, commit, seconds, workers):
-    """The text of doc/comparison.md from the records of a run and the tt figures of the characterisation."""
+def sentence_list(parts):
+    """Parts joined as one clause: a, b, and c."""
+    if len(parts) < 3:
+        return " and ".join(parts)
+    return ", ".join(parts[:-1]) + ", and " + parts[-1]
+
+
+def energy_text(names, records):
+    """The bench's sentence on the inputs that one source moves and those that stay at 0."""
+    inputs = {pin for name in names for entry in records[name]["see"] for pin in entry.get("inputs", {})}
+    held = [name for name in HELD if name in inputs]
+    joined = []
+    if any(records[name].get("kind") == "holding" for name in names):
+        joined.append("the two inputs of a C-element")
+    if "sg13g2_mux2_1" in names:
+        joined.append("the two data inputs of the mux")
+    text = "Every input moves with one ideal source"
+    if held:
+        text += f" but {listed(held)}, which {'stays' if len(held) == 1 else 'stay'} at 0"
+    return text + (f", so {' and '.join(joined)} carry one signal." if joined else ".")
+
+
+def alone_text(chosen, study):
+    """The bench's sentence on the cells that blotra.compare characterises itself."""
+    texts = []
+    if chosen is None:
+        texts.append(f"{listed(ALONE)} stands beside none of our cells, so blotra.compare characterises it with the "
+                     "same code at tt.")
+    if study:
+        texts.append(f"{listed(study)} {'is a study cell' if len(study) == 1 else 'are study cells'} with no Liberty, "
+                     f"so blotra.compare characterises {'it' if len(study) == 1 else 'them'} with the same code at tt.")
+    return " ".join(texts)
+
+
+def droop_bench_text(droops):
+    """The bench's sentences on where each floating node is probed and how the kit's cells float it."""
+    profiles = [DROOP.get(name) for name in droops]
+    probes = []
+    if keeper.CELEMENT in profiles:
+        probes.append(("C-elements", "at XB with no load"))
+    if keeper.TRISTATE in profiles or BUFFER in profiles:
+        probes.append(("three-state cells", f"at Z with {keeper.TRISTATE.load_pf * 1000:g} fF"))
+    if MERGE in profiles or HOLDER in profiles:
+        probes.append(("kit three-state merges", "at M with no load on X"))
+    texts = []
+    if probes:
+        (subject, where), *others = probes
+        texts.append(sentence_list([f"The {subject} are probed {where}",
+                                    *(f"the {other} {place}" for other, place in others)]) + ".")
+    profiled = [name for name in droops if DROOP.get(name) is keeper.TRISTATE and name != "hr_einvn_2"]
+    if profiled:
+        text = f"{listed(profiled)} {'runs' if len(profiled) == 1 else 'run'} the profile of hr_einvn_2"
+        if BUFFER in profiles:
+            text += ", and sg13g2_ebufn_2 the same holds with A at the level held"
+        texts.append(text + ".")
+    if MERGE in profiles or HOLDER in profiles:
+        texts.append("A kit three-state merge floats M by moving A, because an edge of B reaches M before "
+                     "sg13g2_einvn_2 turns off.")
+    if HOLDER in profiles:
+        texts.append("The one with the holder also holds M low after a fall of B, which its measured next state "
+                     "gives, and that hold is run too.")
+    return " ".join(texts)
+
+
+def document(records, delays, commit, seconds, workers, chosen=None, study=()):
+    """The text of doc/comparison.md from the records of a run and the tt figures of the characterisation.
+
+    chosen names the cells of a run with --cells, and study those of them that blotra.compare characterised."""
     names = list(records)
     for name in names:
         if records[name] is None:
@@ -828,12 +913,24 @@ def document(records, delays, commit, seconds, workers):
     lonely = [name for name in names if name.startswith("sg13g2_") and not records[name].get("beside")]
     merges = [name for name in names if figure(records[name], ["kind"], f"record of {name}") == "holding"]
     configured = configuration_lines(records)
-    lines = [f"<!-- Generated by blotra.compare on commit {commit}; do not edit. -->", "# Comparison with the kit", "",
-             "We set our merge stages, inverter and buffer beside the kit's nearest cells and beside configurations of "
-             "kit cells that do a merge stage's job, each row from the netlist that `signoff extract` writes from its "
+    if chosen is None:
+        generator, title = "blotra.compare", "# Comparison with the kit"
+        opening = ("We set our merge stages, inverter and buffer beside the kit's nearest cells and beside "
+                   "configurations of kit cells that do a merge stage's job,")
+    else:
+        generator, title = f"blotra.compare --cells {' '.join(chosen)}", f"# {listed(chosen)} beside the kit"
+        opening = (f"We set {listed(chosen)} beside the kit's nearest cells"
+                   + (" and beside configurations of kit cells that do a merge stage's job," if len(configured) > 2
+                      else ","))
+    kit_rows = ("The kit's rows stand " + listed(pairs) + (f". {listed(lonely)} stands beside none of ours yet."
+                                                           if lonely else ".")) if pairs else "No kit cell stands beside them."
+    droop_words = droop_bench_text(droops)
+    if "kit_c_element" in names:
+        droop_words += " The kit C-element holds in a loop and has no floating node."
+    lines = [f"<!-- Generated by {generator} on commit {commit}; do not edit. -->", title, "",
+             f"{opening} each row from the netlist that `signoff extract` writes from its "
              f"layout. blotra.compare wrote this page with --workers {workers} on commit {commit}, in {seconds:.0f} s.",
-             "", "The kit's rows stand " + listed(pairs) + (f". {listed(lonely)} stands beside none of ours yet."
-                                                            if lonely else "."), "",
+             "", kit_rows, "",
              *(["## Kit configurations", "",
                 "A configuration is the extracted netlists of its kit cells joined into one. Its next state is the one "
                 "that blotra.kit measured in the run of `make` that this page reads, by walking that netlist at tt "
@@ -842,19 +939,16 @@ def document(records, delays, commit, seconds, workers):
                 "under the condition given, as the kit's Liberty reads.", "", *configured, ""]
                if len(configured) > 2 else []),
              "## Bench", "",
-             "- Area is the cell boundary: layer 189/4 of our GDS, and the LEF SIZE of a kit cell. A configuration's "
-             "area is the sum of the LEF sizes of its cells.",
+             "- Area is the cell boundary: layer 189/4 of our GDS, and the LEF SIZE of a kit cell."
+             + (" A configuration's area is the sum of the LEF sizes of its cells." if len(configured) > 2 else ""),
              f"- All figures but the droop are at tt, 1.2 V and 25 C, at an input slew of {slew:g} ps and a load of "
              f"{load_unit:g} fF for each unit of drive, the point of the datasheets.",
              "- Energy is the charge that VDD delivers over one full input cycle, less the leakage of the two settled "
-             "states, times VDD and over the two output transitions. The load's charge is in it. Every input moves with "
-             "one ideal source but TE_B and S, which stay at 0, so the two inputs of a C-element and the two data "
-             "inputs of the mux carry one signal.",
+             "states, times VDD and over the two output transitions. The load's charge is in it. "
+             + energy_text(names, records),
              "- Delay is the slowest output edge at that point over the cell's arcs, without the enable and disable "
              "arcs, from the tt figures of blotra.liberty for our cells and of blotra.kit for the kit's cells and "
-             "configurations, as `make` last wrote them. "
-             f"{listed(ALONE)} stands beside none of our cells, so blotra.compare characterises it with the same "
-             "code at tt.",
+             "configurations, as `make` last wrote them. " + alone_text(chosen, study),
              "- Critical charge comes from the full single-event study of blotra.see at tt: every struck group in every "
              "state, an extracted hr_inv_2 driving each input and four hr_inv_2 inputs on the output, as in the "
              "gating benches. A holding or three-state cell, and a configuration, is struck early, 2 ns after the "
@@ -864,30 +958,26 @@ def document(records, delays, commit, seconds, workers):
              "marks a group that 200 fC does not upset, \"below 0.5\" one that 0.5 fC upsets at the late strike, and "
              "\"leaked\" a state whose output has left its level before the late strike.",
              f"- Droop is the bench of blotra.keeper, the worse of its 1 us holds at each level, run with the tt models at "
-             f"{DROOP_TEMP:g} C and 1.2 V on {listed(droops)}. The C-elements are probed at XB with no load, "
-             f"the three-state cells at Z with {keeper.TRISTATE.load_pf * 1000:g} fF, and the kit three-state merges "
-             "at M with no load on X. sg13g2_einvn_2 runs the profile of hr_einvn_2, and sg13g2_ebufn_2 the same "
-             "holds with A at the level held. A kit three-state merge floats M by moving A, because an edge of B "
-             "reaches M before sg13g2_einvn_2 turns off. The one with the holder also holds M low after a fall of B, "
-             "which its measured next state gives, and that hold is run too. The kit C-element holds in a loop and "
-             "has no floating node.",
+             f"{DROOP_TEMP:g} C and 1.2 V on {listed(droops)}. {droop_words}",
              "- The pair search strikes every two sensitive groups of a state at once with equal charge, from the "
              "pair's threshold: 200 fC where neither group upsets the cell alone, 0.7 of the charge at which two "
              "linearly adding strikes would upset it otherwise. A pair that upsets there is co-sensitized and is "
              "bisected down to its critical charge. A pair inside a cell is measured on the cell's GDS, whose nets "
              "blotra.netmap names from the extracted netlist, and a pair with an input of a merge stage over every "
-             "lane of the routed block. A configuration's pair without an input is measured on the kit's layout of "
-             "the one kit cell that holds the diffusion that both strikes need. Where that diffusion lies in two kit "
-             "cells, their placement sets the distance, and the table leaves it empty.",
+             "lane of the routed block."
+             + (" A configuration's pair without an input is measured on the kit's layout of the one kit cell that "
+                "holds the diffusion that both strikes need. Where that diffusion lies in two kit cells, their "
+                "placement sets the distance, and the table leaves it empty." if len(configured) > 2 else ""),
              "- `tests/built/test_compare_hand.py` checks the energy bench on hr_inv_2 against C V^2 / 2 of its load "
              "and wiring, and against the energy that five times the load adds.", "",
              "## Summary", "",
-             "Each least charge names the group and state that set it.", "", *summary(figures), "",
-             "## Strike on one copy's driver", "",
-             "A merge stage exists to reject a strike on the driver of one of its two copies while they agree. Each "
-             "figure is the least critical charge of the group that holds one input, in the states in which every "
-             "input stands at the level given. \"above 200\" marks a strike that 200 fC does not pass through.", "",
-             "| cell | struck input | inputs at 0 (fC) | inputs at 1 (fC) |", "|---|---|---|---|"]
+             "Each least charge names the group and state that set it.", "", *summary(figures),
+             *(["", "## Strike on one copy's driver", "",
+                "A merge stage exists to reject a strike on the driver of one of its two copies while they agree. Each "
+                "figure is the least critical charge of the group that holds one input, in the states in which every "
+                "input stands at the level given. \"above 200\" marks a strike that 200 fC does not pass through.", "",
+                "| cell | struck input | inputs at 0 (fC) | inputs at 1 (fC) |", "|---|---|---|---|"]
+               if merges else [])]
     for name in merges:
         inputs = list(dict.fromkeys(pin for entry in records[name]["see"] for pin in entry["inputs"]))
         for pin, levels in single_driver(name, records[name]["see"], inputs).items():
@@ -963,13 +1053,18 @@ def commit():
 def write_comparison(arguments):
     start = time.monotonic()
     runs = pathlib.Path(arguments.runs)
+    chosen = list(dict.fromkeys(arguments.cells)) if arguments.cells else None
     try:
         if arguments.workers < 1:
             raise CompareError(f"--workers {arguments.workers} is fewer than one")
+        # A run of chosen cells writes part of the comparison, which must not take the place of the whole.
+        if chosen and pathlib.Path(arguments.out).resolve() == OUT.resolve():
+            raise CompareError(f"--cells writes part of the comparison, so it needs an --out other than {OUT.relative_to(ROOT)}")
         writable(arguments.out, "the comparison table")
         writable_folder(runs, "the runs")
-        found = entries(arguments.extracted, runs)
+        found = entries(arguments.extracted, runs, chosen=chosen)
         names = list(found)
+        study = [name for name, entry in found.items() if entry.ours and entry.alone]
         extra = characterise_alone(found, runs, arguments.workers)
         (runs / "alone.json").write_text(json.dumps(extra, indent=1, sort_keys=True) + "\n")
         tt = char.corners()["tt"]
@@ -981,7 +1076,7 @@ def write_comparison(arguments):
         for name, record in records.items():
             (folder / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
         text = document(read_records(folder, names), read_delays(extra), commit(), time.monotonic() - start,
-                        arguments.workers)
+                        arguments.workers, chosen, study)
     except (CompareError, char.CharacteriseError, see.SeeError, keeper.KeeperError, lef.LefError,
             spacing.SpacingError, block.BlockError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -1002,6 +1097,8 @@ def main(argv=None):
                                                  "comparison table.")
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)),
                         help="ngspice runs at once, one thread each; by default one for each core")
+    parser.add_argument("--cells", nargs="+", help="our cells to set beside the kit cells that their kit lists name, in "
+                                                  "place of the whole comparison; a study cell is characterised here")
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--runs", default=str(RUNS), help="folder of the runs, one folder for each job")
     parser.add_argument("--extracted", default=str(char.EXTRACTED))
