@@ -45,8 +45,8 @@ STEP_NS = 0.002
 # DROOP BENCH
 DROOP_TEMP = 125.0
 # sg13g2_ebufn_2 is the one cell whose output follows A, so it holds each level with A at that level.
-BUFFER = keeper.Profile(("A", "TE_B"), "Z", "v(z)", {"low": (0, 0), "high": (1, 0)},
-                        (("low", "TE_B", (0, 1)), ("high", "TE_B", (1, 1))), keeper.TRISTATE.load_pf)
+BUFFER = dataclasses.replace(keeper.TRISTATE, driven={"low": (0, 0), "high": (1, 0)},
+                             holds=(("low", "TE_B", (0, 1)), ("high", "TE_B", (1, 1))))
 # A kit three-state merge floats its node M, which is !B while A = B, by moving A, since an edge of B is driven onto
 # M before sg13g2_einvn_2 turns off. With the bus holder, a fall of B leaves M held low as well.
 MERGE = keeper.Profile(("A", "B"), "X", "v(xdut.m)", {"low": (1, 1), "high": (0, 0)},
@@ -282,8 +282,8 @@ def droop(name, profile, netlist, folder, corner):
     keeper.simulate(deck, "droop", folder)
     columns = keeper.read_columns(folder / "droop.txt")
     times, values = columns[next(iter(columns))], keeper.column(columns, profile.probe, "droop.txt")
-    return keeper.worst_holds({(level, mover): keeper.droop_pct(times, values, level, edge * 1e-9, corner.vdd)
-                               for level, mover, edge in windows})
+    figures = keeper.hold_figures(times, values, windows, corner.vdd)
+    return {name: figures[name] for name in ("high_pct", "low_pct")}
 
 
 # JOBS

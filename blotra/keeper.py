@@ -23,6 +23,9 @@ DRIVEN = {"low": (1, 1), "high": (0, 0)}
 # The second hold of each level follows the first, which leaves the stack's inner node at the far rail,
 # so that the charge it shares with XB when the second input moves is the most it can be.
 HOLDS = (("low", "B", (1, 0)), ("low", "A", (0, 1)), ("high", "B", (0, 1)), ("high", "A", (1, 0)))
+# A toggled input moves as a 50 MHz square wave through a second copy of each hold, from a quarter period after the
+# hold's edge, and ends each hold at its held level.
+TOGGLE_PERIOD_NS = 20.0
 
 
 
@@ -34,14 +37,16 @@ class Profile:
     driven: dict       # level: the input levels that drive the node to it
     holds: tuple       # (level, the input that moves, the input levels that float the node)
     load_pf: float     # capacitance on the output
+    toggled: str = None    # an input that toggles through a second copy of each hold
 
 
 # The C-elements' node XB is inside the cell and carries only its own load. hr_einvn_2's node is its output Z, which
-# floats under the datasheet's load of 6 fF for each unit of drive.
+# floats under the datasheet's load of 6 fF for each unit of drive. A toggles through a second hold of each level,
+# because an edge of A can reach a floating Z through the data devices where they stand next to Z.
 CELEMENT = Profile(("A", "B"), "X", "v(xdut.xb)", DRIVEN, HOLDS, 0.0)
 TRISTATE = Profile(("A", "TE_B"), "Z", "v(z)", {"low": (1, 0), "high": (0, 0)},
-                   (("low", "TE_B", (1, 1)), ("high", "TE_B", (0, 1))), 0.012)
-PROFILES = {"hr_cel2_1": CELEMENT, "hr_cel2k_1": CELEMENT, "hr_einvn_2": TRISTATE}
+                   (("low", "TE_B", (1, 1)), ("high", "TE_B", (0, 1))), 0.012, "A")
+PROFILES = {"hr_cel2_1": CELEMENT, "hr_cel2k_1": CELEMENT, "hr_einvn_2": TRISTATE, "hr_einvn_2_data_next": TRISTATE}
 
 # WRITE BENCH
 # The keeper is every device of the circuit that X gates with its drain or source on XB.
@@ -113,10 +118,10 @@ def droop_pct(times, values, level, edge, vdd, hold=HOLD_NS * 1e-9, blind=BLIND_
 
 
 def worst_holds(holds):
-    """{high_pct, low_pct} from the droop of each hold, {(level, input): droop}, each level the worse of its holds."""
+    """{high_pct, low_pct} from the droop of each hold, {(level, ...): droop}, each level the worse of its holds."""
     found = {}
     for level in ("low", "high"):
-        values = [value for (held, _), value in holds.items() if held == level]
+        values = [value for (held, *_), value in holds.items() if held == level]
         if not values:
             raise KeeperError(f"no hold of the {level} level was measured")
         found[f"{level}_pct"] = max(values)
@@ -173,30 +178,61 @@ def keeper_devices(cell, cells=CELLS):
     return found
 
 
+def hold_name(level, mover, toggled):
+    name = f"{level}_{mover.lower()}"
+    return f"{name}_{toggled.lower()}_toggling" if toggled else name
+
+
+def hold_figures(times, values, windows, vdd):
+    """{each hold's droop, high_pct, low_pct}, in % of VDD, each level the worse of its holds."""
+    holds = {(level, mover, toggled): droop_pct(times, values, level, edge * 1e-9, vdd)
+             for level, mover, edge, toggled in windows}
+    return {f"{hold_name(*key)}_pct": value for key, value in holds.items()} | worst_holds(holds)
+
+
 # DECKS
 def schedule(profile=CELEMENT):
-    """(steps, windows, stop): the levels of the two inputs from each time on, (level, input, edge) of each hold, and
-    the end, in ns."""
-    time, state = SETTLE_NS, profile.driven[profile.holds[0][0]]
+    """(steps, windows, stop): the levels of the two inputs from each time on, (level, input, edge, toggled input) of
+    each hold, and the end, in ns. The toggled input's edges inside a hold are not steps."""
+    holds = [(*hold, None) for hold in profile.holds]
+    if profile.toggled:
+        holds += [(*hold, profile.toggled) for hold in profile.holds]
+    time, state = SETTLE_NS, profile.driven[holds[0][0]]
     steps, windows = [(0.0, *state)], []
-    for level, mover, floating in profile.holds:
+    for level, mover, floating, toggled in holds:
         if state != profile.driven[level]:
             state = profile.driven[level]
             steps.append((time, *state))
             time += SETTLE_NS
         state = floating
         steps.append((time, *state))
-        windows.append((level, mover, time))
+        windows.append((level, mover, time, toggled))
         time += HOLD_NS
     return steps, windows, time
 
 
-def source(name, steps, vdd, profile=CELEMENT):
-    column = profile.inputs.index(name) + 1
-    points = [f"0 {steps[0][column] * vdd:g}"]
+def toggles(edge):
+    """The times of the toggled input's edges in the hold that starts at edge, an even number, in ns."""
+    half = TOGGLE_PERIOD_NS / 2
+    count = 2 * int(HOLD_NS // TOGGLE_PERIOD_NS)
+    return [edge + half / 2 + k * half for k in range(count)]
+
+
+def source(name, steps, vdd, profile=CELEMENT, windows=()):
+    column = profile.inputs.index(name)
+    edges = []
     for (_, *before), (time, *after) in zip(steps, steps[1:]):
-        if before[column - 1] != after[column - 1]:
-            points += [f"{time:g}n {before[column - 1] * vdd:g}", f"{time + EDGE_NS:g}n {after[column - 1] * vdd:g}"]
+        if before[column] != after[column]:
+            edges.append((time, before[column], after[column]))
+    for level, mover, edge, toggled in windows:
+        if toggled != name:
+            continue
+        held = next(levels[column] for time, *levels in steps if time == edge)
+        for k, time in enumerate(toggles(edge)):
+            edges.append((time, held ^ (k % 2), held ^ (1 - k % 2)))
+    points = [f"0 {steps[0][column + 1] * vdd:g}"]
+    for time, before, after in sorted(edges):
+        points += [f"{time:g}n {before * vdd:g}", f"{time + EDGE_NS:g}n {after * vdd:g}"]
     return f"V{name} {name.lower()} 0 PWL({' '.join(points)})"
 
 
@@ -232,7 +268,7 @@ def instance(cell, order):
 def droop_deck(cell, order, header, netlist, vdd, profile=CELEMENT):
     steps, windows, stop = schedule(profile)
     lines = [f"* droop of {cell}", f'.include "{header}"', f'.include "{netlist}"', f"VDD vdd 0 {vdd:g}", "VSS vss 0 0",
-             *(source(name, steps, vdd, profile) for name in profile.inputs), instance(cell, order)]
+             *(source(name, steps, vdd, profile, windows) for name in profile.inputs), instance(cell, order)]
     if profile.load_pf:
         lines.append(f"CL {profile.output.lower()} 0 {profile.load_pf:g}p")
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10",
@@ -325,9 +361,7 @@ def droop(cell, header, netlist, folder, vdd):
     simulate(deck, "droop", folder)
     columns = read_columns(folder / "droop.txt")
     times, values = columns[next(iter(columns))], column(columns, profile.probe, "droop.txt")
-    holds = {(level, mover): droop_pct(times, values, level, edge * 1e-9, vdd) for level, mover, edge in windows}
-    figures = {f"{level}_{mover.lower()}_pct": value for (level, mover), value in holds.items()}
-    return figures | worst_holds(holds)
+    return hold_figures(times, values, windows, vdd)
 
 
 def write(cell, header, netlist, folder, vdd):

@@ -170,8 +170,9 @@ def test_missing_or_garbled_circuit_fails(tmp_path, text, message):
 # SCHEDULE AND DECKS
 def test_each_hold_floats_xb_for_the_whole_window():
     steps, windows, stop = keeper.schedule()
-    assert [(level, mover) for level, mover, _ in windows] == [("low", "B"), ("low", "A"), ("high", "B"), ("high", "A")]
-    for level, mover, edge in windows:
+    assert [(level, mover, toggled) for level, mover, _, toggled in windows] == [
+        ("low", "B", None), ("low", "A", None), ("high", "B", None), ("high", "A", None)]
+    for level, mover, edge, _ in windows:
         before = [levels for time, *levels in steps if time < edge][-1]
         during = [levels for time, *levels in steps if time == edge][0]
         assert tuple(before) == keeper.DRIVEN[level]
@@ -219,8 +220,9 @@ def test_netlist_that_is_not_text_fails(tmp_path):
 
 def test_three_state_output_floats_when_disabled():
     steps, windows, stop = keeper.schedule(keeper.TRISTATE)
-    assert [(level, mover) for level, mover, _ in windows] == [("low", "TE_B"), ("high", "TE_B")]
-    for level, _, edge in windows:
+    assert [(level, mover, toggled) for level, mover, _, toggled in windows] == [
+        ("low", "TE_B", None), ("high", "TE_B", None), ("low", "TE_B", "A"), ("high", "TE_B", "A")]
+    for level, _, edge, _ in windows:
         before = [levels for time, *levels in steps if time < edge][-1]
         during = [levels for time, *levels in steps if time == edge][0]
         assert (before[1], during[1]) == (0, 1)
@@ -236,6 +238,81 @@ def test_three_state_droop_deck_loads_and_probes_z(tmp_path):
     assert "XDUT a te_b z vdd vss hr_einvn_2" in deck
     assert "CL z 0 0.012p" in deck and "wrdata droop.txt v(z)" in deck
     assert deck.count("PWL(") == 2 and "VTE_B te_b 0 PWL(0 0 " in deck
+
+
+def edges_of(line):
+    """(time in ns, level before, level after) of each edge of a PWL source line."""
+    words = line[line.index("(") + 1:-1].split()
+    points = [(float(time.rstrip("n")), float(level)) for time, level in zip(words[::2], words[1::2])]
+    return [(start, before, after) for (start, before), (_, after) in zip(points[1::2], points[2::2])]
+
+
+def test_a_toggles_through_the_second_hold_of_each_level_and_ends_it_held():
+    steps, windows, _ = keeper.schedule(keeper.TRISTATE)
+    edges = edges_of(keeper.source("A", steps, 1.2, keeper.TRISTATE, windows))
+    for level, _, edge, toggled in windows:
+        inside = [(time, before, after) for time, before, after in edges if edge < time < edge + keeper.HOLD_NS]
+        held = 1.2 if level == "low" else 0.0
+        if toggled is None:
+            assert inside == []
+            continue
+        # 50 MHz: an edge every 10 ns, 100 of them, the first a quarter period after the hold's edge.
+        assert len(inside) == 100
+        assert inside[0][0] == pytest.approx(edge + 5)
+        assert [later - earlier for (earlier, *_), (later, *_) in zip(inside, inside[1:])] == pytest.approx([10] * 99)
+        assert inside[0][1] == held and inside[-1][2] == held
+        assert all(before != after for _, before, after in inside)
+    # TE_B is still through every hold.
+    te_b = edges_of(keeper.source("TE_B", steps, 1.2, keeper.TRISTATE, windows))
+    assert not any(edge < time < edge + keeper.HOLD_NS for time, *_ in te_b for _, _, edge, _ in windows)
+
+
+def test_cell_with_no_toggled_input_gets_no_toggling_hold():
+    _, windows, _ = keeper.schedule(keeper.CELEMENT)
+    assert all(toggled is None for *_, toggled in windows)
+
+
+def bumped(windows, stop, bump, vdd=1.2):
+    """A made-up Z: held 1% of VDD off its rail, and in a toggling hold pushed bump toward the other rail for 3 ns
+    after each A edge, as coupling through the data devices would."""
+    times, values = [], []
+    for k in range(int(stop) * 4 + 1):
+        time = k / 4
+        value = vdd * 0.99
+        for level, _, edge, toggled in windows:
+            if edge <= time <= edge + keeper.HOLD_NS:
+                value = 0.01 * vdd if level == "low" else 0.99 * vdd
+                if toggled and any(start <= time < start + 3 for start in keeper.toggles(edge)):
+                    value += bump * vdd if level == "low" else -bump * vdd
+        times.append(time * 1e-9)
+        values.append(value)
+    return times, values
+
+
+@pytest.mark.parametrize("bump", [0.05, 0.2])
+def test_a_toggling_bump_is_read_as_droop(bump):
+    steps, windows, stop = keeper.schedule(keeper.TRISTATE)
+    times, values = bumped(windows, stop, bump)
+    figures = keeper.hold_figures(times, values, windows, 1.2)
+    assert figures["low_te_b_pct"] == pytest.approx(1.0)
+    assert figures["high_te_b_pct"] == pytest.approx(1.0)
+    assert figures["low_te_b_a_toggling_pct"] == pytest.approx(1.0 + bump * 100)
+    assert figures["high_te_b_a_toggling_pct"] == pytest.approx(1.0 + bump * 100)
+    # Each level's row reads the worse of its two holds.
+    assert figures["low_pct"] == pytest.approx(1.0 + bump * 100)
+    assert figures["high_pct"] == pytest.approx(1.0 + bump * 100)
+
+
+def test_a_still_hold_worse_than_the_toggling_one_sets_the_level():
+    steps, windows, stop = keeper.schedule(keeper.TRISTATE)
+    times, values = bumped(windows, stop, 0.03)
+    still_low = windows[0][2]
+    values = [value + (0.06 * 1.2 if still_low * 1e-9 + 500e-9 < time < still_low * 1e-9 + 600e-9 else 0)
+              for time, value in zip(times, values)]
+    figures = keeper.hold_figures(times, values, windows, 1.2)
+    assert figures["low_te_b_pct"] == pytest.approx(7.0)
+    assert figures["low_pct"] == pytest.approx(7.0)
+    assert figures["high_pct"] == pytest.approx(4.0)
 
 
 def test_droop_of_a_cell_without_a_profile_fails(tmp_path):
@@ -292,7 +369,7 @@ from blotra import keeper
 steps, windows, stop = keeper.schedule()
 lines = [" time v(xdut.xb)"]
 for k in range(int(stop) + 1):
-    low = any(level == "low" and edge <= k <= edge + keeper.HOLD_NS for level, _, edge in windows)
+    low = any(level == "low" and edge <= k <= edge + keeper.HOLD_NS for level, _, edge, _ in windows)
     lines.append(f" {{k * 1e-9:.9e}} {{0.1 if low else 1.15}}")
 pathlib.Path("droop.txt").write_text("\\n".join(lines) + "\\n")
 """
