@@ -49,7 +49,7 @@ The routed block `block/hr_block.v` is a bank of four merge lanes that uses ever
 
 The pair search of `blotra.see` strikes every two sensitive groups of a state at once, and `blotra.spacing` measures each co-sensitized pair on the diffusion that the strike needs: in the cell's GDS, whose nets `blotra.netmap` names by matching the layout against the extracted netlist, or over every lane of the routed block where a group holds one of the cell's inputs. signoff runs both as the spacing benches of the two C-elements and hr_einvn_2 at tt and ss, against the separation that the specification states. The bench of hr_einvn_2 also prints its least single charge at every corner, for its stretch row.
 
-`blotra.compare` sets hr_inv_2, hr_buf_4, both C-elements and hr_einvn_2 beside the kit's nearest cells, sg13g2_mux2_1 and the three kit configurations. It measures each cell's energy per transition with its own ngspice bench, runs the full single-event study with the pair search and the droop bench on it, measures the spacing of every co-sensitized pair, reads the area and the tt delay, and writes `doc/comparison.md`. It also gives the least charge of a strike on one copy's driver while the copies agree. The droop of a kit three-state merge is that of M, and a configuration's pair is measured in the kit's layout where one kit cell holds the diffusion of both groups. Every ngspice run is one job of a process pool in its own folder under `build/compare/`.
+`blotra.compare` sets hr_inv_2, hr_buf_4, both C-elements and hr_einvn_2 beside the kit's nearest cells, sg13g2_mux2_1 and the three kit configurations. It measures each cell's energy per transition with its own ngspice bench, runs the full single-event study with the pair search and the droop bench on it, measures the spacing of every co-sensitized pair, reads the area and the tt delay, and writes `doc/comparison.md`. It also gives the least charge of a strike on one copy's driver while the copies agree. The droop of a kit three-state merge is that of M, and a configuration's pair is measured in the kit's layout where one kit cell holds the diffusion of both groups. Every ngspice run is one job of a process pool in its own folder under `build/compare/`. The pool's workers, and those of the characterisation, end with the process that started them, so a stopped `make compare` leaves no ngspice run behind.
 
 The step-3 cells are not built yet, and each stands as a row in `signoff/pending`.
 
@@ -62,7 +62,7 @@ make          # draws every cell, writes its views and routes the block under bu
 make check    # unit tests, a full rebuild, the sign-off and the pending list, each stage timed
 ```
 
-`make gds CELL=NAME` draws one cell and `make block` places and routes the block and checks the distance between the drivers of each stage's two inputs. `make route` builds the block from the cells already drawn without that check, for the planted fault that moves a lane's drivers. `make compare` extracts every cell again and writes the comparison table from the figures and layouts of the last `make`. `WORKERS=N` sets its ngspice runs at once, by default one for each core, and it is not part of `make check`. `make` and `make check` install the Python packages of `requirements.txt`, which the tests and `blotra.kit` need. `.ci/run` installs the system packages and calls `make check`.
+`make gds CELL=NAME` draws one cell and `make block` places and routes the block and checks the distance between the drivers of each stage's two inputs. Both remove the old block before OpenROAD starts, so a stopped flow leaves no layout for the check to measure. `make route` builds the block from the cells already drawn without that check, for the planted fault that moves a lane's drivers. `make compare` extracts every cell again and writes the comparison table from the figures and layouts of the last `make`. `WORKERS=N` sets its ngspice runs at once, by default one for each core, and it is not part of `make check`. `make` and `make check` install the Python packages of `requirements.txt`, which the tests and `blotra.kit` need. `.ci/run` installs the system packages and calls `make check`.
 
 ## Stage times
 
