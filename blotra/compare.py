@@ -287,7 +287,7 @@ def energy(cell, netlist, folder, corner, slew_ns=verilog.SLEW_NS, load_pf=None)
 
 # DROOP
 def droop(name, profile, netlist, folder, corner):
-    """{high_pct, low_pct}: keeper's droop bench of one subcircuit under the given profile."""
+    """{each hold's droop, high_pct, low_pct}: keeper's droop bench of one subcircuit under the given profile."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("droop.txt", "droop.log"):
@@ -298,8 +298,7 @@ def droop(name, profile, netlist, folder, corner):
     keeper.simulate(deck, "droop", folder)
     columns = keeper.read_columns(folder / "droop.txt")
     times, values = columns[next(iter(columns))], keeper.column(columns, profile.probe, "droop.txt")
-    figures = keeper.hold_figures(times, values, windows, corner.vdd)
-    return {name: figures[name] for name in ("high_pct", "low_pct")}
+    return keeper.hold_figures(times, values, windows, corner.vdd)
 
 
 # JOBS
@@ -894,6 +893,22 @@ def droop_bench_text(droops):
     return " ".join(texts)
 
 
+def hold_lines(records, names):
+    """The table of each hold of the droop bench, in the order of the bench."""
+    lines = ["| cell | level | input moved | input toggling | droop (% of VDD) |", "|---|---|---|---|---|"]
+    for name in names:
+        found = records[name].get("droop")
+        if found is None:
+            continue
+        if name not in DROOP:
+            raise CompareError(f"record of {name}: a droop, and blotra.compare has no droop bench of {name}")
+        for level, mover, _, toggled in keeper.schedule(DROOP[name])[1]:
+            key = f"{keeper.hold_name(level, mover, toggled)}_pct"
+            value = number(figure(found, [key], f"{name} droop"), f"{name} droop {key}")
+            lines.append(f"| {name} | {level} | {mover} | {toggled or 'none'} | {value:.2f} |")
+    return lines
+
+
 def document(records, delays, commit, seconds, workers, chosen=None, study=()):
     """The text of doc/comparison.md from the records of a run and the tt figures of the characterisation.
 
@@ -977,7 +992,10 @@ def document(records, delays, commit, seconds, workers, chosen=None, study=()):
                 "figure is the least critical charge of the group that holds one input, in the states in which every "
                 "input stands at the level given. \"above 200\" marks a strike that 200 fC does not pass through.", "",
                 "| cell | struck input | inputs at 0 (fC) | inputs at 1 (fC) |", "|---|---|---|---|"]
-               if merges else [])]
+               if merges else []),
+             *(["", "## Droop of each hold", "",
+                "Each 1 us hold of the droop bench, from the same runs as the summary, which gives the worse hold of "
+                "each level.", "", *hold_lines(records, names)] if chosen and droops else [])]
     for name in merges:
         inputs = list(dict.fromkeys(pin for entry in records[name]["see"] for pin in entry["inputs"]))
         for pin, levels in single_driver(name, records[name]["see"], inputs).items():
