@@ -158,6 +158,10 @@ def entries(extracted, runs, cells=None, chosen=None):
             raise CompareError(f"no cell {name} in {cells}")
     lonely = ALONE if chosen is None else {}
     study = study_cells(names)
+    for name in study:
+        if not (extracted / f"{name}.spice").is_file():
+            raise CompareError(f"no extracted netlist {extracted / f'{name}.spice'} of the study cell {name}; run "
+                               f"signoff extract signoff/study.toml {name} first")
     circuit = kit.kit_file(kit.KIT_CIRCUIT)
     lef_text = kit.kit_file(kit.KIT_LEF).read_text()
     ours = {name: char.describe(name, cells) for name in names}
