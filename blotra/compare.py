@@ -290,15 +290,30 @@ def energy(cell, netlist, folder, corner, slew_ns=verilog.SLEW_NS, load_pf=None)
 
 
 # DROOP
-def droop(name, profile, netlist, folder, corner):
+def droop_ports(cell, netlist, profile):
+    """The port order of a row's subcircuit, with its ports checked against the profile and its devices against the
+    cell's fingers. keeper.ports reads these from a cell.toml, which a kit cell or configuration lacks."""
+    try:
+        _, order = char.netlist(cell, pathlib.Path(netlist).parent)
+    except char.CharacteriseError as error:
+        raise CompareError(str(error)) from None
+    order = [port.upper() for port in order]
+    expected = sorted([*profile.inputs, profile.output, "VDD", "VSS"])
+    if sorted(order) != expected:
+        raise CompareError(f"{netlist}: {cell.name} has ports {order}, not {' '.join(expected)}")
+    return order
+
+
+def droop(cell, profile, netlist, folder, corner):
     """{each hold's droop, high_pct, low_pct}: keeper's droop bench of one subcircuit under the given profile."""
+    name = cell.name
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("droop.txt", "droop.log"):
         (folder / stale).unlink(missing_ok=True)
     header = folder / "header.spice"
     header.write_text("\n".join(char.header(corner)) + "\n")
-    deck, windows = keeper.droop_deck(name, keeper.ports(netlist, name, profile), header, netlist, corner.vdd, profile)
+    deck, windows = keeper.droop_deck(name, droop_ports(cell, netlist, profile), header, netlist, corner.vdd, profile)
     keeper.simulate(deck, "droop", folder)
     columns = keeper.read_columns(folder / "droop.txt")
     times, values = columns[next(iter(columns))], keeper.column(columns, profile.probe, "droop.txt")
@@ -318,7 +333,7 @@ def job(task):
         if kind == "energy":
             return task, energy(entry.cell, entry.netlist, folder, corner)
         if kind == "droop":
-            return task, droop(name, entry.droop, entry.netlist, folder, corner)
+            return task, droop(entry.cell, entry.droop, entry.netlist, folder, corner)
         paths = netlists(entry, extracted)
         circuits = see.read_circuits(paths)
         dut, driver = see.circuit(circuits, name), see.circuit(circuits, see.DRIVER)

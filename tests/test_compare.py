@@ -570,6 +570,30 @@ def test_runs_folder_that_cannot_be_written_fails_before_any_run(tmp_path, monke
     assert not (tmp_path / "comparison.md").exists()
 
 
+# DROOP PORTS
+def kit_inverter(tmp_path, devices=10):
+    lines = [f"X{k} Z A net1 VSS sg13_lv_nmos w=0.74u l=0.13u" for k in range(devices)]
+    (tmp_path / "sg13g2_einvn_2.spice").write_text("\n".join([".subckt sg13g2_einvn_2 Z A TE_B VDD VSS", *lines,
+                                                              ".ends sg13g2_einvn_2", ""]))
+    return char.Cell("sg13g2_einvn_2", ["A", "TE_B"], ["Z"], {"Z": "!A"}, 2, "tristate", ["Z", "A", "TE_B", "VDD", "VSS"],
+                     "kit cell sg13g2_einvn_2", [], 10, {"Z": "TE_B"})
+
+
+def test_droop_ports_of_a_kit_cell_come_from_its_netlist(tmp_path):
+    cell = kit_inverter(tmp_path)
+    assert compare.droop_ports(cell, tmp_path / "sg13g2_einvn_2.spice", keeper.TRISTATE) == ["Z", "A", "TE_B", "VDD",
+                                                                                               "VSS"]
+
+
+def test_droop_ports_of_a_netlist_with_other_devices_or_ports_fail(tmp_path):
+    cell = kit_inverter(tmp_path, devices=9)
+    with pytest.raises(compare.CompareError, match="9 devices"):
+        compare.droop_ports(cell, tmp_path / "sg13g2_einvn_2.spice", keeper.TRISTATE)
+    cell = kit_inverter(tmp_path)
+    with pytest.raises(compare.CompareError, match="not A B VDD VSS X"):
+        compare.droop_ports(cell, tmp_path / "sg13g2_einvn_2.spice", keeper.CELEMENT)
+
+
 # CHOSEN CELLS
 ORDERS = ["hr_einvn_2", "hr_einvn_2_data_next"]
 STILL_AND_TOGGLING = {"low_te_b_pct": 1.0, "high_te_b_pct": 0.5, "low_te_b_a_toggling_pct": 4.0,
