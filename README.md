@@ -49,7 +49,7 @@ The routed block `block/hr_block.v` is a bank of four merge lanes that uses ever
 
 The pair search of `blotra.see` strikes every two sensitive groups of a state at once, and `blotra.spacing` measures each co-sensitized pair on the diffusion that the strike needs: in the cell's GDS, whose nets `blotra.netmap` names by matching the layout against the extracted netlist, or over every lane of the routed block where a group holds one of the cell's inputs. signoff runs both as the spacing benches of the two C-elements and hr_einvn_2 at tt and ss, against the separation that the specification states. The bench of hr_einvn_2 also prints its least single charge at every corner, for its stretch row.
 
-`blotra.compare` sets hr_inv_2, hr_buf_4, both C-elements and hr_einvn_2 beside the kit's nearest cells, sg13g2_mux2_1 and the three kit configurations. It measures each cell's energy per transition with its own ngspice bench, runs the full single-event study with the pair search and the droop bench on it, measures the spacing of every co-sensitized pair, reads the area and the tt delay, and writes `doc/comparison.md`. It also gives the least charge of a strike on one copy's driver while the copies agree. The droop of a kit three-state merge is that of M, and a configuration's pair is measured in the kit's layout where one kit cell holds the diffusion of both groups. Every ngspice run is one job of a process pool in its own folder under `build/compare/`. The pool's workers, and those of the characterisation, end with the process that started them, so a stopped `make compare` leaves no ngspice run behind.
+`blotra.compare` sets hr_inv_2, hr_buf_4, both C-elements and hr_einvn_2 beside the kit's nearest cells, sg13g2_mux2_1 and the three kit configurations. It measures each cell's energy per transition with its own ngspice bench, runs the full single-event study with the pair search and the droop bench on it, measures the spacing of every co-sensitized pair, reads the area and the tt delay, and writes `doc/comparison.md`. It also gives the least charge of a strike on one copy's driver while the copies agree. The droop of a kit three-state merge is that of M, and a configuration's pair is measured in the kit's layout where one kit cell holds the diffusion of both groups. Every ngspice run is one job of a process pool in its own folder under `build/compare/`. The pool's workers, and those of the characterisation, end with the process that started them, so a stopped `make compare` leaves no ngspice run behind. `python3 -m blotra.compare --cells NAME ... --out FILE` writes the same page for the cells named and the kit cells of their kit lists. A study cell, one that `signoff/hr.toml` leaves out of the library, has no Liberty, so blotra.compare characterises it at tt with the same code, and no lane of the block uses it, so a pair of it that holds an input is left to placement.
 
 The step-3 cells are not built yet, and each stands as a row in `signoff/pending`.
 

@@ -88,7 +88,7 @@ In the same run blotra.tristate agreed with these tables within 0.2% for both di
 
 ### Drawing and checking it
 
-The study configuration `signoff/study.toml` lists the study cell beside every library cell, so its abutment check places the study cell next to each of them. It reads the library cells from `build/gds`, so it runs after `make`. The study cell's LEF goes to `build/study`, because signoff's rebuilt check compares every LEF in `build/lef` with a committed one.
+The study configuration `signoff/study.toml` lists the study cell beside every library cell, so its abutment check places the study cell next to each of them. It reads the library cells from `build/gds`, so it runs after `make`. It includes the specification for its corners and holds the droop and spacing benches of the study cell, which `signoff sim` runs and no row reads. The study cell's LEF goes to `build/study`, because signoff's rebuilt check compares every LEF in `build/lef` with a committed one.
 
 ```
 make gds CELL=hr_einvn_2_data_next
@@ -105,4 +105,103 @@ The run ends with SIGNOFF PARTIAL, since it leaves the model and specification c
 | hr_einvn_2_data_next | 5.04 | 3.84 | 19.35 | 10 |
 | sg13g2_einvn_2 | 3.78 | 4.32 | 16.33 | 10 |
 
-The areas are signoff's CELL.area_um2 and the kit's LEF size, and the device counts those of the extracted netlists. The study cell is one 0.48 um site narrower than the kit cell and larger only by the height that our rings take. drc, lvs, abutment, pex, lef and original all pass on the study cell. Its delays and energy are not measured yet.
+The areas are signoff's CELL.area_um2 and the kit's LEF size, and the device counts those of the extracted netlists. The study cell is one 0.48 um site narrower than the kit cell and larger only by the height that our rings take. drc, lvs, abutment, pex, lef and original all pass on the study cell.
+
+### Both orders after extraction
+
+We measured hr_einvn_2 and the study cell on the netlists that `signoff extract` writes from their layouts, each figure with the same bench for both, and the kit's sg13g2_einvn_2 where that bench runs on a kit cell. Each run below has a name that the tables use, the command and the commit it ran on. All ran with at most four ngspice processes at once.
+
+| run | command | commit |
+|---|---|---|
+| delay | `python3 -m blotra.liberty hr_einvn_2_data_next hr_einvn_2 --corners tt --out build/study/lib --lef build/study --workers 4` | a68726a |
+| kit delay | `python3 -m blotra.kit hr_einvn_2 --out build/study/kit.json --workers 4` | a68726a |
+| energy and droop at tt | the command below | 490e8b0 |
+| corner droop | `signoff sim signoff/hr.toml droop_hr_einvn_2 --corner tt,ss,ff,fs,sf --at temp=125 --at vdd=1.08,1.32 -j 4` and the same of `signoff/study.toml droop_hr_einvn_2_data_next` | 490e8b0 |
+| single events at tt | `signoff sim signoff/hr.toml spacing_hr_einvn_2 --corner tt -j 1` and the same of `signoff/study.toml spacing_hr_einvn_2_data_next` | 490e8b0 |
+| single events at ss | the two commands above with `--corner ss` | 490e8b0 |
+
+The run "energy and droop at tt" calls the energy and droop benches of blotra.compare on the rows that `blotra.compare --cells hr_einvn_2 hr_einvn_2_data_next` sets up, which are both orders, sg13g2_einvn_2 and sg13g2_ebufn_2. That comparison cannot write its page, since the study cell's single-event study stops at tt, as the last part of this section explains.
+
+```
+python3 -c 'import dataclasses, sys; from blotra import compare, characterise as char; tt = char.corners()["tt"]; hot = dataclasses.replace(tt, temp=compare.DROOP_TEMP); found = compare.entries("build/extracted", "build/study/bench", chosen=sys.argv[1:]); [print(name, "energy_fj = %.2f" % compare.energy(entry.cell, entry.netlist, f"build/study/bench/energy/{name}", tt)[0], " ".join(f"{key} = {value:.2f}" for key, value in compare.droop(entry.cell, entry.droop, entry.netlist, f"build/study/bench/droop/{name}", hot).items())) for name, entry in found.items()]' hr_einvn_2 hr_einvn_2_data_next
+```
+
+The single-event runs of the study cell run the spacing bench of hr_einvn_2 on it. The study cell has no spacing row, so its bench searches pairs at every corner that `signoff sim` asks for. No lane of the block uses it, so a pair that holds A or TE_B is left to the placement of its drivers and gives no distance.
+
+#### Delay, energy and area
+
+At tt, 40 ps and 12 fF, in ps. The last two columns give each order against the kit cell.
+
+| figure | hr_einvn_2 | hr_einvn_2_data_next | sg13g2_einvn_2 | run | hr_einvn_2 against the kit | data next against the kit |
+|---|---|---|---|---|---|---|
+| A to Z rise | 76.6 | 67.1 | 65.1 | delay, kit delay | +17.6% | +3.0% |
+| A to Z fall | 65.4 | 53.6 | 52.5 | delay, kit delay | +24.5% | +2.1% |
+| enable z to 1 | 59.2 | 67.2 | 68.1 | delay, kit delay | -13.0% | -1.2% |
+| enable z to 0 | 90.7 | 101.7 | 94.4 | delay, kit delay | -3.9% | +7.8% |
+| disable 0 to z | 61.1 | 68.0 | 64.4 | delay, kit delay | -5.1% | +5.5% |
+| disable 1 to z | 19.4 | 25.3 | 25.8 | delay, kit delay | -24.9% | -2.0% |
+| energy per transition (fJ) | 14.64 | 11.86 | 11.65 | energy and droop at tt | +25.7% | +1.8% |
+| area (um2) | 21.77 | 19.35 | 16.33 | LEF SIZE | +33.3% | +18.5% |
+
+The delay run gives hr_einvn_2 the same figures as `lib/hr_tt.lib`. The kit delay run gives the kit cell the figures of `build/lib/kit.json`, and the energy of hr_einvn_2 and the kit cell equals that of `doc/comparison.md`. With the data devices next to Z, A to Z and the energy come within 5% of the kit cell. Its slower enable edge, z to 0, is 7.8% slower than the kit's and its 0 to z disable 5.5% slower.
+
+#### Droop
+
+The droop bench of blotra.keeper holds each level 1 us under 12 fF, once with A still and once with A toggling at 50 MHz. At tt, 125 C and 1.2 V, in % of VDD, from the run "energy and droop at tt". `signoff sim` of both droop benches at the same point gives the same figures for our two cells.
+
+| hold | hr_einvn_2 | hr_einvn_2_data_next | sg13g2_einvn_2 |
+|---|---|---|---|
+| high, A still | 0.06 | 0.72 | 0.80 |
+| low, A still | 3.82 | 6.39 | 5.95 |
+| high, A toggling | 9.49 | 25.13 | 20.30 |
+| low, A toggling | 45.80 | 33.44 | 32.88 |
+
+At every corner of the specification at 125 C, from the run "corner droop", in % of VDD, A still and then A toggling:
+
+| corner | VDD (V) | hr_einvn_2 high | hr_einvn_2 low | data next high | data next low |
+|---|---|---|---|---|---|
+| tt | 1.08 | 0.13 / 8.67 | 4.28 / 47.30 | 0.77 / 25.39 | 6.78 / 34.16 |
+| tt | 1.32 | 0.03 / 9.90 | 3.47 / 44.82 | 0.69 / 24.94 | 6.21 / 32.97 |
+| ss | 1.08 | 0.00 / 1.52 | 0.00 / 33.93 | 0.00 / 19.19 | 1.10 / 18.70 |
+| ss | 1.32 | 0.00 / 3.96 | 0.00 / 32.39 | 0.00 / 19.31 | 0.92 / 18.89 |
+| ff | 1.08 | 0.68 / 6.74 | 31.25 / 79.67 | 0.71 / 23.89 | 29.46 / 78.88 |
+| ff | 1.32 | 0.58 / 7.17 | 27.42 / 75.04 | 0.64 / 24.17 | 26.36 / 74.95 |
+| fs | 1.08 | 2.05 / 30.88 | 0.38 / 24.89 | 2.68 / 29.65 | 2.10 / 26.51 |
+| fs | 1.32 | 1.49 / 29.02 | 0.32 / 25.82 | 2.24 / 28.93 | 2.30 / 25.89 |
+| sf | 1.08 | 0.00 / 0.56 | 16.26 / 77.82 | 0.18 / 21.61 | 18.74 / 53.34 |
+| sf | 1.32 | 0.00 / 1.12 | 13.60 / 70.94 | 0.19 / 21.43 | 16.30 / 50.35 |
+
+- The worst droop over both holds is 30.88% high and 79.67% low for hr_einvn_2, and 29.65% high and 78.88% low for the study cell, each at 1.08 V, high at fs and low at ff. Both orders miss the 10% of the stretch rows, low already with A still at ff and sf, and high as well once A toggles.
+- With A still, two off devices stand in series between Z and the far rail in either order. With A toggling, the data device on that side conducts for half of each period, so one off enable device is left. We take this to be why the toggling droop is alike in both orders at the worst corners.
+- At tt the order moves the two toggling holds in opposite ways. With the data devices next to Z the high hold droops 25.13% against 9.49%, in line with the larger step that one edge of A leaves on Z in the single-event walk below, and the low hold 33.44% against 45.80%.
+
+#### Single events
+
+Least critical charge over every struck group, state and strike time, in fC, from the runs "single events at tt" and "single events at ss". The kit cell's figures at tt come from `doc/comparison.md` on commit d77d1ab.
+
+| figure | hr_einvn_2 at tt | hr_einvn_2 at ss | data next at tt | data next at ss | sg13g2_einvn_2 at tt |
+|---|---|---|---|---|---|
+| least charge, Z at 0 | 17.59 | 14.16 (late) | the study stops | 14.76 (late) | 18.32 |
+| least charge, Z at 1 | 18.32 (late) | 14.76 (late) | the study stops | 16.02 (late) | 19.89 (late) |
+| co-sensitized pairs | 8 | 12 | the study stops | 8 | 8 |
+| of which inside the cell | 2 | 6 | the study stops | 2 | 2 |
+| least distance inside the cell (um) | 1.887 | 1.887 | the study stops | 2.119 | 2.013 |
+
+Each node's least charge with the node at 1 and at 0, the lesser of the two strike times. NA is the NMOS inner node of each stack and PA the PMOS one, and the table gives the lesser of the two stacks.
+
+| node | hr_einvn_2 at tt, 1 / 0 | hr_einvn_2 at ss, 1 / 0 | data next at ss, 1 / 0 |
+|---|---|---|---|
+| A | 83.88 / 97.67 | 58.36 / 63.34 | 54.72 / 59.05 |
+| TE_B | 75.94 / above 200 | 51.61 / above 200 | 53.46 / above 200 |
+| Z | 18.32 (late) / 17.59 | 14.76 (late) / 14.16 (late) | 16.02 (late) / 14.76 (late) |
+| NA | 34.88 (late) / 64.84 | 34.27 (late) / 42.30 | 16.02 (late) / 15.11 (late) |
+| PA | 51.31 / 33.28 | 35.08 / 42.30 | 16.49 (late) / 14.76 (late) |
+| te | above 200 / 29.43 | above 200 / 19.20 (late) | above 200 / 20.12 (late) |
+
+The inner nodes of hr_einvn_2 are net_2_03_0_48 and net_3_05_0_48 (NA) and net_2_03_2_98 and net_3_05_2_98 (PA), and those of the study cell net_1_37_0_48 and net_2_39_0_48 (NA) and net_1_37_2_98 and net_2_39_2_98 (PA). With the data devices next to Z, the inner node of the conducting data device joins Z's group, so it shares Z's charge.
+
+At tt the study of the study cell stops in the state A=1 TE_B=1 Z=1. The walk disables the cell with Z high and then raises A, and that one edge of A leaves the floating Z at 1.324 V, 10.3% of VDD above the rail. blotra.see takes a state as reached only within 10% of VDD of its level, so it fails the run, and `blotra.compare --cells hr_einvn_2 hr_einvn_2_data_next` fails the same way. In the same state Z stands at 1.236 V in hr_einvn_2 and 1.266 V in the kit cell. The extracted wire capacitance from A to Z is 0.39 fF in the study cell against 0.17 fF in hr_einvn_2 and 0.18 fF in the kit cell, since A's Metal1 wire runs beside the Z riser. At ss and 1.08 V the same edge stays within the 10%, and the study runs.
+
+#### Ranking
+
+The plan ranks the floating-node figures first and then delay and energy. The worst droop of the study cell is lower by 1.2 points of VDD high and 0.8 points low, both far beyond 10%, and its least charge is the higher at ss. At tt its single-event study cannot run, and a check that cannot run fails, so the study cell fails the floating-node step and the ranking keeps hr_einvn_2, the order with the enable devices next to Z. Delay and energy would favour the study cell, whose A to Z edges and energy lie within 5% of the kit cell where those of hr_einvn_2 lie 18% to 26% above it. The A to Z coupling of the study layout is what stops it, so the order needs a second look once that wire is drawn away from Z.
