@@ -236,7 +236,7 @@ def source(name, steps, vdd, profile=CELEMENT, windows=()):
     return f"V{name} {name.lower()} 0 PWL({' '.join(points)})"
 
 
-def ports(netlist, cell, profile=CELEMENT, cells=CELLS):
+def ports(netlist, cell, profile=CELEMENT, cells=CELLS, counted=True):
     try:
         text = pathlib.Path(netlist).read_text()
     except OSError as error:
@@ -253,6 +253,8 @@ def ports(netlist, cell, profile=CELEMENT, cells=CELLS):
     end = re.search(r"^\.ends\b", text[found.end():], re.M | re.I)
     if not end:
         raise KeeperError(f"{netlist}: no complete .subckt {cell}")
+    if not counted:
+        return order
     try:
         characterise.check_device_count(characterise.describe(cell, cells),
                                         characterise.count_devices(text[found.end():found.end() + end.start()]), netlist)
@@ -357,7 +359,8 @@ def droop(cell, header, netlist, folder, vdd):
     profile = PROFILES[cell]
     folder = pathlib.Path(folder)
     clear(folder, ("droop.txt", "droop.log"))
-    deck, windows = droop_deck(cell, ports(netlist, cell, profile), header, netlist, vdd, profile)
+    # The droop bench measures the netlist as it stands, so that a cell drawn without its keeper shows as droop.
+    deck, windows = droop_deck(cell, ports(netlist, cell, profile, counted=False), header, netlist, vdd, profile)
     simulate(deck, "droop", folder)
     columns = read_columns(folder / "droop.txt")
     times, values = columns[next(iter(columns))], column(columns, profile.probe, "droop.txt")

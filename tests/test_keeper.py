@@ -209,6 +209,8 @@ def test_netlist_with_a_device_deleted_fails(tmp_path):
     netlist.write_text("".join(line for line in lines if not line.startswith("X6 XB X VSS")))
     with pytest.raises(keeper.KeeperError, match="cells.spice: 7 devices, the circuit of hr_cel2k_1 has 8 fingers"):
         keeper.ports(netlist, "hr_cel2k_1")
+    # The droop bench takes it, since its droop is how a lost keeper shows.
+    assert keeper.ports(netlist, "hr_cel2k_1", counted=False) == ["A", "B", "X", "VDD", "VSS"]
 
 
 def test_netlist_that_is_not_text_fails(tmp_path):
