@@ -278,7 +278,8 @@ def droop(name, profile, netlist, folder, corner):
         (folder / stale).unlink(missing_ok=True)
     header = folder / "header.spice"
     header.write_text("\n".join(char.header(corner)) + "\n")
-    deck, windows = keeper.droop_deck(name, keeper.ports(netlist, name, profile, counted=False), header, netlist, corner.vdd, profile)
+    order = keeper.ports(netlist, name, profile, counted=False)
+    deck, windows = keeper.droop_deck(name, order, header, netlist, corner.vdd, profile)
     keeper.simulate(deck, "droop", folder)
     columns = keeper.read_columns(folder / "droop.txt")
     times, values = columns[next(iter(columns))], keeper.column(columns, profile.probe, "droop.txt")
