@@ -115,7 +115,7 @@ We measured hr_einvn_2 and the study cell on the netlists that `signoff extract`
 |---|---|---|
 | delay | `python3 -m blotra.liberty hr_einvn_2_data_next hr_einvn_2 --corners tt --out build/study/lib --lef build/study --workers 4` | a68726a |
 | kit delay | `python3 -m blotra.kit hr_einvn_2 --out build/study/kit.json --workers 4` | a68726a |
-| energy and droop at tt | the command below | 490e8b0 |
+| energy and droop at tt | the command below | 29cce2d |
 | corner droop | `signoff sim signoff/hr.toml droop_hr_einvn_2 --corner tt,ss,ff,fs,sf --at temp=125 --at vdd=1.08,1.32 -j 4` and the same of `signoff/study.toml droop_hr_einvn_2_data_next` | 490e8b0 |
 | single events at tt | `signoff sim signoff/hr.toml spacing_hr_einvn_2 --corner tt -j 1` and the same of `signoff/study.toml spacing_hr_einvn_2_data_next` | 490e8b0 |
 | single events at ss | the two commands above with `--corner ss` | 490e8b0 |
@@ -123,7 +123,7 @@ We measured hr_einvn_2 and the study cell on the netlists that `signoff extract`
 The run "energy and droop at tt" calls the energy and droop benches of blotra.compare on the rows that `blotra.compare --cells hr_einvn_2 hr_einvn_2_data_next` sets up, which are both orders, sg13g2_einvn_2 and sg13g2_ebufn_2. That comparison cannot write its page, since the study cell's single-event study stops at tt, as the last part of this section explains.
 
 ```
-python3 -c 'import dataclasses, sys; from blotra import compare, characterise as char; tt = char.corners()["tt"]; hot = dataclasses.replace(tt, temp=compare.DROOP_TEMP); found = compare.entries("build/extracted", "build/study/bench", chosen=sys.argv[1:]); [print(name, "energy_fj = %.2f" % compare.energy(entry.cell, entry.netlist, f"build/study/bench/energy/{name}", tt)[0], " ".join(f"{key} = {value:.2f}" for key, value in compare.droop(entry.cell, entry.droop, entry.netlist, f"build/study/bench/droop/{name}", hot).items())) for name, entry in found.items()]' hr_einvn_2 hr_einvn_2_data_next
+python3 -c 'import dataclasses, sys; from blotra import compare, characterise as char; tt = char.corners()["tt"]; hot = dataclasses.replace(tt, temp=compare.DROOP_TEMP); found = compare.entries("build/extracted", "build/study/bench", chosen=sys.argv[1:]); [print(name, "energy_fj = %.2f" % compare.energy(entry.cell, entry.netlist, f"build/study/bench/energy/{name}", tt)[0], " ".join(f"{key} = {value:.2f}" for key, value in compare.droop(name, entry.droop, entry.netlist, f"build/study/bench/droop/{name}", hot).items())) for name, entry in found.items()]' hr_einvn_2 hr_einvn_2_data_next
 ```
 
 The single-event runs of the study cell run the spacing bench of hr_einvn_2 on it. The study cell has no spacing row, so its bench searches pairs at every corner that `signoff sim` asks for. No lane of the block uses it, so a pair that holds A or TE_B is left to the placement of its drivers and gives no distance.
