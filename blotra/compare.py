@@ -53,8 +53,8 @@ MERGE = keeper.Profile(("A", "B"), "X", "v(xdut.m)", {"low": (1, 1), "high": (0,
                        (("low", "A", (0, 1)), ("high", "A", (1, 0))), 0.0)
 HOLDER = dataclasses.replace(MERGE, holds=(("low", "A", (0, 1)), ("low", "B", (1, 0)), ("high", "A", (1, 0))))
 DROOP = {"hr_cel2_1": keeper.CELEMENT, "hr_cel2k_1": keeper.CELEMENT, "hr_einvn_2": keeper.TRISTATE,
-         "hr_einvn_2_data_next": keeper.TRISTATE, "sg13g2_einvn_2": keeper.TRISTATE, "sg13g2_ebufn_2": BUFFER, "kit_three_state_merge": MERGE,
-         "kit_three_state_merge_holder": HOLDER}
+         "hr_einvn_2_data_next": keeper.TRISTATE, "sg13g2_einvn_2": keeper.TRISTATE, "sg13g2_ebufn_2": BUFFER,
+         "kit_three_state_merge": MERGE, "kit_three_state_merge_holder": HOLDER}
 
 
 class CompareError(Exception):
@@ -942,8 +942,10 @@ def document(records, delays, commit, seconds, workers, chosen=None, study=()):
         opening = (f"We set {listed(chosen)} beside the kit's nearest cells"
                    + (" and beside configurations of kit cells that do a merge stage's job," if len(configured) > 2
                       else ","))
-    kit_rows = ("The kit's rows stand " + listed(pairs) + (f". {listed(lonely)} stands beside none of ours yet."
-                                                           if lonely else ".")) if pairs else "No kit cell stands beside them."
+    kit_rows = "No kit cell stands beside them."
+    if pairs:
+        kit_rows = "The kit's rows stand " + listed(pairs) + (f". {listed(lonely)} stands beside none of ours yet."
+                                                              if lonely else ".")
     droop_words = droop_bench_text(droops)
     if "kit_c_element" in names:
         droop_words += " The kit C-element holds in a loop and has no floating node."
@@ -997,15 +999,16 @@ def document(records, delays, commit, seconds, workers, chosen=None, study=()):
                 "figure is the least critical charge of the group that holds one input, in the states in which every "
                 "input stands at the level given. \"above 200\" marks a strike that 200 fC does not pass through.", "",
                 "| cell | struck input | inputs at 0 (fC) | inputs at 1 (fC) |", "|---|---|---|---|"]
-               if merges else []),
-             *(["", "## Droop of each hold", "",
-                "Each 1 us hold of the droop bench, from the same runs as the summary, which gives the worse hold of "
-                "each level.", "", *hold_lines(records, names)] if chosen and droops else [])]
+               if merges else [])]
     for name in merges:
         inputs = list(dict.fromkeys(pin for entry in records[name]["see"] for pin in entry["inputs"]))
         for pin, levels in single_driver(name, records[name]["see"], inputs).items():
             lines.append(f"| {name} | {pin} | {charge_text(levels[0], detail=False)} "
                          f"| {charge_text(levels[1], detail=False)} |")
+    if chosen and droops:
+        lines += ["", "## Droop of each hold", "",
+                  "Each 1 us hold of the droop bench, from the same runs as the summary, which gives the worse hold of "
+                  "each level.", "", *hold_lines(records, names)]
     lines += ["", "## Critical charge of each node", "",
               "Each node's least critical charge over the states in which it stands at 1 and at 0. A node is struck "
               "through its group, so nodes that share a channel in a state share its figure. \"never\" marks a level "

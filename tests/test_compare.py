@@ -648,6 +648,14 @@ def test_document_of_chosen_cells_names_its_command_and_each_droop_hold():
     assert any("hr_einvn_2_data_next is a study cell with no Liberty" in line for line in text)
 
 
+def test_document_of_a_chosen_merge_keeps_its_strike_rows_above_the_droop_holds():
+    droop = {"low_b_pct": 1.0, "low_a_pct": 2.0, "high_b_pct": 3.0, "high_a_pct": 4.0, "low_pct": 2.0, "high_pct": 4.0}
+    records = {"hr_cel2_1": record("hr_cel2_1", agreeing(None, 80.0), droop=droop, kind="holding")}
+    text = compare.document(records, delays("hr_cel2_1"), "abc1234", 10, 3, ["hr_cel2_1"]).splitlines()
+    assert text.index("| hr_cel2_1 | B | above 200 | 80.00 |") < text.index("## Droop of each hold")
+    assert "| hr_cel2_1 | high | A | none | 4.00 |" in text
+
+
 def test_document_of_chosen_cells_without_a_droop_hold_fails():
     records = {name: three_state(name) for name in ORDERS}
     del records["hr_einvn_2_data_next"]["droop"]["high_te_b_a_toggling_pct"]
