@@ -200,7 +200,7 @@ Each node's least charge with the node at 1 and at 0, the lesser of the two stri
 
 The inner nodes of hr_einvn_2 are net_2_03_0_48 and net_3_05_0_48 (NA) and net_2_03_2_98 and net_3_05_2_98 (PA), and those of the study cell net_1_37_0_48 and net_2_39_0_48 (NA) and net_1_37_2_98 and net_2_39_2_98 (PA). With the data devices next to Z, the inner node of the conducting data device joins Z's group, so it shares Z's charge.
 
-At tt the study of the study cell stops in the state A=1 TE_B=1 Z=1. The walk disables the cell with Z high and then raises A, and that one edge of A leaves the floating Z at 1.324 V, 10.3% of VDD above the rail. blotra.see takes a state as reached only within 10% of VDD of its level, so it fails the run, and `blotra.compare --cells hr_einvn_2 hr_einvn_2_data_next` fails the same way. In the same state Z stands at 1.236 V in hr_einvn_2 and 1.266 V in the kit cell. The extracted wire capacitance from A to Z is 0.39 fF in the study cell against 0.17 fF in hr_einvn_2 and 0.18 fF in the kit cell, since A's Metal1 wire runs beside the Z riser. At ss and 1.08 V the same edge stays within the 10%, and the study runs.
+At tt the study of the study cell stops in the state A=1 TE_B=1 Z=1. The walk disables the cell with Z high and then raises A, and that one edge of A leaves the floating Z at 1.324 V, 10.3% of VDD above the rail. blotra.see takes a state as reached only within 10% of VDD of its level, so it fails the run, and `blotra.compare --cells hr_einvn_2 hr_einvn_2_data_next` fails the same way. In the same state Z stands at 1.236 V in hr_einvn_2 and 1.266 V in the kit cell. The extracted wire capacitance from A to Z is 0.39 fF in the study cell against 0.17 fF in hr_einvn_2 and 0.18 fF in the kit cell. A's Metal1 wire and the Z riser run side by side in the study layout, which we take to be the cause. At ss and 1.08 V the same edge stays within the 10%, and the study runs.
 
 #### Ranking
 
