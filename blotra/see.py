@@ -598,10 +598,18 @@ def levels(cell, dut, driver, header, netlists, vdd, state, name, folder):
     deck, nets = levels_deck(cell, dut, driver, header, netlists, vdd, state)
     found = read_levels(simulate(deck, name, folder), nets, f"{name}.sp")
     output = found[cell.outputs[0]]
-    if abs(output - state.level * vdd) > 0.1 * vdd:
+    if not reached(output, state.level, vdd):
         raise SeeError(f"{name}.sp: the walk leaves {cell.outputs[0]} at {output:.3f} V, not at "
                        f"{state.level} in {state_text(cell, state)}")
     return found
+
+
+def reached(output, level, vdd):
+    """The output stands at its level: within a tenth of VDD of that rail toward the other one, or past it.
+
+    An edge of an input can kick a floating output past its rail, which leaves it further from the other level."""
+    inside = output if level == 0 else vdd - output
+    return inside <= 0.1 * vdd and abs(output - level * vdd) <= vdd
 
 
 def hold(cell, dut, driver, header, netlists, vdd, state, name, folder):

@@ -870,3 +870,13 @@ def test_command_names_the_strike_time_that_set_the_least(monkeypatch, tmp_path,
     captured = capsys.readouterr()
     assert captured.out == "least_fC = 0.0000\n"
     assert "least below 0.5 fC, ns xb at A=1 B=0 X=0, struck 1000 ns after the last edge" in captured.err
+
+
+@pytest.mark.parametrize("output, level, expected", [
+    (1.2, 1, True), (1.08, 1, True), (1.07, 1, False), (1.324, 1, True), (2.41, 1, False),
+    (0.0, 0, True), (0.12, 0, True), (0.13, 0, False), (-0.124, 0, True), (-1.21, 0, False),
+    (0.0, 1, False), (1.2, 0, False)])
+def test_a_state_is_reached_at_its_rail_or_past_it(output, level, expected):
+    # A kick past the rail toward the level held counts, a tenth of VDD short of it does not.
+    assert see.reached(output, level, 1.2) is expected
+
