@@ -1,15 +1,17 @@
 PYTHON ?= python3
 CELLS := hr_inv_2 hr_buf_4 hr_tie hr_tap hr_fill hr_cel2_1 hr_cel2k_1 hr_einvn_2
 CELL ?= $(CELLS)
+# Study cells, drawn and extracted beside the library to measure a rival order and kept out of it
+STUDY_CELLS := hr_einvn_2_enable_next
 # The kit's cells that the datasheets set beside ours, and the cells of the kit configurations, as each cell.toml names them
 KIT_CELLS := sg13g2_inv_2 sg13g2_buf_4 sg13g2_tiehi sg13g2_tielo sg13g2_einvn_2 sg13g2_ebufn_2 sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_xor2_1 sg13g2_inv_1 sg13g2_sighold
 # The kit's cells that only the comparison table sets beside ours
 COMPARE_KIT_CELLS := sg13g2_mux2_1
 STAGE := tools/stage
 
-.PHONY: all views gds lef extract liberty verilog docs datasheets block route deps test test-built check signoff pending compare clean
+.PHONY: all views gds lef extract liberty verilog docs datasheets block route study deps test test-built check signoff pending compare clean
 
-all: views datasheets block compare
+all: views datasheets block study compare
 
 views: gds lef extract liberty verilog docs
 
@@ -26,6 +28,9 @@ ROUTE = rm -rf build/block && $(PYTHON) -m blotra.template --tcl build/block/tem
   grep -E "^(Design area|routing violations|flow runtime)" build/block/flow.log && \
   $(PYTHON) block/def2gds.py
 BLOCK = $(ROUTE) && $(PYTHON) -m blotra.spacing
+# A study cell's LEF goes to its own folder, since signoff's rebuilt check compares every LEF in build/lef with ours.
+STUDY = $(PYTHON) -m blotra.build $(STUDY_CELLS) && $(PYTHON) -m blotra.lef --out build/study $(STUDY_CELLS) && \
+  signoff extract signoff/study.toml $(STUDY_CELLS)
 COMPARE = $(PYTHON) -m blotra.compare $(if $(WORKERS),--workers $(WORKERS))
 DOCUMENTS = $(PYTHON) -m blotra.template --doc build/doc/template.md && $(PYTHON) -m blotra.datasheet $(CELLS)
 
@@ -56,6 +61,9 @@ datasheets: docs
 block: gds
 	@sh -c '$(BLOCK)'
 
+study: gds
+	@sh -c '$(STUDY)'
+
 # The block from the cell GDS already drawn, without the lane check, for a planted fault in the placement
 route:
 	@sh -c '$(ROUTE)'
@@ -85,6 +93,7 @@ check:
 	@$(STAGE) "kit cells" $(KIT)
 	@$(STAGE) "Verilog and documents" sh -c '$(MODELS) && $(DOCUMENTS)'
 	@$(STAGE) "block" sh -c '$(BLOCK)'
+	@$(STAGE) "study cells" sh -c '$(STUDY)'
 	@$(STAGE) "hand calculations" $(MAKE) --no-print-directory test-built
 	@$(STAGE) "signoff" $(MAKE) --no-print-directory signoff; status=$$?; \
 	  $(MAKE) --no-print-directory pending; exit $$status

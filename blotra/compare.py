@@ -53,7 +53,7 @@ MERGE = keeper.Profile(("A", "B"), "X", "v(xdut.m)", {"low": (1, 1), "high": (0,
                        (("low", "A", (0, 1)), ("high", "A", (1, 0))), 0.0)
 HOLDER = dataclasses.replace(MERGE, holds=(("low", "A", (0, 1)), ("low", "B", (1, 0)), ("high", "A", (1, 0))))
 DROOP = {"hr_cel2_1": keeper.CELEMENT, "hr_cel2k_1": keeper.CELEMENT, "hr_einvn_2": keeper.TRISTATE,
-         "hr_einvn_2_data_next": keeper.TRISTATE, "sg13g2_einvn_2": keeper.TRISTATE, "sg13g2_ebufn_2": BUFFER,
+         "hr_einvn_2_enable_next": keeper.TRISTATE, "sg13g2_einvn_2": keeper.TRISTATE, "sg13g2_ebufn_2": BUFFER,
          "kit_three_state_merge": MERGE, "kit_three_state_merge_holder": HOLDER}
 
 

@@ -46,7 +46,7 @@ class Profile:
 CELEMENT = Profile(("A", "B"), "X", "v(xdut.xb)", DRIVEN, HOLDS, 0.0)
 TRISTATE = Profile(("A", "TE_B"), "Z", "v(z)", {"low": (1, 0), "high": (0, 0)},
                    (("low", "TE_B", (1, 1)), ("high", "TE_B", (0, 1))), 0.012, "A")
-PROFILES = {"hr_cel2_1": CELEMENT, "hr_cel2k_1": CELEMENT, "hr_einvn_2": TRISTATE, "hr_einvn_2_data_next": TRISTATE}
+PROFILES = {"hr_cel2_1": CELEMENT, "hr_cel2k_1": CELEMENT, "hr_einvn_2": TRISTATE, "hr_einvn_2_enable_next": TRISTATE}
 
 # WRITE BENCH
 # The keeper is every device of the circuit that X gates with its drain or source on XB.

@@ -102,12 +102,14 @@ def regions(path, *layers):
     return [db.Region(cell.begin_shapes_rec(drawn.find_layer(*layer))).merged() for layer in layers]
 
 
-def test_study_cell_draws_from_the_three_state_generator(drawn, tmp_path):
-    # The enable inverter shares one diffusion with the stacks in each ring, which is what saves the ninth site.
-    path, = build.build(["hr_einvn_2_data_next"], tmp_path, drawn["devices"])
+@pytest.mark.parametrize("cell, sites, strips", [("hr_einvn_2", 8, 2), ("hr_einvn_2_enable_next", 9, 4)])
+def test_both_orders_draw_from_the_three_state_generator(drawn, tmp_path, cell, sites, strips):
+    # With the data devices next to Z the enable inverter shares one diffusion with the stacks in each ring, which
+    # is what saves the ninth site of the first order.
+    path, = build.build([cell], tmp_path, drawn["devices"])
     assert layout.ring_report(path) == {"ptap": 1, "ntap": 1}
     activ, poly, boundary = regions(path, layout.ACTIV, layout.GATPOLY, layout.BOUNDARY)
-    assert activ.interacting(poly & activ).count() == 2
-    assert boundary.bbox().width() == 8 * 480
+    assert activ.interacting(poly & activ).count() == strips
+    assert boundary.bbox().width() == sites * 480
     owners = json.loads(path.with_suffix(".diffusion.json").read_text())["nets"]
     assert sorted(owners) == ["NA1", "NA2", "PA1", "PA2", "TE", "VDD", "VSS", "Z"]

@@ -197,19 +197,19 @@ def test_block_without_the_cell_fails(tmp_path):
 
 
 def study_stage(folder, gap_nm):
-    """The study cell hr_einvn_2_data_next, which no lane of the block uses, with the areas of merge_stage."""
+    """The study cell hr_einvn_2_enable_next, which no lane of the block uses, with the areas of merge_stage."""
     merge_stage(folder, gap_nm)
     nets = json.loads((folder / "hr_cel2_1.diffusion.json").read_text())["nets"]
-    cell_layout(folder, "hr_einvn_2_data_next", nets)
+    cell_layout(folder, "hr_einvn_2_enable_next", nets)
 
 
 def test_study_cell_leaves_a_pair_with_an_input_to_placement(tmp_path):
     study_stage(tmp_path, 1005)
     gds = lane(tmp_path)
-    found = spacing.pair_distances("hr_einvn_2_data_next", ["A", "TE_B"], spacing.read_pairs(PAIRS),
-                                   drawn(tmp_path, "hr_einvn_2_data_next"), tmp_path, LANE, gds)
+    found = spacing.pair_distances("hr_einvn_2_enable_next", ["A", "TE_B"], spacing.read_pairs(PAIRS),
+                                   drawn(tmp_path, "hr_einvn_2_enable_next"), tmp_path, LANE, gds)
     assert [(apart, where) for _, apart, where in found] == [(None, spacing.PLACEMENT),
-                                                             (pytest.approx(1.005), "hr_einvn_2_data_next's layout")]
+                                                             (pytest.approx(1.005), "hr_einvn_2_enable_next's layout")]
 
 
 # BENCH
@@ -259,7 +259,7 @@ def test_bench_with_no_co_sensitized_pair_prints_no_least(tmp_path, capsys, draw
 def test_bench_of_a_study_cell_takes_the_least_over_the_pairs_in_its_layout(tmp_path, capsys, drawn_from_the_map):
     study_stage(tmp_path, 995)
     gds = lane(tmp_path)
-    code = spacing.main(["hr_einvn_2_data_next", "--pairs", str(PAIRS), "--def", str(LANE), "--gds", str(gds),
+    code = spacing.main(["hr_einvn_2_enable_next", "--pairs", str(PAIRS), "--def", str(LANE), "--gds", str(gds),
                          "--layouts", str(tmp_path), "--netlist", "cells.spice"])
     assert code == 0
     assert capsys.readouterr().out.splitlines() == ["pairs = 2", "least_um = 0.9950"]
@@ -270,7 +270,7 @@ def test_bench_of_a_study_cell_whose_pairs_all_hold_an_input_prints_no_least(tmp
     gds = lane(tmp_path)
     inputs = tmp_path / "inputs.json"
     inputs.write_text(json.dumps([spacing.read_pairs(PAIRS)[0]]))
-    assert spacing.main(["hr_einvn_2_data_next", "--pairs", str(inputs), "--def", str(LANE), "--gds", str(gds),
+    assert spacing.main(["hr_einvn_2_enable_next", "--pairs", str(inputs), "--def", str(LANE), "--gds", str(gds),
                          "--layouts", str(tmp_path), "--netlist", "cells.spice"]) == 0
     captured = capsys.readouterr()
     assert captured.out == "pairs = 1\n"
@@ -307,7 +307,7 @@ def test_search_corners_are_those_of_the_cell_s_spacing_row(tmp_path):
 def test_study_cell_without_a_row_searches_at_every_corner(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text(ROWS)
-    assert spacing.search_corners("hr_einvn_2_data_next", limits) is None
+    assert spacing.search_corners("hr_einvn_2_enable_next", limits) is None
 
 
 @pytest.mark.parametrize("text, message", [

@@ -10,8 +10,8 @@ module hr_einvn_2 (A, TE_B, Z);
   // tt delays at an input slew of 0.04 ns and a load of 0.012 pF
   // An enable input's six delays are (01, 10, 0z, z1, 1z, z0), and it cannot move the output between 0 and 1.
   specify
-    (A => Z) = (0.0766, 0.0654);
-    (TE_B => Z) = (0.0592, 0.0907, 0.0611, 0.0592, 0.0194, 0.0907);
+    (A => Z) = (0.0671, 0.0536);
+    (TE_B => Z) = (0.0672, 0.1017, 0.0680, 0.0672, 0.0253, 0.1017);
   endspecify
 endmodule
 `endcelldefine

@@ -84,7 +84,7 @@ def bench_steps(cell, folder, vdd):
     return steps
 
 
-@pytest.mark.parametrize("cell", ["hr_einvn_2", "hr_einvn_2_data_next"])
+@pytest.mark.parametrize("cell", ["hr_einvn_2", "hr_einvn_2_enable_next"])
 def test_step_of_an_a_edge_on_a_floating_z(cell, tmp_path):
     vdd = char.corners()["tt"].vdd
     hand = hand_step(cell, vdd)

@@ -11,9 +11,9 @@ Function: Z = !A.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 6.94 |
-| TE_B | input | 5.05 |
-| Z | output | 2.89 |
+| A | input | 6.73 |
+| TE_B | input | 5.91 |
+| Z | output | 4.94 |
 | VDD | supply |  |
 | VSS | supply |  |
 
@@ -23,16 +23,16 @@ Both columns come from the same characterisation code at the tt corner (1.2 V, 2
 
 | figure | hr_einvn_2 | sg13g2_einvn_2 | sg13g2_ebufn_2 |
 |---|---|---|---|
-| area (um2) | 21.77 | 16.33 | 18.14 |
-| leakage, mean of states (pW) | 134.8 | 147.2 | 216.6 |
-| A to Z rise delay (ps) | 76.6 | 65.1 | 100.9 |
-| A to Z fall delay (ps) | 65.4 | 52.5 | 95.5 |
-| A to Z rise plus fall energy (fJ) | 12.07 | 6.01 | 18.74 |
-| TE_B to Z enable, z to 1 when !A, delay (ps) | 59.2 | 68.1 | 70.5 |
-| TE_B to Z enable, z to 1 when !A, energy (fJ) | 11.26 | 14.78 | 15.94 |
-| TE_B to Z disable, 1 to z when !A, delay (ps) | 19.4 | 25.8 | 24.6 |
-| TE_B to Z enable, z to 0 when A, delay (ps) | 90.7 | 94.4 | 86.8 |
-| TE_B to Z enable, z to 0 when A, energy (fJ) | 10.41 | 11.28 | 15.57 |
-| TE_B to Z disable, 0 to z when A, delay (ps) | 61.1 | 64.4 | 59.0 |
+| area (um2) | 19.35 | 16.33 | 18.14 |
+| leakage, mean of states (pW) | 147.2 | 147.2 | 216.6 |
+| A to Z rise delay (ps) | 67.1 | 65.1 | 100.9 |
+| A to Z fall delay (ps) | 53.6 | 52.5 | 95.5 |
+| A to Z rise plus fall energy (fJ) | 6.43 | 6.01 | 18.74 |
+| TE_B to Z enable, z to 1 when !A, delay (ps) | 67.2 | 68.1 | 70.5 |
+| TE_B to Z enable, z to 1 when !A, energy (fJ) | 16.88 | 14.78 | 15.94 |
+| TE_B to Z disable, 1 to z when !A, delay (ps) | 25.3 | 25.8 | 24.6 |
+| TE_B to Z enable, z to 0 when A, delay (ps) | 101.7 | 94.4 | 86.8 |
+| TE_B to Z enable, z to 0 when A, energy (fJ) | 12.68 | 11.28 | 15.57 |
+| TE_B to Z disable, 0 to z when A, delay (ps) | 68.0 | 64.4 | 59.0 |
 
 Delays and energy are taken at an input slew of 40 ps and a load of 12 fF. The slower edge of hr_einvn_2 there is its rise. A disable delay runs to a 10% change of the output under a 10 kohm pull toward the opposite rail, as doc/einvn.md defines it.
