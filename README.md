@@ -15,15 +15,15 @@ The row is defined once in `template/hr_template.toml` and described in `doc/tem
 | hr_fill | filler that carries rails and rings, no logic | 1 | 2.42 |
 | hr_cel2_1 | X = A when A = B, holds otherwise (C-element) | 7 | 16.93 |
 | hr_cel2k_1 | hr_cel2_1 with a weak keeper pair on XB | 10 | 24.19 |
-| hr_einvn_2 | Z = !A when TE_B = 0, otherwise off (three-state inverter) | 9 | 21.77 |
+| hr_einvn_2 | Z = !A when TE_B = 0, otherwise off (three-state inverter) | 8 | 19.35 |
 
 The areas are those that `signoff run signoff/hr.toml` reports as CELL.area_um2.
 
 In both C-elements A is the device next to XB in both stacks, so A, B and XB need no crossing in the ring band and neither cell uses Metal2. The inner stack nodes NS and PS are shared diffusion with no contact, so they carry no Metal1 label. In hr_cel2k_1 the keeper's gate X and drain XB do cross the output stage, and the output gate straps carry XB in poly under the X riser to the keeper drains.
 
-hr_einvn_2 draws the two stacks of each ring as one strip of four fingers. The NMOS strip has the columns VSS, NA1, Z, NA2, VSS under the gates A, TE, TE, A, and the PMOS strip is alike with TE_B for TE, so the stacks share the Z column and the enable devices sit next to Z. The enable inverter that makes TE from TE_B stands to their left. This is the one cell with Metal2. The A gates at the two ends of each strip close around Z, and the inverter's TE column stands between its gates and the stacks, so Metal1 alone cannot join A or TE. Each of these nets crosses on one short Metal2 jumper inside the cell, which the LEF gives as an obstruction, and every pin stays on Metal1. The inner nodes NA1, NA2, PA1 and PA2 carry no label, and TE carries a probe label.
+hr_einvn_2 draws the two stacks of each ring as one strip of four fingers. The NMOS strip has the columns VSS, NA1, Z, NA2, VSS under the gates TE, A, A, TE, and the PMOS strip is alike with TE_B for TE, so the stacks share the Z column and the data devices sit next to Z, as in the kit's cell. The enable inverter that makes TE from TE_B shares the stacks' left supply column, which saves a site. This is the one cell with Metal2. A joins its NMOS and PMOS straps on one straight Metal1 wire, and the outer TE and TE_B gates close around A and Z, so each of TE and TE_B crosses on one short Metal2 jumper inside the cell, which the LEF gives as an obstruction. Every pin stays on Metal1. The inner nodes NA1, NA2, PA1 and PA2 carry no label, and TE carries a probe label.
 
-The study cell hr_einvn_2_data_next draws the devices of hr_einvn_2 with the data devices next to Z, as the kit does, in eight sites. It stays out of the library until a comparison chooses its order. `doc/einvn.md` describes it and the commands that draw it and check it with `signoff/study.toml`.
+The study cell hr_einvn_2_enable_next draws the same devices in the plan's first order, with the enable devices next to Z, in nine sites. We measured both orders after extraction and kept the data devices next to Z, as `doc/einvn.md` explains. The study cell stays out of the library, and `make study` draws it, writes its LEF to `build/study` and extracts it with `signoff/study.toml`.
 
 `blotra.liberty` characterises each cell with ngspice on the netlist that `signoff extract` writes, at the tt, ss and ff corners of the specification, and writes `lib/hr_CORNER.lib`. The skewed corners fs and sf of the specification carry no Liberty. A holding cell has one arc for each input edge that changes its output from a held level, with the tables of that one edge. Its deck first walks the inputs to the arc's start, and its Liberty states the next state as a statetable on the internal pin IQ. Leakage is given for each held state whose operating point keeps the level, so a merge node that holds only as charge gives no state of its own. `--extracted` and `--lef` point the characterisation at other netlists and abstracts, such as the stand-ins of `tests/cases/standin` for a cell whose layout is not drawn yet. `blotra.verilog` writes `verilog/CELL.v` with specify delays read from the typical figures. A holding cell's model is a sequential primitive of its next state.
 
@@ -62,7 +62,7 @@ make          # draws every cell, writes its views and routes the block under bu
 make check    # unit tests, a full rebuild, the sign-off and the pending list, each stage timed
 ```
 
-`make gds CELL=NAME` draws one cell and `make block` places and routes the block and checks the distance between the drivers of each stage's two inputs. Both remove the old block before OpenROAD starts, so a stopped flow leaves no layout for the check to measure. `make route` builds the block from the cells already drawn without that check, for the planted fault that moves a lane's drivers. `make compare` extracts every cell again and writes the comparison table from the figures and layouts of the last `make`. `WORKERS=N` sets its ngspice runs at once, by default one for each core, and it is not part of `make check`. `make` and `make check` install the Python packages of `requirements.txt`, which the tests and `blotra.kit` need. `.ci/run` installs the system packages and calls `make check`.
+`make gds CELL=NAME` draws one cell and `make block` places and routes the block and checks the distance between the drivers of each stage's two inputs. Both remove the old block before OpenROAD starts, so a stopped flow leaves no layout for the check to measure. `make route` builds the block from the cells already drawn without that check, for the planted fault that moves a lane's drivers. `make study` draws and extracts the study cells. `make compare` extracts every cell again and writes the comparison table from the figures and layouts of the last `make`. `WORKERS=N` sets its ngspice runs at once, by default one for each core, and it is not part of `make check`. `make` and `make check` install the Python packages of `requirements.txt`, which the tests and `blotra.kit` need. `.ci/run` installs the system packages and calls `make check`.
 
 ## Stage times
 
