@@ -152,7 +152,7 @@ Cases 18 to 25 came from a third reading, of the plan for step 3 against the lan
      - Every bench holds A still while Z floats, so the three-state order with the data devices next to Z wins every column, while its harm, an edge of A coupling onto a floating Z through the data devices' overlap, shows nowhere.
      - medium
      - The droop bench adds a hold with A toggling, run on both orders, and the floating-node figures rank first.
-     - open: the droop table of both orders with A still and toggling
+     - ``doc/einvn.md``, device order: both orders after extraction with A still and toggling at every corner, least charge, pairs, delay and energy, from the runs it names on commit f49d980; ``tests/test_keeper.py``: a made-up toggling bump read as droop and a still hold worse than the toggling one; ``tests/built/test_toggle_hand.py``: the step of one A edge on a floating Z of both orders against the overlap, fringe and wiring that couple it, within 1.5
    * - 22
      - The pulse generation ratio injects one charge only, so if no node pulses at that charge both delay cells score zero and the ranking says nothing.
      - medium
@@ -173,3 +173,14 @@ Cases 18 to 25 came from a third reading, of the plan for step 3 against the lan
      - medium
      - Three-state tables are indexed by the external load plus the pin's own capacitance.
      - ``tests/built/test_sta_tristate.py``: OpenSTA's A to Z delays of hr_einvn_2 at 2 and 12 fF and 40 ps within 2% or 2 ps of ngspice at the same external loads, at tt; ``tests/test_tristate.py``: a table indexed by the bare load fails. signoff's arcs items of Z stand in the pending list under a tool row.
+   * - 26
+     - An edge of A kicks the floating Z of the order with the data devices next to Z to 1.324 V at tt, 10.3% of VDD past the rail toward the level held. The single-event study took a state as reached only within 10% of VDD of its level on either side, so it stopped, and the order could not be ranked.
+     - medium
+     - A state is reached where its output stands within 10% of VDD of its rail toward the other level, or past that rail, as the droop bench already counts a swing past the rail as no droop.
+     - ``tests/test_see.py``: outputs just inside and just outside the tenth at both levels, a kick past each rail, and an output beyond VDD past the rail, which fails
+   * - 27
+     - With A toggling while Z floats, the data device on the far side conducts half of each period in either order, so one off enable device is left between Z and the far rail. Z of hr_einvn_2 then droops up to 29.6% of VDD high at fs and 78.9% low at ff in 1 us at 125 C, where a hold with A still reaches 29.5% low at ff.
+     - medium
+     - None in this cell: a three-state output that must hold while its data moves needs a keeper or a bus holder on the net, as the merge stages have. The droop rows of hr_einvn_2 stay stretch rows and the pending list names the miss.
+     - ``signoff run signoff/hr.toml``, spec: the stretch rows hr_einvn_2_droop_high and hr_einvn_2_droop_low read the worse of the still and the toggling hold at every corner and supply
+
