@@ -81,140 +81,72 @@ These figures come from `make` on commit f49d980, on the netlist that `signoff e
 
 TRISTATE_AGREEMENT
 
-## Study layout with the data devices next to Z
+## Device order
 
-`doc/comparison.md` sets hr_einvn_2 beside the kit's sg13g2_einvn_2, which is faster on A to Z rise and smaller. The kit puts the data devices next to Z. We draw that order as a study cell, hr_einvn_2_data_next, to compare it with hr_einvn_2 before either order is chosen. It is not a library cell, so `signoff/hr.toml`, `lib/`, `lef/`, `verilog/` and the Makefile's CELLS leave it out.
+The plan's first order put the enable devices next to Z, so that a floating Z would see only the enable devices' drains. Beside the kit's sg13g2_einvn_2 that cell was 18% slower on A to Z rise and switched 26% more energy per transition, because its inner nodes swung with Z whenever it drove. We drew both orders with one generator, measured both after extraction the same way, and kept the data devices next to Z.
 
-- Its circuit `cells/hr_einvn_2_data_next/hr_einvn_2_data_next.cdl` holds the ten devices of hr_einvn_2 with the same names and sizes and each stack's series order swapped. MN1 and MN3 (gate A) run from NA1 and NA2 to Z, and MN2 and MN4 (gate TE) from VSS to NA1 and NA2. The PMOS side is alike.
-- The function `draw_data_next` of `cells/hr_einvn_2/layout.py` draws it with the devices of hr_einvn_2, and `cells/hr_einvn_2_data_next/layout.py` hands that function to `blotra.build`. The layout of hr_einvn_2 is unchanged.
-- The NMOS strip has the columns VSS, NA1, Z, NA2, VSS under the gates TE, A, A, TE, and the PMOS strip VDD, PA1, Z, PA2, VDD under TE_B, A, A, TE_B.
-
-### Layout
-
-- The enable inverter's source column is the left supply column of the stacks, so each ring holds one diffusion. Apart, the inverter, the Act.b space and the four-finger strip need 3.36 um across, and eight sites leave 3.12 um between the ring clearances. Shared, they need 2.88 um, which fits eight sites but not the 2.64 um of seven.
-- The inverter stands 0.03 um further left than one column pitch, so that its gate keeps Gat.d from the wider Activ of the stack beside its own narrower source column.
-- Poly cannot cross the ring band, so A joins its NMOS and PMOS straps on one straight Metal1 wire, as in hr_inv_2. Z rises on the right of its column beside it.
-- The outer TE gates and the outer TE_B gates each close around A and Z, so each net crosses them on one Metal2 jumper. TE's runs along the NMOS strap row and TE_B's 0.415 um above it, both below the pins. TE_B comes down to its jumper on Metal1 at the right end. The inverter gate and the first TE_B finger share one PMOS strap.
-- TE's jumper also joins the inverter's two drains on the first Metal2 track, over the inverter's TE_B wire and clear of the TE_B pin's track.
-- Every pin stays on Metal1 at y = 2.31 on a Metal2 track, TE_B at 0.72, A at 1.68 and Z at 2.16, and each can leave upward on its track over no Metal2 of the cell. The LEF gives the Metal2 as an obstruction.
-- The via of the TE_B jumper at the right end stands 0.225 um from the TE via below it. At the 0.22 um of V1.b, Magic reads the two cuts as one contact and LVS finds TE and TE_B shorted, so `blotra.layout` stops a draw in which Via1 cuts of two nets come that close.
-
-### Drawing and checking it
-
-The study configuration `signoff/study.toml` lists the study cell beside every library cell, so its abutment check places the study cell next to each of them. It reads the library cells from `build/gds`, so it runs after `make`. It includes the specification for its corners and holds the droop and spacing benches of the study cell, which `signoff sim` runs and no row reads. The study cell's LEF goes to `build/study`, because signoff's rebuilt check compares every LEF in `build/lef` with a committed one.
+The first order stays as the study cell hr_einvn_2_enable_next. `draw_enable_next` of `cells/hr_einvn_2/layout.py` draws it in nine sites with the devices of hr_einvn_2, and its circuit `cells/hr_einvn_2_enable_next/hr_einvn_2_enable_next.cdl` holds the same ten devices with each stack's order swapped back. It is no library cell, so `signoff/hr.toml`, `lib/`, `lef/`, `verilog/` and the Makefile's CELLS leave it out. `make study` draws it, writes its LEF to `build/study` and extracts it. `signoff/study.toml` lists it beside every library cell and holds its droop and spacing benches, which `signoff sim` runs and no row reads.
 
 ```
-make gds CELL=hr_einvn_2_data_next
-python3 -m blotra.lef --out build/study hr_einvn_2_data_next
+make study
 signoff run signoff/study.toml --only drc,lvs,abutment,pex,lef,original
-signoff extract signoff/study.toml hr_einvn_2_data_next
 ```
 
-The run ends with SIGNOFF PARTIAL, since it leaves the model and specification checks out. It is not a sign-off. The layout is `build/gds/hr_einvn_2_data_next.gds` and the extracted netlist `build/extracted/hr_einvn_2_data_next.spice`.
+That run ends with SIGNOFF PARTIAL, since it leaves the model and specification checks out. drc, lvs, abutment, pex, lef and original pass on the study cell.
 
-| cell | row height (um) | width (um) | area (um2) | devices |
+### Runs
+
+Every figure below comes from one of these runs on commit f49d980.
+
+| run | command |
+|---|---|
+| comparison | `python3 -m blotra.compare --cells hr_einvn_2 hr_einvn_2_enable_next --out doc/einvn_orders.md --runs build/compare_orders --workers 3`, which wrote `doc/einvn_orders.md` and characterised the study cell at tt with the code of blotra.liberty |
+| corner droop | `signoff sim signoff/hr.toml droop_hr_einvn_2 --corner tt,ss,ff,fs,sf --at temp=125 --at vdd=1.08,1.32 -j 1`, and the same of `signoff/study.toml droop_hr_einvn_2_enable_next` |
+| single events at ss | `signoff sim signoff/hr.toml spacing_hr_einvn_2 --corner ss -j 1`, and the same of `signoff/study.toml spacing_hr_einvn_2_enable_next` |
+
+The study cell has no spacing row, so its bench searches pairs at every corner asked for. No lane of the block uses it, so its pairs that hold A or TE_B are left to placement, and the least distances below are those inside each cell.
+
+### Both orders
+
+At tt, 40 ps and 12 fF, unless the row says otherwise.
+
+| figure | hr_einvn_2, data next to Z | hr_einvn_2_enable_next | sg13g2_einvn_2 | run |
 |---|---|---|---|---|
-| hr_einvn_2 | 5.04 | 4.32 | 21.77 | 10 |
-| hr_einvn_2_data_next | 5.04 | 3.84 | 19.35 | 10 |
-| sg13g2_einvn_2 | 3.78 | 4.32 | 16.33 | 10 |
+| worst droop with A still, high / low (% of VDD) | 2.68 (fs) / 29.46 (ff) | 2.05 (fs) / 31.25 (ff) | not run | corner droop |
+| worst droop with A toggling, high / low (% of VDD) | 29.65 (fs) / 78.88 (ff) | 30.88 (fs) / 79.67 (ff) | not run | corner droop |
+| droop at tt with A still, high / low (% of VDD) | 0.72 / 6.39 | 0.06 / 3.82 | 0.80 / 5.95 | comparison |
+| droop at tt with A toggling, high / low (% of VDD) | 25.13 / 33.44 | 9.49 / 45.80 | 20.30 / 32.88 | comparison |
+| least charge at tt, Z at 0 / Z at 1 (fC) | 18.43 / 20.60, both late | 17.59 / 18.32 late | 18.32 / 19.89 late | comparison |
+| least charge at ss (fC) | 14.76 | 14.16 | not run | single events at ss |
+| co-sensitized pairs at tt, inside the cell | 8, 2 | 8, 2 | 8, 2 | comparison |
+| least pair distance inside the cell at tt and ss (um) | 2.119 | 1.887 | 2.013 | comparison, single events at ss |
+| A to Z rise / fall (ps) | 67.1 / 53.6 | 76.6 / 65.4 | 65.1 / 52.5 | comparison |
+| energy per transition (fJ) | 11.86 | 14.64 | 11.65 | comparison |
+| area (um2) | 19.35 | 21.77 | 16.33 | comparison |
 
-The areas are signoff's CELL.area_um2 and the kit's LEF size, and the device counts those of the extracted netlists. The study cell is one 0.48 um site narrower than the kit cell and larger only by the height that our rings take. drc, lvs, abutment, pex, lef and original all pass on the study cell.
+The worst droop is over the five corners at 125 C and 1.08 and 1.32 V, each at 1.08 V. At every corner, A still and then A toggling, in % of VDD:
 
-### Both orders after extraction
-
-We measured hr_einvn_2 and the study cell on the netlists that `signoff extract` writes from their layouts, each figure with the same bench for both, and the kit's sg13g2_einvn_2 where that bench runs on a kit cell. Each run below has a name that the tables use, the command and the commit it ran on. All ran with at most four ngspice processes at once.
-
-| run | command | commit |
-|---|---|---|
-| delay | `python3 -m blotra.liberty hr_einvn_2_data_next hr_einvn_2 --corners tt --out build/study/lib --lef build/study --workers 4` | a68726a |
-| kit delay | `python3 -m blotra.kit hr_einvn_2 --out build/study/kit.json --workers 4` | a68726a |
-| energy and droop at tt | the command below | 29cce2d |
-| corner droop | `signoff sim signoff/hr.toml droop_hr_einvn_2 --corner tt,ss,ff,fs,sf --at temp=125 --at vdd=1.08,1.32 -j 4` and the same of `signoff/study.toml droop_hr_einvn_2_data_next` | 490e8b0 |
-| single events at tt | `signoff sim signoff/hr.toml spacing_hr_einvn_2 --corner tt -j 1` and the same of `signoff/study.toml spacing_hr_einvn_2_data_next` | 490e8b0 |
-| single events at ss | the two commands above with `--corner ss` | 490e8b0 |
-
-The run "energy and droop at tt" calls the energy and droop benches of blotra.compare on the rows that `blotra.compare --cells hr_einvn_2 hr_einvn_2_data_next` sets up, which are both orders, sg13g2_einvn_2 and sg13g2_ebufn_2. That comparison cannot write its page, since the study cell's single-event study stops at tt, as the last part of this section explains.
-
-```
-python3 -c 'import dataclasses, sys; from blotra import compare, characterise as char; tt = char.corners()["tt"]; hot = dataclasses.replace(tt, temp=compare.DROOP_TEMP); found = compare.entries("build/extracted", "build/study/bench", chosen=sys.argv[1:]); [print(name, "energy_fj = %.2f" % compare.energy(entry.cell, entry.netlist, f"build/study/bench/energy/{name}", tt)[0], " ".join(f"{key} = {value:.2f}" for key, value in compare.droop(name, entry.droop, entry.netlist, f"build/study/bench/droop/{name}", hot).items())) for name, entry in found.items()]' hr_einvn_2 hr_einvn_2_data_next
-```
-
-The single-event runs of the study cell run the spacing bench of hr_einvn_2 on it. The study cell has no spacing row, so its bench searches pairs at every corner that `signoff sim` asks for. No lane of the block uses it, so a pair that holds A or TE_B is left to the placement of its drivers and gives no distance.
-
-#### Delay, energy and area
-
-At tt, 40 ps and 12 fF, in ps. The last two columns give each order against the kit cell.
-
-| figure | hr_einvn_2 | hr_einvn_2_data_next | sg13g2_einvn_2 | run | hr_einvn_2 against the kit | data next against the kit |
-|---|---|---|---|---|---|---|
-| A to Z rise | 76.6 | 67.1 | 65.1 | delay, kit delay | +17.6% | +3.0% |
-| A to Z fall | 65.4 | 53.6 | 52.5 | delay, kit delay | +24.5% | +2.1% |
-| enable z to 1 | 59.2 | 67.2 | 68.1 | delay, kit delay | -13.0% | -1.2% |
-| enable z to 0 | 90.7 | 101.7 | 94.4 | delay, kit delay | -3.9% | +7.8% |
-| disable 0 to z | 61.1 | 68.0 | 64.4 | delay, kit delay | -5.1% | +5.5% |
-| disable 1 to z | 19.4 | 25.3 | 25.8 | delay, kit delay | -24.9% | -2.0% |
-| energy per transition (fJ) | 14.64 | 11.86 | 11.65 | energy and droop at tt | +25.7% | +1.8% |
-| area (um2) | 21.77 | 19.35 | 16.33 | LEF SIZE | +33.3% | +18.5% |
-
-The delay run gives hr_einvn_2 the same figures as `lib/hr_tt.lib`. The kit delay run gives the kit cell the figures of `build/lib/kit.json`, and the energy of hr_einvn_2 and the kit cell equals that of `doc/comparison.md`. With the data devices next to Z, A to Z and the energy come within 5% of the kit cell. Its slower enable edge, z to 0, is 7.8% slower than the kit's and its 0 to z disable 5.5% slower.
-
-#### Droop
-
-The droop bench of blotra.keeper holds each level 1 us under 12 fF, once with A still and once with A toggling at 50 MHz. At tt, 125 C and 1.2 V, in % of VDD, from the run "energy and droop at tt". `signoff sim` of both droop benches at the same point gives the same figures for our two cells.
-
-| hold | hr_einvn_2 | hr_einvn_2_data_next | sg13g2_einvn_2 |
-|---|---|---|---|
-| high, A still | 0.06 | 0.72 | 0.80 |
-| low, A still | 3.82 | 6.39 | 5.95 |
-| high, A toggling | 9.49 | 25.13 | 20.30 |
-| low, A toggling | 45.80 | 33.44 | 32.88 |
-
-At every corner of the specification at 125 C, from the run "corner droop", in % of VDD, A still and then A toggling:
-
-| corner | VDD (V) | hr_einvn_2 high | hr_einvn_2 low | data next high | data next low |
+| corner | VDD (V) | hr_einvn_2 high | hr_einvn_2 low | enable next high | enable next low |
 |---|---|---|---|---|---|
-| tt | 1.08 | 0.13 / 8.67 | 4.28 / 47.30 | 0.77 / 25.39 | 6.78 / 34.16 |
-| tt | 1.32 | 0.03 / 9.90 | 3.47 / 44.82 | 0.69 / 24.94 | 6.21 / 32.97 |
-| ss | 1.08 | 0.00 / 1.52 | 0.00 / 33.93 | 0.00 / 19.19 | 1.10 / 18.70 |
-| ss | 1.32 | 0.00 / 3.96 | 0.00 / 32.39 | 0.00 / 19.31 | 0.92 / 18.89 |
-| ff | 1.08 | 0.68 / 6.74 | 31.25 / 79.67 | 0.71 / 23.89 | 29.46 / 78.88 |
-| ff | 1.32 | 0.58 / 7.17 | 27.42 / 75.04 | 0.64 / 24.17 | 26.36 / 74.95 |
-| fs | 1.08 | 2.05 / 30.88 | 0.38 / 24.89 | 2.68 / 29.65 | 2.10 / 26.51 |
-| fs | 1.32 | 1.49 / 29.02 | 0.32 / 25.82 | 2.24 / 28.93 | 2.30 / 25.89 |
-| sf | 1.08 | 0.00 / 0.56 | 16.26 / 77.82 | 0.18 / 21.61 | 18.74 / 53.34 |
-| sf | 1.32 | 0.00 / 1.12 | 13.60 / 70.94 | 0.19 / 21.43 | 16.30 / 50.35 |
+| tt | 1.08 | 0.77 / 25.39 | 6.78 / 34.16 | 0.13 / 8.67 | 4.28 / 47.30 |
+| tt | 1.32 | 0.69 / 24.94 | 6.21 / 32.97 | 0.03 / 9.90 | 3.47 / 44.82 |
+| ss | 1.08 | 0.00 / 19.19 | 1.10 / 18.70 | 0.00 / 1.52 | 0.00 / 33.93 |
+| ss | 1.32 | 0.00 / 19.31 | 0.92 / 18.89 | 0.00 / 3.96 | 0.00 / 32.39 |
+| ff | 1.08 | 0.71 / 23.89 | 29.46 / 78.88 | 0.68 / 6.74 | 31.25 / 79.67 |
+| ff | 1.32 | 0.64 / 24.17 | 26.36 / 74.95 | 0.58 / 7.17 | 27.42 / 75.04 |
+| fs | 1.08 | 2.68 / 29.65 | 2.10 / 26.51 | 2.05 / 30.88 | 0.38 / 24.89 |
+| fs | 1.32 | 2.24 / 28.93 | 2.30 / 25.89 | 1.49 / 29.02 | 0.32 / 25.82 |
+| sf | 1.08 | 0.18 / 21.61 | 18.74 / 53.34 | 0.00 / 0.56 | 16.26 / 77.82 |
+| sf | 1.32 | 0.19 / 21.43 | 16.30 / 50.35 | 0.00 / 1.12 | 13.60 / 70.94 |
 
-- The worst droop over both holds is 30.88% high and 79.67% low for hr_einvn_2, and 29.65% high and 78.88% low for the study cell, each at 1.08 V, high at fs and low at ff. Both orders miss the 10% of the stretch rows, low already with A still at ff and sf, and high as well once A toggles.
-- With A still, two off devices stand in series between Z and the far rail in either order. With A toggling, the data device on that side conducts for half of each period, so one off enable device is left. We take this to be why the toggling droop is alike in both orders at the worst corners.
-- At tt the order moves the two toggling holds in opposite ways. With the data devices next to Z the high hold droops 25.13% against 9.49%, in line with the larger step that one edge of A leaves on Z in the single-event walk below, and the low hold 33.44% against 45.80%.
+### Why the data devices next to Z won
 
-#### Single events
+The plan ranks the floating-node figures first, the lower worst droop over both holds and the higher least critical charge, and then delay and energy, where the aim is within 5% of the kit's cell.
 
-Least critical charge over every struck group, state and strike time, in fC, from the runs "single events at tt" and "single events at ss". The kit cell's figures at tt come from `doc/comparison.md` on commit d77d1ab.
+- **Droop.** The worst droop over both holds is 29.65% high and 78.88% low with the data next to Z, against 30.88% and 79.67%, so the order that the kit uses is the lower at both levels, by little. With A still, two off devices stand in series between Z and the far rail in either order. With A toggling, the data device on that side conducts for half of each period, so one off enable device is left, and both orders droop alike at the worst corners.
+- **Coupling.** The feared harm is there. One edge of A moves a floating Z by 184 mV with the data next to Z and by 18 mV in the first order, at tt, 25 C and 1.2 V under 12 fF (`tests/built/test_toggle_hand.py`, which sets these beside 162 mV and 17 mV from the overlap, fringe and wiring that couple A to Z). A toggling A therefore lifts the high hold at tt to 25.13% against 9.49%, but leakage through the one off enable device sets the worst figures, and those are alike.
+- **Critical charge.** With the data next to Z the conducting data device joins its inner nodes to Z, which adds their capacitance to the struck group: 18.43 fC against 17.59 fC at tt and 14.76 fC against 14.16 fC at ss. The least pair distance inside the cell is also the larger, 2.119 um against 1.887 um.
+- **Delay and energy.** With the data next to Z, A to Z comes within 3.1% of the kit's cell on rise and 2.1% on fall, and the energy per transition within 1.8%, where the first order lay 17.6%, 24.5% and 25.7% above. Both orders use the kit's device sizes, which are the row's largest finger widths, so we sized nothing further. The enable and disable edges lie outside the aim. Enable z to 0 is 7.7% slower than the kit's and disable 0 to z 5.6% slower, as the datasheet gives.
+- **Area.** Sharing the inverter's source column with the stacks saves a site, 19.35 um2 against 21.77 um2. The kit's cell is smaller only by the height that our rings take.
 
-| figure | hr_einvn_2 at tt | hr_einvn_2 at ss | data next at tt | data next at ss | sg13g2_einvn_2 at tt |
-|---|---|---|---|---|---|
-| least charge, Z at 0 | 17.59 | 14.16 (late) | the study stops | 14.76 (late) | 18.32 |
-| least charge, Z at 1 | 18.32 (late) | 14.76 (late) | the study stops | 16.02 (late) | 19.89 (late) |
-| co-sensitized pairs | 8 | 12 | the study stops | 8 | 8 |
-| of which inside the cell | 2 | 6 | the study stops | 2 | 2 |
-| least distance inside the cell (um) | 1.887 | 1.887 | the study stops | 2.119 | 2.013 |
-
-Each node's least charge with the node at 1 and at 0, the lesser of the two strike times. NA is the NMOS inner node of each stack and PA the PMOS one, and the table gives the lesser of the two stacks.
-
-| node | hr_einvn_2 at tt, 1 / 0 | hr_einvn_2 at ss, 1 / 0 | data next at ss, 1 / 0 |
-|---|---|---|---|
-| A | 83.88 / 97.67 | 58.36 / 63.34 | 54.72 / 59.05 |
-| TE_B | 75.94 / above 200 | 51.61 / above 200 | 53.46 / above 200 |
-| Z | 18.32 (late) / 17.59 | 14.76 (late) / 14.16 (late) | 16.02 (late) / 14.76 (late) |
-| NA | 34.88 (late) / 64.84 | 34.27 (late) / 42.30 | 16.02 (late) / 15.11 (late) |
-| PA | 51.31 / 33.28 | 35.08 / 42.30 | 16.49 (late) / 14.76 (late) |
-| te | above 200 / 29.43 | above 200 / 19.20 (late) | above 200 / 20.12 (late) |
-
-The inner nodes of hr_einvn_2 are net_2_03_0_48 and net_3_05_0_48 (NA) and net_2_03_2_98 and net_3_05_2_98 (PA), and those of the study cell net_1_37_0_48 and net_2_39_0_48 (NA) and net_1_37_2_98 and net_2_39_2_98 (PA). With the data devices next to Z, the inner node of the conducting data device joins Z's group, so it shares Z's charge.
-
-At tt the study of the study cell stops in the state A=1 TE_B=1 Z=1. The walk disables the cell with Z high and then raises A, and that one edge of A leaves the floating Z at 1.324 V, 10.3% of VDD above the rail. blotra.see takes a state as reached only within 10% of VDD of its level, so it fails the run, and `blotra.compare --cells hr_einvn_2 hr_einvn_2_data_next` fails the same way. In the same state Z stands at 1.236 V in hr_einvn_2 and 1.266 V in the kit cell. The extracted wire capacitance from A to Z is 0.39 fF in the study cell against 0.17 fF in hr_einvn_2 and 0.18 fF in the kit cell. A's Metal1 wire and the Z riser run side by side in the study layout, which we take to be the cause. At ss and 1.08 V the same edge stays within the 10%, and the study runs.
-
-#### Ranking
-
-The plan ranks the floating-node figures first and then delay and energy. The worst droop of the study cell is lower by 1.2 points of VDD high and 0.8 points low, both far beyond 10%, and its least charge is the higher at ss. At tt its single-event study cannot run, and a check that cannot run fails, so the study cell fails the floating-node step and the ranking keeps hr_einvn_2, the order with the enable devices next to Z. Delay and energy would favour the study cell, whose A to Z edges and energy lie within 5% of the kit cell where those of hr_einvn_2 lie 18% to 26% above it. The A to Z coupling of the study layout is what stops it, so the order needs a second look once that wire is drawn away from Z.
+Both orders miss the 10% of the droop stretch rows once A toggles, and `signoff/pending` names the miss. A three-state output that must hold while its data moves needs a keeper or a bus holder on its net, as the merge stages have (design review case 27).
