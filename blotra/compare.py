@@ -889,6 +889,10 @@ def droop_bench_text(droops):
         if BUFFER in profiles:
             text += ", and sg13g2_ebufn_2 the same holds with A at the level held"
         texts.append(text + ".")
+    toggled = sorted({profile.toggled for profile in profiles if profile is not None and profile.toggled})
+    if toggled:
+        texts.append(f"Each hold of a three-state cell is run a second time with {listed(toggled)} toggling at "
+                     f"{1000 / keeper.TOGGLE_PERIOD_NS:g} MHz while Z floats, and the worse of the two counts.")
     if MERGE in profiles or HOLDER in profiles:
         texts.append("A kit three-state merge floats M by moving A, because an edge of B reaches M before "
                      "sg13g2_einvn_2 turns off.")

@@ -290,6 +290,13 @@ def test_droop_bench_of_a_configuration_without_a_floating_node_fails():
         compare.check_droop("kit_c_element", cell, compare.MERGE)
 
 
+@pytest.mark.parametrize("droops, toggling", [(["hr_cel2k_1", "hr_einvn_2"], True),
+                                               (["hr_cel2k_1", "kit_three_state_merge"], False)])
+def test_droop_bench_names_the_toggling_hold_of_a_three_state_cell(droops, toggling):
+    text = compare.droop_bench_text(droops)
+    assert ("with A toggling at 50 MHz while Z floats" in text) is toggling
+
+
 def test_droop_hold_from_a_vector_that_sets_nothing_fails():
     profile = dataclasses.replace(compare.MERGE, driven={"low": (1, 0), "high": (0, 0)})
     with pytest.raises(compare.CompareError, match="A=1 B=0 does not set X"):
