@@ -16,18 +16,18 @@ The flow reads the kit's technology LEF and our LEF files, floorplans 64 sites b
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 4592598, pinned to 6 of this machine's 8 cores, where signoff's routed check passed the block's DRC and LVS.
+The figures below come from `.ci/run` on a clean clone of commit 7e3ec32, pinned to 6 of this machine's 8 cores, where signoff's routed check passed the block's DRC and LVS. In that commit hr_einvn_2 has the data devices next to Z in eight sites.
 
 | figure | value |
 |---|---|
-| instances | 4 hr_buf_4, 12 hr_inv_2, 2 hr_cel2_1, 2 hr_cel2k_1, 4 hr_einvn_2, 1 hr_tie, 8 hr_tap, 77 hr_fill |
-| cell area and utilisation | 433 um2, 70% of the core |
+| instances | 4 hr_buf_4, 12 hr_inv_2, 2 hr_cel2_1, 2 hr_cel2k_1, 4 hr_einvn_2, 1 hr_tie, 8 hr_tap, 81 hr_fill |
+| cell area and utilisation | 423 um2, 68% of the core |
 | routing violations after detailed routing | 0 |
-| wirelength after detailed routing | Metal2 166.2 um and Metal3 299.4 um, as the detailed router reports them |
-| OpenROAD runtime | 1.2 s |
+| wirelength after detailed routing | Metal2 167.5 um and Metal3 296.5 um, as the detailed router reports them |
+| OpenROAD runtime | 1.8 s |
 | least distance between a merge stage's input drivers, each of the four lanes | 3.820 um, against 1.0 um |
 | least distance between the A and TE_B drivers of a three-state stage | 3.530 um in lanes 0 and 1 and 4.970 um in lanes 2 and 3, against 1.0 um |
-| worst path at tt | in[3] to out[3] through lane3_direct, lane3_merge (hr_cel2k_1) and lane3_output (hr_einvn_2), arrival 0.542 ns, slack 1.258 ns, from `make block` on commit 2a7eef4 |
+| worst path at tt | in[2] to out[2] through lane2_direct, lane2_merge (hr_cel2k_1) and lane2_output (hr_einvn_2), arrival 0.534 ns, slack 1.266 ns |
 
 OpenSTA took the worst path from lib/hr_tt.lib with wire parasitics estimated from global routing on Metal2, against the constraints of `block/hr_block.sdc`.
 

@@ -59,9 +59,9 @@ Each co-sensitized pair is measured from the diffusion that the strike needs, n 
 
 ## Results
 
-The figures come from `signoff run signoff/hr.toml --only spec` on commit 6df2800, pinned to 2 of this machine's 8 cores with `taskset -c 0,1`, while other runs shared the machine. `python3 tools/see_tables.py build/signoff/hr/spec` wrote the tables from the records that each bench leaves in its run folder and from the run's `values.csv`. A group named by its members is struck at the member in the fourth column. Inner nets of hr_einvn_2 keep the names that Magic gives them: net_2_03_0_48 and net_3_05_0_48 are NA1 and NA2, net_2_03_2_98 and net_3_05_2_98 are PA1 and PA2.
+The figures come from the spec check of `.ci/run` on a clean clone of commit 7e3ec32, pinned to 6 of this machine's 8 cores with `taskset -c 0-5`, while a sweep used the other cores. `python3 tools/see_tables.py build/signoff/hr/spec` wrote the tables from the records that each bench leaves in its run folder and from the run's `values.csv`. A group named by its members is struck at the member in the fourth column. Inner nets of hr_einvn_2 keep the names that Magic gives them. net_1_37_0_48 and net_2_39_0_48 are NA1 and NA2, the nodes between the NMOS of each stack. net_1_37_2_98 and net_2_39_2_98 are PA1 and PA2, the same nodes of the PMOS stacks. The spec check took 440 s in that run.
 
-The spec check took 1301 s on commit 6df2800 and 906 s on commit df5ef9a, the same check before the late strike, run the same way. The 395 s more is about 6.6 min on 2 cores, and the check's 21.7 min stay within the plan's estimate of 27 min for it.
+The late strike's cost was measured on 2 cores before hr_einvn_2 took its present order. The spec check took 1301 s on commit 6df2800 and 906 s on commit df5ef9a, the same check before the late strike, both with `signoff run signoff/hr.toml --only spec` pinned with `taskset -c 0,1`. The 395 s more is about 6.6 min on 2 cores, and the check's 21.7 min stay within the plan's estimate of 27 min for it.
 
 ### Least critical charge
 
@@ -71,24 +71,24 @@ Each cell's least over its groups and states at each strike time, with the group
 |---|---|---|---|---|---|
 | tt | hr_cel2_1 | 4.29 (ns xb, A=1 B=0 X=0) | 3.86 (ns xb, A=1 B=0 X=0) | 3.86 | late strike |
 | tt | hr_cel2k_1 | 7.23 (ns xb, A=1 B=0 X=0) | 7.40 (ns xb, A=1 B=0 X=0) | 7.23 | early strike |
-| tt | hr_einvn_2 | 17.59 (Z, A=1 TE_B=1 Z=0) | 17.59 (Z, A=1 TE_B=1 Z=0) | 17.59 | early strike |
+| tt | hr_einvn_2 | 18.98 (Z net_1_37_0_48 net_2_39_0_48, A=1 TE_B=1 Z=0) | 18.43 (Z net_1_37_0_48 net_2_39_0_48, A=1 TE_B=1 Z=0) | 18.43 | late strike |
 | ss | hr_cel2_1 | 3.82 (ns xb, A=1 B=0 X=0) | 3.13 (ps xb, A=0 B=1 X=1) | 3.13 | late strike |
 | ss | hr_cel2k_1 | 5.85 (ns xb, A=1 B=0 X=0) | 6.03 (ns xb, A=1 B=0 X=0) | 5.85 | early strike |
-| ss | hr_einvn_2 | 14.67 (Z, A=1 TE_B=1 Z=0) | 14.16 (Z, A=0 TE_B=1 Z=0) | 14.16 | late strike |
+| ss | hr_einvn_2 | 15.92 (Z net_1_37_0_48 net_2_39_0_48, A=1 TE_B=1 Z=0) | 14.76 (Z net_1_37_2_98 net_2_39_2_98, A=0 TE_B=1 Z=0) | 14.76 | late strike |
 | ff | hr_cel2_1 | 4.77 (ns xb, A=1 B=0 X=0) | 4.27 (ns xb, A=1 B=0 X=0) | 4.27 | late strike |
 | ff | hr_cel2k_1 | 8.77 (ns xb, A=1 B=0 X=0) | 8.92 (ns xb, A=1 B=0 X=0) | 8.77 | early strike |
-| ff | hr_einvn_2 | 19.77 (Z, A=1 TE_B=1 Z=0) | 19.31 (Z, A=1 TE_B=1 Z=0) | 19.31 | late strike |
+| ff | hr_einvn_2 | 21.21 (Z net_1_37_0_48 net_2_39_0_48, A=1 TE_B=1 Z=0) | 20.12 (Z net_1_37_0_48 net_2_39_0_48, A=1 TE_B=1 Z=0) | 20.12 | late strike |
 | fs | hr_cel2_1 | 3.60 (ps xb, A=0 B=1 X=1) | 2.20 (ns xb, A=1 B=0 X=0) | 2.20 | late strike |
 | fs | hr_cel2k_1 | 5.92 (ns xb, A=1 B=0 X=0) | 6.03 (ns xb, A=1 B=0 X=0) | 5.92 | early strike |
-| fs | hr_einvn_2 | 13.52 (Z, A=0 TE_B=1 Z=1) | 9.91 (Z, A=1 TE_B=1 Z=1) | 9.91 | late strike |
+| fs | hr_einvn_2 | 15.46 (Z net_1_37_2_98 net_2_39_2_98, A=0 TE_B=1 Z=1) | 11.88 (Z net_1_37_0_48 net_2_39_0_48, A=1 TE_B=1 Z=1) | 11.88 | late strike |
 | sf | hr_cel2_1 | 3.44 (ns xb, A=1 B=0 X=0) | leaked before the strike (A=0 B=1 X=1) | leaked before the strike | late strike |
 | sf | hr_cel2k_1 | 5.79 (ns xb, A=1 B=0 X=0) | 5.92 (ns xb, A=1 B=0 X=0) | 5.79 | early strike |
-| sf | hr_einvn_2 | 13.28 (Z, A=1 TE_B=1 Z=0) | 3.02 (Z, A=0 TE_B=1 Z=0) | 3.02 | late strike |
+| sf | hr_einvn_2 | 14.33 (Z net_1_37_0_48 net_2_39_0_48, A=1 TE_B=1 Z=0) | 4.29 (Z net_1_37_2_98 net_2_39_2_98, A=0 TE_B=1 Z=0) | 4.29 | late strike |
 
 - XB is the weak node of hr_cel2_1. It floats when A and B differ and leaks toward the far rail, so the late strike sets the cell's least at every corner. At tt it falls from 4.29 to 3.86 fC, at fs from 3.60 to 2.20 fC. At sf both states that hold X at 1 lose it before the late strike, because XB, held low, drifts up past the output inverter's threshold within 1 us at 125 C, so the cell's least there is no charge.
 - The keeper of hr_cel2k_1 restores XB to the rail, so the late charges lie 0 to 3% above the early ones and the early strike sets the least at every corner.
-- Z of hr_einvn_2 floats with TE_B = 1 and leaks, with four inverter inputs as its only load. Its least falls from 13.52 to 9.91 fC at fs and from 13.28 to 3.02 fC at sf, where a held low Z has risen toward the threshold. The stretch rows of hr_einvn_2 and hr_cel2_1 are therefore both missed.
-- The early figures of all three cells are the same as on commit 4592598.
+- Z of hr_einvn_2 floats with TE_B = 1 and leaks, with four inverter inputs as its only load. The data device that A turns on joins its two inner nodes to Z, so they are struck as one group with Z. The least falls from 15.46 to 11.88 fC at fs and from 14.33 to 4.29 fC at sf, where a held low Z has risen toward the threshold. The stretch row of hr_einvn_2 is missed at sf only, and that of hr_cel2_1 at every corner.
+- Every figure of both C-elements is the same as in the run of commit 6df2800.
 - The held low level of XB (X = 1) is the stronger one in hr_cel2k_1, 12.3 and 12.8 fC at tt, because the keeper's NMOS, which holds it, is stronger than its PMOS of the same size.
 - A strike on an input driver upsets a C-element in a held state at 67 to 88 fC at tt. With A = B a strike on one driver does not upset the cell below 200 fC, which is what the pair search is for.
 
@@ -129,28 +129,24 @@ The late strike lists the same pairs as the early one, and no other. Each C-elem
 | hr_cel2k_1 | ss | late | A=0 B=0 X=0 | A | B | 59.05 | 200.00 | 3.820 | lane2_merge of the block |
 | hr_cel2k_1 | ss | early | A=1 B=1 X=1 | A | B | 56.68 | 200.00 | 3.820 | lane2_merge of the block |
 | hr_cel2k_1 | ss | late | A=1 B=1 X=1 | A | B | 56.68 | 200.00 | 3.820 | lane2_merge of the block |
-| hr_einvn_2 | tt | early | A=0 TE_B=1 Z=1 | A | TE_B | 99.40 | 200.00 | 3.944 | lane0_output of the block |
-| hr_einvn_2 | tt | early | A=0 TE_B=1 Z=1 | A | te | 89.46 | 200.00 | 5.900 | lane0_output of the block |
-| hr_einvn_2 | tt | late | A=0 TE_B=1 Z=1 | A | TE_B | 99.40 | 200.00 | 3.944 | lane0_output of the block |
-| hr_einvn_2 | tt | late | A=0 TE_B=1 Z=1 | A | te | 89.46 | 200.00 | 5.900 | lane0_output of the block |
-| hr_einvn_2 | tt | early | A=1 TE_B=0 Z=0 | Z net_2_03_0_48 net_2_03_2_98 net_3_05_0_48 net_3_05_2_98 | te | 23.69 | 34.28 | 1.887 | hr_einvn_2's layout |
-| hr_einvn_2 | tt | late | A=1 TE_B=0 Z=0 | Z net_2_03_0_48 net_2_03_2_98 net_3_05_0_48 net_3_05_2_98 | te | 23.69 | 34.28 | 1.887 | hr_einvn_2's layout |
-| hr_einvn_2 | tt | early | A=1 TE_B=1 Z=0 | A | TE_B | 84.38 | 200.00 | 3.530 | lane0_output of the block |
-| hr_einvn_2 | tt | late | A=1 TE_B=1 Z=0 | A | TE_B | 83.88 | 200.00 | 3.530 | lane0_output of the block |
-| hr_einvn_2 | ss | early | A=0 TE_B=1 Z=1 | A | TE_B | 65.61 | 200.00 | 3.944 | lane0_output of the block |
-| hr_einvn_2 | ss | early | A=0 TE_B=1 Z=1 | A | te | 55.69 | 200.00 | 5.900 | lane0_output of the block |
-| hr_einvn_2 | ss | early | A=0 TE_B=1 Z=1 | net_2_03_0_48 | te | 16.82 | 20.89 | 1.887 | hr_einvn_2's layout |
-| hr_einvn_2 | ss | early | A=0 TE_B=1 Z=1 | net_3_05_0_48 | te | 16.82 | 20.89 | 2.447 | hr_einvn_2's layout |
-| hr_einvn_2 | ss | late | A=0 TE_B=1 Z=1 | A | TE_B | 65.23 | 200.00 | 3.944 | lane0_output of the block |
-| hr_einvn_2 | ss | late | A=0 TE_B=1 Z=1 | A | te | 55.37 | 200.00 | 5.900 | lane0_output of the block |
-| hr_einvn_2 | ss | late | A=0 TE_B=1 Z=1 | net_2_03_0_48 | te | 16.58 | 20.58 | 1.887 | hr_einvn_2's layout |
-| hr_einvn_2 | ss | late | A=0 TE_B=1 Z=1 | net_3_05_0_48 | te | 16.63 | 20.48 | 2.447 | hr_einvn_2's layout |
-| hr_einvn_2 | ss | early | A=1 TE_B=0 Z=0 | Z net_2_03_0_48 net_2_03_2_98 net_3_05_0_48 net_3_05_2_98 | te | 17.01 | 24.44 | 1.887 | hr_einvn_2's layout |
-| hr_einvn_2 | ss | late | A=1 TE_B=0 Z=0 | Z net_2_03_0_48 net_2_03_2_98 net_3_05_0_48 net_3_05_2_98 | te | 17.01 | 24.44 | 1.887 | hr_einvn_2's layout |
-| hr_einvn_2 | ss | early | A=1 TE_B=1 Z=0 | A | TE_B | 56.35 | 200.00 | 3.530 | lane0_output of the block |
-| hr_einvn_2 | ss | late | A=1 TE_B=1 Z=0 | A | TE_B | 55.69 | 200.00 | 3.530 | lane0_output of the block |
+| hr_einvn_2 | tt | early | A=0 TE_B=1 Z=1 | A | TE_B | 102.35 | 200.00 | 3.944 | lane0_output of the block |
+| hr_einvn_2 | tt | early | A=0 TE_B=1 Z=1 | A | te | 92.66 | 200.00 | 5.250 | lane0_output of the block |
+| hr_einvn_2 | tt | late | A=0 TE_B=1 Z=1 | A | TE_B | 102.35 | 200.00 | 3.944 | lane0_output of the block |
+| hr_einvn_2 | tt | late | A=0 TE_B=1 Z=1 | A | te | 92.66 | 200.00 | 5.250 | lane0_output of the block |
+| hr_einvn_2 | tt | early | A=1 TE_B=0 Z=0 | Z net_1_37_0_48 net_2_39_0_48 | te | 24.09 | 33.68 | 2.119 | hr_einvn_2's layout |
+| hr_einvn_2 | tt | late | A=1 TE_B=0 Z=0 | Z net_1_37_0_48 net_2_39_0_48 | te | 24.09 | 33.68 | 2.119 | hr_einvn_2's layout |
+| hr_einvn_2 | tt | early | A=1 TE_B=1 Z=0 | A | TE_B | 82.91 | 200.00 | 3.530 | lane0_output of the block |
+| hr_einvn_2 | tt | late | A=1 TE_B=1 Z=0 | A | TE_B | 82.91 | 200.00 | 3.530 | lane0_output of the block |
+| hr_einvn_2 | ss | early | A=0 TE_B=1 Z=1 | A | TE_B | 67.56 | 200.00 | 3.944 | lane0_output of the block |
+| hr_einvn_2 | ss | early | A=0 TE_B=1 Z=1 | A | te | 57.68 | 200.00 | 5.250 | lane0_output of the block |
+| hr_einvn_2 | ss | late | A=0 TE_B=1 Z=1 | A | TE_B | 67.95 | 200.00 | 3.944 | lane0_output of the block |
+| hr_einvn_2 | ss | late | A=0 TE_B=1 Z=1 | A | te | 57.35 | 200.00 | 5.250 | lane0_output of the block |
+| hr_einvn_2 | ss | early | A=1 TE_B=0 Z=0 | Z net_1_37_0_48 net_2_39_0_48 | te | 17.50 | 24.09 | 2.119 | hr_einvn_2's layout |
+| hr_einvn_2 | ss | late | A=1 TE_B=0 Z=0 | Z net_1_37_0_48 net_2_39_0_48 | te | 17.50 | 24.09 | 2.119 | hr_einvn_2's layout |
+| hr_einvn_2 | ss | early | A=1 TE_B=1 Z=0 | A | TE_B | 55.37 | 200.00 | 3.530 | lane0_output of the block |
+| hr_einvn_2 | ss | late | A=1 TE_B=1 Z=0 | A | TE_B | 55.37 | 200.00 | 3.530 | lane0_output of the block |
 
-hr_einvn_2 has four co-sensitized pairs at tt and six at ss at each strike time, and their charges move by 2% or less between the two. Its A and TE_B drivers are listed in both states where Z is off, and A's driver with the enable node te where Z is off and high. Inside the cell, Z's group with te is listed where the cell drives Z low, and at ss NA1 and NA2 each with te where Z is off and high. The locked spacing row of hr_einvn_2 passes at 1.887 um, the distance between te and both Z's group and NA1 in the cell. The drivers are 3.53 um apart or more, since the block fixes every lane's merge stage and its enable inverter four sites apart.
+hr_einvn_2 has four co-sensitized pairs at tt and four at ss at each strike time, and their charges move by 0.6% or less between the two. Its A and TE_B drivers are listed in both states where Z is off, and A's driver with the enable node te where Z is off and high. Inside the cell, Z's group, which holds NA1 and NA2 while the cell drives Z low, is listed with te. The pairs of NA1 and NA2 with te that the first order showed at ss are not found in this order, and at tt the study finds no inner node sensitive apart from Z's group. The locked spacing row of hr_einvn_2 passes at 2.119 um, the distance between te and Z's group in the cell. The drivers are 3.53 um apart or more, since the block fixes every lane's merge stage and its enable inverter four sites apart.
 
 Each group at tt at both strike times, the time that set its charge, and whether the strike at that time left the held level lost.
 
@@ -228,43 +224,39 @@ Each group at tt at both strike times, the time that set its charge, and whether
 
 | state | group | level | struck at | early strike (fC) | late strike (fC) | set by | held level lost |
 |---|---|---|---|---|---|---|---|
-| A=0 TE_B=0 Z=1 | A | 0 | A | 97.67 | 97.67 | early | no |
+| A=0 TE_B=0 Z=1 | A | 0 | A | 93.75 | 93.75 | early | no |
 | A=0 TE_B=0 Z=1 | TE_B | 0 | TE_B | above 200 | above 200 | early |  |
-| A=0 TE_B=0 Z=1 | Z net_2_03_0_48 net_2_03_2_98 net_3_05_0_48 net_3_05_2_98 | 1 | Z | 51.31 | 51.31 | early | no |
+| A=0 TE_B=0 Z=1 | Z net_1_37_2_98 net_2_39_2_98 | 1 | Z | 50.72 | 50.72 | early | no |
+| A=0 TE_B=0 Z=1 | net_1_37_0_48 | 0 |  | not sensitive |  |  |  |
+| A=0 TE_B=0 Z=1 | net_2_39_0_48 | 0 |  | not sensitive |  |  |  |
 | A=0 TE_B=0 Z=1 | te | 1 | te | above 200 | above 200 | early |  |
 | A=0 TE_B=1 Z=0 | A | 0 | A | above 200 | above 200 | early |  |
-| A=0 TE_B=1 Z=0 | TE_B | 1 | TE_B | 81.47 | 81.47 | early | no |
-| A=0 TE_B=1 Z=0 | Z | 0 | Z | 17.79 | 17.90 | early | no |
-| A=0 TE_B=1 Z=0 | net_2_03_0_48 | 0 |  | not sensitive |  |  |  |
-| A=0 TE_B=1 Z=0 | net_2_03_2_98 | 1 |  | not sensitive |  |  |  |
-| A=0 TE_B=1 Z=0 | net_3_05_0_48 | 0 |  | not sensitive |  |  |  |
-| A=0 TE_B=1 Z=0 | net_3_05_2_98 | 1 |  | not sensitive |  |  |  |
+| A=0 TE_B=1 Z=0 | TE_B | 1 | TE_B | 83.88 | 83.39 | late | no |
+| A=0 TE_B=1 Z=0 | Z net_1_37_2_98 net_2_39_2_98 | 0 | Z | 19.43 | 19.31 | late | yes |
+| A=0 TE_B=1 Z=0 | net_1_37_0_48 | 0 |  | not sensitive |  |  |  |
+| A=0 TE_B=1 Z=0 | net_2_39_0_48 | 0 |  | not sensitive |  |  |  |
 | A=0 TE_B=1 Z=0 | te | 0 | te | above 200 | above 200 | early |  |
 | A=0 TE_B=1 Z=1 | A | 0 | A | above 200 | above 200 | early |  |
 | A=0 TE_B=1 Z=1 | TE_B | 1 | TE_B | above 200 | above 200 | early |  |
-| A=0 TE_B=1 Z=1 | Z | 1 | Z | 18.54 | 18.32 | late | yes |
-| A=0 TE_B=1 Z=1 | net_2_03_0_48 | 0 |  | not sensitive |  |  |  |
-| A=0 TE_B=1 Z=1 | net_2_03_2_98 | 1 |  | not sensitive |  |  |  |
-| A=0 TE_B=1 Z=1 | net_3_05_0_48 | 1 | net_3_05_0_48 | 35.29 | 34.88 | late | yes |
-| A=0 TE_B=1 Z=1 | net_3_05_2_98 | 1 |  | not sensitive |  |  |  |
+| A=0 TE_B=1 Z=1 | Z net_1_37_2_98 net_2_39_2_98 | 1 | Z | 20.84 | 20.60 | late | yes |
+| A=0 TE_B=1 Z=1 | net_1_37_0_48 | 0 |  | not sensitive |  |  |  |
+| A=0 TE_B=1 Z=1 | net_2_39_0_48 | 0 |  | not sensitive |  |  |  |
 | A=0 TE_B=1 Z=1 | te | 0 | te | above 200 | above 200 | early |  |
-| A=1 TE_B=0 Z=0 | A | 1 | A | 83.88 | 83.88 | early | no |
+| A=1 TE_B=0 Z=0 | A | 1 | A | 80.99 | 80.99 | early | no |
 | A=1 TE_B=0 Z=0 | TE_B | 0 | TE_B | above 200 | above 200 | early |  |
-| A=1 TE_B=0 Z=0 | Z net_2_03_0_48 net_2_03_2_98 net_3_05_0_48 net_3_05_2_98 | 0 | Z | 64.84 | 64.84 | early | no |
+| A=1 TE_B=0 Z=0 | Z net_1_37_0_48 net_2_39_0_48 | 0 | Z | 63.34 | 63.34 | early | no |
+| A=1 TE_B=0 Z=0 | net_1_37_2_98 | 1 |  | not sensitive |  |  |  |
+| A=1 TE_B=0 Z=0 | net_2_39_2_98 | 1 |  | not sensitive |  |  |  |
 | A=1 TE_B=0 Z=0 | te | 1 | te | above 200 | above 200 | early |  |
 | A=1 TE_B=1 Z=0 | A | 1 | A | above 200 | above 200 | early |  |
 | A=1 TE_B=1 Z=0 | TE_B | 1 | TE_B | above 200 | above 200 | early |  |
-| A=1 TE_B=1 Z=0 | Z | 0 | Z | 17.59 | 17.59 | early | yes |
-| A=1 TE_B=1 Z=0 | net_2_03_0_48 | 0 |  | not sensitive |  |  |  |
-| A=1 TE_B=1 Z=0 | net_2_03_2_98 | 1 |  | not sensitive |  |  |  |
-| A=1 TE_B=1 Z=0 | net_3_05_0_48 | 0 |  | not sensitive |  |  |  |
-| A=1 TE_B=1 Z=0 | net_3_05_2_98 | 0 | net_3_05_2_98 | 33.28 | 33.28 | early | yes |
+| A=1 TE_B=1 Z=0 | Z net_1_37_0_48 net_2_39_0_48 | 0 | Z | 18.98 | 18.43 | late | yes |
+| A=1 TE_B=1 Z=0 | net_1_37_2_98 | 1 |  | not sensitive |  |  |  |
+| A=1 TE_B=1 Z=0 | net_2_39_2_98 | 1 |  | not sensitive |  |  |  |
 | A=1 TE_B=1 Z=0 | te | 0 | te | above 200 | above 200 | early |  |
 | A=1 TE_B=1 Z=1 | A | 1 | A | above 200 | above 200 | early |  |
-| A=1 TE_B=1 Z=1 | TE_B | 1 | TE_B | 75.94 | 75.94 | early | no |
-| A=1 TE_B=1 Z=1 | Z | 1 | Z | 18.87 | 18.76 | late | yes |
-| A=1 TE_B=1 Z=1 | net_2_03_0_48 | 0 |  | not sensitive |  |  |  |
-| A=1 TE_B=1 Z=1 | net_2_03_2_98 | 1 |  | not sensitive |  |  |  |
-| A=1 TE_B=1 Z=1 | net_3_05_0_48 | 0 |  | not sensitive |  |  |  |
-| A=1 TE_B=1 Z=1 | net_3_05_2_98 | 1 |  | not sensitive |  |  |  |
-| A=1 TE_B=1 Z=1 | te | 0 | te | 29.43 | 29.43 | early | no |
+| A=1 TE_B=1 Z=1 | TE_B | 1 | TE_B | 78.20 | 78.20 | early | no |
+| A=1 TE_B=1 Z=1 | Z net_1_37_0_48 net_2_39_0_48 | 1 | Z | 21.21 | 20.96 | late | yes |
+| A=1 TE_B=1 Z=1 | net_1_37_2_98 | 1 |  | not sensitive |  |  |  |
+| A=1 TE_B=1 Z=1 | net_2_39_2_98 | 1 |  | not sensitive |  |  |  |
+| A=1 TE_B=1 Z=1 | te | 0 | te | 30.31 | 30.48 | early | no |
