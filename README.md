@@ -66,20 +66,20 @@ make check    # unit tests, a full rebuild, the sign-off and the pending list, e
 
 ## Stage times
 
-`.ci/run` on a clean clone of commit 7543681 with an empty HOME took the times below on this 8-core machine, once pinned to 6 cores and once to 2 at the same time. `make compare` took 216 s with 7 workers on commit 08257bd and its extraction 2 s.
+`.ci/run` on clean clones with an empty HOME took the times below on this 8-core machine, once on commit 7e3ec32 pinned to 6 cores and once on commit c8c0c42, which changes only notes, pinned to 2. A sweep of ngspice runs used other cores during both. `make compare` took 655 s with 3 workers on commit f49d980 and its extraction 2 s.
 
 | stage of make check | 6 cores (s) | 2 cores (s) |
 |---|---|---|
-| unit tests | 26 | 25 |
-| characterisation | 84 | 191 |
-| kit cells | 52 | 87 |
-| hand calculations | 97 | 103 |
-| signoff | 593 | 1161 |
-| of which spec | 379 | 939 |
-| of which faults | 213 | 221 |
-| whole run | 864 | 1582 |
+| unit tests | 21 | 20 |
+| characterisation | 40 | 108 |
+| kit cells | 61 | 122 |
+| hand calculations | 143 | 144 |
+| signoff | 701 | 1441 |
+| of which spec | 440 | 1131 |
+| of which faults | 260 | 310 |
+| whole run | 974 | 1846 |
 
-The stages of cells and LEF, extraction, Verilog and documents, and block took 5 s or less each. On 2 cores the spec check, which runs every gating bench, takes 15.7 min against the plan's 15 min line, and the whole run stays within 60 min.
+The stages of cells and LEF, extraction, Verilog and documents, block and study cells took 4 s or less each. On 2 cores the spec check, which runs every gating bench, takes 18.9 min, within the plan's estimate of 27 min for it with the step-3 cells, and the whole run stays within 60 min.
 
 ## Tools
 
