@@ -9,7 +9,7 @@ KIT_CELLS := sg13g2_inv_2 sg13g2_buf_4 sg13g2_tiehi sg13g2_tielo sg13g2_einvn_2 
 COMPARE_KIT_CELLS := sg13g2_mux2_1
 STAGE := tools/stage
 
-.PHONY: all views gds lef extract liberty verilog docs datasheets block route study deps test test-built check signoff pending compare clean
+.PHONY: all views gds lef extract liberty verilog docs datasheets block route study deps test test-built check signoff pending compare keeper clean
 
 all: views datasheets block study compare
 
@@ -32,6 +32,7 @@ BLOCK = $(ROUTE) && $(PYTHON) -m blotra.spacing
 STUDY = $(PYTHON) -m blotra.build $(STUDY_CELLS) && $(PYTHON) -m blotra.lef --out build/study $(STUDY_CELLS) && \
   signoff extract signoff/study.toml $(STUDY_CELLS)
 COMPARE = $(PYTHON) -m blotra.compare $(if $(WORKERS),--workers $(WORKERS))
+KEEPER = $(PYTHON) -m blotra.sizing $(if $(WORKERS),--workers $(WORKERS)) && $(PYTHON) tools/keeper_plot.py build/keeper doc/keeper.png
 DOCUMENTS = $(PYTHON) -m blotra.template --doc build/doc/template.md && $(PYTHON) -m blotra.datasheet $(CELLS)
 
 gds:
@@ -102,6 +103,11 @@ check:
 compare: deps
 	@$(STAGE) "extraction" $(EXTRACT)
 	@$(STAGE) "comparison" $(COMPARE)
+
+# The keeper sizing study sweeps the keeper of hr_cel2k_1 on its circuit with the extracted wiring of XB, and is not
+# part of the check.
+keeper: deps extract
+	@$(STAGE) "keeper sizing" sh -c '$(KEEPER)'
 
 clean:
 	rm -rf build

@@ -1,0 +1,261 @@
+import json
+
+import pytest
+
+from blotra import see, sizing
+from blotra.sizing import Point, SizingError
+
+from conftest import ROOT
+
+
+def point_record(name, tt, ss, margin, mismatch=None, stage="both", pmos=(0.15, 0.5), nmos=(0.15, 0.5),
+                 high=None, low=None):
+    return {"point": name, "stage": stage,
+            "pmos": {"width_um": pmos[0], "length_um": pmos[1]}, "nmos": {"width_um": nmos[0], "length_um": nmos[1]},
+            "charge_fc": {"tt": tt, "ss": ss},
+            "held_high_fc": {"tt": high or tt, "ss": high or ss}, "held_low_fc": {"tt": low or 20.0, "ss": low or 20.0},
+            "write_margin_pct": margin, "mismatch_margin_pct": mismatch}
+
+
+def one_line(error):
+    text = str(error.value)
+    assert "\n" not in text
+    return text
+
+
+# CHOICE
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_higher_least_charge_wins_in_either_order(order):
+    weaker = point_record("weaker", 7.2, 5.9, 36.0, mismatch=35.0)
+    stronger = point_record("stronger", 9.1, 7.4, 22.0, mismatch=21.0)
+    chosen, needed = sizing.choose([weaker, stronger][::order])
+    assert chosen["point"] == "stronger" and needed is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_least_charge_is_the_lesser_of_both_corners(order):
+    # The first is higher at tt but lower at ss, where the rule reads it.
+    first = point_record("first", 9.0, 5.0, 30.0, mismatch=30.0)
+    second = point_record("second", 8.0, 6.0, 30.0, mismatch=30.0)
+    chosen, _ = sizing.choose([first, second][::order])
+    assert chosen["point"] == "second"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_margin_just_below_fifteen_percent_loses(order):
+    below = point_record("below", 11.0, 9.0, 14.99, mismatch=14.5)
+    above = point_record("above", 10.0, 8.0, 15.01, mismatch=15.2)
+    chosen, needed = sizing.choose([below, above][::order])
+    assert chosen["point"] == "above" and needed is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_mismatch_margin_just_below_fifteen_percent_loses(order):
+    below = point_record("below", 11.0, 9.0, 18.0, mismatch=14.99)
+    above = point_record("above", 10.0, 8.0, 17.0, mismatch=15.01)
+    chosen, _ = sizing.choose([below, above][::order])
+    assert chosen["point"] == "above"
+
+
+def test_a_margin_of_exactly_fifteen_percent_keeps_the_rule():
+    chosen, _ = sizing.choose([point_record("edge", 9.0, 8.0, 15.0, mismatch=15.0)])
+    assert chosen["point"] == "edge"
+
+
+def test_the_best_point_without_a_mismatch_run_must_run_first():
+    best = point_record("best", 11.0, 9.0, 20.0)
+    known = point_record("known", 10.0, 8.0, 25.0, mismatch=24.0)
+    assert sizing.choose([known, best]) == (None, best)
+
+
+def test_a_point_below_the_rule_needs_no_mismatch_run():
+    strong = point_record("strong", 12.0, 10.0, 9.0)
+    kept = point_record("kept", 10.0, 8.0, 25.0, mismatch=24.0)
+    chosen, needed = sizing.choose([strong, kept])
+    assert chosen["point"] == "kept" and needed is None
+
+
+def test_no_point_that_keeps_the_rule_chooses_none():
+    assert sizing.choose([point_record("strong", 12.0, 10.0, 9.0)]) == (None, None)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_tie_of_charge_goes_to_the_higher_margin(order):
+    first = point_record("first", 9.0, 8.0, 20.0, mismatch=19.0)
+    second = point_record("second", 9.0, 8.0, 30.0, mismatch=29.0)
+    chosen, _ = sizing.choose([first, second][::order])
+    assert chosen["point"] == "second"
+
+
+def test_a_charge_above_the_search_ranks_at_the_highest():
+    above = point_record("above", None, 150.0, 20.0, mismatch=19.0)
+    assert sizing.least_charge(above) == 150.0
+    assert sizing.least_charge(point_record("both", None, None, 20.0)) == see.HIGHEST_FC
+
+
+def test_two_records_of_one_point_fail():
+    with pytest.raises(SizingError) as error:
+        sizing.choose([point_record("same", 9.0, 8.0, 20.0), point_record("same", 8.0, 7.0, 20.0)])
+    assert "two records" in one_line(error)
+
+
+# RECORDS
+def test_a_missing_record_fails_with_one_line(tmp_path):
+    (tmp_path / "here.json").write_text(json.dumps(point_record("here", 9.0, 8.0, 20.0)))
+    with pytest.raises(SizingError) as error:
+        sizing.read_records(tmp_path, ["here", "gone"])
+    assert "no record of point gone" in one_line(error)
+
+
+@pytest.mark.parametrize("text, says", [
+    ('{"point": "bad", "charge_fc": {"tt": 9.0', "not JSON"),
+    ("", "not JSON"),
+    ("[]", "not a record"),
+    (json.dumps({"point": "bad", "charge_fc": {"tt": 9.0, "ss": 8.0}, "mismatch_margin_pct": None}),
+     "no write_margin_pct"),
+    (json.dumps(point_record("bad", "9.0", 8.0, 20.0)), "not a charge"),
+    (json.dumps(point_record("bad", 9.0, -1.0, 20.0)), "not a charge"),
+    (json.dumps(point_record("bad", 9.0, 8.0, None)), "not a margin"),
+    (json.dumps(point_record("bad", 9.0, 8.0, float("nan"))), "not a margin"),
+    (json.dumps(point_record("bad", 9.0, 8.0, 20.0, mismatch=True)), "not a margin"),
+    (json.dumps({**point_record("bad", 9.0, 8.0, 20.0), "charge_fc": {"tt": 9.0}}), "not one at each"),
+    (json.dumps(point_record("other", 9.0, 8.0, 20.0)), "the record of 'other'"),
+])
+def test_a_garbled_record_fails_with_one_line(tmp_path, text, says):
+    (tmp_path / "bad.json").write_text(text)
+    with pytest.raises(SizingError) as error:
+        sizing.read_records(tmp_path, ["bad"])
+    assert says in one_line(error)
+
+
+def test_a_garbled_record_given_to_the_choice_fails():
+    garbled = point_record("garbled", 9.0, 8.0, 20.0)
+    del garbled["charge_fc"]
+    with pytest.raises(SizingError) as error:
+        sizing.choose([point_record("fine", 9.0, 8.0, 20.0), garbled])
+    assert "no charge_fc" in one_line(error)
+
+
+# POINTS
+def test_each_half_alone_over_the_lengths_and_widths():
+    points = sizing.single_points()
+    assert points[0] == Point(sizing.BASE, sizing.BASE, "base")
+    for half, other in (("pmos", "nmos"), ("nmos", "pmos")):
+        alone = [point for point in points if point.stage == half]
+        assert all(point.size(other) == sizing.BASE for point in alone)
+        lengths = {point.size(half)[1] for point in alone if point.size(half)[0] == 0.15} | {sizing.BASE[1]}
+        assert len(lengths) >= 5 and min(lengths) == 0.13 and max(lengths) == 1.0
+        assert len({point.size(half)[0] for point in alone if point.size(half)[1] == 0.13} - {0.15}) >= 2
+    assert len({point.name for point in points}) == len(points)
+
+
+def test_combinations_cross_the_best_sizes_that_keep_the_rule():
+    records = [point_record("base", 7.0, 6.0, 36.0, stage="base", high=7.0, low=12.0),
+               point_record("p1", 9.0, 8.0, 20.0, stage="pmos", pmos=(0.15, 0.25), high=9.0, low=12.0),
+               point_record("p2", 11.0, 9.0, 16.0, stage="pmos", pmos=(0.15, 0.13), high=11.0, low=12.0),
+               point_record("p3", 13.0, 12.0, 10.0, stage="pmos", pmos=(0.3, 0.13), high=13.0, low=12.0),
+               point_record("n1", 7.0, 6.0, 25.0, stage="nmos", nmos=(0.15, 0.25), high=7.0, low=14.0),
+               point_record("n2", 7.0, 6.0, 40.0, stage="nmos", nmos=(0.15, 1.0), high=7.0, low=9.0)]
+    assert sizing.half_sizes(records, "pmos")[:2] == [(0.15, 0.13), (0.15, 0.25)]
+    assert sizing.half_sizes(records, "nmos")[:2] == [(0.15, 0.25), (0.15, 0.5)]
+    found = {(point.pmos, point.nmos) for point in sizing.combined_points(records)}
+    # The best PMOS with today's NMOS is a point of the PMOS sweep already.
+    assert found == {((0.15, 0.13), (0.15, 0.25)), ((0.15, 0.25), (0.15, 0.25))}
+
+
+# CIRCUIT
+def test_the_netlist_sizes_both_keepers_and_adds_the_wiring():
+    point = Point((0.3, 0.13), (0.15, 1.0), "both")
+    text = sizing.netlist(point, 1.84e-15)
+    lines = {line.split()[0]: line for line in text.splitlines() if line[:1] in "XC"}
+    assert "w=0.3u l=0.13u" in lines["XMP3"] and "w=0.15u l=1u" in lines["XMN3"]
+    assert "w=0.74u l=0.13u" in lines["XMN1"] and "w=1.12u l=0.13u" in lines["XMP2"]
+    assert lines["CWIRE"].split() == ["CWIRE", "XB", "VSS", "1.84e-15"]
+    assert text.index("CWIRE") < text.upper().index(".ENDS")
+
+
+def test_a_circuit_without_one_keeper_device_fails(tmp_path):
+    source = tmp_path / "hr_cel2k_1.cdl"
+    text = (ROOT / "cells/hr_cel2k_1/hr_cel2k_1.cdl").read_text()
+    source.write_text("\n".join(line for line in text.splitlines() if not line.startswith("MN3")) + "\n")
+    with pytest.raises(SizingError) as error:
+        sizing.netlist(Point(sizing.BASE, sizing.BASE, "base"), 1e-15, source)
+    assert "0 lines of MN3" in one_line(error)
+
+
+def test_the_wiring_is_every_capacitor_on_the_node(tmp_path):
+    path = tmp_path / "hr_cel2k_1.spice"
+    path.write_text(".subckt hr_cel2k_1 A B X VDD VSS\nX0 xb X VSS VSS sg13_lv_nmos w=0.15u l=0.5u\n"
+                    "Cw0 A xb 1e-16\nCw1 xb VSS 2e-16\nCw2 A B 4e-16\nCw3 X xb 3e-16\n.ends hr_cel2k_1\n")
+    assert sizing.wiring_capacitance(path) == pytest.approx(6e-16)
+
+
+@pytest.mark.parametrize("body, says", [
+    ("Cw0 A B 4e-16\n", "no capacitor on XB"),
+    ("Cw0 A xb 1e-16f\n", "cannot read the value"),
+    ("Cw0 A xb\n", "cannot read the capacitor"),
+])
+def test_wiring_that_cannot_be_read_fails(tmp_path, body, says):
+    path = tmp_path / "hr_cel2k_1.spice"
+    path.write_text(f".subckt hr_cel2k_1 A B X VDD VSS\n{body}.ends hr_cel2k_1\n")
+    with pytest.raises(SizingError) as error:
+        sizing.wiring_capacitance(path)
+    assert says in one_line(error)
+
+
+def test_a_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(SizingError) as error:
+        sizing.wiring_capacitance(tmp_path / "hr_cel2k_1.spice")
+    assert "run make first" in one_line(error)
+
+
+# MISMATCH
+def values(rows):
+    return "row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},% of VDD,schematic\n"
+                                                       for row, where, value in rows)
+
+
+def test_the_mismatch_margin_is_the_least_sample(tmp_path):
+    rows = [(sizing.MISMATCH_ROW, f"tt temp={temp} sample {k}", 30 + k + (temp > 0)) for temp in (-40, 125)
+            for k in range(1, 4)]
+    rows.append((sizing.WRITE_ROW, "fs temp=-40 vdd=1.08", 5.0))
+    (tmp_path / "values.csv").write_text(values(rows))
+    assert sizing.read_mismatch(tmp_path / "values.csv", [-40, 125], samples=3) == (31.0, "tt temp=-40 sample 1")
+
+
+@pytest.mark.parametrize("rows, says", [
+    ([(sizing.MISMATCH_ROW, "tt temp=-40 sample 1", 30.0)], "1 values"),
+    ([(sizing.MISMATCH_ROW, "tt temp=-40 sample 1", "nan"), (sizing.MISMATCH_ROW, "tt temp=125 sample 1", 30.0)],
+     "not finite"),
+    ([(sizing.MISMATCH_ROW, "tt temp=-40 sample 1", "failed"), (sizing.MISMATCH_ROW, "tt temp=125 sample 1", 30.0)],
+     "cannot read"),
+])
+def test_a_mismatch_run_short_of_samples_or_garbled_fails(tmp_path, rows, says):
+    (tmp_path / "values.csv").write_text(values(rows))
+    with pytest.raises(SizingError) as error:
+        sizing.read_mismatch(tmp_path / "values.csv", [-40, 125], samples=1)
+    assert says in one_line(error)
+
+
+# RECORD
+def test_a_record_takes_the_worst_of_every_corner():
+    corners = ["tt", "ss", "ff", "fs", "sf"]
+    figures = {("strike", "tt"): {"least_fc": 7.9, "least_at": "NS XB at A=1 B=0 X=0", "high_fc": 7.9, "low_fc": 13.5},
+               ("strike", "ss"): {"least_fc": 6.4, "least_at": "NS XB at A=1 B=0 X=0", "high_fc": 6.4, "low_fc": 10.1},
+               ("timing", "tt"): {"rise_ps": 110.0, "fall_ps": 149.0, "energy_fj": 15.9}}
+    for k, corner in enumerate(corners):
+        figures[("write", corner)] = [{"corner": corner, "temp": temp, "vdd": 1.08, "low_pct": 48.0 - k,
+                                       "high_pct": 36.0 + k + (temp > 0), "margin_pct": min(48.0 - k, 36.0 + k + (temp > 0))}
+                                      for temp in (-40.0, 125.0)]
+        figures[("droop", corner)] = [{"corner": corner, "temp": 125.0, "vdd": vdd, "high_pct": 0.2 + k / 100,
+                                       "low_pct": 0.1 - k / 100 + vdd / 100} for vdd in (1.08, 1.32)]
+    data = sizing.record(Point((0.15, 0.25), sizing.BASE, "pmos"), 1.84e-15, figures)
+    assert data["point"] == "p0.15x0.25_n0.15x0.50" and data["stage"] == "pmos"
+    assert data["charge_fc"] == {"tt": 7.9, "ss": 6.4} and data["held_low_fc"] == {"tt": 13.5, "ss": 10.1}
+    assert data["write_margin_pct"] == 36.0 and data["write_at"] == "tt, -40 C, 1.08 V"
+    assert data["write_low_pct"] == 44.0 and data["write_high_pct"] == 36.0
+    assert data["droop_high_pct"] == pytest.approx(0.24) and data["droop_high_at"].startswith("sf, 125 C")
+    assert data["droop_low_pct"] == pytest.approx(0.1132) and data["droop_low_at"] == "tt, 125 C, 1.32 V"
+    assert data["delay_ps"] == 149.0 and data["wiring_ff"] == pytest.approx(1.84)
+    assert data["mismatch_margin_pct"] is None
+    sizing.check_record(data, "made")
