@@ -1,4 +1,6 @@
 import json
+import subprocess
+import sys
 
 import pytest
 
@@ -259,3 +261,29 @@ def test_a_record_takes_the_worst_of_every_corner():
     assert data["delay_ps"] == 149.0 and data["wiring_ff"] == pytest.approx(1.84)
     assert data["mismatch_margin_pct"] is None
     sizing.check_record(data, "made")
+
+
+# PLOT
+def test_the_plot_writes_a_png_that_names_its_command(tmp_path):
+    records = tmp_path / "records"
+    records.mkdir()
+    points = [("p0.15x0.50_n0.15x0.50", 7.9, 36.0, "base"), ("p0.15x0.25_n0.15x0.50", 9.5, 24.0, "pmos")]
+    for name, charge, margin, stage in points:
+        data = {**point_record(name, charge, charge - 1, margin, mismatch=margin - 1, stage=stage), "delay_ps": 149.0}
+        (records / f"{name}.json").write_text(json.dumps(data))
+    (tmp_path / "run.json").write_text(json.dumps({"commit": "abc1234", "points": [name for name, *_ in points],
+                                                   "chosen": points[1][0]}))
+    out = tmp_path / "keeper.png"
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "keeper_plot.py"), str(tmp_path), str(out)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    data = out.read_bytes()
+    assert data.startswith(b"\x89PNG") and b"tools/keeper_plot.py" in data
+
+
+def test_the_plot_of_a_run_without_its_records_fails(tmp_path):
+    (tmp_path / "run.json").write_text(json.dumps({"commit": "abc1234", "points": ["gone"], "chosen": None}))
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "keeper_plot.py"), str(tmp_path),
+                             str(tmp_path / "keeper.png")], capture_output=True, text=True)
+    assert result.returncode == 1 and "no record of point gone" in result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1

@@ -1,0 +1,75 @@
+import argparse
+import json
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from blotra import sizing  # noqa: E402
+
+MARKERS = {"base": ("s", "black"), "pmos": ("o", "tab:red"), "nmos": ("^", "tab:blue"), "both": ("D", "tab:green")}
+LABELS = {"base": "today's keeper", "pmos": "PMOS alone", "nmos": "NMOS alone", "both": "both halves"}
+
+
+def read_run(runs):
+    path = pathlib.Path(runs) / "run.json"
+    try:
+        run = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise sizing.SizingError(f"{path}: cannot read the run ({error})") from None
+    for key in ("commit", "points", "chosen"):
+        if key not in run:
+            raise sizing.SizingError(f"{path}: no {key}")
+    return run
+
+
+def plot(runs, out):
+    run = read_run(runs)
+    records = sizing.read_records(pathlib.Path(runs) / "records", run["points"])
+    command = f"python3 tools/keeper_plot.py {runs} {out}"
+    figure, axes = plt.subplots(figsize=(9, 6), dpi=120)
+    for stage, (marker, colour) in MARKERS.items():
+        chosen = [data for data in records if data["stage"] == stage]
+        if chosen:
+            axes.scatter([data["write_margin_pct"] for data in chosen], [sizing.least_charge(data) for data in chosen],
+                         marker=marker, color=colour, label=LABELS[stage], zorder=3)
+    for data in records:
+        axes.annotate(f"{data['delay_ps']:.0f} ps", (data["write_margin_pct"], sizing.least_charge(data)),
+                      textcoords="offset points", xytext=(5, 4), fontsize=7)
+    picked = [data for data in records if data["point"] == run["chosen"]]
+    for data in picked:
+        axes.scatter([data["write_margin_pct"]], [sizing.least_charge(data)], s=220, facecolors="none",
+                     edgecolors="black", zorder=4, label="chosen")
+    axes.axvline(sizing.LEAST_MARGIN_PCT, color="grey", linestyle="--", label=f"{sizing.LEAST_MARGIN_PCT:g}% rule")
+    axes.set_xlabel("worst write margin over corners, temperatures and supplies (% of VDD)")
+    axes.set_ylabel("least critical charge, the lesser of tt and ss (fC)")
+    axes.set_title(f"Keeper of {sizing.CELL} on its circuit, each point labelled with its A to X delay at tt")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.text(0.01, 0.01, f"Written by {command} from the sweep of commit {run['commit']}.", fontsize=7, color="grey")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out, metadata={"Software": command, "Description": f"sweep of commit {run['commit']}"})
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Plot the keeper sweep: least critical charge against worst write "
+                                                 "margin, each point labelled with its delay.")
+    parser.add_argument("runs", help="the sweep's folder, build/keeper after make keeper")
+    parser.add_argument("out", help="the PNG to write")
+    arguments = parser.parse_args(argv)
+    try:
+        plot(arguments.runs, arguments.out)
+    except sizing.SizingError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
