@@ -58,6 +58,10 @@ class SeeError(Exception):
     pass
 
 
+class UnreachedError(SeeError):
+    """The walk does not bring the cell into a state, as where a keeper is too strong for the stack to write."""
+
+
 @dataclasses.dataclass(frozen=True)
 class Device:
     name: str
@@ -599,7 +603,7 @@ def levels(cell, dut, driver, header, netlists, vdd, state, name, folder):
     found = read_levels(simulate(deck, name, folder), nets, f"{name}.sp")
     output = found[cell.outputs[0]]
     if not reached(output, state.level, vdd):
-        raise SeeError(f"{name}.sp: the walk leaves {cell.outputs[0]} at {output:.3f} V, not at "
+        raise UnreachedError(f"{name}.sp: the walk leaves {cell.outputs[0]} at {output:.3f} V, not at "
                        f"{state.level} in {state_text(cell, state)}")
     return found
 

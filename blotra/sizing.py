@@ -42,6 +42,8 @@ DROOP_ROW = "hr_cel2k_1_droop_high"
 MISMATCH_ROW = "hr_cel2k_1_write_margin_mismatch"
 MISMATCH_BENCH = "write_hr_cel2k_1"
 SAMPLES = 30
+# A point whose stack cannot write XB at a corner of the strike has no charge there.
+UNREACHED = "not reached"
 
 
 class SizingError(Exception):
@@ -221,7 +223,10 @@ def strike(netlist_path, driver, corner, folder):
     times, and the least of XB's group at each level."""
     cell = char.describe(CELL)
     circuits = see.read_circuits([netlist_path, driver])
-    results = see.study(cell, circuits, char.header(corner), [str(netlist_path), str(driver)], corner.vdd, folder)
+    try:
+        results = see.study(cell, circuits, char.header(corner), [str(netlist_path), str(driver)], corner.vdd, folder)
+    except see.UnreachedError as error:
+        return {"least_fc": UNREACHED, "least_at": str(error), "high_fc": UNREACHED, "low_fc": UNREACHED}
     see.record(cell, results, pathlib.Path(folder) / f"{CELL}.json")
     lowest = see.least(results)
     found = {"least_fc": None if lowest is None else lowest.charge_fc,
@@ -355,6 +360,8 @@ def charge_number(value, what):
     """A least charge of a record: a number of the search, or None where the cell withstands the highest charge."""
     if value is None:
         return see.HIGHEST_FC
+    if value == UNREACHED:
+        raise SizingError(f"{what} was not measured, since the walk did not reach every state")
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
         raise SizingError(f"{what} is {value!r}, not a charge")
     return float(value)
@@ -380,9 +387,12 @@ def check_record(data, where):
     charges = data["charge_fc"]
     if not isinstance(charges, dict) or sorted(charges) != sorted(SEE_CORNERS):
         raise SizingError(f"{where}: the charges are {charges!r}, not one at each of {', '.join(SEE_CORNERS)}")
+    margin = margin_number(data["write_margin_pct"], f"{where}: the worst write margin")
     for corner in SEE_CORNERS:
+        # A walk that fails where the stack writes XB at every corner is a fault of the bench, not of the point.
+        if charges[corner] == UNREACHED and margin < LEAST_MARGIN_PCT:
+            continue
         charge_number(charges[corner], f"{where}: the least charge at {corner}")
-    margin_number(data["write_margin_pct"], f"{where}: the worst write margin")
     margin_number(data["mismatch_margin_pct"], f"{where}: the mismatch margin", missing=True)
     return data
 
@@ -506,6 +516,12 @@ def mismatch(point, folder):
 
 
 # TABLE
+def charge_text(value):
+    if value is None:
+        return "above 200"
+    return value if value == UNREACHED else f"{value:.2f}"
+
+
 def table(records, chosen=None):
     lines = ["| point | stage | PMOS (um) | NMOS (um) | least charge tt / ss (fC) | worst write margin (%) | at | "
              "mismatch write margin (%) | droop high / low (%) | A to X (ps) | energy (fJ) |",
@@ -513,8 +529,7 @@ def table(records, chosen=None):
     for data in records:
         mark = " (chosen)" if chosen is not None and data["point"] == chosen["point"] else ""
         mismatch_text = "not run" if data["mismatch_margin_pct"] is None else f"{data['mismatch_margin_pct']:.2f}"
-        charges = " / ".join("above 200" if data["charge_fc"][corner] is None else f"{data['charge_fc'][corner]:.2f}"
-                             for corner in SEE_CORNERS)
+        charges = " / ".join(charge_text(data["charge_fc"][corner]) for corner in SEE_CORNERS)
         lines.append(f"| {data['point']}{mark} | {data['stage']} | "
                      f"{data['pmos']['width_um']:g}/{data['pmos']['length_um']:g} | "
                      f"{data['nmos']['width_um']:g}/{data['nmos']['length_um']:g} | {charges} | "

@@ -287,3 +287,20 @@ def test_the_plot_of_a_run_without_its_records_fails(tmp_path):
                              str(tmp_path / "keeper.png")], capture_output=True, text=True)
     assert result.returncode == 1 and "no record of point gone" in result.stderr
     assert len(result.stderr.strip().splitlines()) == 1
+
+
+# UNWRITTEN POINTS
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_point_that_the_walk_does_not_reach_loses(order):
+    unwritten = point_record("unwritten", sizing.UNREACHED, sizing.UNREACHED, -18.9)
+    written = point_record("written", 7.2, 5.9, 36.0, mismatch=35.0)
+    chosen, needed = sizing.choose([unwritten, written][::order])
+    assert chosen["point"] == "written" and needed is None
+    assert sizing.charge_text(unwritten["charge_fc"]["tt"]) == "not reached"
+
+
+def test_an_unreached_walk_where_the_stack_writes_fails():
+    record = point_record("broken", sizing.UNREACHED, 5.9, 36.0)
+    with pytest.raises(SizingError, match="was not measured, since the walk did not reach every state") as error:
+        sizing.choose([record])
+    one_line(error)
