@@ -304,3 +304,20 @@ def test_an_unreached_walk_where_the_stack_writes_fails():
     with pytest.raises(SizingError, match="was not measured, since the walk did not reach every state") as error:
         sizing.choose([record])
     one_line(error)
+
+
+def test_the_plot_leaves_out_a_point_that_the_walk_does_not_reach(tmp_path):
+    records = tmp_path / "records"
+    records.mkdir()
+    written = {**point_record("p0.15x0.50_n0.15x0.50", 7.9, 6.9, 36.0, mismatch=35.0, stage="base"), "delay_ps": 149.0}
+    unwritten = {**point_record("p0.15x0.50_n0.50x0.13", sizing.UNREACHED, sizing.UNREACHED, -35.0, stage="nmos"),
+                 "delay_ps": 160.0}
+    for data in (written, unwritten):
+        (records / f"{data['point']}.json").write_text(json.dumps(data))
+    (tmp_path / "run.json").write_text(json.dumps({"commit": "abc1234", "points": [written["point"], unwritten["point"]],
+                                                   "chosen": written["point"]}))
+    out = tmp_path / "keeper.png"
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "keeper_plot.py"), str(tmp_path), str(out)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert out.read_bytes().startswith(b"\x89PNG")

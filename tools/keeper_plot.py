@@ -29,7 +29,10 @@ def read_run(runs):
 
 def plot(runs, out):
     run = read_run(runs)
-    records = sizing.read_records(pathlib.Path(runs) / "records", run["points"])
+    found = sizing.read_records(pathlib.Path(runs) / "records", run["points"])
+    # A point whose stack cannot write XB has no charge to plot, and the figure names it.
+    records = [data for data in found if sizing.UNREACHED not in data["charge_fc"].values()]
+    unreached = [data["point"] for data in found if data not in records]
     command = f"python3 tools/keeper_plot.py {runs} {out}"
     figure, axes = plt.subplots(figsize=(9, 6), dpi=120)
     for stage, (marker, colour) in MARKERS.items():
@@ -50,7 +53,9 @@ def plot(runs, out):
     axes.set_title(f"Keeper of {sizing.CELL} on its circuit, each point labelled with its A to X delay at tt")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
-    figure.text(0.01, 0.01, f"Written by {command} from the sweep of commit {run['commit']}.", fontsize=7, color="grey")
+    left_out = f" Not plotted, since the stack does not write XB: {', '.join(unreached)}." if unreached else ""
+    figure.text(0.01, 0.01, f"Written by {command} from the sweep of commit {run['commit']}.{left_out}", fontsize=7,
+                color="grey")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(out, metadata={"Software": command, "Description": f"sweep of commit {run['commit']}"})
     plt.close(figure)
