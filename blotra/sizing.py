@@ -319,13 +319,22 @@ def record(point, capacitance, figures):
     """The record of one point from the figures of its jobs, {(kind, corner): figures}."""
     charges = {name: figures[("strike", name)] for name in SEE_CORNERS}
     writes = [entry for corner in char.corners() for entry in figures[("write", corner)]]
-    droop_entries = [entry for corner in char.corners() for entry in figures[("droop", corner)]]
     worst_write = min(writes, key=lambda entry: entry["margin_pct"])
-    worst = {level: max(droop_entries, key=lambda entry: entry[f"{level}_pct"]) for level in ("high", "low")}
-    timed = figures[("timing", TIMING_CORNER)]
 
     def at(entry):
         return f"{entry['corner']}, {entry['temp']:g} C, {entry['vdd']:g} V"
+
+    if worst_write["margin_pct"] < 0:
+        held = dict.fromkeys(("droop_high_pct", "droop_high_at", "droop_low_pct", "droop_low_at"), UNREACHED)
+        droop_entries, timed = [], {"rise_ps": UNREACHED, "fall_ps": UNREACHED, "delay_ps": UNREACHED,
+                                    "energy_fj": UNREACHED}
+    else:
+        droop_entries = [entry for corner in char.corners() for entry in figures[("droop", corner)]]
+        worst = {level: max(droop_entries, key=lambda entry: entry[f"{level}_pct"]) for level in ("high", "low")}
+        held = {"droop_high_pct": worst["high"]["high_pct"], "droop_high_at": at(worst["high"]),
+                "droop_low_pct": worst["low"]["low_pct"], "droop_low_at": at(worst["low"])}
+        timed = figures[("timing", TIMING_CORNER)]
+        timed = {**timed, "delay_ps": max(timed["rise_ps"], timed["fall_ps"])}
 
     return {"point": point.name, "stage": point.stage,
             "pmos": {"width_um": point.pmos[0], "length_um": point.pmos[1]},
@@ -338,10 +347,8 @@ def record(point, capacitance, figures):
             "write_margin_pct": worst_write["margin_pct"], "write_at": at(worst_write),
             "write_low_pct": min(entry["low_pct"] for entry in writes),
             "write_high_pct": min(entry["high_pct"] for entry in writes),
-            "droop_high_pct": worst["high"]["high_pct"], "droop_high_at": at(worst["high"]),
-            "droop_low_pct": worst["low"]["low_pct"], "droop_low_at": at(worst["low"]),
-            "rise_ps": timed["rise_ps"], "fall_ps": timed["fall_ps"],
-            "delay_ps": max(timed["rise_ps"], timed["fall_ps"]), "energy_fj": timed["energy_fj"],
+            **held, "rise_ps": timed["rise_ps"], "fall_ps": timed["fall_ps"], "delay_ps": timed["delay_ps"],
+            "energy_fj": timed["energy_fj"],
             "mismatch_margin_pct": None, "mismatch_at": None,
             "write": writes, "droop": droop_entries}
 
@@ -522,6 +529,10 @@ def charge_text(value):
     return value if value == UNREACHED else f"{value:.2f}"
 
 
+def figure_text(value, digits):
+    return value if value == UNREACHED else f"{value:.{digits}f}"
+
+
 def table(records, chosen=None):
     lines = ["| point | stage | PMOS (um) | NMOS (um) | least charge tt / ss (fC) | worst write margin (%) | at | "
              "mismatch write margin (%) | droop high / low (%) | A to X (ps) | energy (fJ) |",
@@ -534,8 +545,8 @@ def table(records, chosen=None):
                      f"{data['pmos']['width_um']:g}/{data['pmos']['length_um']:g} | "
                      f"{data['nmos']['width_um']:g}/{data['nmos']['length_um']:g} | {charges} | "
                      f"{data['write_margin_pct']:.2f} | {data['write_at']} | {mismatch_text} | "
-                     f"{data['droop_high_pct']:.2f} / {data['droop_low_pct']:.2f} | {data['delay_ps']:.1f} | "
-                     f"{data['energy_fj']:.2f} |")
+                     f"{figure_text(data['droop_high_pct'], 2)} / {figure_text(data['droop_low_pct'], 2)} | "
+                     f"{figure_text(data['delay_ps'], 1)} | {figure_text(data['energy_fj'], 2)} |")
     return "\n".join(lines) + "\n"
 
 
@@ -551,7 +562,14 @@ def measure(points, capacitance, driver, runs, workers):
         return []
 
     planned = [task for point in points for task in tasks(point, paths[point.name], driver, runs / "points" / point.name)]
-    compare.run_jobs(planned, workers, take, work=job)
+    # Droop and delay come after the write bench, and only where the stack writes XB at every corner, since a cell
+    # that the stack cannot write holds no level to droop and has no edge to time.
+    compare.run_jobs([task for task in planned if task[0] in ("strike", "write")], workers, take, work=job)
+    written = {point.name for point in points
+               if all(entry["margin_pct"] >= 0 for corner in char.corners()
+                      for entry in figures[point.name][("write", corner)])}
+    compare.run_jobs([task for task in planned if task[0] in ("droop", "timing") and task[1] in written], workers,
+                     take, work=job)
     found = []
     for point in points:
         data = record(point, capacitance, figures[point.name])

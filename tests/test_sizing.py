@@ -321,3 +321,18 @@ def test_the_plot_leaves_out_a_point_that_the_walk_does_not_reach(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert out.read_bytes().startswith(b"\x89PNG")
+
+
+def test_a_point_that_the_stack_cannot_write_has_no_droop_or_delay():
+    figures = {("strike", "tt"): {"least_fc": 9.1, "least_at": "NS XB at A=1 B=0 X=0", "high_fc": 9.1, "low_fc": 30.0},
+               ("strike", "ss"): {"least_fc": sizing.UNREACHED, "least_at": "the walk leaves X at 0.2 V",
+                                  "high_fc": sizing.UNREACHED, "low_fc": sizing.UNREACHED}}
+    for corner in ["tt", "ss", "ff", "fs", "sf"]:
+        figures[("write", corner)] = [{"corner": corner, "temp": -40.0, "vdd": 1.08, "low_pct": 40.0,
+                                       "high_pct": -18.9 if corner == "fs" else 12.0,
+                                       "margin_pct": -18.9 if corner == "fs" else 12.0}]
+    data = sizing.record(Point(sizing.BASE, (0.3, 0.13), "nmos"), 1.84e-15, figures)
+    assert data["write_margin_pct"] == -18.9 and data["write_at"] == "fs, -40 C, 1.08 V"
+    assert data["delay_ps"] == data["droop_low_pct"] == data["energy_fj"] == sizing.UNREACHED
+    sizing.check_record(data, "made")
+    assert "| not reached | not reached |" in sizing.table([data])

@@ -41,8 +41,10 @@ def plot(runs, out):
             axes.scatter([data["write_margin_pct"] for data in chosen], [sizing.least_charge(data) for data in chosen],
                          marker=marker, color=colour, label=LABELS[stage], zorder=3)
     for data in records:
-        axes.annotate(f"{data['delay_ps']:.0f} ps", (data["write_margin_pct"], sizing.least_charge(data)),
-                      textcoords="offset points", xytext=(5, 4), fontsize=7)
+        delay = data["delay_ps"]
+        axes.annotate("no delay" if delay == sizing.UNREACHED else f"{delay:.0f} ps",
+                      (data["write_margin_pct"], sizing.least_charge(data)), textcoords="offset points",
+                      xytext=(5, 4), fontsize=7)
     picked = [data for data in records if data["point"] == run["chosen"]]
     for data in picked:
         axes.scatter([data["write_margin_pct"]], [sizing.least_charge(data)], s=220, facecolors="none",
