@@ -2,13 +2,13 @@ from blotra.layout import nmos, pmos
 
 SITES = 10
 DEVICES = {
-    "MN01": nmos(0.74, nf=2), "MN2": nmos(0.74), "MN3": nmos(0.15, l=0.5),
-    "MP01": pmos(1.12, nf=2), "MP2": pmos(1.12), "MP3": pmos(0.15, l=0.5),
+    "MN01": nmos(0.74, nf=2), "MN2": nmos(0.74), "MN3": nmos(0.15, l=0.18),
+    "MP01": pmos(1.12, nf=2), "MP2": pmos(1.12), "MP3": pmos(0.5),
 }
 
 
 def draw(cell):
-    stack, output, keeper = 0.51, 2.13, 3.19
+    stack, output, keeper = 0.51, 2.13, 3.39
     stack_down = cell.place(DEVICES["MN01"], stack, ["VSS", ("NS", False), "XB"], ["B", "A"])
     stack_up = cell.place(DEVICES["MP01"], stack, ["VDD", ("PS", False), "XB"], ["B", "A"])
     output_down = cell.place(DEVICES["MN2"], output, ["VSS", "X"], ["XB"])
@@ -45,7 +45,9 @@ def draw(cell):
         contact = cell.strap(strip, [0], far)
         middle = sum(keep.column_metal(0)) / 2
         cell.wire("XB", [(keeper, middle), (keeper, contact[1]), contact])
-    gate = keeper_down.gate(0)
+    # The X straps stand 0.47 right of the XB riser, which keeps M1.b to its contacts. The keeper gates stand
+    # left of that point, so the straps run on in poly to it.
+    gate = keeper + 0.47
     cell.wire("X", [cell.strap(keeper_down, [0], gate), cell.strap(keeper_up, [0], gate)])
     cell.wire("X", [(output_down.column(1), 2.31), (gate, 2.31)])
 
