@@ -27,10 +27,10 @@ module hr_cel2k_1 (A, B, X);
   // tt delays at an input slew of 0.04 ns and a load of 0.006 pF
   // Each arc makes one output edge, whose delay stands for both.
   specify
-    if (B == 1'b0) (A => X) = (0.1409, 0.1409);
-    if (B == 1'b1) (A => X) = (0.1056, 0.1056);
-    if (A == 1'b0) (B => X) = (0.1371, 0.1371);
-    if (A == 1'b1) (B => X) = (0.1013, 0.1013);
+    if (B == 1'b0) (A => X) = (0.1782, 0.1782);
+    if (B == 1'b1) (A => X) = (0.1476, 0.1476);
+    if (A == 1'b0) (B => X) = (0.1765, 0.1765);
+    if (A == 1'b1) (B => X) = (0.1462, 0.1462);
   endspecify
 endmodule
 `endcelldefine

@@ -24,15 +24,15 @@ No single kit cell stands beside this cell.
 | figure | hr_cel2k_1 |
 |---|---|
 | area (um2) | 24.19 |
-| leakage, mean of states (pW) | 176.4 |
-| A to X fall when !B, delay (ps) | 140.9 |
-| A to X fall when !B, energy (fJ) | 15.34 |
-| A to X rise when B, delay (ps) | 105.6 |
-| A to X rise when B, energy (fJ) | 8.33 |
-| B to X fall when !A, delay (ps) | 137.1 |
-| B to X fall when !A, energy (fJ) | 15.44 |
-| B to X rise when A, delay (ps) | 101.3 |
-| B to X rise when A, energy (fJ) | 7.33 |
+| leakage, mean of states (pW) | 134.7 |
+| A to X fall when !B, delay (ps) | 178.2 |
+| A to X fall when !B, energy (fJ) | 19.87 |
+| A to X rise when B, delay (ps) | 147.6 |
+| A to X rise when B, energy (fJ) | 16.21 |
+| B to X fall when !A, delay (ps) | 176.5 |
+| B to X fall when !A, energy (fJ) | 20.27 |
+| B to X rise when A, delay (ps) | 146.2 |
+| B to X rise when A, energy (fJ) | 15.79 |
 
 Delays and energy are taken at an input slew of 40 ps and a load of 6 fF. Each arc of hr_cel2k_1 makes one output edge, from the level that the cell held.
 
@@ -45,15 +45,15 @@ blotra.kit joins the extracted netlists of sg13g2_nand2_1, sg13g2_o21ai_1 and sg
 | figure | hr_cel2k_1 | kit_c_element |
 |---|---|---|
 | area (um2) | 24.19 | 23.59 |
-| leakage, mean of states (pW) | 176.4 | 283.5 |
-| A to X fall when !B, delay (ps) | 140.9 | 170.5 |
-| A to X fall when !B, energy (fJ) | 15.34 | 18.89 |
-| A to X rise when B, delay (ps) | 105.6 | 94.8 |
-| A to X rise when B, energy (fJ) | 8.33 | 9.30 |
-| B to X fall when !A, delay (ps) | 137.1 | 164.0 |
-| B to X fall when !A, energy (fJ) | 15.44 | 16.98 |
-| B to X rise when A, delay (ps) | 101.3 | 97.6 |
-| B to X rise when A, energy (fJ) | 7.33 | 9.50 |
+| leakage, mean of states (pW) | 134.7 | 283.5 |
+| A to X fall when !B, delay (ps) | 178.2 | 170.5 |
+| A to X fall when !B, energy (fJ) | 19.87 | 18.89 |
+| A to X rise when B, delay (ps) | 147.6 | 94.8 |
+| A to X rise when B, energy (fJ) | 16.21 | 9.30 |
+| B to X fall when !A, delay (ps) | 176.5 | 164.0 |
+| B to X fall when !A, energy (fJ) | 20.27 | 16.98 |
+| B to X rise when A, delay (ps) | 146.2 | 97.6 |
+| B to X rise when A, energy (fJ) | 15.79 | 9.50 |
 
 Delays and energy are taken at an input slew of 40 ps and a load of 6 fF.
 
@@ -66,15 +66,15 @@ blotra.kit joins the extracted netlists of sg13g2_xor2_1, sg13g2_einvn_2, sg13g2
 | figure | hr_cel2k_1 | kit_three_state_merge_holder |
 |---|---|---|
 | area (um2) | 24.19 | 45.36 |
-| leakage, mean of states (pW) | 176.4 | 559.0 |
-| A to X fall when !B, delay (ps) | 140.9 | 201.2 |
-| A to X fall when !B, energy (fJ) | 15.34 | 41.10 |
-| A to X rise when B, delay (ps) | 105.6 | none |
-| A to X rise when B, energy (fJ) | 8.33 | none |
-| B to X fall when !A, delay (ps) | 137.1 | 195.7 |
-| B to X fall when !A, energy (fJ) | 15.44 | 42.52 |
-| B to X rise when A, delay (ps) | 101.3 | 179.1 |
-| B to X rise when A, energy (fJ) | 7.33 | 20.96 |
+| leakage, mean of states (pW) | 134.7 | 559.0 |
+| A to X fall when !B, delay (ps) | 178.2 | 201.2 |
+| A to X fall when !B, energy (fJ) | 19.87 | 41.10 |
+| A to X rise when B, delay (ps) | 147.6 | none |
+| A to X rise when B, energy (fJ) | 16.21 | none |
+| B to X fall when !A, delay (ps) | 176.5 | 195.7 |
+| B to X fall when !A, energy (fJ) | 20.27 | 42.52 |
+| B to X rise when A, delay (ps) | 146.2 | 179.1 |
+| B to X rise when A, energy (fJ) | 15.79 | 20.96 |
 | B to X rise when !A, delay (ps) | none | 76.7 |
 | B to X rise when !A, energy (fJ) | none | 18.61 |
 
