@@ -55,10 +55,10 @@ def plot(runs, out):
     axes.set_title(f"Keeper of {sizing.CELL} on its circuit, each point labelled with its A to X delay at tt")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
-    left_out = f" Not plotted, since the stack does not write XB: {', '.join(unreached)}." if unreached else ""
+    left_out = f"\nNot plotted, since the stack does not write XB: {', '.join(unreached)}." if unreached else ""
     figure.text(0.01, 0.01, f"Written by {command} from the sweep of commit {run['commit']}.{left_out}", fontsize=7,
                 color="grey")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(out, metadata={"Software": command, "Description": f"sweep of commit {run['commit']}"})
     plt.close(figure)
 

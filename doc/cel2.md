@@ -9,15 +9,15 @@ hr_cel2k_1 adds a keeper pair gated by X: a weak PMOS from VDD to XB, which hold
 | MN0, MN1 | NMOS stack, B and A | 0.74/0.13 um each | 0.74/0.13 um each |
 | MP0, MP1 | PMOS stack, B and A | 1.12/0.13 um each | 1.12/0.13 um each |
 | MN2, MP2 | output inverter | 0.74/0.13 and 1.12/0.13 um | 0.74/0.13 and 1.12/0.13 um |
-| MN3, MP3 | keeper, gate X | none | 0.15/0.5 um each |
+| MN3, MP3 | keeper, gate X | none | 0.15/0.18 and 0.5/0.13 um |
 | | sites and area | 7 sites, 16.93 um2 | 10 sites, 24.19 um2 |
 
 ## Sizing
 
 - The stacks use one finger each at the row's largest widths, 0.74 um for NMOS and 1.12 um for PMOS. Two devices in series then have about the drive of a single 0.37 or 0.56 um device, which is enough to write XB against the keeper with a wide margin and keeps the input capacitance near that of a unit inverter.
 - The output inverter has the unit drive of the library (0.74 and 1.12 um), as the _1 in the name says.
-- The keepers are as narrow as the devices allow, 0.15 um, so that their width sets no spacing. Their length sets their strength. On the circuit, before layout, the worst write margin over the five corners, -40 and 125 C and 1.08 and 1.32 V was 15.3% with L = 0.18 um, 36.2% with L = 0.5 um and 41.1% with L = 1.0 um. A keeper of 0.15/0.18 um would meet the 10% limit, but with little room for mismatch and parasitics. We chose 0.5 um, the strongest keeper that keeps more than three times the limit, because a stronger keeper holds a struck XB longer, which the single-event study will weigh.
-- The keepers hold XB against leakage with a large reserve. The droop of hr_cel2k_1 stays below 0.3% of VDD at every corner, so droop does not bind the keeper's size. The write margin is what binds it, and it binds at fs, -40 C and 1.08 V, where the slow PMOS stack pulls XB high against the fast NMOS keeper.
+- The keeper's size comes from the sizing study in `doc/keeper.md`. The PMOS half, which holds a high XB, is 0.5/0.13 um, and the NMOS half, which holds a low XB, is 0.15/0.18 um. They are the strongest keeper whose worst write margin on the circuit stays at or above 15% at every corner, temperature and supply and over the 30 mismatch samples, and they raise the least critical charge the most. The first keeper, 0.15/0.5 um in both halves, was chosen for write margin alone.
+- The keepers hold XB against leakage with a large reserve, so droop does not bind the keeper's size. The write margin binds it in both directions: at fs, -40 C and 1.08 V, where the slow PMOS stack pulls XB high against the fast NMOS keeper, and at sf, 125 C and 1.08 V, where the NMOS stack pulls XB low against the wide PMOS keeper.
 
 ## Droop and write margin
 
