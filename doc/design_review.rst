@@ -184,3 +184,13 @@ Cases 18 to 25 came from a third reading, of the plan for step 3 against the lan
      - None in this cell: a three-state output that must hold while its data moves needs a keeper or a bus holder on the net, as the merge stages have. The droop rows of hr_einvn_2 stay stretch rows and the pending list names the miss.
      - ``signoff run signoff/hr.toml``, spec: the stretch rows hr_einvn_2_droop_high and hr_einvn_2_droop_low read the worse of the still and the toggling hold at every corner and supply
 
+   * - 28
+     - A keeper that the stack cannot write leaves the single-event walk short of its states and X without an edge to time. With an NMOS keeper of 0.5/0.13 um the walk stopped at tt, and the sweep ended without a record of any point.
+     - medium
+     - The sweep runs the write bench of every point first and times and droops only the points whose stack writes XB at every corner. A walk that does not reach its states marks the point's charge as not reached, which the choice accepts only where the write margin already loses.
+     - ``tests/test_sizing.py``: a point not reached loses in either order, a walk not reached where the stack writes fails, a point below zero margin has no droop or delay, and the plot leaves such a point out
+   * - 29
+     - The chosen keeper keeps 15.17% of write margin at sf, 125 C and 1.08 V on the circuit and after extraction, 0.17% above the rule's 15%, and costs 27% of A to X delay and 42% of energy per transition against the first keeper.
+     - low
+     - None: the plan's rule ranks by the least critical charge alone and the locked rows pass. ``doc/keeper.md`` names the point that would keep 24% of margin and a faster edge.
+     - ``signoff run signoff/hr.toml``, spec: hr_cel2k_1_write_margin and hr_cel2k_1_write_margin_mismatch

@@ -62,7 +62,7 @@ make          # draws every cell, writes its views and routes the block under bu
 make check    # unit tests, a full rebuild, the sign-off and the pending list, each stage timed
 ```
 
-`make gds CELL=NAME` draws one cell and `make block` places and routes the block and checks the distance between the drivers of each stage's two inputs. Both remove the old block before OpenROAD starts, so a stopped flow leaves no layout for the check to measure. `make route` builds the block from the cells already drawn without that check, for the planted fault that moves a lane's drivers. `make study` draws and extracts the study cells. `make compare` extracts every cell again and writes the comparison table from the figures and layouts of the last `make`. `WORKERS=N` sets its ngspice runs at once, by default one for each core, and it is not part of `make check`. `make` and `make check` install the Python packages of `requirements.txt`, which the tests and `blotra.kit` need. `.ci/run` installs the system packages and calls `make check`.
+`make gds CELL=NAME` draws one cell and `make block` places and routes the block and checks the distance between the drivers of each stage's two inputs. Both remove the old block before OpenROAD starts, so a stopped flow leaves no layout for the check to measure. `make route` builds the block from the cells already drawn without that check, for the planted fault that moves a lane's drivers. `make study` draws and extracts the study cells. `make keeper` runs the keeper sizing study of hr_cel2k_1 on its circuit and plots it into `doc/keeper.png`, and `doc/keeper.md` gives the sweep and the chosen keeper. `make compare` extracts every cell again and writes the comparison table from the figures and layouts of the last `make`. `WORKERS=N` sets its ngspice runs at once, by default one for each core, and it is not part of `make check`. `make` and `make check` install the Python packages of `requirements.txt`, which the tests and `blotra.kit` need. `.ci/run` installs the system packages and calls `make check`.
 
 ## Stage times
 

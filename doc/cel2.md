@@ -23,22 +23,22 @@ hr_cel2k_1 adds a keeper pair gated by X: a weak PMOS from VDD to XB, which hold
 
 The droop bench (`blotra.keeper droop`) floats XB with a 50 ps input edge and holds it for 1 us at 125 C. Droop is the worst departure of XB from its driven rail toward the other one, from 1 ns after the edge to the end of the hold, in % of VDD. An overshoot past the rail is not droop. Each level is floated once by moving B and once by moving A, and the worse of the two is reported. The write bench (`blotra.keeper write`) holds X at a rail through 1 ohm so that the keeper is fully on, and reads XB with A = B = 1 and with A = B = 0. It then forces XB and sweeps it to find the output inverter's switching point. The write margin is the lesser of the two distances past that point, in % of VDD.
 
-The figures below come from `signoff run signoff/hr.toml` on commit 396ecd0, on the extracted netlists. Droop is at 125 C, written as high / low. The limits are at most 10% droop and at least 10% write margin for hr_cel2k_1. hr_cel2_1 has stretch rows only.
+The figures below come from `signoff run signoff/hr.toml` in the clean-clone run of `.ci/run` on commit 4a77c0e, on the extracted netlists, with the sized keeper. Droop is at 125 C, written as high / low. The limits are at most 10% droop and at least 10% write margin for hr_cel2k_1. hr_cel2_1 has stretch rows only.
 
 | corner | VDD | hr_cel2k_1 droop (%) | hr_cel2_1 droop (%) | hr_cel2k_1 write margin at -40 C (%) | at 125 C (%) |
 |---|---|---|---|---|---|
-| tt | 1.08 | 0.17 / 0.07 | 4.62 / 33.93 | 37.06 | 39.67 |
-| tt | 1.32 | 0.19 / 0.05 | 4.90 / 33.35 | 38.16 | 40.54 |
-| ss | 1.08 | 0.14 / 0.08 | 0.00 / 7.52 | 39.37 | 40.69 |
-| ss | 1.32 | 0.17 / 0.05 | 0.04 / 8.52 | 39.97 | 41.43 |
-| ff | 1.08 | 0.28 / 0.07 | 4.00 / 88.43 | 36.43 | 39.72 |
-| ff | 1.32 | 0.23 / 0.06 | 4.46 / 80.53 | 38.04 | 40.75 |
-| fs | 1.08 | 0.16 / 0.07 | 24.00 / 10.71 | 36.23 | 40.42 |
-| fs | 1.32 | 0.20 / 0.05 | 23.88 / 11.46 | 38.00 | 41.30 |
-| sf | 1.08 | 0.19 / 0.08 | 0.55 / 58.69 | 37.45 | 38.80 |
-| sf | 1.32 | 0.18 / 0.05 | 0.58 / 55.76 | 38.50 | 39.90 |
+| tt | 1.08 | 0.02 / 0.02 | 4.62 / 33.93 | 25.17 | 24.65 |
+| tt | 1.32 | 0.01 / 0.02 | 4.90 / 33.35 | 27.26 | 24.42 |
+| ss | 1.08 | 0.02 / 0.03 | 0.00 / 7.52 | 30.23 | 28.20 |
+| ss | 1.32 | 0.01 / 0.02 | 0.04 / 8.52 | 31.28 | 27.60 |
+| ff | 1.08 | 0.02 / 0.03 | 4.00 / 88.43 | 23.39 | 17.94 |
+| ff | 1.32 | 0.02 / 0.02 | 4.46 / 80.53 | 23.77 | 17.46 |
+| fs | 1.08 | 0.02 / 0.02 | 24.00 / 10.71 | 15.27 | 21.86 |
+| fs | 1.32 | 0.01 / 0.02 | 23.88 / 11.46 | 23.12 | 25.46 |
+| sf | 1.08 | 0.02 / 0.03 | 0.55 / 58.69 | 18.60 | 15.17 |
+| sf | 1.32 | 0.02 / 0.02 | 0.58 / 55.76 | 24.86 | 19.06 |
 
-Over 30 mismatch samples at tt, the same run gave at most 0.21% high droop and 0.06% low droop, and at least 36.06% write margin. Every locked droop, write and mismatch row passes.
+Over 30 mismatch samples at tt, the same run gave at most 0.01% high droop and 0.02% low droop, and at least 19.98% write margin. Every locked droop, write and mismatch row passes. The first keeper kept 36.2% at its binding corner and drooped up to 0.28%. The sized keeper gives up write margin, which binds at fs, -40 C and 1.08 V and at sf, 125 C and 1.08 V, for the charge that a struck XB withstands.
 
 Without a keeper, a held-low XB rises by 34% of VDD in 1 us at tt and by 88% at ff, and a held-high XB falls by 24% at fs. hr_cel2_1 misses its stretch rows at eight of ten points for the low level and at two for the high level, which is the loss of a held level that the keeper exists to prevent.
 

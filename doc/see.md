@@ -59,7 +59,7 @@ Each co-sensitized pair is measured from the diffusion that the strike needs, n 
 
 ## Results
 
-The figures come from the spec check of `.ci/run` on a clean clone of commit 7e3ec32, pinned to 6 of this machine's 8 cores with `taskset -c 0-5`, while a sweep used the other cores. `python3 tools/see_tables.py build/signoff/hr/spec` wrote the tables from the records that each bench leaves in its run folder and from the run's `values.csv`. A group named by its members is struck at the member in the fourth column. Inner nets of hr_einvn_2 keep the names that Magic gives them. net_1_37_0_48 and net_2_39_0_48 are NA1 and NA2, the nodes between the NMOS of each stack. net_1_37_2_98 and net_2_39_2_98 are PA1 and PA2, the same nodes of the PMOS stacks. The spec check took 440 s in that run.
+The figures come from the spec check of `.ci/run` on a clean clone of commit 4a77c0e, pinned to 6 of this machine's 8 cores with `taskset -c 0-5`, while a comparison run used two of the others. In that commit hr_cel2k_1 has the sized keeper of `doc/keeper.md`. `python3 tools/see_tables.py build/signoff/hr/spec` wrote the tables from the records that each bench leaves in its run folder and from the run's `values.csv`. A group named by its members is struck at the member in the fourth column. Inner nets of hr_einvn_2 keep the names that Magic gives them. net_1_37_0_48 and net_2_39_0_48 are NA1 and NA2, the nodes between the NMOS of each stack. net_1_37_2_98 and net_2_39_2_98 are PA1 and PA2, the same nodes of the PMOS stacks. The spec check took 536 s in that run.
 
 The late strike's cost was measured on 2 cores before hr_einvn_2 took its present order. The spec check took 1301 s on commit 6df2800 and 906 s on commit df5ef9a, the same check before the late strike, both with `signoff run signoff/hr.toml --only spec` pinned with `taskset -c 0,1`. The 395 s more is about 6.6 min on 2 cores, and the check's 21.7 min stay within the plan's estimate of 27 min for it.
 
@@ -70,27 +70,27 @@ Each cell's least over its groups and states at each strike time, with the group
 | corner | cell | early strike (fC) | late strike (fC) | least (fC) | set by |
 |---|---|---|---|---|---|
 | tt | hr_cel2_1 | 4.29 (ns xb, A=1 B=0 X=0) | 3.86 (ns xb, A=1 B=0 X=0) | 3.86 | late strike |
-| tt | hr_cel2k_1 | 7.23 (ns xb, A=1 B=0 X=0) | 7.40 (ns xb, A=1 B=0 X=0) | 7.23 | early strike |
+| tt | hr_cel2k_1 | 17.08 (ps xb, A=0 B=1 X=1) | 17.28 (ps xb, A=0 B=1 X=1) | 17.08 | early strike |
 | tt | hr_einvn_2 | 18.98 (Z net_1_37_0_48 net_2_39_0_48, A=1 TE_B=1 Z=0) | 18.43 (Z net_1_37_0_48 net_2_39_0_48, A=1 TE_B=1 Z=0) | 18.43 | late strike |
 | ss | hr_cel2_1 | 3.82 (ns xb, A=1 B=0 X=0) | 3.13 (ps xb, A=0 B=1 X=1) | 3.13 | late strike |
-| ss | hr_cel2k_1 | 5.85 (ns xb, A=1 B=0 X=0) | 6.03 (ns xb, A=1 B=0 X=0) | 5.85 | early strike |
+| ss | hr_cel2k_1 | 12.31 (ps xb, A=0 B=1 X=1) | 12.53 (ps xb, A=0 B=1 X=1) | 12.31 | early strike |
 | ss | hr_einvn_2 | 15.92 (Z net_1_37_0_48 net_2_39_0_48, A=1 TE_B=1 Z=0) | 14.76 (Z net_1_37_2_98 net_2_39_2_98, A=0 TE_B=1 Z=0) | 14.76 | late strike |
 | ff | hr_cel2_1 | 4.77 (ns xb, A=1 B=0 X=0) | 4.27 (ns xb, A=1 B=0 X=0) | 4.27 | late strike |
-| ff | hr_cel2k_1 | 8.77 (ns xb, A=1 B=0 X=0) | 8.92 (ns xb, A=1 B=0 X=0) | 8.77 | early strike |
+| ff | hr_cel2k_1 | 22.75 (ps xb, A=0 B=1 X=1) | 22.89 (ps xb, A=0 B=1 X=1) | 22.75 | early strike |
 | ff | hr_einvn_2 | 21.21 (Z net_1_37_0_48 net_2_39_0_48, A=1 TE_B=1 Z=0) | 20.12 (Z net_1_37_0_48 net_2_39_0_48, A=1 TE_B=1 Z=0) | 20.12 | late strike |
 | fs | hr_cel2_1 | 3.60 (ps xb, A=0 B=1 X=1) | 2.20 (ns xb, A=1 B=0 X=0) | 2.20 | late strike |
-| fs | hr_cel2k_1 | 5.92 (ns xb, A=1 B=0 X=0) | 6.03 (ns xb, A=1 B=0 X=0) | 5.92 | early strike |
+| fs | hr_cel2k_1 | 14.25 (ps xb, A=0 B=1 X=1) | 14.42 (ps xb, A=0 B=1 X=1) | 14.25 | early strike |
 | fs | hr_einvn_2 | 15.46 (Z net_1_37_2_98 net_2_39_2_98, A=0 TE_B=1 Z=1) | 11.88 (Z net_1_37_0_48 net_2_39_0_48, A=1 TE_B=1 Z=1) | 11.88 | late strike |
 | sf | hr_cel2_1 | 3.44 (ns xb, A=1 B=0 X=0) | leaked before the strike (A=0 B=1 X=1) | leaked before the strike | late strike |
-| sf | hr_cel2k_1 | 5.79 (ns xb, A=1 B=0 X=0) | 5.92 (ns xb, A=1 B=0 X=0) | 5.79 | early strike |
+| sf | hr_cel2k_1 | 13.13 (ps xb, A=0 B=1 X=1) | 13.20 (ps xb, A=0 B=1 X=1) | 13.13 | early strike |
 | sf | hr_einvn_2 | 14.33 (Z net_1_37_0_48 net_2_39_0_48, A=1 TE_B=1 Z=0) | 4.29 (Z net_1_37_2_98 net_2_39_2_98, A=0 TE_B=1 Z=0) | 4.29 | late strike |
 
 - XB is the weak node of hr_cel2_1. It floats when A and B differ and leaks toward the far rail, so the late strike sets the cell's least at every corner. At tt it falls from 4.29 to 3.86 fC, at fs from 3.60 to 2.20 fC. At sf both states that hold X at 1 lose it before the late strike, because XB, held low, drifts up past the output inverter's threshold within 1 us at 125 C, so the cell's least there is no charge.
 - The keeper of hr_cel2k_1 restores XB to the rail, so the late charges lie 0 to 3% above the early ones and the early strike sets the least at every corner.
 - Z of hr_einvn_2 floats with TE_B = 1 and leaks, with four inverter inputs as its only load. The data device that A turns on joins its two inner nodes to Z, so they are struck as one group with Z. The least falls from 15.46 to 11.88 fC at fs and from 14.33 to 4.29 fC at sf, where a held low Z has risen toward the threshold. The stretch row of hr_einvn_2 is missed at sf only, and that of hr_cel2_1 at every corner.
-- Every figure of both C-elements is the same as in the run of commit 6df2800.
-- The held low level of XB (X = 1) is the stronger one in hr_cel2k_1, 12.3 and 12.8 fC at tt, because the keeper's NMOS, which holds it, is stronger than its PMOS of the same size.
-- A strike on an input driver upsets a C-element in a held state at 67 to 88 fC at tt. With A = B a strike on one driver does not upset the cell below 200 fC, which is what the pair search is for.
+- Every figure of hr_cel2_1 is the same as in the run of commit 6df2800.
+- In hr_cel2k_1 the held low level of XB (X = 1) sets the least, 17.08 and 17.59 fC at tt, and the held high level keeps 21.09 and 21.97 fC, because the sized keeper's PMOS is the stronger half.
+- A strike on an input driver upsets a C-element in a held state at 67 to 88 fC in hr_cel2_1 and 93 to 118 fC in hr_cel2k_1 at tt. With A = B a strike on one driver does not upset the cell below 200 fC, which is what the pair search is for.
 
 ### Keeper margin
 
@@ -98,18 +98,18 @@ The row `hr_cel2k_1_keeper_margin` as the run judged it, with the least of each 
 
 | corner | hr_cel2k_1 (fC) | hr_cel2_1 (fC) | keeper margin (fC) |
 |---|---|---|---|
-| tt | 7.23 | 3.86 | 3.36 |
-| ss | 5.85 | 3.13 | 2.72 |
-| ff | 8.77 | 4.27 | 4.50 |
-| fs | 5.92 | 2.20 | 3.72 |
-| sf | 5.79 | leaked before the strike | 5.29 |
+| tt | 17.08 | 3.86 | 13.22 |
+| ss | 12.31 | 3.13 | 9.18 |
+| ff | 22.75 | 4.27 | 18.48 |
+| fs | 14.25 | 2.20 | 12.04 |
+| sf | 13.13 | leaked before the strike | 12.63 |
 
-- The margin passes at every corner, the least being 2.72 fC at ss. It grew at every corner, since the late strike lowers the plain cell's least and leaves the keeper cell's.
+- The margin passes at every corner, the least being 9.18 fC at ss. The first keeper gave 2.72 fC there, and the sized keeper raised the keeper cell's least at every corner.
 - At sf the plain cell's least is below the search, so the margin is taken against 0.5 fC.
 
 ### Co-sensitized pairs
 
-The late strike lists the same pairs as the early one, and no other. Each C-element has two co-sensitized pairs at tt and at ss at each strike time, and both are the pair of its A and B drivers, with A = B, whose charges do not change between the two times. Neither driver upsets the cell alone below 200 fC, and struck together they upset it at 51 to 94 fC. No pair inside a cell is listed, the pair of the keeper's driver X and the merge node XB included, which the thesis warns of: struck together they do not upset hr_cel2k_1 below 0.7 of the linear charge of their singles. The locked spacing rows pass at 3.82 um, the distance at which the block places every lane's drivers, and the pair_too_close fault fails the row of hr_cel2_1 at 0.96 um.
+The late strike lists the same pairs as the early one, and no other. Each C-element has two co-sensitized pairs at tt and at ss at each strike time, and both are the pair of its A and B drivers, with A = B, whose charges do not change between the two times. Neither driver upsets the cell alone below 200 fC, and struck together they upset it at 51 to 103 fC. No pair inside a cell is listed, the pair of the keeper's driver X and the merge node XB included, which the thesis warns of: struck together they do not upset hr_cel2k_1 below 0.7 of the linear charge of their singles. The locked spacing rows pass at 3.82 um, the distance at which the block places every lane's drivers, and the pair_too_close fault fails the row of hr_cel2_1 at 0.96 um.
 
 | cell | corner | strike | state | first group | second group | pair charge (fC) | threshold (fC) | distance (um) | measured in |
 |---|---|---|---|---|---|---|---|---|---|
@@ -121,14 +121,14 @@ The late strike lists the same pairs as the early one, and no other. Each C-elem
 | hr_cel2_1 | ss | late | A=0 B=0 X=0 | A | B | 56.02 | 200.00 | 3.820 | lane0_merge of the block |
 | hr_cel2_1 | ss | early | A=1 B=1 X=1 | A | B | 50.72 | 200.00 | 3.820 | lane0_merge of the block |
 | hr_cel2_1 | ss | late | A=1 B=1 X=1 | A | B | 50.72 | 200.00 | 3.820 | lane0_merge of the block |
-| hr_cel2k_1 | tt | early | A=0 B=0 X=0 | A | B | 93.75 | 200.00 | 3.820 | lane2_merge of the block |
-| hr_cel2k_1 | tt | late | A=0 B=0 X=0 | A | B | 93.75 | 200.00 | 3.820 | lane2_merge of the block |
-| hr_cel2k_1 | tt | early | A=1 B=1 X=1 | A | B | 83.39 | 200.00 | 3.820 | lane2_merge of the block |
-| hr_cel2k_1 | tt | late | A=1 B=1 X=1 | A | B | 83.39 | 200.00 | 3.820 | lane2_merge of the block |
-| hr_cel2k_1 | ss | early | A=0 B=0 X=0 | A | B | 59.05 | 200.00 | 3.820 | lane2_merge of the block |
-| hr_cel2k_1 | ss | late | A=0 B=0 X=0 | A | B | 59.05 | 200.00 | 3.820 | lane2_merge of the block |
-| hr_cel2k_1 | ss | early | A=1 B=1 X=1 | A | B | 56.68 | 200.00 | 3.820 | lane2_merge of the block |
-| hr_cel2k_1 | ss | late | A=1 B=1 X=1 | A | B | 56.68 | 200.00 | 3.820 | lane2_merge of the block |
+| hr_cel2k_1 | tt | early | A=0 B=0 X=0 | A | B | 102.95 | 200.00 | 3.820 | lane2_merge of the block |
+| hr_cel2k_1 | tt | late | A=0 B=0 X=0 | A | B | 102.95 | 200.00 | 3.820 | lane2_merge of the block |
+| hr_cel2k_1 | tt | early | A=1 B=1 X=1 | A | B | 88.94 | 200.00 | 3.820 | lane2_merge of the block |
+| hr_cel2k_1 | tt | late | A=1 B=1 X=1 | A | B | 88.94 | 200.00 | 3.820 | lane2_merge of the block |
+| hr_cel2k_1 | ss | early | A=0 B=0 X=0 | A | B | 67.56 | 200.00 | 3.820 | lane2_merge of the block |
+| hr_cel2k_1 | ss | late | A=0 B=0 X=0 | A | B | 67.56 | 200.00 | 3.820 | lane2_merge of the block |
+| hr_cel2k_1 | ss | early | A=1 B=1 X=1 | A | B | 61.52 | 200.00 | 3.820 | lane2_merge of the block |
+| hr_cel2k_1 | ss | late | A=1 B=1 X=1 | A | B | 61.52 | 200.00 | 3.820 | lane2_merge of the block |
 | hr_einvn_2 | tt | early | A=0 TE_B=1 Z=1 | A | TE_B | 102.35 | 200.00 | 3.944 | lane0_output of the block |
 | hr_einvn_2 | tt | early | A=0 TE_B=1 Z=1 | A | te | 92.66 | 200.00 | 5.250 | lane0_output of the block |
 | hr_einvn_2 | tt | late | A=0 TE_B=1 Z=1 | A | TE_B | 102.35 | 200.00 | 3.944 | lane0_output of the block |
@@ -191,33 +191,33 @@ Each group at tt at both strike times, the time that set its charge, and whether
 |---|---|---|---|---|---|---|---|
 | A=0 B=0 X=0 | A | 0 | A | above 200 | above 200 | early |  |
 | A=0 B=0 X=0 | B | 0 | B | above 200 | above 200 | early |  |
-| A=0 B=0 X=0 | X | 0 | X | 61.52 | 61.52 | early | no |
+| A=0 B=0 X=0 | X | 0 | X | 60.10 | 60.10 | early | no |
 | A=0 B=0 X=0 | ns | 0 |  | not sensitive |  |  |  |
-| A=0 B=0 X=0 | ps xb | 1 | xb | 27.60 | 27.60 | early | no |
-| A=0 B=1 X=0 | A | 0 | A | 88.42 | 88.42 | early | yes |
+| A=0 B=0 X=0 | ps xb | 1 | xb | 38.07 | 38.07 | early | no |
+| A=0 B=1 X=0 | A | 0 | A | 105.39 | 105.39 | early | yes |
 | A=0 B=1 X=0 | B | 1 | B | above 200 | above 200 | early |  |
-| A=0 B=1 X=0 | X | 0 | X | 67.16 | 67.16 | early | no |
+| A=0 B=1 X=0 | X | 0 | X | 62.61 | 62.61 | early | no |
 | A=0 B=1 X=0 | ns | 0 |  | not sensitive |  |  |  |
-| A=0 B=1 X=0 | ps xb | 1 | xb | 7.98 | 7.98 | early | yes |
+| A=0 B=1 X=0 | ps xb | 1 | xb | 21.97 | 21.97 | early | yes |
 | A=0 B=1 X=1 | A | 0 | A | above 200 | above 200 | early |  |
-| A=0 B=1 X=1 | B | 1 | B | 84.38 | 84.87 | early | no |
-| A=0 B=1 X=1 | X | 1 | X | 56.35 | 56.35 | early | no |
+| A=0 B=1 X=1 | B | 1 | B | 111.74 | 112.39 | early | yes |
+| A=0 B=1 X=1 | X | 1 | X | 53.15 | 53.15 | early | no |
 | A=0 B=1 X=1 | ns | 0 |  | not sensitive |  |  |  |
-| A=0 B=1 X=1 | ps xb | 0 | ps | 12.31 | 12.45 | early | no |
+| A=0 B=1 X=1 | ps xb | 0 | ps | 17.08 | 17.28 | early | yes |
 | A=1 B=0 X=0 | A | 1 | A | above 200 | above 200 | early |  |
-| A=1 B=0 X=0 | B | 0 | B | 84.87 | 85.37 | early | yes |
-| A=1 B=0 X=0 | X | 0 | X | 68.75 | 68.75 | early | no |
-| A=1 B=0 X=0 | ns xb | 1 | ns | 7.23 | 7.40 | early | yes |
+| A=1 B=0 X=0 | B | 0 | B | 118.47 | 118.47 | early | yes |
+| A=1 B=0 X=0 | X | 0 | X | 63.34 | 63.34 | early | no |
+| A=1 B=0 X=0 | ns xb | 1 | ns | 21.09 | 21.21 | early | yes |
 | A=1 B=0 X=0 | ps | 1 |  | not sensitive |  |  |  |
-| A=1 B=0 X=1 | A | 1 | A | 82.91 | 82.91 | early | no |
+| A=1 B=0 X=1 | A | 1 | A | 93.20 | 93.20 | early | yes |
 | A=1 B=0 X=1 | B | 0 | B | above 200 | above 200 | early |  |
-| A=1 B=0 X=1 | X | 1 | X | 55.37 | 55.37 | early | no |
-| A=1 B=0 X=1 | ns xb | 0 | xb | 12.82 | 12.82 | early | no |
+| A=1 B=0 X=1 | X | 1 | X | 52.84 | 52.84 | early | no |
+| A=1 B=0 X=1 | ns xb | 0 | xb | 17.59 | 17.59 | early | yes |
 | A=1 B=0 X=1 | ps | 1 |  | not sensitive |  |  |  |
 | A=1 B=1 X=1 | A | 1 | A | above 200 | above 200 | early |  |
 | A=1 B=1 X=1 | B | 1 | B | above 200 | above 200 | early |  |
-| A=1 B=1 X=1 | X | 1 | X | 51.31 | 51.31 | early | no |
-| A=1 B=1 X=1 | ns xb | 0 | xb | 37.41 | 37.41 | early | no |
+| A=1 B=1 X=1 | X | 1 | X | 50.42 | 50.42 | early | no |
+| A=1 B=1 X=1 | ns xb | 0 | xb | 41.08 | 41.08 | early | no |
 | A=1 B=1 X=1 | ps | 1 |  | not sensitive |  |  |  |
 
 ### hr_einvn_2 at tt
