@@ -44,15 +44,15 @@ Without a keeper, a held-low XB rises by 34% of VDD in 1 us at tt and by 88% at 
 
 ## Beside the kit
 
-The kit has no C-element, so we set three configurations of kit cells beside ours and measure them with the same code. The README describes how blotra.kit joins and walks them. The walk on commit cae3ca8 gave the next states below, and `make compare` on commit d77d1ab the other figures, which `doc/comparison.md` holds in full. Each least critical charge is the lesser of the early strike and the strike at the end of the 1 us hold (`doc/see.md`).
+The kit has no C-element, so we set three configurations of kit cells beside ours and measure them with the same code. The README describes how blotra.kit joins and walks them. The walk on commit cae3ca8 gave the next states below, and `make compare` on commit 03041e1, with the sized keeper, the other figures, which `doc/comparison.md` holds in full. Each least critical charge is the lesser of the early strike and the strike at the end of the 1 us hold (`doc/see.md`).
 
 | figure | hr_cel2_1 | hr_cel2k_1 | kit_c_element | kit_three_state_merge | kit_three_state_merge_holder |
 |---|---|---|---|---|---|
 | next state | C-element | C-element | C-element | X = B | X = B + A IQ |
 | area (um2) | 16.93 | 24.19 | 23.59 | 36.29 | 45.36 |
-| slowest edge at 40 ps and 6 fF (ps) | 102.5 | 140.9 | 170.5 | 174.8 | 201.2 |
-| least critical charge (fC) | 3.86 | 7.23 | 29.61 | 5.96 | 11.61 |
-| droop of the floating node at 125 C, high / low (% of VDD) | 4.72 / 33.53 | 0.20 / 0.06 | no floating node | 0.92 / 11.87 | 0.12 / 0.50 |
+| slowest edge at 40 ps and 6 fF (ps) | 102.5 | 178.2 | 170.5 | 174.8 | 201.2 |
+| least critical charge (fC) | 3.86 | 17.08 | 29.61 | 5.96 | 11.61 |
+| droop of the floating node at 125 C, high / low (% of VDD) | 4.72 / 33.53 | 0.01 / 0.02 | no floating node | 0.92 / 11.87 | 0.12 / 0.50 |
 | strike on the driver of B alone, A = B = 0 / 1 (fC) | above 200 | above 200 | above 200 | 99.40 / 80.99 | 101.75 / above 200 |
 
 - The kit C-element holds its state in a static loop through X and has no floating node. It rejects a strike on either driver, as ours do, and its least charge lies at the output of sg13g2_o21ai_1.
