@@ -354,13 +354,10 @@ def record(point, capacitance, figures):
 
 
 def write_record(path, data):
-    path = pathlib.Path(path)
-    partial = path.with_name(path.name + ".part")
     try:
-        partial.write_text(json.dumps(data, indent=1) + "\n")
-        os.replace(partial, path)
-    except OSError as error:
-        raise SizingError(f"cannot write {path} ({error.strerror})") from None
+        see.write_json(path, data)
+    except see.SeeError as error:
+        raise SizingError(str(error)) from None
 
 
 def charge_number(value, what):

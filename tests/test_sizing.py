@@ -336,3 +336,10 @@ def test_a_point_that_the_stack_cannot_write_has_no_droop_or_delay():
     assert data["delay_ps"] == data["droop_low_pct"] == data["energy_fj"] == sizing.UNREACHED
     sizing.check_record(data, "made")
     assert "| not reached | not reached |" in sizing.table([data])
+
+
+def test_a_record_that_cannot_be_written_fails_with_one_line(tmp_path):
+    with pytest.raises(SizingError, match="cannot write") as error:
+        sizing.write_record(tmp_path / "gone" / "p.json", {"point": "p"})
+    one_line(error)
+    assert not (tmp_path / "gone").exists()
