@@ -50,7 +50,7 @@ An enable arc starts with Z at the rail opposite the level that A sets, where a 
 - internal_power of Z from A and from TE_B, the latter from the enable arcs.
 - Every table of Z keeps the ngspice figures at the external load of its grid point and takes as index_2 that load plus Z's capacitance of the table's edge, rise_capacitance for the rise tables and fall_capacitance for the fall ones, as the kit's sg13g2_einvn_2 does. OpenSTA adds the driver's own pin capacitance to the net before it looks up a table, so it finds the figures of the external load. max_capacitance is the lesser of the last rise and fall indices.
 - `tests/built/test_sta_tristate.py` runs OpenSTA on hr_einvn_2 at 40 ps with 2 fF and 12 fF on Z and holds its A to Z delays within 2% or 2 ps of a separate ngspice run of the extracted netlist at the same external loads.
-- signoff's arcs check puts a table's index_2 on Z as an external capacitor beside the extracted netlist, which holds Z's capacitance already. Its delay and slew items of Z therefore simulate that capacitance twice and stand in `signoff/pending`, and the OpenSTA test stands in for them.
+- signoff's arcs check puts a table's index_2 on Z as an external capacitor beside the extracted netlist, which holds Z's capacitance already. Its delay and slew items of Z therefore simulate that capacitance twice and stand in `signoff/pending` under a tool row, and `blotra.arcs` stands in for them (below).
 - Leakage in all four input states. With TE_B = 1, Z floats in the operating point at the level where the leakages balance.
 - TE_B's capacitance is the mean of its runs at A = 0 and A = 1, 5.91 fF at tt in both.
 - OpenSTA 3.1.0 and Yosys read a library with the cell with no warning, and OpenSTA shows the enable arcs as Z1 and Z0 and the disable arcs as 0Z and 1Z (`tests/test_tristate.py`).
@@ -150,3 +150,14 @@ The plan ranks the floating-node figures first, the lower worst droop over both 
 - **Area.** Sharing the inverter's source column with the stacks saves a site, 19.35 um2 against 21.77 um2. The kit's cell is smaller only by the height that our rings take.
 
 Both orders miss the 10% of the droop stretch rows once A toggles, and `signoff/pending` names the miss. A three-state output that must hold while its data moves needs a keeper or a bus holder on its net, as the merge stages have (design review case 27).
+
+## blotra.arcs
+
+`blotra.arcs` checks the data and enable tables of Z, delay and slew of both edges, against its own ngspice runs of the extracted netlist at tt, ss and ff. It stands in for signoff's arcs items of Z and takes its points from the Liberty alone, since `make check` runs it before signoff.
+
+- Points: every grid point, and for each table and each index the middle of the interval where the table bends most. The bend of an interval is how far its chord lies from a parabola through three neighbouring indices at the interval's middle, in shares of the tolerance there, and the point lies on the other index's grid value where that bend is largest.
+- Runs: a straight rail-to-rail ramp whose part between the Liberty's slew thresholds lasts the point's slew, the side level that the function and the three-state condition allow, and an external load of the table's index less Z's capacitance of the edge. An enable arc starts with Z held at the opposite rail by a switch that opens 10 ps before TE_B moves. Steps are 2 ps, and a run at 1 ps moved no figure at tt by more than 0.07 ps.
+- A table holds where it lies within 5% or 2 ps of ngspice, whichever is wider. A missing table or threshold, a run that gives no figure, and an output that does not start at the opposite rail or end at its own fail the check.
+- `tests/built/test_tristate_arcs.py` runs it, prints one line per item with both figures and lists its misses, which `signoff/pending` names under the bend points row.
+
+In the test's run on commit 38661f5 all 600 grid items held. A one-off run of the same deck with the whole index on Z, which is not part of the project, gave 72.73 ps for A to Z rise at tt, 10 ps and 17.02 fF, where signoff's item reads 72.87 ps and the table 57.84 ps. Six items between grid points lie outside the tolerance, five of them TE_B to Z rise at 1000 and 1500 ps, where the enable delay turns negative at small loads and the fixed grid has no point.
