@@ -563,6 +563,28 @@ def measure(names, extracted=char.EXTRACTED, runs=char.RUNS, folders=ROOT / "cel
             for name, cell in {**cells, **configured}.items()}
 
 
+# FIGURES
+def writable(out):
+    """Refuses figures that cannot be written before any run starts. A file that exists is opened to append, which
+    leaves it as it is, and one that does not is made and removed."""
+    existed = out.exists()
+    try:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        with out.open("a"):
+            pass
+        if not existed:
+            out.unlink()
+    except OSError as error:
+        raise char.CharacteriseError(f"cannot write the kit figures {out} ({error.strerror})") from None
+
+
+def write_figures(out, data):
+    try:
+        out.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    except OSError as error:
+        raise char.CharacteriseError(f"cannot write the kit figures {out} ({error.strerror})") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m blotra.kit",
                                      description="Characterise the kit's cells and configurations that stand beside "
@@ -571,14 +593,16 @@ def main(argv=None):
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--workers", type=int, help="ngspice runs at once; by default one for each core")
     arguments = parser.parse_args(argv)
+    out = pathlib.Path(arguments.out)
     try:
+        if arguments.workers is not None and arguments.workers < 1:
+            raise char.CharacteriseError(f"--workers {arguments.workers} is fewer than one")
+        writable(out)
         data = measure(arguments.cells, workers=arguments.workers)
+        write_figures(out, data)
     except char.CharacteriseError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    out = pathlib.Path(arguments.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
     print(f"characterised {len(data)} kit cells and configurations at {CORNER}: {', '.join(sorted(data))}")
     return 0
 

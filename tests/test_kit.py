@@ -411,3 +411,39 @@ def test_configuration_of_a_folder_without_its_circuit_fails(tmp_path, circuit):
     ours = {"hr_cel2k_1": char.describe("hr_cel2k_1", tmp_path)}
     with pytest.raises(char.CharacteriseError, match="hr_cel2_1/kit_c_element.cdl: cannot read the circuit"):
         kit.configurations(ours, circuit, tmp_path)
+
+
+# ARGUMENTS
+def one_line(capsys):
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith("error: ")
+    return error
+
+
+@pytest.mark.parametrize("workers", ["-1", "0"])
+def test_fewer_than_one_worker_fails_before_any_run(tmp_path, monkeypatch, capsys, workers):
+    monkeypatch.setattr(kit, "measure", lambda *arguments, **options: pytest.fail("the runs started"))
+    out = tmp_path / "kit.json"
+    assert kit.main(["hr_inv_2", "--out", str(out), "--workers", workers]) == 1
+    assert f"--workers {workers} is fewer than one" in one_line(capsys)
+    assert not out.exists()
+
+
+def test_one_worker_is_enough(tmp_path, monkeypatch):
+    given = {}
+    monkeypatch.setattr(kit, "measure", lambda names, workers: given.update(workers=workers) or {})
+    assert kit.main(["hr_inv_2", "--out", str(tmp_path / "kit.json"), "--workers", "1"]) == 0
+    assert given == {"workers": 1} and (tmp_path / "kit.json").read_text() == "{}\n"
+
+
+@pytest.mark.parametrize("unwritable", ["folder", "figures"])
+def test_unwritable_figures_fail_before_any_run(tmp_path, monkeypatch, capsys, unwritable):
+    # A regular file where the folder stands, or a folder where the figures stand, stops root as well as anyone.
+    if unwritable == "folder":
+        (tmp_path / "lib").write_text("a file where the folder should be\n")
+    else:
+        (tmp_path / "lib" / "kit.json").mkdir(parents=True)
+    out = tmp_path / "lib" / "kit.json"
+    monkeypatch.setattr(kit, "measure", lambda *arguments, **options: pytest.fail("the runs started"))
+    assert kit.main(["hr_inv_2", "--out", str(out), "--workers", "1"]) == 1
+    assert f"cannot write the kit figures {out}" in one_line(capsys)
