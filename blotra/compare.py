@@ -441,22 +441,38 @@ class Study:
 
 
 # POOL
-def terminated(number, frame):
+STOPPING = (signal.SIGINT, signal.SIGTERM)
+
+
+def terminated(program, owner, number, frame):
+    # A worker forked before its initializer has run still holds this handler, and leaves the stop to its parent.
+    if os.getpid() != owner:
+        return
     char.stop_descendants()
     sys.stdout.flush()
-    print(f"error: blotra.compare stopped by {signal.Signals(number).name}, after killing its workers and their "
+    print(f"error: {program} stopped by {signal.Signals(number).name}, after killing its workers and their "
           "ngspice runs", file=sys.stderr, flush=True)
     os._exit(128 + number)
 
 
 @contextlib.contextmanager
-def termination_guard():
-    """While it is in use, a SIGTERM to this process kills its workers and their ngspice runs before it exits."""
-    previous = signal.signal(signal.SIGTERM, terminated)
+def termination_guard(program="blotra.compare"):
+    """While it is in use, a SIGINT or SIGTERM to this process kills its workers and their ngspice runs before it
+    exits with one line that names the program."""
+    handler = functools.partial(terminated, program, os.getpid())
+    previous = {number: signal.signal(number, handler) for number in STOPPING}
     try:
         yield
     finally:
-        signal.signal(signal.SIGTERM, previous)
+        for number, action in previous.items():
+            signal.signal(number, action)
+
+
+def start_worker(parent):
+    """A worker of the pool ignores SIGINT, as its ngspice runs do, so that a Ctrl-C at the terminal, which reaches
+    every process of the group, is handled by the process that started the pool alone."""
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    char.start_worker(parent)
 
 
 def run_jobs(tasks, workers, take, work=job):
@@ -466,7 +482,7 @@ def run_jobs(tasks, workers, take, work=job):
     failures = []
     # Workers are forked, so that each one is a child of the thread that asks for its death signal.
     with ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("fork"),
-                             initializer=char.start_worker, initargs=(os.getpid(),)) as pool:
+                             initializer=start_worker, initargs=(os.getpid(),)) as pool:
         pending = {pool.submit(work, task) for task in tasks}
         while pending:
             done, pending = wait(pending, return_when=FIRST_COMPLETED)

@@ -54,14 +54,15 @@ def alive(pids):
     return {pid for pid in pids if pid in table and table[pid][1] not in "ZX"}
 
 
-def started_pool(tmp_path, text):
+def started_pool(tmp_path, text, group=False):
     """The process of a pool script and every process under it once both sleepers run. Its output goes to files, which the
-    workers cannot hold open as they would hold a pipe."""
+    workers cannot hold open as they would hold a pipe. With group, the script leads a process group of its own, which a
+    test may signal as a Ctrl-C at a terminal signals the foreground group."""
     script = tmp_path / "pool.py"
     script.write_text(text)
     with open(tmp_path / "pool.err", "w") as error:
         process = subprocess.Popen([sys.executable, str(script)], cwd=ROOT, env={**os.environ, "PYTHONPATH": str(ROOT)},
-                                   stdout=subprocess.DEVNULL, stderr=error)
+                                   stdout=subprocess.DEVNULL, stderr=error, start_new_session=group)
     deadline = time.monotonic() + 30
     while time.monotonic() < deadline:
         below = descendants(process.pid)
@@ -83,3 +84,15 @@ def survivors(pids):
     for pid in found:
         char.send(pid, signal.SIGKILL)
     return found
+
+
+def ended(process):
+    """Whether the process ended within 30 s of a signal. One that did not is killed, and survivors then kills what it
+    left, so that a failed case leaves nothing behind."""
+    try:
+        process.wait(timeout=30)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.wait()
+        return False
+    return True

@@ -15,7 +15,7 @@ import pytest
 from blotra import characterise as char
 from blotra import compare, keeper, kit, see
 
-from conftest import ROOT, started_pool, survivors
+from conftest import ROOT, ended, started_pool, survivors
 
 
 def group(state, output, members, level, struck, charge):
@@ -696,6 +696,21 @@ def test_sigterm_to_compare_kills_its_workers_and_their_runs(tmp_path):
     assert process.returncode != 0
     error = (tmp_path / "pool.err").read_text()
     assert error.count("\n") == 1 and error.startswith("error: blotra.compare stopped by SIGTERM")
+
+
+@pytest.mark.parametrize("reach", ["process", "group"])
+def test_sigint_to_compare_kills_its_workers_and_their_runs(tmp_path, reach):
+    # A Ctrl-C at a terminal reaches the workers and their runs as well, and they must leave the stop to the pool.
+    process, below = started_pool(tmp_path, POOL, group=True)
+    if reach == "group":
+        os.killpg(process.pid, signal.SIGINT)
+    else:
+        process.send_signal(signal.SIGINT)
+    stopped = ended(process)
+    assert survivors(below) == set()
+    assert stopped and process.returncode != 0
+    error = (tmp_path / "pool.err").read_text()
+    assert error.count("\n") == 1 and error.startswith("error: blotra.compare stopped by SIGINT")
 
 
 def test_killed_compare_takes_its_workers_and_their_runs_with_it(tmp_path):
