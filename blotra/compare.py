@@ -469,8 +469,9 @@ def termination_guard(program="blotra.compare"):
 
 
 def start_worker(parent):
-    """A worker of the pool ignores SIGINT, as its ngspice runs do, so that a Ctrl-C at the terminal, which reaches
-    every process of the group, is handled by the process that started the pool alone."""
+    """A worker of the pool ignores SIGINT, so that a Ctrl-C at the terminal, which reaches every process of the
+    group, is handled by the process that started the pool alone. An ngspice run ends on it all the same, and that
+    process then kills whatever is left."""
     signal.signal(signal.SIGINT, signal.SIG_IGN)
     char.start_worker(parent)
 
