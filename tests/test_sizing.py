@@ -1,3 +1,4 @@
+import importlib.util
 import json
 import subprocess
 import sys
@@ -287,6 +288,65 @@ def test_the_plot_of_a_run_without_its_records_fails(tmp_path):
                              str(tmp_path / "keeper.png")], capture_output=True, text=True)
     assert result.returncode == 1 and "no record of point gone" in result.stderr
     assert len(result.stderr.strip().splitlines()) == 1
+
+
+@pytest.fixture(scope="module")
+def keeper_plot():
+    spec = importlib.util.spec_from_file_location("keeper_plot", ROOT / "tools" / "keeper_plot.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture
+def plotted(tmp_path, keeper_plot, capsys):
+    """Plots two records from a run folder, the first with the changes given, where a key changed to ... is left out.
+    Returns the exit code and the lines of error."""
+    def plot(changes=(), chosen=None, out=None):
+        records = tmp_path / "records"
+        records.mkdir()
+        names = ["p0.15x0.50_n0.15x0.50", "p0.15x0.25_n0.15x0.50"]
+        for k, name in enumerate(names):
+            data = {**point_record(name, 7.9 + k, 6.9 + k, 36.0 - k, mismatch=35.0 - k,
+                                   stage="base" if k == 0 else "pmos"), "delay_ps": 149.0}
+            if k == 0:
+                data = {key: value for key, value in {**data, **dict(changes)}.items() if value is not ...}
+            (records / f"{name}.json").write_text(json.dumps(data))
+        (tmp_path / "run.json").write_text(json.dumps({"commit": "abc1234", "points": names,
+                                                       "chosen": names[1] if chosen is None else chosen}))
+        code = keeper_plot.main([str(tmp_path), str(out or tmp_path / "keeper.png")])
+        return code, capsys.readouterr().err.strip().splitlines()
+
+    return plot
+
+
+@pytest.mark.parametrize("changes, says", [
+    ({"delay_ps": ...}, "p0.15x0.50_n0.15x0.50.json: no delay_ps"),
+    ({"delay_ps": "fast"}, "the delay is 'fast', not a number of ps"),
+    ({"delay_ps": -149.0}, "the delay is -149.0, not a number of ps"),
+    ({"delay_ps": float("nan")}, "the delay is nan, not a number of ps"),
+    ({"stage": "half"}, "the stage is 'half', not one of base, pmos, nmos, both"),
+    ({"stage": ...}, "the stage is None"),
+])
+def test_the_plot_of_a_garbled_record_fails_with_one_line(tmp_path, plotted, changes, says):
+    code, lines = plotted(changes)
+    assert code == 1 and len(lines) == 1 and lines[0].startswith("error: ") and says in lines[0]
+    assert not (tmp_path / "keeper.png").exists()
+
+
+def test_the_plot_of_a_run_that_chose_another_point_fails(plotted):
+    code, lines = plotted(chosen="p0.50x0.13_n0.15x0.18")
+    assert code == 1 and len(lines) == 1 and "the chosen point 'p0.50x0.13_n0.15x0.18' is not one" in lines[0]
+
+
+@pytest.mark.parametrize("unwritable", ["missing", "file"])
+def test_a_plot_that_cannot_be_written_fails_with_one_line(tmp_path, plotted, unwritable):
+    # A folder that is missing, or a regular file where the folder stands, stops root as well as anyone.
+    if unwritable == "file":
+        (tmp_path / "doc").write_text("a file where the folder should be\n")
+    out = tmp_path / "doc" / "keeper.png"
+    code, lines = plotted(out=out)
+    assert code == 1 and len(lines) == 1 and lines[0].startswith(f"error: cannot write the plot {out} (")
 
 
 # UNWRITTEN POINTS

@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import pathlib
 import sys
 
@@ -21,15 +22,38 @@ def read_run(runs):
         run = json.loads(path.read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise sizing.SizingError(f"{path}: cannot read the run ({error})") from None
+    if not isinstance(run, dict):
+        raise sizing.SizingError(f"{path}: not a record of a run")
     for key in ("commit", "points", "chosen"):
         if key not in run:
             raise sizing.SizingError(f"{path}: no {key}")
+    points = run["points"]
+    if not isinstance(points, list) or not points or not all(isinstance(name, str) and name for name in points):
+        raise sizing.SizingError(f"{path}: the points are {points!r}, not a list of names")
+    if run["chosen"] is not None and run["chosen"] not in points:
+        raise sizing.SizingError(f"{path}: the chosen point {run['chosen']!r} is not one of the run's points")
     return run
+
+
+def check_plotted(data, where):
+    """The stage and delay of a record, which the plot reads besides the figures of the choice."""
+    if data.get("stage") not in MARKERS:
+        raise sizing.SizingError(f"{where}: the stage is {data.get('stage')!r}, not one of {', '.join(MARKERS)}")
+    if "delay_ps" not in data:
+        raise sizing.SizingError(f"{where}: no delay_ps")
+    delay = data["delay_ps"]
+    if delay == sizing.UNREACHED:
+        return
+    if isinstance(delay, bool) or not isinstance(delay, (int, float)) or not math.isfinite(delay) or delay <= 0:
+        raise sizing.SizingError(f"{where}: the delay is {delay!r}, not a number of ps")
 
 
 def plot(runs, out):
     run = read_run(runs)
-    found = sizing.read_records(pathlib.Path(runs) / "records", run["points"])
+    folder = pathlib.Path(runs) / "records"
+    found = sizing.read_records(folder, run["points"])
+    for data in found:
+        check_plotted(data, folder / f"{data['point']}.json")
     # A point whose stack cannot write XB has no charge to plot, and the figure names it.
     records = [data for data in found if sizing.UNREACHED not in data["charge_fc"].values()]
     unreached = [data["point"] for data in found if data not in records]
@@ -59,8 +83,12 @@ def plot(runs, out):
     figure.text(0.01, 0.01, f"Written by {command} from the sweep of commit {run['commit']}.{left_out}", fontsize=7,
                 color="grey")
     figure.tight_layout(rect=(0, 0.05, 1, 1))
-    figure.savefig(out, metadata={"Software": command, "Description": f"sweep of commit {run['commit']}"})
-    plt.close(figure)
+    try:
+        figure.savefig(out, metadata={"Software": command, "Description": f"sweep of commit {run['commit']}"})
+    except OSError as error:
+        raise sizing.SizingError(f"cannot write the plot {out} ({error.strerror})") from None
+    finally:
+        plt.close(figure)
 
 
 def main(argv=None):
