@@ -31,6 +31,9 @@ HALVES = {"pmos": "MP3", "nmos": "MN3"}
 HOLDS = {"pmos": 1, "nmos": 0}
 FIGHTS = {"pmos": "low_pct", "nmos": "high_pct"}
 COMBINED = 2
+# The kit's least Activ width and gate length, its rules Act.a and Gat.a, in um
+LEAST_WIDTH = 0.15
+LEAST_LENGTH = 0.13
 
 # CHOICE
 # The plan's rule keeps a third of the margin for the step from the circuit to the extracted layout.
@@ -80,6 +83,27 @@ def single_points():
                 continue
             found.append(Point(**{half: size, "pmos" if half == "nmos" else "nmos": BASE}, stage=half))
     return found
+
+
+def check_points(points):
+    """Refuses a keeper width or length that is not a number or is below the kit's least, and two points of one name,
+    so that a bad size stops the sweep before any run."""
+    names = set()
+    for point in points:
+        for half in HALVES:
+            size = point.size(half)
+            keeper = f"the {half} keeper of a point of stage {point.stage}"
+            if not isinstance(size, tuple) or len(size) != 2:
+                raise SizingError(f"{keeper} has the size {size!r}, not a width and a length")
+            for value, least, what in ((size[0], LEAST_WIDTH, "width"), (size[1], LEAST_LENGTH, "length")):
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise SizingError(f"{keeper} has the {what} {value!r}, not a number of um")
+                if value < least:
+                    raise SizingError(f"{keeper} has the {what} {value:g} um, below the kit's least of {least:g} um")
+        if point.name in names:
+            raise SizingError(f"two points of the sweep are named {point.name}")
+        names.add(point.name)
+    return points
 
 
 def half_sizes(records, half):
@@ -550,6 +574,7 @@ def table(records, chosen=None):
 # RUN
 def measure(points, capacitance, driver, runs, workers):
     """[record] of each point, in the order given, from one pool of jobs that each write in their own folder."""
+    check_points(points)
     paths = {point.name: write_point(point, capacitance, runs / "points" / point.name) for point in points}
     figures = {point.name: {} for point in points}
 
@@ -575,15 +600,62 @@ def measure(points, capacitance, driver, runs, workers):
     return found
 
 
-def clear(runs):
-    """Removes the points, records and table of an earlier run, so that none of them mixes with this one's."""
-    for name in ("points", "records"):
-        shutil.rmtree(runs / name, ignore_errors=True)
-        if (runs / name).exists():
-            raise SizingError(f"cannot remove {runs / name} of an earlier run")
-    for name in ("table.md", "run.json"):
-        (runs / name).unlink(missing_ok=True)
-    (runs / "records").mkdir(parents=True)
+# FOLDERS
+# A sweep writes its results in NEW under the runs folder and moves them into place only once they are whole, so
+# that a sweep that fails or is stopped leaves the last sweep's results as they were.
+RESULTS = ("points", "records", "table.md", "run.json")
+NEW = "new"
+OLD = "old"
+
+
+def remove(path):
+    try:
+        if path.is_dir() and not path.is_symlink():
+            shutil.rmtree(path)
+        else:
+            path.unlink(missing_ok=True)
+    except OSError as error:
+        raise SizingError(f"cannot remove {path} of an earlier run ({error.strerror})") from None
+
+
+def start_folder(runs):
+    """An empty folder for the new sweep, with its folders of points and records."""
+    new = runs / NEW
+    try:
+        runs.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise SizingError(f"cannot write the sweep in {runs} ({error.strerror})") from None
+    remove(new)
+    try:
+        (new / "points").mkdir(parents=True)
+        (new / "records").mkdir()
+    except OSError as error:
+        raise SizingError(f"cannot write the sweep in {new} ({error.strerror})") from None
+    return new
+
+
+def replace(runs, new):
+    """Moves the results of the new sweep in place of the last sweep's, and removes the last sweep's."""
+    old = runs / OLD
+    remove(old)
+    try:
+        old.mkdir()
+        for name in RESULTS:
+            if (runs / name).exists() or (runs / name).is_symlink():
+                (runs / name).rename(old / name)
+        for name in RESULTS:
+            (new / name).rename(runs / name)
+        new.rmdir()
+    except OSError as error:
+        raise SizingError(f"cannot move the sweep from {new} into {runs} ({error.strerror}); the last sweep's "
+                          f"results are in {old}") from None
+    remove(old)
+
+
+def project_path(path):
+    """A path under the project as it reads from the project's root, and any other in full."""
+    path = pathlib.Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def sweep(arguments):
@@ -591,29 +663,38 @@ def sweep(arguments):
     runs = pathlib.Path(arguments.runs).resolve()
     if arguments.workers < 1:
         raise SizingError(f"--workers {arguments.workers} is fewer than one")
+    # signoff reads the circuit of a mismatch run from a path under the project's root.
+    if not runs.is_relative_to(ROOT):
+        raise SizingError(f"--runs {arguments.runs} lies outside the project, whose root signoff reads the circuit of "
+                          "each mismatch run from")
+    singles = check_points(single_points())
     extracted = pathlib.Path(arguments.extracted)
     capacitance = wiring_capacitance(extracted / f"{CELL}.spice")
     driver = extracted.resolve() / f"{see.DRIVER}.spice"
     if not driver.is_file():
         raise SizingError(f"no extracted driver {driver}; run make first")
     commit = compare.commit()
-    clear(runs)
-    records = measure(single_points(), capacitance, driver, runs, arguments.workers)
-    records += measure(combined_points(records), capacitance, driver, runs, arguments.workers)
+    new = start_folder(runs)
+    records = measure(singles, capacitance, driver, new, arguments.workers)
+    records += measure(combined_points(records), capacitance, driver, new, arguments.workers)
     while True:
         chosen, needed = choose(records)
         if needed is None:
             break
-        margin, where = mismatch(point_of(needed), runs / "points" / needed["point"])
+        margin, where = mismatch(point_of(needed), new / "points" / needed["point"])
         needed["mismatch_margin_pct"], needed["mismatch_at"] = margin, where
-        write_record(runs / "records" / f"{needed['point']}.json", needed)
+        write_record(new / "records" / f"{needed['point']}.json", needed)
     seconds = time.monotonic() - start
     run = {"commit": commit, "command": "python3 -m blotra.sizing " + " ".join(arguments.argv), "workers": arguments.workers,
            "seconds": round(seconds), "wiring_ff": capacitance * 1e15,
-           "extracted": str((extracted / f"{CELL}.spice").resolve().relative_to(ROOT)),
+           "extracted": project_path(extracted / f"{CELL}.spice"),
            "points": [data["point"] for data in records], "chosen": chosen and chosen["point"]}
-    write_record(runs / "run.json", run)
-    (runs / "table.md").write_text(f"Written by python3 -m blotra.sizing on commit {commit}.\n\n" + table(records, chosen))
+    write_record(new / "run.json", run)
+    try:
+        (new / "table.md").write_text(f"Written by python3 -m blotra.sizing on commit {commit}.\n\n" + table(records, chosen))
+    except OSError as error:
+        raise SizingError(f"cannot write the table {new / 'table.md'} ({error.strerror})") from None
+    replace(runs, new)
     return chosen, records, seconds
 
 
@@ -629,7 +710,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     arguments.argv = list(sys.argv[1:] if argv is None else argv)
     try:
-        with compare.termination_guard():
+        with compare.termination_guard("blotra.sizing"):
             chosen, records, seconds = sweep(arguments)
     except (SizingError, compare.CompareError, char.CharacteriseError) as error:
         print(f"error: {error}", file=sys.stderr)

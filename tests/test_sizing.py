@@ -1,14 +1,16 @@
 import importlib.util
 import json
+import os
+import signal
 import subprocess
 import sys
 
 import pytest
 
-from blotra import see, sizing
+from blotra import compare, see, sizing
 from blotra.sizing import Point, SizingError
 
-from conftest import ROOT
+from conftest import ROOT, ended, started_pool, survivors
 
 
 def point_record(name, tt, ss, margin, mismatch=None, stage="both", pmos=(0.15, 0.5), nmos=(0.15, 0.5),
@@ -403,3 +405,173 @@ def test_a_record_that_cannot_be_written_fails_with_one_line(tmp_path):
         sizing.write_record(tmp_path / "gone" / "p.json", {"point": "p"})
     one_line(error)
     assert not (tmp_path / "gone").exists()
+
+
+# SIZES
+@pytest.mark.parametrize("half, other", [("pmos", "nmos"), ("nmos", "pmos")])
+def test_sizes_at_the_kit_least_pass_and_just_below_it_fail(half, other):
+    least = (sizing.LEAST_WIDTH, sizing.LEAST_LENGTH)
+    assert sizing.check_points([Point(least, least, "both")])
+    for size, what in (((0.1499, 0.13), "width 0.1499 um"), ((0.15, 0.1299), "length 0.1299 um")):
+        with pytest.raises(SizingError) as error:
+            sizing.check_points([Point(**{half: size, other: least}, stage=half)])
+        assert f"the {half} keeper of a point of stage {half} has the {what}, below the kit's least" in one_line(error)
+
+
+def test_the_sizes_of_the_sweep_keep_the_kit_least():
+    assert len(sizing.check_points(sizing.single_points())) == len(sizing.single_points())
+
+
+# WHOLE SWEEPS
+EARLIER = {"records/p_earlier.json": '{"point": "p_earlier"}\n', "points/p_earlier/hr_cel2k_1.cdl": "* earlier\n",
+           "table.md": "the table of an earlier sweep\n", "run.json": '{"points": ["p_earlier"]}\n'}
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    """A project root that holds the wiring of XB, an extracted driver and the results of an earlier sweep."""
+    monkeypatch.setattr(sizing, "ROOT", tmp_path)
+    monkeypatch.setattr(compare, "commit", lambda: "abc1234")
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    (extracted / "hr_cel2k_1.spice").write_text(".subckt hr_cel2k_1 A B X VDD VSS\nCw0 xb VSS 1.84e-15\n.ends\n")
+    (extracted / "hr_inv_2.spice").write_text(".subckt hr_inv_2 A Y VDD VSS\n.ends\n")
+    for name, text in EARLIER.items():
+        path = tmp_path / "keeper" / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    return tmp_path
+
+
+def results(runs):
+    """{path: text} of every file of the sweep's results, and the names of everything else in the folder."""
+    found = {str(path.relative_to(runs)): path.read_text() for name in sizing.RESULTS
+             for path in [runs / name, *sorted((runs / name).rglob("*"))] if path.is_file()}
+    return found, sorted(path.name for path in runs.iterdir() if path.name not in sizing.RESULTS)
+
+
+def sweep_arguments(root, runs=None):
+    return ["--workers", "1", "--runs", str(runs or root / "keeper"), "--extracted", str(root / "extracted")]
+
+
+def error_line(capsys):
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith("error: ")
+    return error
+
+
+def never(*arguments):
+    pytest.fail("the runs started")
+
+
+@pytest.mark.parametrize("name, value, says", [
+    ("LENGTHS", (0.13, "0.18", 1.0), "the pmos keeper of a point of stage pmos has the length '0.18', not a number"),
+    ("LENGTHS", (0.13, None), "has the length None, not a number"),
+    ("LENGTHS", (0.13, float("nan")), "has the length nan, not a number"),
+    ("LENGTHS", (0.1299, 0.5), "has the length 0.1299 um, below the kit's least of 0.13 um"),
+    ("LENGTHS", (0.13, -0.5), "has the length -0.5 um, below the kit's least"),
+    ("WIDTHS", (0.1499,), "has the width 0.1499 um, below the kit's least of 0.15 um"),
+    ("WIDTHS", (-0.3,), "has the width -0.3 um, below"),
+    ("WIDTHS", (True,), "has the width True, not a number"),
+    ("BASE", (0.15, "0.5"), "the pmos keeper of a point of stage base has the length '0.5'"),
+    ("BASE", (0.15,), "has the size (0.15,), not a width and a length"),
+    ("LENGTHS", (0.13, 0.131), "two points of the sweep are named p0.15x0.13_n0.15x0.50"),
+])
+def test_a_bad_size_fails_before_the_earlier_sweep_is_touched(project, monkeypatch, capsys, name, value, says):
+    monkeypatch.setattr(sizing, name, value)
+    monkeypatch.setattr(sizing, "measure", never)
+    before = results(project / "keeper")
+    assert sizing.main(sweep_arguments(project)) == 1
+    assert says in error_line(capsys)
+    assert results(project / "keeper") == before
+
+
+def test_runs_outside_the_project_fail_before_any_run(project, monkeypatch, capsys, tmp_path_factory):
+    monkeypatch.setattr(sizing, "measure", never)
+    outside = tmp_path_factory.mktemp("outside")
+    assert sizing.main(sweep_arguments(project, outside)) == 1
+    assert "lies outside the project" in error_line(capsys)
+    assert list(outside.iterdir()) == []
+
+
+def test_runs_that_cannot_be_written_fail_before_any_run(project, monkeypatch, capsys):
+    # A regular file where the folder stands stops root as well as anyone.
+    (project / "file").write_text("a file where the folder should be\n")
+    monkeypatch.setattr(sizing, "measure", never)
+    assert sizing.main(sweep_arguments(project, project / "file")) == 1
+    assert f"cannot write the sweep in {project / 'file'} (File exists)" in error_line(capsys)
+
+
+def test_a_sweep_that_fails_leaves_the_earlier_results(project, monkeypatch, capsys):
+    def failing(points, capacitance, driver, runs, workers):
+        sizing.write_record(runs / "records" / "p_partial.json", {"point": "p_partial"})
+        raise compare.CompareError("strike of p_partial at tt: ngspice failed")
+
+    monkeypatch.setattr(sizing, "measure", failing)
+    before = results(project / "keeper")
+    assert sizing.main(sweep_arguments(project)) == 1
+    assert "ngspice failed" in error_line(capsys)
+    assert results(project / "keeper") == (before[0], ["new"])
+
+
+def measured_record(point, charge):
+    return {**point_record(point.name, charge, charge - 1, 20.0, stage=point.stage, pmos=point.pmos, nmos=point.nmos),
+            "write_at": "tt, -40 C, 1.08 V", "droop_high_pct": 0.1, "droop_low_pct": 0.2, "delay_ps": 150.0,
+            "energy_fj": 16.0}
+
+
+def test_a_whole_sweep_takes_the_place_of_the_earlier_one(project, monkeypatch, capsys):
+    def measured(points, capacitance, driver, runs, workers):
+        found = [measured_record(point, 10.0 + k) for k, point in enumerate(points)]
+        for data in found:
+            sizing.write_record(runs / "records" / f"{data['point']}.json", data)
+        return found
+
+    monkeypatch.setattr(sizing, "measure", measured)
+    monkeypatch.setattr(sizing, "mismatch", lambda point, folder: (19.0, "tt temp=-40 sample 3"))
+    assert sizing.main(sweep_arguments(project)) == 0
+    found, others = results(project / "keeper")
+    assert others == []
+    run = json.loads(found["run.json"])
+    assert sorted(found) == sorted([f"records/{name}.json" for name in run["points"]] + ["run.json", "table.md"])
+    assert found["table.md"].startswith("Written by python3 -m blotra.sizing on commit abc1234.")
+    assert json.loads(found[f"records/{run['chosen']}.json"])["mismatch_margin_pct"] == 19.0
+
+
+# STOPPED SWEEP
+# Two jobs of the sweep each start a child that sleeps, as an ngspice run would, and the pool waits on them.
+SWEEP = """
+import pathlib
+import subprocess
+import sys
+from blotra import compare, sizing
+
+
+def sleeper(task):
+    subprocess.run(["sleep", "300"])
+    return task, None
+
+
+sizing.ROOT = pathlib.Path({root!r})
+sizing.job = sleeper
+compare.commit = lambda: "abc1234"
+sys.exit(sizing.main({arguments!r}))
+"""
+
+
+@pytest.mark.parametrize("name, reach", [("SIGINT", "process"), ("SIGINT", "group"), ("SIGTERM", "process")])
+def test_a_stopped_sweep_kills_its_workers_and_their_runs(project, name, reach):
+    number = signal.Signals[name]
+    arguments = ["--workers", "2", "--runs", str(project / "keeper"), "--extracted", str(project / "extracted")]
+    before = results(project / "keeper")
+    process, below = started_pool(project, SWEEP.format(root=str(project), arguments=arguments), group=True)
+    if reach == "group":
+        os.killpg(process.pid, number)
+    else:
+        process.send_signal(number)
+    stopped = ended(process)
+    assert survivors(below) == set()
+    assert stopped and process.returncode != 0
+    error = (project / "pool.err").read_text()
+    assert error.count("\n") == 1 and error.startswith(f"error: blotra.sizing stopped by {name}")
+    assert results(project / "keeper")[0] == before[0]
