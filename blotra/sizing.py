@@ -8,6 +8,7 @@ import os
 import pathlib
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -638,6 +639,8 @@ def replace(runs, new):
     """Moves the results of the new sweep in place of the last sweep's, and removes the last sweep's."""
     old = runs / OLD
     remove(old)
+    # A stop between the two moves would leave no results in place, so SIGINT and SIGTERM wait until both are done.
+    signal.pthread_sigmask(signal.SIG_BLOCK, compare.STOPPING)
     try:
         old.mkdir()
         for name in RESULTS:
@@ -649,6 +652,8 @@ def replace(runs, new):
     except OSError as error:
         raise SizingError(f"cannot move the sweep from {new} into {runs} ({error.strerror}); the last sweep's "
                           f"results are in {old}") from None
+    finally:
+        signal.pthread_sigmask(signal.SIG_UNBLOCK, compare.STOPPING)
     remove(old)
 
 

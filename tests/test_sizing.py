@@ -538,6 +538,18 @@ def test_a_whole_sweep_takes_the_place_of_the_earlier_one(project, monkeypatch, 
     assert json.loads(found[f"records/{run['chosen']}.json"])["mismatch_margin_pct"] == 19.0
 
 
+def test_a_move_that_fails_keeps_the_earlier_results_and_says_where(project):
+    runs = project / "keeper"
+    before = results(runs)[0]
+    new = sizing.start_folder(runs)
+    # The new sweep has no table, so its move cannot be whole.
+    (new / "run.json").write_text("{}\n")
+    with pytest.raises(SizingError) as error:
+        sizing.replace(runs, new)
+    assert f"the last sweep's results are in {runs / 'old'}" in one_line(error)
+    assert results(runs / "old")[0] == before
+
+
 # STOPPED SWEEP
 # Two jobs of the sweep each start a child that sleeps, as an ngspice run would, and the pool waits on them.
 SWEEP = """
