@@ -341,6 +341,19 @@ def test_the_plot_of_a_run_that_chose_another_point_fails(plotted):
     assert code == 1 and len(lines) == 1 and "the chosen point 'p0.50x0.13_n0.15x0.18' is not one" in lines[0]
 
 
+@pytest.mark.parametrize("run, says", [
+    ([], "not a record of a run"),
+    ({"commit": "abc1234", "points": "p0.15x0.50_n0.15x0.50", "chosen": None}, "not a list of names"),
+    ({"commit": "abc1234", "points": [], "chosen": None}, "not a list of names"),
+    ({"commit": "abc1234", "points": ["p0.15x0.50_n0.15x0.50", 7], "chosen": None}, "not a list of names"),
+])
+def test_the_plot_of_a_garbled_run_fails_with_one_line(tmp_path, keeper_plot, capsys, run, says):
+    (tmp_path / "run.json").write_text(json.dumps(run))
+    assert keeper_plot.main([str(tmp_path), str(tmp_path / "keeper.png")]) == 1
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("error: ") and says in lines[0]
+
+
 @pytest.mark.parametrize("unwritable", ["missing", "file"])
 def test_a_plot_that_cannot_be_written_fails_with_one_line(tmp_path, plotted, unwritable):
     # A folder that is missing, or a regular file where the folder stands, stops root as well as anyone.
