@@ -263,6 +263,8 @@ def main(argv=None):
     extracted = pathlib.Path(arguments.extracted).resolve()
     source = extracted.relative_to(ROOT) if extracted.is_relative_to(ROOT) else extracted
     try:
+        if arguments.workers is not None and arguments.workers < 1:
+            raise char.CharacteriseError(f"--workers {arguments.workers} is fewer than one")
         results, cells, corners, runs = char.characterise(arguments.cells, arguments.corners, extracted,
                                                           workers=arguments.workers)
         out = pathlib.Path(arguments.out)

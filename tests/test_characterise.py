@@ -228,3 +228,12 @@ def test_killed_characterisation_takes_its_workers_and_their_runs_with_it(tmp_pa
     process.kill()
     process.wait(timeout=30)
     assert survivors(below) == set()
+
+
+@pytest.mark.parametrize("workers", ["-1", "0"])
+def test_liberty_refuses_fewer_than_one_worker_before_any_run(tmp_path, monkeypatch, capsys, workers):
+    monkeypatch.setattr(char, "characterise", lambda *arguments, **options: pytest.fail("the runs started"))
+    assert liberty.main(["hr_inv_2", "--out", str(tmp_path), "--workers", workers]) == 1
+    error = capsys.readouterr().err
+    assert error == f"error: --workers {workers} is fewer than one\n"
+    assert not list(tmp_path.iterdir())
