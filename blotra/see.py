@@ -8,7 +8,7 @@ import pathlib
 import re
 import sys
 
-from blotra import characterise, keeper, ngspice
+from blotra import characterise, keeper, ngspice, shared
 
 # STRIKE
 # A double-exponential current, I0 (exp(-t/FALL) - exp(-t/RISE)) after the strike, of charge I0 (FALL - RISE).
@@ -678,8 +678,8 @@ def at_time(result, time):
     return found[0]
 
 
-def study(cell, circuits, header, netlists, vdd, folder, steps=STEPS, step_ns=STEP_NS):
-    """[Result] of every group in every state of one cell."""
+def bench_circuits(cell, circuits):
+    """(cell, driver) of the netlist, each with the ports and device count of its circuit."""
     dut = circuit(circuits, cell.name)
     driver = circuit(circuits, DRIVER)
     if sorted(dut.ports) != sorted(cell.ports):
@@ -689,6 +689,12 @@ def study(cell, circuits, header, netlists, vdd, folder, steps=STEPS, step_ns=ST
         check_devices(characterise.describe(DRIVER), driver)
     except characterise.CharacteriseError as error:
         raise SeeError(str(error)) from None
+    return dut, driver
+
+
+def study(cell, circuits, header, netlists, vdd, folder, steps=STEPS, step_ns=STEP_NS):
+    """[Result] of every group in every state of one cell."""
+    dut, driver = bench_circuits(cell, circuits)
     results = []
     late = LATE in strike_times(cell)
     for number, state in enumerate(states(cell)):
@@ -855,6 +861,220 @@ def least_text(result):
     return f"{result.charge_fc:.2f} fC"
 
 
+# SHARED STORE
+# The settings of the search, which each key of the store holds beside the code, the cells, the header and VDD.
+SETTINGS = ("RISE_S", "FALL_S", "WINDOW_NS", "LOWEST_FC", "HIGHEST_FC", "HOLD_NS", "LEAD_NS", "HOLD_STEP_NS", "DRIVER",
+            "LOADS", "VECTOR_NS", "EDGE_NS")
+CODE = pathlib.Path(__file__).resolve().parent
+
+
+def subcircuit_lines(found):
+    """The lines of a circuit's .subckt as its netlist holds them, without comments and blank lines."""
+    if not found.path:
+        raise SeeError(f"{found.name}: no netlist holds the circuit")
+    try:
+        text = pathlib.Path(found.path).read_text()
+    except (OSError, UnicodeDecodeError):
+        raise SeeError(f"{found.path}: cannot read the netlist") from None
+    lines, inside = [], False
+    for line in logical_lines(text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == found.name.lower():
+            inside = True
+        if inside:
+            lines.append(" ".join(words))
+            if words[0].lower() == ".ends":
+                return lines
+    raise SeeError(f"{found.path} holds no whole .subckt {found.name}")
+
+
+def startup_lines():
+    """The start-up file that each ngspice run of the study reads: signoff's, or the one that blotra.ngspice writes.
+
+    ngspice runs without one where the folder holds none, and so does the key."""
+    folder = os.environ.get("SPICE_USERINIT_DIR")
+    if not folder:
+        return characterise.spiceinit().splitlines()
+    path = pathlib.Path(folder) / ".spiceinit"
+    if not path.exists():
+        return []
+    try:
+        return path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError):
+        raise SeeError(f"cannot read the start-up file {path}") from None
+
+
+def study_key(cell, circuits, header, vdd, steps=STEPS, step_ns=STEP_NS):
+    """The digest of everything that a cell's study depends on: the code, the cell's and its driver's descriptions and
+    .subckt lines, the header and every file that it includes, the start-up file, VDD and the search's settings."""
+    found = bench_circuits(cell, circuits)
+    try:
+        parts = {"code": shared.sources(sorted(CODE.glob("*.py"))),
+                 "cells": [repr(cell), repr(characterise.describe(DRIVER))],
+                 "circuits": [subcircuit_lines(each) for each in found],
+                 "header": shared.included(header, "the header"),
+                 "start-up": shared.included(startup_lines(), "the start-up file"),
+                 "vdd": repr(float(vdd)), "steps": steps, "step_ns": repr(float(step_ns)),
+                 "settings": {name: repr(globals()[name]) for name in SETTINGS}}
+    except shared.StoreError as error:
+        raise SeeError(str(error)) from None
+    return shared.digest(json.dumps(parts, sort_keys=True))
+
+
+def shared_row(result, numbers):
+    return {"state": numbers[result.state], "members": list(result.group.members), "level": result.group.level,
+            "struck": result.group.struck, "charge_fc": result.charge_fc, "lost": result.lost, "trials": result.trials,
+            "time": result.time, "leaked": result.leaked, "start": result.start is not None,
+            "times": [shared_row(each, numbers) for each in result.times]}
+
+
+def shared_record(cell, key, results, folder):
+    """The whole of a study: each Result with its figure at every strike time, and each state's late start."""
+    numbers = {state: number for number, state in enumerate(states(cell))}
+    starts = {}
+    for result in results:
+        if result.state not in numbers:
+            raise SeeError(f"{cell.name}: a result of {state_text(cell, result.state)}, which is not a state of the cell")
+        for each in (result, *result.times):
+            if each.start is not None:
+                if starts.setdefault(numbers[each.state], each.start) is not each.start:
+                    raise SeeError(f"{cell.name}: two late starts of {state_text(cell, each.state)}")
+    return {"key": key, "cell": cell.name, "folder": str(folder),
+            "starts": [{"state": number, "voltages": start.voltages, "leaked": start.leaked}
+                       for number, start in sorted(starts.items())],
+            "results": [shared_row(result, numbers) for result in results]}
+
+
+def checked(value, kinds, what):
+    if isinstance(value, bool) and bool not in kinds or not isinstance(value, kinds):
+        raise ValueError(f"{what} is {value!r}")
+    return value
+
+
+def shared_result(row, known, starts, times_of, chosen=True):
+    """One Result of a record, checked against the study's rules: a struck group's chosen Result is the lesser of
+    its Results at each of the cell's strike times, and a group that is not struck has none."""
+    number = checked(row["state"], (int,), "a state")
+    if not 0 <= number < len(known):
+        raise ValueError(f"state {number} is not one of the cell's {len(known)}")
+    members = tuple(checked(member, (str,), "a member") for member in checked(row["members"], (list,), "members"))
+    struck = row["struck"]
+    if not members or row["level"] not in (0, 1) or isinstance(row["level"], bool) or \
+            struck is not None and struck not in members:
+        raise ValueError(f"the group {row['members']!r} is garbled")
+    lost = row["lost"]
+    if lost is not None:
+        checked(lost, (bool,), "lost")
+    start = None
+    if checked(row["start"], (bool,), "start"):
+        if number not in starts:
+            raise ValueError(f"no late start of state {number}")
+        start = starts[number]
+    times = tuple(shared_result(each, known, starts, times_of, False) for each in checked(row["times"], (list,), "times"))
+    if times and not chosen:
+        raise ValueError("a Result at one strike time holds strike times itself")
+    charge = row["charge_fc"]
+    if charge is not None:
+        charge = float(checked(charge, (int, float), "a charge"))
+    result = Result(known[number], Group(members, row["level"], struck), charge, lost,
+                    checked(row["trials"], (int,), "trials"), row["time"], times,
+                    checked(row["leaked"], (bool,), "leaked"), start)
+    if struck is None:
+        if result != Result(known[number], result.group):
+            raise ValueError(f"the group {' '.join(members)} is not struck and carries a figure")
+    elif chosen:
+        if tuple(each.time for each in times) != times_of:
+            raise ValueError(f"{' '.join(members)} has Results at {[each.time for each in times]}, not at {list(times_of)}")
+        if lesser(list(times)) != result:
+            raise ValueError(f"the figure of {' '.join(members)} is not the lesser of its strike times")
+    else:
+        rank(result)
+    return result
+
+
+def read_shared(path, key, cell):
+    """[Result] of a record of the store. A record of another key or cell, or one that is not whole, fails."""
+    try:
+        data = json.loads(pathlib.Path(path).read_text())
+    except OSError as error:
+        raise SeeError(f"cannot read {path} of the store ({error.strerror})") from None
+    except ValueError:
+        raise SeeError(f"{path}: a garbled record in the store, not JSON") from None
+    known = states(cell)
+    try:
+        if data["key"] != key or data["cell"] != cell.name:
+            raise ValueError(f"a record of {data['cell']!r} and key {data['key']!r}")
+        starts = {}
+        for row in data["starts"]:
+            voltages = checked(row["voltages"], (dict,), "the voltages")
+            if not all(isinstance(node, str) and isinstance(volts, float) and math.isfinite(volts)
+                       for node, volts in voltages.items()):
+                raise ValueError("a voltage is not a number")
+            starts[checked(row["state"], (int,), "a state")] = Start(voltages, checked(row["leaked"], (bool,), "leaked"))
+        results = [shared_result(row, known, starts, strike_times(cell))
+                   for row in checked(data["results"], (list,), "the results")]
+    except KeyError as error:
+        raise SeeError(f"{path}: a garbled record in the store (no {error})") from None
+    except (TypeError, ValueError, SeeError) as error:
+        raise SeeError(f"{path}: a garbled record in the store ({error})") from None
+    return results, data["folder"]
+
+
+def store_folder(folder):
+    try:
+        return shared.folder(folder)
+    except shared.StoreError as error:
+        raise SeeError(str(error)) from None
+
+
+def take(lock, wait):
+    try:
+        return lock.take(wait)
+    except shared.StoreError as error:
+        raise SeeError(str(error)) from None
+
+
+def shared_studies(cells, circuits, header, netlists, vdd, folder, steps=STEPS, step_ns=STEP_NS):
+    """(cell, [Result]) of each cell, whose study runs once in a signoff run for every bench that needs it.
+
+    The first bench to take a record's lock runs the study in its own folder and records it in the store, and any
+    other bench waits for the lock and reads the record. A free record goes first, so that a bench waits only where
+    every record that it needs is being searched. No lock is held between the cells."""
+    keys = {cell.name: study_key(cell, circuits, header, vdd, steps, step_ns) for cell in cells}
+    store = store_folder(folder)
+    waiting = list(cells)
+    while waiting:
+        for cell in waiting:
+            lock = shared.Lock(store / f"{cell.name}.{keys[cell.name]}.lock")
+            if take(lock, wait=False):
+                break
+        else:
+            cell = waiting[0]
+            lock = shared.Lock(store / f"{cell.name}.{keys[cell.name]}.lock")
+            take(lock, wait=True)
+        try:
+            path = store / f"{cell.name}.{keys[cell.name]}.json"
+            if path.exists():
+                results, searched = read_shared(path, keys[cell.name], cell)
+                print(f"{cell.name}: the single-group results searched in {searched}, read from the store",
+                      file=sys.stderr)
+            else:
+                results = study(cell, circuits, header, netlists, vdd, folder / cell.name, steps, step_ns)
+                write_json(path, shared_record(cell, keys[cell.name], results, folder / cell.name))
+        finally:
+            lock.release()
+        waiting.remove(cell)
+        yield cell, results
+
+
+def shared_study(cell, circuits, header, netlists, vdd, folder, steps=STEPS, step_ns=STEP_NS):
+    """[Result] of one cell's study, from the store of the signoff run or searched and recorded there."""
+    (_, results), = shared_studies([cell], circuits, header, netlists, vdd, folder, steps, step_ns)
+    return results
+
+
 # COMMAND
 def environment_value(name):
     value = os.environ.get(name)
@@ -894,11 +1114,13 @@ def main(argv=None):
         for name in args.cells:
             remove_record(folder / f"{name}.json")
         circuits = read_circuits([netlist])
+        lowest_of = {}
+        for cell, results in shared_studies(cells, circuits, header, [netlist], vdd, folder):
+            lowest_of[cell.name] = least(results)
+            record(cell, results, folder / f"{cell.name}.json")
         figures, found = {}, []
         for name, cell in zip(args.cells, cells):
-            results = study(cell, circuits, header, [netlist], vdd, folder / name)
-            lowest = least(results)
-            record(cell, results, folder / f"{name}.json")
+            lowest = lowest_of[name]
             found.append(lowest)
             prefix = "" if len(args.cells) == 1 else short(name) + "_"
             if lowest is None:

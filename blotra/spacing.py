@@ -357,7 +357,7 @@ def bench_main(arguments):
         if corners is not None and corner not in corners:
             # The single-group study alone serves the rows of other corners, since the pair search is the costly part.
             circuits = see.read_circuits([netlist])
-            results = see.study(cell, circuits, header, [netlist], vdd, folder / cell.name)
+            results = see.shared_study(cell, circuits, header, [netlist], vdd, folder)
             print_least_charge(cell, results)
             see.record(cell, results, folder / f"{cell.name}.json")
             print(f"{cell.name}: no pair search at {corner}, since the spacing row names {', '.join(corners)}",
@@ -371,7 +371,7 @@ def bench_main(arguments):
         pairs = read_pairs(arguments.pairs)
     else:
         circuits = see.read_circuits([netlist])
-        results = see.study(cell, circuits, header, [netlist], vdd, folder / cell.name)
+        results = see.shared_study(cell, circuits, header, [netlist], vdd, folder)
         found = see.pair_study(cell, circuits, header, [netlist], vdd, folder / cell.name, results)
         print_least_charge(cell, results)
         see.record(cell, results, folder / f"{cell.name}.json")

@@ -19,8 +19,10 @@ COMMANDS = {
 
 @pytest.fixture
 def folders(tmp_path):
-    """(run folder, a folder for the rest), with the run folder's mode restored afterwards."""
-    run = tmp_path / "run"
+    """(run folder, a folder for the rest), with the run folder's mode restored afterwards. The run folder lies two
+    folders down, as signoff lays it out, so that the store of blotra.see stays inside tmp_path."""
+    run = tmp_path / "spec" / "bench" / "run"
+    run.parent.mkdir(parents=True)
     other = tmp_path / "other"
     other.mkdir()
     yield run, other

@@ -253,8 +253,10 @@ def test_study_refuses_a_netlist_with_devices_deleted_before_any_run(monkeypatch
 
 def test_command_refuses_a_netlist_with_two_devices_deleted_in_one_line(tmp_path):
     path = netlist_of(tmp_path, {"standin/hr_einvn_2.spice": ("X2", "X8")})
+    folder = tmp_path / "spec" / "spacing_hr_einvn_2" / "tt"
+    folder.mkdir(parents=True)
     environment = {**os.environ, "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(path),
-                   "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD)}
+                   "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD)}
     result = subprocess.run([sys.executable, "-m", "blotra.see", "hr_einvn_2"], cwd=ROOT, env=environment,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0 and result.stdout == ""
@@ -378,12 +380,22 @@ def held(charge):
     return Result(State((0, 1), 1, ((1, 1), (0, 1))), Group(("ps", "xb"), 0, "ps"), charge, True)
 
 
-def signoff_environment(monkeypatch, tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(GOOD)
-    for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", netlist),
-                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", VDD)):
+STAND_INS = ("standin/hr_cel2_1.spice", "standin/hr_cel2k_1.spice", "extracted/hr_inv_2.spice")
+
+
+def signoff_environment(monkeypatch, tmp_path, bench="see_hr_cel2k_1", corner="tt"):
+    """The environment of a command bench, with the stand-ins of both C-elements, in a run folder laid out as signoff
+    lays it out, STAGE/BENCH/CORNER, so that the store stays inside tmp_path. Returns the run folder."""
+    folder = tmp_path / "spec" / bench / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join((CASES / name).read_text() for name in STAND_INS))
+    header = folder / "header.spice"
+    header.write_text(f"* {corner}\n.temp 25\n")
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", folder),
+                        ("SIGNOFF_VDD", VDD), ("SIGNOFF_CORNER", corner)):
         monkeypatch.setenv(name, str(value))
+    return folder
 
 
 def run_command(monkeypatch, tmp_path, capsys, charges):
@@ -427,9 +439,9 @@ def test_command_of_one_cell_prints_its_least_and_fails_without_its_netlist(monk
 
 # RECORDS
 def test_stopped_run_leaves_no_record_of_an_earlier_run(monkeypatch, tmp_path):
+    folder = signoff_environment(monkeypatch, tmp_path)
     for name in ("hr_cel2k_1", "hr_cel2_1"):
-        see.record(see.characterise.describe(name), [held(4.0)], tmp_path / f"{name}.json")
-    signoff_environment(monkeypatch, tmp_path)
+        see.record(see.characterise.describe(name), [held(4.0)], folder / f"{name}.json")
 
     def study(cell, *_):
         if cell.name == "hr_cel2_1":
@@ -438,8 +450,8 @@ def test_stopped_run_leaves_no_record_of_an_earlier_run(monkeypatch, tmp_path):
     monkeypatch.setattr(see, "study", study)
     with pytest.raises(KeyboardInterrupt):
         see.main(["hr_cel2k_1", "hr_cel2_1"])
-    assert json.loads((tmp_path / "hr_cel2k_1.json").read_text())[0]["charge_fc"] == 7.0
-    assert not (tmp_path / "hr_cel2_1.json").exists()
+    assert json.loads((folder / "hr_cel2k_1.json").read_text())[0]["charge_fc"] == 7.0
+    assert not (folder / "hr_cel2_1.json").exists()
 
 
 def test_record_stopped_while_it_is_written_leaves_no_record(monkeypatch, tmp_path):
@@ -462,13 +474,13 @@ def test_record_stopped_while_it_is_written_leaves_no_record(monkeypatch, tmp_pa
                                               ("hr_cel2_1.json.part", "cannot write {}")])
 def test_record_that_cannot_be_removed_or_written_fails_in_one_line(monkeypatch, tmp_path, capsys, blocked, message):
     # A folder at the path stops the removal and the write for root as well.
-    (tmp_path / blocked).mkdir()
-    signoff_environment(monkeypatch, tmp_path)
+    folder = signoff_environment(monkeypatch, tmp_path)
+    (folder / blocked).mkdir()
     monkeypatch.setattr(see, "study", lambda cell, *_: [held(4.0)])
     assert see.main(["hr_cel2_1"]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert captured.err.startswith("see of hr_cel2_1: " + message.format(tmp_path / "hr_cel2_1.json"))
+    assert captured.err.startswith("see of hr_cel2_1: " + message.format(folder / "hr_cel2_1.json"))
     assert len(captured.err.splitlines()) == 1
 
 
@@ -859,11 +871,7 @@ def test_late_pair_that_the_lowest_charge_upsets_is_co_sensitized():
 
 
 def test_command_names_the_strike_time_that_set_the_least(monkeypatch, tmp_path, capsys):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(GOOD)
-    for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", netlist),
-                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", VDD)):
-        monkeypatch.setenv(name, str(value))
+    signoff_environment(monkeypatch, tmp_path)
     chosen = see.lesser([struck(4.29, see.EARLY), struck(see.BELOW_FC, see.LATE)])
     monkeypatch.setattr(see, "study", lambda cell, *_: [chosen])
     assert see.main(["hr_cel2_1"]) == 0

@@ -324,18 +324,28 @@ def test_search_corners_of_a_missing_doubled_or_garbled_row_fail(tmp_path, text,
 
 
 def results(*charges):
-    state = see.State((1, 0), 0, ())
+    state = see.State((1, 0), 0, ((0, 0), (1, 0)))
     return [see.Result(state, see.Group((f"N{k}",), 1, f"N{k}"), charge) for k, charge in enumerate(charges)]
+
+
+def run_folder(tmp_path):
+    """The bench's run folder, laid out as signoff lays it out, so that the store of the run stays inside tmp_path."""
+    return tmp_path / "spec" / "spacing_hr_cel2_1" / "run"
 
 
 @pytest.fixture
 def corner_bench(tmp_path, monkeypatch, drawn_from_the_map):
     """The bench of hr_cel2_1 under signoff's environment at a chosen corner, with the study replaced by fixed results
     and a pair search that stops the run."""
-    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
-                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.2")):
-        monkeypatch.setenv(name, value)
-    monkeypatch.setattr(see, "read_circuits", lambda netlists: {})
+    folder = run_folder(tmp_path)
+    folder.mkdir(parents=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text((CASES / "standin" / "hr_cel2_1.spice").read_text()
+                       + (CASES / "extracted" / "hr_inv_2.spice").read_text())
+    (folder / "header.spice").write_text("* corner\n")
+    for name, value in (("SIGNOFF_HEADER", folder / "header.spice"), ("SIGNOFF_NETLIST", netlist),
+                        ("SIGNOFF_DIR", folder), ("SIGNOFF_VDD", "1.2")):
+        monkeypatch.setenv(name, str(value))
     monkeypatch.setattr(see, "record", lambda cell, found, path: None)
 
     def pair_study(*arguments):
@@ -381,15 +391,16 @@ def test_bench_where_no_group_upsets_prints_no_least_charge(corner_bench, monkey
 
 def test_bench_stopped_in_its_search_leaves_no_record_of_an_earlier_run(corner_bench, monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    folder = run_folder(tmp_path)
     for suffix in (".json", ".pairs.json", ".spacing.json"):
-        (tmp_path / f"hr_cel2_1{suffix}").write_text("[]\n")
+        (folder / f"hr_cel2_1{suffix}").write_text("[]\n")
 
     def study(*arguments):
         raise KeyboardInterrupt
     monkeypatch.setattr(see, "study", study)
     with pytest.raises(KeyboardInterrupt):
         spacing.main(corner_bench)
-    assert not any((tmp_path / f"hr_cel2_1{suffix}").exists() for suffix in (".json", ".pairs.json", ".spacing.json"))
+    assert not any((folder / f"hr_cel2_1{suffix}").exists() for suffix in (".json", ".pairs.json", ".spacing.json"))
 
 
 @pytest.mark.parametrize("text, message", [("[]", "not the diffusion map of hr_inv_2"),
