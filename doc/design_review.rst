@@ -194,3 +194,40 @@ Cases 18 to 25 came from a third reading, of the plan for step 3 against the lan
      - low
      - None: the plan's rule ranks by the least critical charge alone and the locked rows pass. ``doc/keeper.md`` names the point that would keep 24% of margin and a faster edge.
      - ``signoff run signoff/hr.toml``, spec: hr_cel2k_1_write_margin and hr_cel2k_1_write_margin_mismatch
+
+Cases 30 to 34 came from a fourth reading, of the static C-element, the three-state sign-off gap and the budgets against the landed keeper study. Case 30 came from a second OpenSTA and ngspice run written apart from the project's code and from the arcs items of the clean-clone report of commit 2cb8cce. Nothing was simulated for cases 31 to 34, which came from the landed files and the bench times of that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 30
+     - The tool row on hr_einvn_2's Z holds 73 failing arcs items, delay and slew of A to Z and TE_B to Z at tt, ss and ff. Its stand-in held only A to Z delay at tt, 40 ps, 2 and 12 fF, its figures belonged to the first device order, and items such as TE_B to Z rise at tt, 1500 ps and 7.024 fF (table -5.36 ps, signoff 82.54 ps) were not shown to be the tool's double count rather than the design's error.
+     - medium
+     - ``blotra.arcs`` runs ngspice at every grid point of Z's data and enable tables and at the middle of the interval where each table bends most along each index, at tt, ss and ff, with the external load set to the index less Z's capacitance of the edge, and holds each within 5% or 2 ps. All 73 items lie on grid points, where it finds no miss, so the tool row keeps them with current figures. Its six misses between grid points are the design's and stand under the bend points row.
+     - ``tests/built/test_tristate_arcs.py``: 600 grid items held on commit 38661f5, among them -5.42 ps against the table's -5.36 ps at the item above, one line per item with both figures, and the six misses listed
+   * - 31
+     - A stand-in that reads signoff's grid and bend points from report.json finds none, or an older run's, because ``make check`` runs the built tests before ``signoff run`` and signoff empties its report folder first.
+     - high
+     - ``blotra.arcs`` takes its points, thresholds and Z's capacitance from the Liberty alone and reads nothing of signoff's report. A missing table or threshold and a run that gives no figure fail.
+     - ``tests/test_arcs.py``: a missing table, a missing Liberty, garbled thresholds and tables, a run that gives no figure or a garbled line, an output off its starting rail, the bend picked in either order and the tolerance just inside and past 5% and 2 ps
+   * - 32
+     - The ranking for release 2 could pick a stage that the library cannot use: a kit configuration that cannot sit in the guard-ringed row, a voter that needs three copies, or a stage that passes one copy's strike.
+     - medium
+     - Only our own two-input C-elements are ranked, only those that reject a 200 fC strike on either copy's driver in every agreeing state and lie within 4/3 of the kit C-element's area are admitted, and they rank by least charge over the five corners. The kit rows and the voters stand beside as reference.
+     - open: the comparison's ranking and its unit case come with hr_cel2s_1
+   * - 33
+     - The budget priced hr_cel2s_1's spacing bench at half its cost, and with the step-3 cells the 2-core run would come to about 57 minutes, past the plan's 50-minute line.
+     - medium
+     - One single-group study of a cell at a corner serves every bench of a signoff run. ``blotra.see`` keeps a store of locked records beside the run folders, keyed by a digest of the code, the cell's and its driver's circuits, the header with every file that it includes, the start-up file, VDD and the search's settings. The first bench that needs a record searches and writes it, and any other waits for its lock and reads it. No corner, strike time or row is dropped.
+     - ``tests/test_shared.py``: a second reader gets the first's record without a search, a record of another key is not reused, a garbled record fails in one line, a partial one is searched again, and two processes at once give one search in either order of the cells; the README's 2-core stage table from a clean-clone run after the saving
+   * - 34
+     - No planted case shows the in-cell path of ``blotra.spacing`` catching a close pair, since the pair fault moves two lane drivers in the block.
+     - low
+     - The fix as written cannot be drawn. The listed pair inside hr_einvn_2, te at 1 with Z's group at 0, needs te's n diffusion and Z's p diffusion, and the row keeps every n area at least 1.76 um from every p area across the NWell gap, so no move of te that keeps the ring closed brings it inside the separation. The planted case takes te with Z's group at 1 instead, where both need n diffusion, from a pair list written by hand. Its patch draws te's NMOS column 0.95 um from Z's, with one NMOS path where the stack has two and a schematic to match, since ``signoff extract`` writes no netlist of a layout that does not match its schematic.
+     - ``tests/built/test_incell_pair.py``: 0.950 um on the copy with ``tests/faults/te_near_z.patch`` and 1.180 um on the drawn cell

@@ -45,7 +45,7 @@ The routed block `block/hr_block.v` is a bank of four merge lanes that uses ever
 
 `blotra.keeper` holds the droop and write benches of the C-elements' merge node XB and the droop bench of hr_einvn_2's disabled output, which signoff runs as command benches at every corner, supply and mismatch sample that the specification names. `doc/cel2.md` defines both figures and gives their results, and `doc/einvn.md` gives the droop of hr_einvn_2.
 
-`blotra.see` finds the critical charge of every struck group of a cell in every state, with extracted hr_inv_2 drivers on its inputs and four hr_inv_2 inputs on its output, and runs the search of each group in one ngspice process. A holding or three-state cell is struck soon after the state's last edge and again at the end of the droop bench's 1 us hold, from the levels of one run of that hold, and each group gives the lesser charge. signoff runs it as command benches for the keeper margin of hr_cel2k_1 over hr_cel2_1 and the least charge of hr_cel2_1 and hr_einvn_2. `doc/see.md` describes the bench and gives the results, and `tools/see_tables.py` writes its tables from a run.
+`blotra.see` finds the critical charge of every struck group of a cell in every state, with extracted hr_inv_2 drivers on its inputs and four hr_inv_2 inputs on its output, and runs the search of each group in one ngspice process. A holding or three-state cell is struck soon after the state's last edge and again at the end of the droop bench's 1 us hold, from the levels of one run of that hold, and each group gives the lesser charge. signoff runs it as command benches for the keeper margin of hr_cel2k_1 over hr_cel2_1 and the least charge of hr_cel2_1 and hr_einvn_2. Within one signoff run the single-group study of a cell at a corner runs once. The first bench that needs it records it in a store of locked records beside the run folders, keyed by everything that the study reads, and see_hr_cel2k_1 and the spacing benches of the C-elements then read it from there. `doc/see.md` describes the bench and gives the results, and `tools/see_tables.py` writes its tables from a run.
 
 The pair search of `blotra.see` strikes every two sensitive groups of a state at once, and `blotra.spacing` measures each co-sensitized pair on the diffusion that the strike needs: in the cell's GDS, whose nets `blotra.netmap` names by matching the layout against the extracted netlist, or over every lane of the routed block where a group holds one of the cell's inputs. signoff runs both as the spacing benches of the two C-elements and hr_einvn_2 at tt and ss, against the separation that the specification states. The bench of hr_einvn_2 also prints its least single charge at every corner, for its stretch row.
 
