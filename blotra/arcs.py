@@ -123,24 +123,12 @@ def read(path, cell, pin):
     function, three-state condition and the capacitance of each edge."""
     path = pathlib.Path(path)
     try:
-        library = tristate.parse(path.read_text())
-    except OSError as error:
-        raise ArcsError(f"cannot read the Liberty {path} ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise ArcsError(f"the Liberty {path} is not text") from None
+        library, group = tristate.read_pin(path, cell, pin)
     except tristate.TristateError as error:
-        raise ArcsError(f"{path}: {error}") from None
-    if library.attributes.get("time_unit") != "1ns" or library.attributes.get("capacitive_load_unit") != ["1", "pf"]:
-        raise ArcsError(f"{path}: the time unit is not 1ns or the load unit is not 1 pf")
-    cells = [group for group in library.all("cell") if group.names == [cell]]
-    if len(cells) != 1:
-        raise ArcsError(f"{path}: {len(cells)} cells named {cell}")
-    pins = [group for group in cells[0].all("pin") if group.names == [pin]]
-    if len(pins) != 1:
-        raise ArcsError(f"{path}: {cell} has {len(pins)} pins named {pin}")
+        raise ArcsError(str(error)) from None
     for name in ("function", "three_state", "rise_capacitance", "fall_capacitance"):
-        attribute(pins[0], name, f"{pin} of {cell} in {path}")
-    return library, pins[0]
+        attribute(group, name, f"{pin} of {cell} in {path}")
+    return library, group
 
 
 def thresholds(library, what):

@@ -163,9 +163,8 @@ def entry(group, slew, load, what):
     return rows[i][j]
 
 
-def stated(path, cell, pin, control, slew, load):
-    """{capacitance_ff, disable_rise_ps, disable_fall_ps} that the Liberty file states for the pin at the external
-    load, whose tables are indexed by that load plus the pin's capacitance of each edge."""
+def read_pin(path, cell, pin):
+    """(library, pin group) of a cell's pin in a Liberty file in ns and pF."""
     path = pathlib.Path(path)
     try:
         text = path.read_text()
@@ -182,15 +181,23 @@ def stated(path, cell, pin, control, slew, load):
     pins = [group for group in cells[0].all("pin") if group.names == [pin]]
     if len(pins) != 1:
         raise TristateError(f"{path}: {cell} has {len(pins)} pins named {pin}")
-    attributes = pins[0].attributes
+    return library, pins[0]
+
+
+def stated(path, cell, pin, control, slew, load):
+    """{capacitance_ff, disable_rise_ps, disable_fall_ps} that the Liberty file states for the pin at the external
+    load, whose tables are indexed by that load plus the pin's capacitance of each edge."""
+    path = pathlib.Path(path)
+    _, group = read_pin(path, cell, pin)
+    attributes = group.attributes
     if "three_state" not in attributes:
         raise TristateError(f"{path}: {pin} of {cell} has no three_state")
     for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
         if name not in attributes:
             raise TristateError(f"{path}: {pin} of {cell} has no {name}")
     figures = {"capacitance_ff": number(attributes["capacitance"], f"capacitance of {pin}") * 1000}
-    timings = [group for group in pins[0].all("timing") if group.attributes.get("timing_type") == "three_state_disable"
-               and group.attributes.get("related_pin") == control]
+    timings = [timing for timing in group.all("timing") if timing.attributes.get("timing_type") == "three_state_disable"
+               and timing.attributes.get("related_pin") == control]
     if len(timings) != 1:
         raise TristateError(f"{path}: {pin} of {cell} has {len(timings)} three_state_disable groups from {control}")
     for edge in ("rise", "fall"):
