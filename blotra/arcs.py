@@ -356,10 +356,10 @@ def job(task):
     return figures(output, arc, chosen, corner.vdd, rules[1])
 
 
-def check(cell_name, corner_names=None, extracted=char.EXTRACTED, libraries=ROOT / "build" / "lib", runs=RUNS,
-          workers=None):
+def check(cell_name, corner_names=None, extracted=char.EXTRACTED, libraries=None, runs=RUNS, workers=None):
     """Every item of the data and enable tables of a cell's three-state output at the corners that carry a Liberty,
-    each table against ngspice at its grid points and its bends."""
+    each table against ngspice at its grid points and its bends. The Liberty of a corner is the one that the
+    specification names, or hr_CORNER.lib in the folder given."""
     try:
         cell = char.describe(cell_name)
         corners = char.choose(corner_names)
@@ -375,7 +375,10 @@ def check(cell_name, corner_names=None, extracted=char.EXTRACTED, libraries=ROOT
         raise ArcsError(str(error)) from None
     tasks = []
     for corner in corners:
-        path = pathlib.Path(libraries) / f"hr_{corner.name}.lib"
+        try:
+            path = pathlib.Path(libraries) / f"hr_{corner.name}.lib" if libraries else tristate.corner_liberty(corner.name)
+        except tristate.TristateError as error:
+            raise ArcsError(str(error)) from None
         what = f"{pin} of {cell.name} in {path.name}"
         library, group = read(path, cell.name, pin)
         for name, stated in (("nom_voltage", corner.vdd), ("nom_temperature", corner.temp)):
