@@ -7,6 +7,7 @@ from blotra import block, see, spacing
 
 from conftest import CASES
 from test_block import block_layout
+from test_shared import studied
 
 PAIRS = CASES / "spacing" / "pairs.json"
 LANE = CASES / "block" / "lane.def"
@@ -371,6 +372,31 @@ def test_bench_at_a_corner_of_the_row_runs_the_pair_search(corner_bench, monkeyp
     monkeypatch.setattr(see, "study", lambda *arguments: results(4.25))
     assert spacing.main(corner_bench) == 1
     assert "the pair search ran" in capsys.readouterr().err
+
+
+def test_bench_takes_the_single_results_that_another_bench_of_the_run_recorded(corner_bench, monkeypatch, tmp_path,
+                                                                             capsys):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    cell = see.characterise.describe("hr_cel2_1")
+    folder = run_folder(tmp_path)
+    other = folder.parent.parent / "see_hr_cel2k_1" / "run"
+    other.mkdir(parents=True)
+    monkeypatch.setattr(see, "study", lambda *arguments: studied(cell))
+    netlist = folder / "cells.spice"
+    see.shared_study(cell, see.read_circuits([netlist]), [f'.include "{folder / "header.spice"}"'], [netlist], 1.2, other)
+
+    def study(*arguments):
+        raise see.SeeError("the single-group study ran again")
+    paired = []
+
+    def pair_study(cell, circuits, header, netlists, vdd, folder, results):
+        paired.append(results)
+        raise see.SeeError("the pair search ran")
+    monkeypatch.setattr(see, "study", study)
+    monkeypatch.setattr(see, "pair_study", pair_study)
+    assert spacing.main(corner_bench) == 1
+    assert "the pair search ran" in capsys.readouterr().err
+    assert paired == [studied(cell)]
 
 
 def test_bench_without_its_corner_fails(corner_bench, monkeypatch, capsys):
