@@ -66,20 +66,20 @@ make check    # unit tests, a full rebuild, the sign-off and the pending list, e
 
 ## Stage times
 
-`.ci/run` on clean clones with an empty HOME took the times below on this 8-core machine, once on commit 7e3ec32 pinned to 6 cores and once on commit c8c0c42, which changes only notes, pinned to 2. A sweep of ngspice runs used other cores during both. `make compare` took 655 s with 3 workers on commit f49d980 and its extraction 2 s.
+`.ci/run` on clean clones with an empty HOME took the times below on 8-core machines pinned to fewer cores. The first two columns are earlier runs, on commit 7e3ec32 and on commit c8c0c42, which changes only notes, with a sweep of ngspice runs on other cores. The last is the run on commit 1d17854, with the three-state stand-in and one single-group study of each C-element at tt and ss serving both of its benches, while a signoff run of another work tree used other cores. `make compare` took 655 s with 3 workers on commit f49d980 and its extraction 2 s.
 
-| stage of make check | 6 cores (s) | 2 cores (s) |
-|---|---|---|
-| unit tests | 21 | 20 |
-| characterisation | 40 | 108 |
-| kit cells | 61 | 122 |
-| hand calculations | 143 | 144 |
-| signoff | 701 | 1441 |
-| of which spec | 440 | 1131 |
-| of which faults | 260 | 310 |
-| whole run | 974 | 1846 |
+| stage of make check | 6 cores, 7e3ec32 (s) | 2 cores, c8c0c42 (s) | 2 cores, 1d17854 (s) |
+|---|---|---|---|
+| unit tests | 21 | 20 | 68 |
+| characterisation | 40 | 108 | 239 |
+| kit cells | 61 | 122 | 248 |
+| hand calculations | 143 | 144 | 390 |
+| signoff | 701 | 1441 | 2219 |
+| of which spec | 440 | 1131 | 1697 |
+| of which faults | 260 | 310 | 521 |
+| whole run | 974 | 1846 | 3185 |
 
-The stages of cells and LEF, extraction, Verilog and documents, block and study cells took 4 s or less each. On 2 cores the spec check, which runs every gating bench, takes 18.9 min, within the plan's estimate of 27 min for it with the step-3 cells, and the whole run stays within 60 min.
+The stages of cells and LEF, extraction, Verilog and documents, block and study cells took 9 s or less each. The machine of the last run took about twice as long over the stages that no change since c8c0c42 touched (characterisation 239 against 108 s, kit cells 248 against 122 s), so its column sets the budget on a slow machine and the two 2-core columns do not measure the saving apart. The stand-in `tests/built/test_tristate_arcs.py` took 169 s of its hand calculations on 2 cores of that machine. The whole run stays within 60 min.
 
 ## Tools
 
