@@ -79,7 +79,7 @@ make check    # unit tests, a full rebuild, the sign-off and the pending list, e
 | of which faults | 260 | 310 | 521 |
 | whole run | 974 | 1846 | 3185 |
 
-The stages of cells and LEF, extraction, Verilog and documents, block and study cells took 9 s or less each. The machine of the last run took about twice as long over the stages that no change since c8c0c42 touched (characterisation 239 against 108 s, kit cells 248 against 122 s), so its column sets the budget on a slow machine and the two 2-core columns do not measure the saving apart. The stand-in `tests/built/test_tristate_arcs.py` took 169 s of its hand calculations on 2 cores of that machine. The whole run stays within 60 min.
+The stages of cells and LEF, extraction, Verilog and documents, block and study cells took 9 s or less each. The machine of the last run took about twice as long over the stages that no change since c8c0c42 touched (characterisation 239 against 108 s, kit cells 248 against 122 s), so its column sets the budget on a slow machine and the two 2-core columns do not measure the saving apart. The stand-in `tests/built/test_tristate_arcs.py`, run alone pinned to 2 cores of the same machine, took 169 s. The whole run stays within 60 min.
 
 ## Tools
 
