@@ -225,7 +225,7 @@ Cases 30 to 34 came from a fourth reading, of the static C-element, the three-st
      - The budget priced hr_cel2s_1's spacing bench at half its cost, and with the step-3 cells the 2-core run would come to about 57 minutes, past the plan's 50-minute line.
      - medium
      - One single-group study of a cell at a corner serves every bench of a signoff run. ``blotra.see`` keeps a store of locked records beside the run folders, keyed by a digest of the code, the cell's and its driver's circuits, the header with every file that it includes, the start-up file, VDD and the search's settings. The first bench that needs a record searches and writes it, and any other waits for its lock and reads it. No corner, strike time or row is dropped.
-     - ``tests/test_shared.py``: a second reader gets the first's record without a search, a record of another key is not reused, a garbled record fails in one line, a partial one is searched again, and two processes at once give one search in either order of the cells; the README's 2-core stage table from a clean-clone run after the saving
+     - ``tests/test_shared.py``: a second reader gets the first's record without a search, a record of another key is not reused, a garbled record fails in one line, a partial one is searched again, and two processes at once give one search in either order of the cells; ``signoff sim`` of see_hr_cel2k_1 and both spacing benches of the C-elements pinned to 2 cores, 24.0 min on commit 2cb8cce and 17.2 min on commit 96e9a2d with the same records and figures (``doc/see.md``); the README's 2-core stage table from a clean-clone run after the saving
    * - 34
      - No planted case shows the in-cell path of ``blotra.spacing`` catching a close pair, since the pair fault moves two lane drivers in the block.
      - low

@@ -12,6 +12,7 @@
 - The cell is upset when its output crosses VDD/2 within 5 ns of the strike. We also record whether the output ends the window on the far side, which for a held level means that the level is lost.
 - The search runs at 200 fC, then at 0.5 fC, then 10 steps of geometric bisection between them, all in one ngspice process. The critical charge is the geometric mean of the last bracket, within 0.3%. A group that 200 fC does not upset is above 200 fC. At the early strike an upset at 0.5 fC, a missing trial or a step off the bisection fails the run.
 - `tests/built/test_see_steps.py` checks that the 10-step, 10 ps search lies within 2% of a 14-step, 1 ps search on XB of hr_cel2_1 held low at tt (design review finding 5). They gave 4.319 and 4.340 fC, 0.5% apart.
+- Within one signoff run the single-group study of a cell at a corner runs once. The first bench that needs it, see_hr_cel2k_1 or a C-element's spacing bench, runs it and writes a record to a store beside the run folders, keyed by a digest of the code, the cell's and its driver's subcircuits, the header with every file that it includes, the start-up file, VDD and the search's settings. Any other bench waits for the record's lock and reads it, and its log names the folder where the search ran. A `signoff sim` of see_hr_cel2k_1 and both C-elements' spacing benches pinned to 2 cores took 24.0 min on commit 2cb8cce and 17.2 min on commit 96e9a2d, with each spacing bench at tt or ss down from 223 to 249 s to 57 to 83 s. Other runs loaded the remaining cores differently during the two. Every record and figure of those benches was the same in both runs.
 
 ## Strike times
 
