@@ -723,8 +723,8 @@ def main(argv=None):
     print(f"measured {len(records)} keeper sizes in {seconds:.0f} s with {arguments.workers} workers; wrote "
           f"{pathlib.Path(arguments.runs) / 'table.md'}")
     if chosen is None:
-        print(f"error: no keeper size keeps a write margin of {LEAST_MARGIN_PCT:g}% at every corner and sample",
-              file=sys.stderr)
+        print(f"error: no keeper size keeps a write margin of {LEAST_MARGIN_PCT:g}% at every corner and over the "
+              "mismatch samples at tt", file=sys.stderr)
         return 1
     print(f"chosen: PMOS {size_text(point_size(chosen, 'pmos'))} um, NMOS {size_text(point_size(chosen, 'nmos'))} um, "
           f"least charge {least_charge(chosen):.2f} fC, worst write margin {chosen['write_margin_pct']:.2f}% at "

@@ -231,3 +231,8 @@ Cases 30 to 34 came from a fourth reading, of the static C-element, the three-st
      - low
      - The fix as written cannot be drawn. The listed pair inside hr_einvn_2, te at 1 with Z's group at 0, needs te's n diffusion and Z's p diffusion, and the row keeps every n area at least 1.76 um from every p area across the NWell gap, so no move of te that keeps the ring closed brings it inside the separation. The planted case takes te with Z's group at 1 instead, where both need n diffusion, from a pair list written by hand. Its patch draws te's NMOS column 0.95 um from Z's, with one NMOS path where the stack has two and a schematic to match, since ``signoff extract`` writes no netlist of a layout that does not match its schematic.
      - ``tests/built/test_incell_pair.py``: 0.950 um on the copy with ``tests/faults/te_near_z.patch`` and 1.180 um on the drawn cell
+   * - 35
+     - Liberty misses between grid points were named for hr_einvn_2's Z alone, and the keeper's mismatch write margin was stated for every corner.
+     - low
+     - Both statements now say what holds.
+     - None, since only documents changed

@@ -25,7 +25,7 @@ hr_einvn_2 draws the two stacks of each ring as one strip of four fingers. The N
 
 The study cell hr_einvn_2_enable_next draws the same devices in the plan's first order, with the enable devices next to Z, in nine sites. We measured both orders after extraction and kept the data devices next to Z, as `doc/einvn.md` explains. The study cell stays out of the library, and `make study` draws it, writes its LEF to `build/study` and extracts it with `signoff/study.toml`.
 
-`blotra.liberty` characterises each cell with ngspice on the netlist that `signoff extract` writes, at the tt, ss and ff corners of the specification, and writes `lib/hr_CORNER.lib`. The skewed corners fs and sf of the specification carry no Liberty. A holding cell has one arc for each input edge that changes its output from a held level, with the tables of that one edge. Its deck first walks the inputs to the arc's start, and its Liberty states the next state as a statetable on the internal pin IQ. Leakage is given for each held state whose operating point keeps the level, so a merge node that holds only as charge gives no state of its own. `--extracted` and `--lef` point the characterisation at other netlists and abstracts, such as the stand-ins of `tests/cases/standin` for a cell whose layout is not drawn yet. `blotra.verilog` writes `verilog/CELL.v` with specify delays read from the typical figures. A holding cell's model is a sequential primitive of its next state.
+`blotra.liberty` characterises each cell with ngspice on the netlist that `signoff extract` writes, at the tt, ss and ff corners of the specification, and writes `lib/hr_CORNER.lib`. Each table is a fixed 5 by 5 grid. Between grid points the tables of every cell miss 5% or 2 ps of ngspice at some points, most at slow input slews, where a C-element's delay turns over with slew within one grid step. The bend points row of `signoff/pending` keeps this open. The skewed corners fs and sf of the specification carry no Liberty. A holding cell has one arc for each input edge that changes its output from a held level, with the tables of that one edge. Its deck first walks the inputs to the arc's start, and its Liberty states the next state as a statetable on the internal pin IQ. Leakage is given for each held state whose operating point keeps the level, so a merge node that holds only as charge gives no state of its own. `--extracted` and `--lef` point the characterisation at other netlists and abstracts, such as the stand-ins of `tests/cases/standin` for a cell whose layout is not drawn yet. `blotra.verilog` writes `verilog/CELL.v` with specify delays read from the typical figures. A holding cell's model is a sequential primitive of its next state.
 
 A tristate cell has its data arcs with the output on, and for each control input an enable arc, from the rail opposite the level that the data sets, and a disable arc, to a 10% change of the output under a 10 kohm pull toward the opposite rail, each of one output edge. Its Liberty gives the output's three_state and its capacitance with the driver off, and indexes the output's tables by the external load plus that capacitance, which OpenSTA adds to the net. Its model is a bufif or notif gate with six-delay specify paths. `blotra.tristate` measures the off capacitance and both disable edges of hr_einvn_2 again and compares them with the Liberty, as a command bench of the sign-off. `blotra.arcs` runs ngspice at every grid point and at each bend of Z's data and enable tables at tt, ss and ff with the external load set to the index less Z's capacitance, and stands in for signoff's arcs items of Z, which count that capacitance twice. `doc/einvn.md` describes the cell, the disable delay and these views.
 

@@ -16,7 +16,7 @@ hr_cel2k_1 adds a keeper pair gated by X: a weak PMOS from VDD to XB, which hold
 
 - The stacks use one finger each at the row's largest widths, 0.74 um for NMOS and 1.12 um for PMOS. Two devices in series then have about the drive of a single 0.37 or 0.56 um device, which is enough to write XB against the keeper with a wide margin and keeps the input capacitance near that of a unit inverter.
 - The output inverter has the unit drive of the library (0.74 and 1.12 um), as the _1 in the name says.
-- The keeper's size comes from the sizing study in `doc/keeper.md`. The PMOS half, which holds a high XB, is 0.5/0.13 um, and the NMOS half, which holds a low XB, is 0.15/0.18 um. They are the strongest keeper whose worst write margin on the circuit stays at or above 15% at every corner, temperature and supply and over the 30 mismatch samples, and they raise the least critical charge the most. The first keeper, 0.15/0.5 um in both halves, was chosen for write margin alone.
+- The keeper's size comes from the sizing study in `doc/keeper.md`. The PMOS half, which holds a high XB, is 0.5/0.13 um, and the NMOS half, which holds a low XB, is 0.15/0.18 um. They are the strongest keeper whose worst write margin on the circuit stays at or above 15% at every corner, temperature and supply and over the 30 mismatch samples at tt, and they raise the least critical charge the most. The first keeper, 0.15/0.5 um in both halves, was chosen for write margin alone.
 - The keepers hold XB against leakage with a large reserve, so droop does not bind the keeper's size. The write margin binds it in both directions: at fs, -40 C and 1.08 V, where the slow PMOS stack pulls XB high against the fast NMOS keeper, and at sf, 125 C and 1.08 V, where the NMOS stack pulls XB low against the wide PMOS keeper.
 
 ## Droop and write margin
@@ -38,7 +38,7 @@ The figures below come from `signoff run signoff/hr.toml` in the clean-clone run
 | sf | 1.08 | 0.02 / 0.03 | 0.55 / 58.69 | 18.60 | 15.17 |
 | sf | 1.32 | 0.02 / 0.02 | 0.58 / 55.76 | 24.86 | 19.06 |
 
-Over 30 mismatch samples at tt, the same run gave at most 0.01% high droop and 0.02% low droop, and at least 19.98% write margin. Every locked droop, write and mismatch row passes. The first keeper kept 36.2% at its binding corner and drooped up to 0.28%. The sized keeper gives up write margin, which binds at fs, -40 C and 1.08 V and at sf, 125 C and 1.08 V, for the charge that a struck XB withstands.
+Over 30 mismatch samples at tt, the same run gave at most 0.01% high droop and 0.02% low droop, and at least 19.98% write margin. At fs and sf at 1.08 V, mismatch takes the write margin of some samples below 10% of VDD, though every sample still writes XB. Every locked droop, write and mismatch row passes. The first keeper kept 36.2% at its binding corner and drooped up to 0.28%. The sized keeper gives up write margin, which binds at fs, -40 C and 1.08 V and at sf, 125 C and 1.08 V, for the charge that a struck XB withstands.
 
 Without a keeper, a held-low XB rises by 34% of VDD in 1 us at tt and by 88% at ff, and a held-high XB falls by 24% at fs. hr_cel2_1 misses its stretch rows at eight of ten points for the low level and at two for the high level, which is the loss of a held level that the keeper exists to prevent.
 

@@ -20,7 +20,7 @@ hr_cel2k_1 holds its merge node XB with a keeper pair gated by X. MP3 runs from 
 - A point whose worst write margin is below zero leaves XB unwritten at some corner. Its droop and delay are not run, and where the study's walk cannot bring the cell into a state its charge is marked "not reached".
 - The mismatch run is `signoff sim` of the write bench with the specification's 30 samples on the point's circuit. It runs on the points in the order of the ranking until one keeps 15%.
 
-The choice follows the plan's rule. It is the point with the highest least critical charge whose worst write margin is at least 15% at every corner, temperature and supply and over the 30 samples. The rule leaves a third of the 10% limit for the step from the circuit to the extracted layout.
+The choice follows the plan's rule. It is the point with the highest least critical charge whose worst write margin is at least 15% at every corner, temperature and supply and over the 30 mismatch samples at tt. The rule leaves a third of the 10% limit for the step from the circuit to the extracted layout.
 
 ## Sweep
 
