@@ -235,4 +235,4 @@ Cases 30 to 34 came from a fourth reading, of the static C-element, the three-st
      - Liberty misses between grid points were named for hr_einvn_2's Z alone, and the keeper's mismatch write margin was stated for every corner.
      - low
      - Both statements now say what holds.
-     - None, since only documents changed
+     - None, since only documents and one error message changed
